@@ -1,0 +1,29 @@
+# autssp: a sub-sampling PLL with a duty-cycle corrector (ASAP7 LVT, 0.7 V).
+#   make run     the closed loop on transistors at the typical corner, N = 31, with its figures
+#   make check   the project's tests, then signoff on every configuration, then the pending list
+#   make bench B=osc C=tt   one bench at one corner while designing
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+B ?= osc
+C ?= tt
+
+.PHONY: run check test signoff pending bench
+
+run:
+	signoff sim signoff/autssp.toml loop --corner tt
+
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+pending:
+	@echo "== signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+bench:
+	signoff sim signoff/autssp.toml $(B) --corner $(C)

@@ -1,0 +1,30 @@
+"""The command benches of autssp, as signoff runs them: `python3 -m autssp.bench NAME`.
+
+Each bench NAME lives in autssp/bench_NAME.py with a function main(corner) that runs its
+simulations in the corner's folder and prints its figures as `name = value`. Any failure
+of a simulation or of a reading exits non-zero, so signoff counts the bench as failed.
+"""
+import importlib
+import sys
+
+from autssp.sim import Corner, SimError, write_spiceinit
+
+BENCHES = ("osc", "div", "pump", "loop")
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m autssp.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        corner = Corner()
+        write_spiceinit(corner.dir, corner.pdk_root)
+        importlib.import_module(f"autssp.bench_{argv[0]}").main(corner)
+    except (SimError, ValueError) as e:
+        print(f"bench {argv[0]} failed at {getattr(e, 'corner', '')}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,196 @@
+"""Bench loop: the closed loop on transistors at N = 31, 7.75 GHz, at the run's corner.
+
+1. Block run: the oscillator's tuning at this corner (bench_osc.frequencies) picks the band
+   whose 7.75 GHz control voltage lies nearest mid-range, and that voltage.
+2. Open-loop passes (sampler loop and FLL off, control held by its preset): the whole core
+   at two control voltages gives the exact lock value, then one pass at that value gives the
+   times of the oscillator's crossings, of the divider's edges and the delays of the
+   reference buffer.
+3. The closed-loop transient: the same preset, the reference placed 20 ps off the lock phase
+   of the oscillator edge whose divider edge is nearest to it, the FLL on with its wide dead
+   zone. Every figure comes from this run at this corner:
+   locked_cycles  reference cycles at the end with 31 output cycles, a phase error within
+                  1 ps of the window's mean, and the FLL idle (FLLACT low)
+   spe_ps         |mean phase error| over the locked window (the last 32 cycles if shorter)
+   spur_dbc       largest 250 MHz sideband of CLK_OUT over that window
+   power_mw       mean supply power over that window (core, buffer, corrector and load)
+"""
+from pathlib import Path
+
+import numpy as np
+
+from autssp import measure
+from autssp.bench_osc import frequencies
+from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, run, wrdata
+
+F_REF = 250e6
+T_REF = 1 / F_REF
+N_DIV = 31
+F_OUT = N_DIV * F_REF
+OFFSET = 20e-12          # the reference's preset phase error
+T_STOP = 300e-9          # one transient: settling, then the locked window
+T_MAX = 2e-12            # largest time step (about 65 a cycle at 7.75 GHz)
+T_FIRST = 6e-9           # first reference edge: the ring and the bias have settled
+PASS1_STOP = 16e-9
+LOCK_TOL = 1e-12
+MIN_WINDOW = 32
+LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
+# Internal nets read from the core
+PROBES = ("xcore.smp", "xcore.cks", "xcore.vctrl", "xcore.div", "xcore.refd",
+          "clk_out", "xcore.fllact")
+
+
+def _params(c, band, vc0, tref0, ssen, fllen, tstop):
+    bits = [(band >> k) & 1 for k in range(6)]
+    lines = [f".param b{k}={b}" for k, b in enumerate(bits)]
+    lines += [f".param vc0={vc0:.6f} tref0={tref0:.6e} ssen={ssen} fllen={fllen}"]
+    return "\n".join(lines) + "\n"
+
+
+def _ic(vc0):
+    # The control voltage and the filter's C1 node start at the preset; the ring gets a kick.
+    return (f".ic v(xcore.vctrl)={vc0:.6f} v(xcore.xlpf.nc1)={vc0:.6f} "
+            f"v(xcore.xvco.n1)=0\n")
+
+
+def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop):
+    body = (ROOT / "benches/loop.sp").read_text()
+    vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
+    control = (
+        ".control\n"
+        f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
+        f"wrdata {name}.dat {vecs}\n"
+        "echo autssp_run_complete\n"
+        ".endc\n.end\n")
+    head = deck_head(c, f"autssp loop bench, pass {name}, corner {c.name}",
+                     [ROOT / "spice/mmd.sp", ROOT / "spice/autssp_core.sp",
+                      folder / "kitcells.sp"])
+    deck = head + _params(c, band, vc0, tref0, ssen, fllen, tstop) + body + _ic(vc0) + control
+    run(folder, name, deck)
+    t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
+    return t, dict(zip(PROBES + ("i(vdd)",), ys))
+
+
+def pick_band(c, folder):
+    """Band and control voltage for 7.75 GHz nearest mid-range, from the loaded oscillator.
+    Frequency falls as the code rises: bisect on the mid-range frequency, then read the
+    tuning of the two codes around 7.75 GHz."""
+    lo, hi = 0, 63                       # f(lo) >= F_OUT >= f(hi) at mid-range, if reachable
+    f_lo, f_hi = frequencies(c, folder, [(lo, 0.35), (hi, 0.35)])
+    if not f_lo >= F_OUT >= f_hi:
+        raise SimError(f"7.75 GHz lies outside the bands at mid-range: "
+                       f"{f_hi / 1e9:.3f}-{f_lo / 1e9:.3f} GHz")
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        (f_mid,) = frequencies(c, folder, [(mid, 0.35)])
+        lo, hi = (mid, hi) if f_mid >= F_OUT else (lo, mid)
+    vgrid = (0.20, 0.35, 0.50)
+    best = None
+    for band in (lo, hi):
+        f = frequencies(c, folder, [(band, v) for v in vgrid])
+        if not f[0] <= F_OUT <= f[-1]:
+            continue
+        v = float(np.interp(F_OUT, f, vgrid))
+        if best is None or abs(v - 0.35) < abs(best[1] - 0.35):
+            best = (band, v)
+    if best is None:
+        raise SimError("no band reaches 7.75 GHz within control 0.20-0.50 V")
+    return best
+
+
+def _freq(t, y, vdd, t0):
+    r = measure.crossings(t, y, vdd / 2, "rise")
+    r = r[r > t0]
+    if len(r) < 20:
+        raise SimError("the ring gave too few cycles in the open-loop pass")
+    return (len(r) - 1) / (r[-1] - r[0])
+
+
+def main(c):
+    folder = Path(c.dir)
+    kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
+    band, v_guess = pick_band(c, folder)
+
+    # Open loop at two control voltages: the exact lock value, by the measured slope.
+    dv = 0.01
+    fs = []
+    for k, v in enumerate((v_guess, v_guess + dv)):
+        t, w = _deck(c, folder, f"open{k}", band, v, T_FIRST, 0, 0, PASS1_STOP)
+        fs.append(_freq(t, w["xcore.smp"], c.vdd, T_FIRST))
+    kvco = (fs[1] - fs[0]) / dv
+    if kvco <= 0:
+        raise SimError(f"the oscillator's gain is not positive: {kvco:.3g} Hz/V")
+    v_lock = v_guess + (F_OUT - fs[0]) / kvco
+
+    # Open loop at the lock value: where the oscillator crosses, where the sampler samples.
+    t, w = _deck(c, folder, "open2", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
+    f_open = _freq(t, w["xcore.smp"], c.vdd, T_FIRST)
+    t_samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
+    t_samp = t_samp[t_samp > T_FIRST]
+    refd = measure.crossings(t, w["xcore.refd"], c.vdd / 2, "rise")
+    refd = refd[refd > T_FIRST]
+    div = measure.crossings(t, w["xcore.div"], c.vdd / 2, "rise")
+    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, "rise")
+    if len(t_samp) < 1 or len(refd) < 1 or len(div) < 2:
+        raise SimError("open-loop pass: no sampling edge, REFD edge or divider edges")
+    d_samp = t_samp[0] - T_FIRST          # reference source to the sampling edge
+    d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
+    # Candidate lock instants: rising crossings of the sampled node one reference period on.
+    cand = smp[(smp > T_FIRST + T_REF) & (smp < T_FIRST + 2 * T_REF)]
+    div_next = div[div > T_FIRST + T_REF - T_REF / 2][0]
+    if len(cand) == 0:
+        raise SimError("open-loop pass: no oscillator crossing to lock to")
+    # For each candidate, the reference edge that samples 20 ps late, and its REFD edge's
+    # distance from the divider edge: take the nearest, so the FLL's dead zone holds.
+    t_edge = cand + OFFSET - d_samp
+    k = int(np.argmin(np.abs(t_edge + d_refd - div_next)))
+    tref0 = float(t_edge[k] - T_REF)      # first reference edge one period earlier
+    pfd_skew = float(t_edge[k] + d_refd - div_next)
+
+    # The closed loop.
+    t, w = _deck(c, folder, "loop", band, v_lock, tref0, 1, 1, T_STOP)
+    samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
+    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, "rise")
+    out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
+    pe = measure.phase_errors(samp, smp)
+    counts = measure.cycles_between(samp, out)
+    flla = np.array([np.max(w["xcore.fllact"][(t >= a) & (t < b)], initial=0.0)
+                     for a, b in zip(samp[:-1], samp[1:])])
+    pe = pe[:-1]                               # one per whole reference period
+    ok = (np.asarray(counts) == N_DIV) & (flla < c.vdd / 2)
+    locked = locked_window(pe, ok, LOCK_TOL)
+    win = max(locked, MIN_WINDOW)
+    if win > len(pe):
+        raise SimError("the run is shorter than the locked window")
+    t0, t1 = samp[-win - 1], samp[-1]
+    sel = (t >= t0) & (t <= t1)
+    power = float(np.mean(-w["i(vdd)"][sel] * c.vdd))   # uniform enough at T_MAX steps
+    spur = measure.spur_dbc(t[sel], w["clk_out"][sel], F_OUT, F_REF)
+
+    emit("band_code", band)
+    emit("vctrl_lock_v", v_lock)
+    emit("kvco_ghz_per_v", kvco / 1e9)
+    emit("open_loop_ghz", f_open / 1e9)
+    emit("pfd_skew_ps", pfd_skew * 1e12)
+    emit("pe_first_ps", pe[0] * 1e12)
+    emit("locked_cycles", locked)
+    emit("spe_ps", abs(float(np.mean(pe[-win:]))) * 1e12)
+    emit("spur_dbc", spur)
+    emit("power_mw", power * 1e3)
+
+
+def locked_window(pe, ok, tol):
+    """Reference cycles at the end of the run that all hold `ok` and a phase error within
+    `tol` of the mean over those cycles: the longest such run of final cycles."""
+    pe = np.asarray(pe, dtype=float)
+    ok = np.asarray(ok, dtype=bool)
+    if pe.shape != ok.shape or pe.ndim != 1:
+        raise ValueError("phase errors and flags differ in shape")
+    best = 0
+    for n in range(1, len(pe) + 1):
+        if not ok[-n]:
+            break
+        tail = pe[-n:]
+        if np.all(np.abs(tail - tail.mean()) <= tol):
+            best = n
+    return best

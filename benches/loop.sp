@@ -1,0 +1,44 @@
+* autssp loop bench: the core on transistors at N = 31 (7.75 GHz) from a preset band and
+* control voltage, the reference fed through its stated source impedance.
+* autssp/bench_loop.py puts the corner's header, the leaf cells, mmd.sp, autssp_core.sp and
+* the kit's load cells before these lines and sets the .param values below each pass.
+
+* ---- controls (the logic is not in this run: its register values as bench levels) ----
+* band code, divide ratio N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 (31: all ones)
+Vb0 B0 0 {b0*vdd}
+Vb1 B1 0 {b1*vdd}
+Vb2 B2 0 {b2*vdd}
+Vb3 B3 0 {b3*vdd}
+Vb4 B4 0 {b4*vdd}
+Vb5 B5 0 {b5*vdd}
+Vp0 P0 0 {vdd}
+Vp1 P1 0 {vdd}
+Vp2 P2 0 {vdd}
+Vp3 P3 0 {vdd}
+* filter precharge off, FLL on with its wide dead zone, sampler loop on or off by pass
+Vhold  HOLD  0 0
+Vholdb HOLDB 0 {vdd}
+Vfllen FLLEN 0 {fllen*vdd}
+Vdzw   DZW   0 {vdd}
+Vssen  SSEN  0 {ssen*vdd}
+Vfllclr FLLCLR 0 0
+Vdccen DCCEN 0 {vdd}
+
+* ---- supply: the core and its load share it, so the power includes buffer and load ----
+Vdd VDD 0 {vdd}
+
+* ---- reference: 0 to vdd, 30 ps edges (10-90%: 37.5 ps 0-100%), 1 kOhm, 5 fF of route ----
+Vrefsrc REFSRC 0 PULSE(0 {vdd} {tref0} 37.5p 37.5p {2n-37.5p} 4n)
+Rsrc REFSRC REF_IN 1k
+Croute REF_IN 0 {5f*cscale}
+
+Xcore VDD 0 REF_IN CLK_OUT B0 B1 B2 B3 B4 B5 P0 P1 P2 P3 HOLD HOLDB FLLEN DZW SSEN FLLCLR
++ DCCEN FLLACT autssp_core
+
+* ---- load: the lane's clock driver stand-in: 3 fF of route, INVx3, INVx8, 10 fF ----
+Cclk CLK_OUT 0 {3f*wireload*cscale}
+Xld1 0 VDD CLK_OUT LD1 INVx3_ASAP7_75t_L
+Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
+Cld LD2 0 {10f*cscale}
+
+.options method=trap

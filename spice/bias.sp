@@ -1,0 +1,35 @@
+* bias: autssp constant-gm reference with start-up, VREF = vdd/2 and the preset VMID.
+* Ports: VDD VSS NB PB VREF VMID
+.subckt bias VDD VSS NB PB VREF VMID
+* ---- constant-gm core: Nn1 (K I) and Nn2 (I) of equal size, K = 4 set by the PMOS pair ----
+* Branch A copies the pump's stack: Npa (mirror of PB, like Nsrc) sees the same Vsd as Nsrc
+* through Nra (gate VREF, like Nupo) and Nn1 (NB diode, like Nsnk) the same Vds as Nsnk
+* through Nrn (gate VREF, like Ndno), so Iup / Idn does not carry the L=1u devices' output
+* conductance at two different drain voltages.
+Npa NA PB VDD VDD pmos_lvt L=2u nfin=160 ; K I = 20 uA, half of Nsrc at its L; 16000 fin-lengths, sigma 0.24 mV
+Nra NB VREF NA VDD pmos_lvt L=40n nfin=64 ; replica of Nupo at its current density (half): NA ~ UPX
+Nrn NB VREF ND VSS nmos_lvt L=40n nfin=144 ; replica of Ndno at its current density (half): ND ~ DNX; sigma 1.8 mV
+Nn1 ND NB VSS VSS nmos_lvt L=2u nfin=160 ; NB at K I = 20 uA, half of Nsnk at its L; 16000 fin-lengths, sigma 0.24 mV
+Npb PB PB VDD VDD pmos_lvt L=2u nfin=40 ; PB diode at I = Npa / 4 (K = 4)
+Nn2 PB NB RS VSS nmos_lvt L=2u nfin=160 ; same size as Nn1 at I: n Ut ln4 across R1
+R1 RS VSS {10k*rscale}
+Cw_NA NA VSS {0.15f*wireload*cscale}
+Cw_ND ND VSS {0.15f*wireload*cscale}
+Cw_RS RS VSS {0.15f*wireload*cscale}
+* ---- start-up ----
+Nsu1 SU VSS VDD VDD pmos_lvt L=4u nfin=1 ; weak pull-up of SU
+Nsu2 SU NB VSS VSS nmos_lvt L=100n nfin=2 ; NB running pulls SU low
+Nsu3 PB SU NB VSS nmos_lvt L=100n nfin=1 ; SU high: current from PB into NB starts the core
+Cw_SU SU VSS {0.15f*wireload*cscale}
+* ---- VREF = vdd/2 ----
+R2 VDD VREF {50k*rscale}
+R3 VREF VIN {37.5k*rscale}
+R4 VIN VSS {12.5k*rscale}
+C1 VREF VSS {2p*cscale}
+Cw_VIN VIN VSS {0.15f*wireload*cscale}
+* ---- VMID: PMOS flipped voltage follower, VMID = VIN + Vsg(Nfv1) ----
+Nfv1 FX VIN VMID VDD pmos_lvt L=20n nfin=24 ; follower at Ib
+Nfv2 VMID FX VDD VDD pmos_lvt L=20n nfin=8 ; shunt device: sources the precharge current
+Nfv3 FX NB VSS VSS nmos_lvt L=1u nfin=40 ; Ib = 10 uA
+Cw_FX FX VSS {0.15f*wireload*cscale}
+.ends bias

@@ -1,0 +1,92 @@
+* dzpump: autssp frequency-locked helper, dead-zone charge pump with an activity flag
+*
+* Dead zone: each of UP and DN charges a delay node (xu, xd) that is precharged high while
+* the input is low and discharged while it is high; the pump switch is enabled once the node
+* has fallen past an inverter threshold, and released as soon as the input falls (the node
+* precharges in a few ps). A pulse shorter than the discharge time does nothing; a longer one
+* drives the pump for about (width - dead zone).
+*   DZW low : a fast leg (plain switch) discharges the node: short dead zone, FLL acquires.
+*   DZW high: only the slow leg, an NB mirror, discharges it: ~1 ns, FLL idle in lock.
+* Pump: source from PB, sink from NB, L=1u like the bias convention (0.25 uA per fin),
+* 280 fins each for 70 uA, no reference branch of its own (no static current).
+* Output switches are two in series on each side; while off, their middle node is clamped to
+* the far rail (pm to VSS, nm to VDD), so the outer switch sits at a reverse gate bias of
+* vdd-VCTRL (source) or VCTRL (sink): the off leakage into VCTRL is cut by decades at 125 C.
+* FLLEN low: the delay nodes are held high and their discharge foot is off: pump off.
+* FLLACT: set-dominant latch, fa = NOR(ENUP, ENDN, fb), fb = NOR(FLLCLR, fa), FLLACT = not fa:
+* set while either pump switch is on, cleared by FLLCLR high unless a set is on at that time.
+.subckt dzpump VDD VSS UP DN FLLEN DZW FLLCLR NB PB VCTRL FLLACT
+* ---- dead-zone width select
+Ndzp dzb DZW VDD VDD pmos_lvt L=20n nfin=1 ; DZW inverter, static
+Ndzn dzb DZW VSS VSS nmos_lvt L=20n nfin=1 ; DZW inverter, static
+* ---- UP delay node
+Npu  xu  UP    VDD VDD pmos_lvt L=20n nfin=2 ; precharge: restores xu within ps of UP falling
+Nku  xu  FLLEN VDD VDD pmos_lvt L=20n nfin=1 ; holds xu high while the FLL is disabled
+Nxu  xu  UP    su  VSS nmos_lvt L=20n nfin=2 ; evaluate while UP is high
+Nfu  su  dzb   fo  VSS nmos_lvt L=20n nfin=1 ; fast leg (DZW low): sets the short dead zone
+Nsu  su  NB    fo  VSS nmos_lvt L=1u nfin=6 ; slow leg, 1.5 uA: 4 fF over vdd/2 in ~1 ns
+Cxu  xu  VSS {4f*cscale} ; delay capacitance: sets both dead zones with the legs' currents
+* ---- DN delay node (same sizes)
+Npd  xd  DN    VDD VDD pmos_lvt L=20n nfin=2 ; as Npu
+Nkd  xd  FLLEN VDD VDD pmos_lvt L=20n nfin=1 ; as Nku
+Nxd  xd  DN    sd  VSS nmos_lvt L=20n nfin=2 ; as Nxu
+Nfd  sd  dzb   fo  VSS nmos_lvt L=20n nfin=1 ; as Nfu
+Nsd  sd  NB    fo  VSS nmos_lvt L=1u nfin=6 ; as Nsu
+Cxd  xd  VSS {4f*cscale} ; as Cxu
+Nft  fo  FLLEN VSS VSS nmos_lvt L=20n nfin=4 ; shared foot: FLLEN low stops both discharges
+* ---- switch drivers
+Neu1 enu  xu  VDD VDD pmos_lvt L=20n nfin=1 ; ENUP = not xu
+Neu2 enu  xu  VSS VSS nmos_lvt L=20n nfin=1 ; ENUP = not xu
+Neu3 enub enu VDD VDD pmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
+Neu4 enub enu VSS VSS nmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
+Ned1 endn  xd  VDD VDD pmos_lvt L=20n nfin=2 ; ENDN = not xd, drives the NMOS switch gates
+Ned2 endn  xd  VSS VSS nmos_lvt L=20n nfin=2 ; ENDN = not xd
+* ---- pump: each side mirrors a small bias device into a local diode with gain 17.5, so the
+* switching output devices never kick NB or PB (their channel charge changes with the drain)
+Nrp  gn   PB   VDD VDD pmos_lvt L=1u nfin=16 ; 16 fins x 0.25 uA = 4 uA reference, drain steady
+Nrn  gn   gn   VSS VSS nmos_lvt L=100n nfin=4 ; local sink diode, 1 uA per fin
+Nsnk ns   gn   VSS VSS nmos_lvt L=100n nfin=70 ; x17.5 of the diode: 70 uA sink
+Nsn1 nm   endn ns  VSS nmos_lvt L=20n nfin=24 ; sink switch: ~20 mV drop at 70 uA
+Nsn2 VCTRL endn nm VSS nmos_lvt L=20n nfin=24 ; outer switch: gate 0, source VCTRL, nm at vdd when off
+Ncn  nm   endn VDD VDD pmos_lvt L=20n nfin=1 ; off: lifts nm to vdd, outer switch Vgs = -VCTRL: leakage cut
+Nqn  gp   NB   VSS VSS nmos_lvt L=1u nfin=16 ; 16 fins x 0.25 uA = 4 uA reference, drain steady
+Nqp  gp   gp   VDD VDD pmos_lvt L=100n nfin=4 ; local source diode, 1 uA per fin
+Nsrc ps   gp   VDD VDD pmos_lvt L=100n nfin=70 ; x17.5 of the diode: 70 uA source
+Nsp1 pm   enub ps  VDD pmos_lvt L=20n nfin=24 ; source switch: ~20 mV drop at 70 uA
+Nsp2 VCTRL enub pm VDD pmos_lvt L=40n nfin=32 ; outer switch: gate vdd, source VCTRL, pm at 0 when off
+Ncp  pm   enub VSS VSS nmos_lvt L=20n nfin=1 ; off: pulls pm to 0, outer switch Vgs = vdd-VCTRL: leakage cut
+* ---- FLLACT latch (set dominant)
+Nla1 la1  enu  VDD VDD pmos_lvt L=20n nfin=1 ; NOR3 pull-up stack
+Nla2 la2  endn  la1 VDD pmos_lvt L=20n nfin=1 ; NOR3 pull-up stack
+Nla3 fa   fb   la2 VDD pmos_lvt L=20n nfin=1 ; NOR3 pull-up stack
+Nla4 fa   enu  VSS VSS nmos_lvt L=20n nfin=1 ; set by the up switch enable
+Nla5 fa   endn  VSS VSS nmos_lvt L=20n nfin=1 ; set by the down switch enable
+Nla6 fa   fb   VSS VSS nmos_lvt L=20n nfin=1 ; latch feedback
+Nlb1 lb1  FLLCLR VDD VDD pmos_lvt L=20n nfin=1 ; NOR2 pull-up stack
+Nlb2 fb   fa   lb1 VDD pmos_lvt L=20n nfin=1 ; NOR2 pull-up stack
+Nlb3 fb   FLLCLR VSS VSS nmos_lvt L=20n nfin=1 ; clear
+Nlb4 fb   fa   VSS VSS nmos_lvt L=20n nfin=1 ; latch feedback
+Nlo1 FLLACT fa VDD VDD pmos_lvt L=20n nfin=1 ; output to the logic (kit-cell input)
+Nlo2 FLLACT fa VSS VSS nmos_lvt L=20n nfin=1 ; output to the logic
+* ---- wire load of every local net
+Cw_dzb dzb VSS {0.15f*wireload*cscale}
+Cw_xu xu VSS {0.15f*wireload*cscale}
+Cw_su su VSS {0.15f*wireload*cscale}
+Cw_xd xd VSS {0.15f*wireload*cscale}
+Cw_sd sd VSS {0.15f*wireload*cscale}
+Cw_fo fo VSS {0.15f*wireload*cscale}
+Cw_enu enu VSS {0.15f*wireload*cscale}
+Cw_enub enub VSS {0.15f*wireload*cscale}
+Cw_end endn VSS {0.15f*wireload*cscale}
+Cw_gn gn VSS {0.15f*wireload*cscale}
+Cw_gp gp VSS {0.15f*wireload*cscale}
+Cw_ps ps VSS {0.15f*wireload*cscale}
+Cw_pm pm VSS {0.15f*wireload*cscale}
+Cw_nm nm VSS {0.15f*wireload*cscale}
+Cw_ns ns VSS {0.15f*wireload*cscale}
+Cw_la1 la1 VSS {0.15f*wireload*cscale}
+Cw_la2 la2 VSS {0.15f*wireload*cscale}
+Cw_fa fa VSS {0.15f*wireload*cscale}
+Cw_lb1 lb1 VSS {0.15f*wireload*cscale}
+Cw_fb fb VSS {0.15f*wireload*cscale}
+.ends dzpump

@@ -1,0 +1,8 @@
+# Ports: changes from the plan
+
+The blocks keep the plan's ports, in its order, except where this page says otherwise.
+
+| cell | plan | here | reason |
+|---|---|---|---|
+| refbuf | VDD VSS REF_IN CKS CKSB PULSE REFD | VDD VSS REF_IN SSEN CKS CKSB PULSE REFD | SSEN (the logic's sampler-loop enable) must stop the pump: the plan names the signal but gives no block a port for it. refbuf gates PULSE with it, so UPEN and DNEN stay low while the FLL acquires alone. |
+| autssp_core | (all blocks) | VDD VSS REF_IN CLK_OUT B0..B5 P0..P3 HOLD HOLDB FLLEN DZW SSEN FLLCLR DCCEN FLLACT | the parent's ports are the logic's controls and the flag it reads; HOLDB is the complement that the lpf's T-switch needs. |
