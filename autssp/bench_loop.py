@@ -35,6 +35,9 @@ PASS1_STOP = 16e-9
 LOCK_TOL = 1e-12
 MIN_WINDOW = 32
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
+# The pump raises VCTRL while VSAM is above VREF and the oscillator speeds up with VCTRL,
+# so the loop is stable where the sampled node falls through vdd/2: it locks on that slope.
+LOCK_EDGE = "fall"
 # Internal nets read from the core
 PROBES = ("xcore.smp", "xcore.cks", "xcore.vctrl", "xcore.div", "xcore.refd",
           "clk_out", "xcore.fllact")
@@ -49,7 +52,7 @@ def _params(c, band, vc0, tref0, ssen, fllen, tstop):
 
 def _ic(vc0):
     # The control voltage and the filter's C1 node start at the preset; the ring gets a kick.
-    return (f".ic v(xcore.vctrl)={vc0:.6f} v(xcore.xlpf.nc1)={vc0:.6f} "
+    return (f".ic v(xcore.vctrl)={vc0:.6f} v(xcore.xlpf.vc1)={vc0:.6f} "
             f"v(xcore.xvco.n1)=0\n")
 
 
@@ -130,12 +133,12 @@ def main(c):
     refd = measure.crossings(t, w["xcore.refd"], c.vdd / 2, "rise")
     refd = refd[refd > T_FIRST]
     div = measure.crossings(t, w["xcore.div"], c.vdd / 2, "rise")
-    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, "rise")
+    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
     if len(t_samp) < 1 or len(refd) < 1 or len(div) < 2:
         raise SimError("open-loop pass: no sampling edge, REFD edge or divider edges")
     d_samp = t_samp[0] - T_FIRST          # reference source to the sampling edge
     d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
-    # Candidate lock instants: rising crossings of the sampled node one reference period on.
+    # Candidate lock instants: crossings on the locking slope of the sampled node one reference period on.
     cand = smp[(smp > T_FIRST + T_REF) & (smp < T_FIRST + 2 * T_REF)]
     div_next = div[div > T_FIRST + T_REF - T_REF / 2][0]
     if len(cand) == 0:
@@ -150,15 +153,15 @@ def main(c):
     # The closed loop.
     t, w = _deck(c, folder, "loop", band, v_lock, tref0, 1, 1, T_STOP)
     samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
-    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, "rise")
+    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
     out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
     pe = measure.phase_errors(samp, smp)
-    counts = measure.cycles_between(samp, out)
+    counts = measure.cycles_nearest(samp, out)
     flla = np.array([np.max(w["xcore.fllact"][(t >= a) & (t < b)], initial=0.0)
                      for a, b in zip(samp[:-1], samp[1:])])
     pe = pe[:-1]                               # one per whole reference period
     ok = (np.asarray(counts) == N_DIV) & (flla < c.vdd / 2)
-    locked = locked_window(pe, ok, LOCK_TOL)
+    locked = measure.locked_window(pe, ok, LOCK_TOL)
     win = max(locked, MIN_WINDOW)
     if win > len(pe):
         raise SimError("the run is shorter than the locked window")
@@ -178,19 +181,3 @@ def main(c):
     emit("spur_dbc", spur)
     emit("power_mw", power * 1e3)
 
-
-def locked_window(pe, ok, tol):
-    """Reference cycles at the end of the run that all hold `ok` and a phase error within
-    `tol` of the mean over those cycles: the longest such run of final cycles."""
-    pe = np.asarray(pe, dtype=float)
-    ok = np.asarray(ok, dtype=bool)
-    if pe.shape != ok.shape or pe.ndim != 1:
-        raise ValueError("phase errors and flags differ in shape")
-    best = 0
-    for n in range(1, len(pe) + 1):
-        if not ok[-n]:
-            break
-        tail = pe[-n:]
-        if np.all(np.abs(tail - tail.mean()) <= tol):
-            best = n
-    return best

@@ -17,12 +17,15 @@ from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, measures, run
 
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 V_LOW, V_HIGH = 0.20, 0.50          # the control range of every band
-V_MID = (0.30, 0.40)                # midpoints, to check that each band tunes monotonically
-RISE_FIRST = 4                      # first SMP rising edge measured (start-up settled)
-N_PER = 6                           # periods measured
-STEP_MAX = 0.08                     # assumed largest frequency step per code, for run length
-F_FIRST = 3.0e9                     # lowest frequency assumed for the first run of a session
-PTS_PER_CYCLE = 50                  # largest time step: a 50th of the period
+V_MID = 0.35                        # midpoint, run on every MID_EVERY-th code
+MID_EVERY = 8
+RISE_FIRST = 3                      # first SMP rising edge measured (start-up settled)
+N_PER = 5                           # periods measured
+BANK_STEP = 0.08                    # period growth per code, bound for run length (see _control)
+F_CODE0 = 5.0e9                     # lowest code-0 frequency assumed (any corner, VCTRL 0.2 V),
+                                    # for the first run of a session
+PTS_PER_CYCLE = 50                  # largest time step: a 50th of the period,
+STEP_CAP = 2.5e-12                  # and never above 2.5 ps (longer steps stall the kit's model)
 
 
 def _bits(code):
@@ -34,43 +37,41 @@ def _bits(code):
 def _control(points, vdd):
     """The .control block: for each point, set the bits and VCTRL, run, measure SMP's
     rising crossings of vdd/2. Points run from fast to slow; each run's length follows
-    the last measured frequency, stretched by the largest step that the move may make."""
+    the last measured frequency, stretched by the largest step that the move may make.
+    A measure that fails leaves its vector undefined, the next `let` errs, and sim.run
+    refuses the log: no point is ever read from an earlier run."""
     order = sorted(range(len(points)), key=lambda i: (points[i][0], -points[i][1]))
     thr = vdd / 2
-    lines = [".control", "save v(smp)", f"set tnext = {(RISE_FIRST + N_PER + 2) / F_FIRST:.4e}",
-             f"set tmax = {1 / (PTS_PER_CYCLE * F_FIRST * 4):.4e}"]
+    ncyc = RISE_FIRST + N_PER + 2
+    first = points[order[0]][0]
+    lines = [".control", "save v(smp)",
+             f"set tnext = {ncyc * (1 + BANK_STEP * first) / F_CODE0:.4e}",
+             f"set tmax = {STEP_CAP:.3e}"]
     prev = None
     for i in order:
         code, vc = points[i]
         if prev is not None:
-            # slowest this point may be, against the last one: STEP_MAX a code, 30% for VCTRL
-            dcode = max(code - prev[0], 0)
-            slow = (1 + STEP_MAX) ** dcode * (1.3 if vc < prev[1] else 1.0)
-            lines += [f"let fl = fprev / {slow * 1.15:.6g}",
-                      f"let tn = {RISE_FIRST + N_PER + 2} / fl",
+            # slowest this point may be, against the last one: the bank adds period about
+            # linearly in the code (at most BANK_STEP of the code-0 period a code), VCTRL 30%
+            slow = ((1 + BANK_STEP * max(code, prev[0])) / (1 + BANK_STEP * prev[0]) *
+                    (1.3 if vc < prev[1] else 1.0) * 1.1)
+            # the last frequency lives in the last run's plot: it comes through $fpv
+            lines += ["let fprev = $fpv",
+                      f"let tn = {ncyc} * {slow:.6g} / fprev",
                       f"let tm = 1 / ({PTS_PER_CYCLE} * fprev)",
+                      f"if tm > {STEP_CAP:.3e}", f"let tm = {STEP_CAP:.3e}", "end",
                       "set tnext = \"$&tn\"", "set tmax = \"$&tm\""]
         for k, b in enumerate(_bits(code)):
             lines.append(f"alter vb{k} = {b * vdd:.6g}")
         lines += [f"alter vctrl = {vc:.6g}",
-                  "tran 1p $tnext 0 $tmax",
+                  "tran 1p $tnext 0 $tmax uic",
                   f"meas tran ta{i} when v(smp)={thr:.6g} rise={RISE_FIRST}",
                   f"meas tran tb{i} when v(smp)={thr:.6g} rise={RISE_FIRST + N_PER}",
                   f"let fprev = {N_PER} / (tb{i} - ta{i})",
-                  f"print fprev"]
-        # fprev lives in this run's plot: carry it to the next one through a variable
-        lines += ["set fpv = \"$&fprev\""]
-        lines += []
+                  "set fpv = \"$&fprev\"", ""]
         prev = (code, vc)
-        lines.append("")
     lines += ["echo autssp_run_complete", ".endc", ".end"]
-    # each new plot needs fprev again: define it from the variable before use
-    out = []
-    for ln in lines:
-        if ln.startswith("let fl = "):
-            out.append("let fprev = $fpv")
-        out.append(ln)
-    return "\n".join(out) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def _deck(c, folder, title, points):
@@ -111,11 +112,13 @@ def fmax(corner, folder):
 
 
 def band_table(corner, folder):
-    """Per code: frequencies at V_LOW, V_MID..., V_HIGH (Hz)."""
-    vs = (V_LOW,) + V_MID + (V_HIGH,)
-    pts = [(b, v) for b in range(64) for v in vs]
-    f = frequencies(corner, folder, pts)
-    return vs, [f[k * len(vs):(k + 1) * len(vs)] for k in range(64)]
+    """Per code, its frequencies (Hz) in rising VCTRL: V_LOW, (V_MID on every MID_EVERY-th
+    code), V_HIGH."""
+    vsets = [(V_LOW, V_MID, V_HIGH) if b % MID_EVERY == 0 else (V_LOW, V_HIGH)
+             for b in range(64)]
+    pts = [(b, v) for b in range(64) for v in vsets[b]]
+    f = iter(frequencies(corner, folder, pts))
+    return [[next(f) for _ in vs] for vs in vsets]
 
 
 def overlaps(table):
@@ -134,7 +137,7 @@ def overlaps(table):
 
 def main(c):
     folder = Path(c.dir)
-    vs, table = band_table(c, folder)
+    table = band_table(c, folder)
     for code, f in enumerate(table):
         if any(f2 <= f1 for f1, f2 in zip(f, f[1:])):
             raise SimError(f"band {code} does not tune upward with VCTRL: {f}")

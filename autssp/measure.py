@@ -246,6 +246,44 @@ def cycles_between(ref_edges, out_edges):
     return np.searchsorted(o, r[1:], "left") - np.searchsorted(o, r[:-1], "left")
 
 
+def cycles_nearest(ref_edges, out_edges):
+    """Output cycles in each reference period, as the difference of the indices of the
+    output edges nearest to successive reference edges: an int array one shorter than
+    ref_edges. Unlike cycles_between, it does not flip between N-1 and N+1 when an output
+    edge sits on a reference edge (as it does in a locked loop). Both lists increasing;
+    every reference edge must lie within the output edges' span."""
+    r = _series(ref_edges, "ref_edges", min_len=2)
+    o = _series(out_edges, "out_edges", min_len=2)
+    _increasing(r, "ref_edges", strict=True)
+    _increasing(o, "out_edges", strict=True)
+    if r[0] < o[0] or r[-1] > o[-1]:
+        raise ValueError("a reference edge lies outside the output edges' span")
+    k = np.clip(np.searchsorted(o, r), 1, o.size - 1)
+    nearest = np.where(np.abs(o[k - 1] - r) <= np.abs(o[k] - r), k - 1, k)
+    return np.diff(nearest)
+
+
+def locked_window(errors, ok, tol):
+    """Reference cycles at the end of a run that each hold `ok` and an error within `tol`
+    of the mean over those cycles: the length of the longest such run of final cycles
+    (0 if the last cycle fails)."""
+    e = _series(errors, "errors", min_len=1)
+    f = np.asarray(ok)
+    if f.dtype != bool or f.shape != e.shape:
+        raise ValueError("ok must be booleans, one per error")
+    tol = _scalar(tol, "tol")
+    if tol <= 0:
+        raise ValueError("tol must be positive")
+    best = 0
+    for n in range(1, e.size + 1):
+        if not f[-n]:
+            break
+        tail = e[-n:]
+        if np.all(np.abs(tail - tail.mean()) <= tol):
+            best = n
+    return best
+
+
 def mismatch_pct(iup, idn):
     """Pump mismatch in percent: 100 * max over the points of |iup - idn| / ((iup + idn)/2).
 

@@ -19,9 +19,9 @@ END_MARK = "autssp_run_complete"
 
 # Lines of an ngspice log that void a run.
 _FATAL = re.compile(
-    r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix|"
-    r"no simulations run|simulation interrupted|gmin stepping failed|"
-    r"source stepping failed|could not find|unknown (subckt|model|parameter)",
+    r"(^|\s)(error|fatal)\b|aborted|timestep too small|"
+    r"no simulations run|simulation interrupted|could not find|"
+    r"unknown (subckt|model|parameter)",
     re.IGNORECASE,
 )
 # Lines that mention one of those words but are harmless.

@@ -35,3 +35,7 @@ Cld LD2 0 {10f*cscale}
 * start-up kick: node n1 of the ring held low for the operating point, then released
 .ic v(xvco.n1)=0
 .options method=trap
+* 10 GOhm from every node to ground (70 pA at vdd: nothing here leaks-sensitive) gives the
+* bank's floating capacitor plates a DC path; without it, trap stopped with "timestep too
+* small" at node xvco.n2 at 2.5 ps steps (docs/notes/vco-bench-timestep.md)
+.options rshunt=1e10

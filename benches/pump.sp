@@ -1,16 +1,23 @@
-* autssp pump bench: bias + sscp with sscpcomp (copy 1) and without it (copy 2), DC sweeps
-* of the control voltage from 0.20 to 0.50 V, each path enabled alone and fully steered.
+* autssp pump bench: bias + sscp with sscpcomp (copy 1) and without it (copy 2), each path
+* enabled alone and fully steered, the control voltage swept slowly from 0.20 to 0.50 V.
 * autssp/bench_pump.py puts the corner's header and the cells (with or without mismatch)
-* before these lines and fills @VDD@, @UP@ and @DN@. Both copies share the same drawn
-* mismatch (one subcircuit definition each), so they differ by the compensator alone.
+* before these lines and fills @VDD@ and @OUT@. Both copies share the same drawn mismatch
+* (one subcircuit definition each), so they differ by the compensator alone.
+*
+* One transient from a supply ramp from 0 (no operating point: the bias must start by
+* itself), then quasi-static sweeps: ramps of 0.3 V in 2 us, so that the displacement
+* current into the control node (~0.1 pF x 0.15 V/us, ~15 nA) stays below 0.05% of 40 uA.
+*   0 - 0.1 us   supply ramp 0 -> vdd; 0 - 1 us settle, VCTRL at 0.20 V
+*   1 - 3 us     up path alone (UPEN high, DNEN low, VSAM at vdd): VCTRL 0.20 -> 0.50 V
+*   3 - 4 us     switch to the down path (DNEN high, UPEN low, VSAM at 0), settle
+*   4 - 6 us     down path alone: VCTRL 0.50 -> 0.20 V
 
-Vdd   VDD  0 {vdd}
-* up path alone: UPEN high, DNEN low, VSAM at vdd steers the whole up current to VCTRL
-Vsam  VSAM 0 {vdd}
-Vupen UPEN 0 {vdd}
-Vdnen DNEN 0 0
+Vdd   VDD  0 PWL(0 0 100n @VDD@)
+Vsam  VSAM 0 PWL(0 0 100n @VDD@ 3.0u @VDD@ 3.05u 0)
+Vupen UPEN 0 PWL(0 0 100n @VDD@ 3.0u @VDD@ 3.05u 0)
+Vdnen DNEN 0 PWL(0 0 3.0u 0 3.05u @VDD@)
 * the control voltage, and one 0 V sense source into each copy's VCTRL
-Vct VCT 0 0.35
+Vct VCT 0 PWL(0 0 100n 0.2 1u 0.2 3u 0.5 4u 0.5 6u 0.2)
 Vs1 VCT VC1 0
 Vs2 VCT VC2 0
 
@@ -22,20 +29,18 @@ Xc1 VDD 0 VC1 NB1 PB1 UPX1 DNX1 sscpcomp
 Xb2 VDD 0 NB2 PB2 VREF2 VMID2 bias
 Xp2 VDD 0 VSAM VREF2 UPEN DNEN VC2 NB2 PB2 UPX2 DNX2 sscp
 
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
-* Iup: current that each pump pushes into VCTRL
-dc Vct 0.20 0.50 0.01
-let iup1 = -i(vs1)
-let iup2 = -i(vs2)
-wrdata @UP@ iup1 iup2
-* Idn: down path alone (DNEN high, UPEN low), VSAM at 0 steers it all from VCTRL
-alter vsam = 0
-alter vupen = 0
-alter vdnen = @VDD@
-dc Vct 0.20 0.50 0.01
-let idn1 = i(vs1)
-let idn2 = i(vs2)
-wrdata @DN@ idn1 idn2
+save v(vct) i(vs1) i(vs2) v(nb1) v(pb1) v(vref1) v(nb2) v(pb2)
+tran 2n 6u 0 5n uic
+* current that each pump pushes into its VCTRL (up: positive; down: negative)
+let ip1 = -i(vs1)
+let ip2 = -i(vs2)
+wrdata @OUT@ v(vct) ip1 ip2
+* the bias running before the sweeps (start-up from the supply ramp)
+meas tran nb_run find v(nb1) at=0.9u
+meas tran pb_run find v(pb1) at=0.9u
+meas tran vref_run find v(vref1) at=0.9u
 echo autssp_run_complete
 .endc
 .end

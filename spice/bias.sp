@@ -4,15 +4,17 @@
 * ---- constant-gm core: Nn1 (K I) and Nn2 (I) of equal size, K = 4 set by the PMOS pair ----
 * Branch A copies the pump's stack: Npa (mirror of PB, like Nsrc) sees the same Vsd as Nsrc
 * through Nra (gate VREF, like Nupo) and Nn1 (NB diode, like Nsnk) the same Vds as Nsnk
-* through Nrn (gate VREF, like Ndno), so Iup / Idn does not carry the L=1u devices' output
-* conductance at two different drain voltages.
+* through Nrn (gate VREF, like Ndno), so Iup / Idn does not carry the long devices' output
+* conductance at two different drain voltages (Nsrc sits near its knee at Vsd ~0.14 V).
+* A saturated L=1u consumer carries 0.24 uA/fin at NB and 0.26 uA/fin at PB (tt, R1 tuned);
+* PB is set for Npa at the pump's low Vsd, so a saturated PB consumer runs a little high.
 Npa NA PB VDD VDD pmos_lvt L=2u nfin=160 ; K I = 20 uA, half of Nsrc at its L; 16000 fin-lengths, sigma 0.24 mV
-Nra NB VREF NA VDD pmos_lvt L=40n nfin=64 ; replica of Nupo at its current density (half): NA ~ UPX
+Nra NB VREF NA VDD pmos_lvt L=40n nfin=192 ; replica of Nupo at half its current and size: NA ~ UPX; sigma 1.5 mV
 Nrn NB VREF ND VSS nmos_lvt L=40n nfin=144 ; replica of Ndno at its current density (half): ND ~ DNX; sigma 1.8 mV
 Nn1 ND NB VSS VSS nmos_lvt L=2u nfin=160 ; NB at K I = 20 uA, half of Nsnk at its L; 16000 fin-lengths, sigma 0.24 mV
 Npb PB PB VDD VDD pmos_lvt L=2u nfin=40 ; PB diode at I = Npa / 4 (K = 4)
 Nn2 PB NB RS VSS nmos_lvt L=2u nfin=160 ; same size as Nn1 at I: n Ut ln4 across R1
-R1 RS VSS {10k*rscale}
+R1 RS VSS {12.5k*rscale}
 Cw_NA NA VSS {0.15f*wireload*cscale}
 Cw_ND ND VSS {0.15f*wireload*cscale}
 Cw_RS RS VSS {0.15f*wireload*cscale}
@@ -28,8 +30,8 @@ R4 VIN VSS {12.5k*rscale}
 C1 VREF VSS {2p*cscale}
 Cw_VIN VIN VSS {0.15f*wireload*cscale}
 * ---- VMID: PMOS flipped voltage follower, VMID = VIN + Vsg(Nfv1) ----
-Nfv1 FX VIN VMID VDD pmos_lvt L=20n nfin=24 ; follower at Ib
-Nfv2 VMID FX VDD VDD pmos_lvt L=20n nfin=8 ; shunt device: sources the precharge current
-Nfv3 FX NB VSS VSS nmos_lvt L=1u nfin=40 ; Ib = 10 uA
+Nfv1 FX VIN VMID VDD pmos_lvt L=20n nfin=8 ; follower at Ib: VMID = VIN + Vsg, 0.34-0.41 V over corners
+Nfv2 VMID FX VDD VDD pmos_lvt L=20n nfin=1 ; shunt device: one fin keeps FX low enough for Nfv1 to saturate; sources the precharge current
+Nfv3 FX NB VSS VSS nmos_lvt L=1u nfin=40 ; Ib = 10 uA: sinking limit of VMID
 Cw_FX FX VSS {0.15f*wireload*cscale}
 .ends bias

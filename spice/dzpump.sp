@@ -7,8 +7,8 @@
 * drives the pump for about (width - dead zone).
 *   DZW low : a fast leg (plain switch) discharges the node: short dead zone, FLL acquires.
 *   DZW high: only the slow leg, an NB mirror, discharges it: ~1 ns, FLL idle in lock.
-* Pump: source from PB, sink from NB, L=1u like the bias convention (0.25 uA per fin),
-* 280 fins each for 70 uA, no reference branch of its own (no static current).
+* Pump: source from NB, sink from PB (each via an L=1u device, 0.25 uA per fin), mirrored
+* through a local diode with gain 8.75: 70 uA a side, 8 uA of static reference current a side.
 * Output switches are two in series on each side; while off, their middle node is clamped to
 * the far rail (pm to VSS, nm to VDD), so the outer switch sits at a reverse gate bias of
 * vdd-VCTRL (source) or VCTRL (sink): the off leakage into VCTRL is cut by decades at 125 C.
@@ -23,16 +23,16 @@ Ndzn dzb DZW VSS VSS nmos_lvt L=20n nfin=1 ; DZW inverter, static
 Npu  xu  UP    VDD VDD pmos_lvt L=20n nfin=2 ; precharge: restores xu within ps of UP falling
 Nku  xu  FLLEN VDD VDD pmos_lvt L=20n nfin=1 ; holds xu high while the FLL is disabled
 Nxu  xu  UP    su  VSS nmos_lvt L=20n nfin=2 ; evaluate while UP is high
-Nfu  su  dzb   fo  VSS nmos_lvt L=20n nfin=1 ; fast leg (DZW low): sets the short dead zone
-Nsu  su  NB    fo  VSS nmos_lvt L=1u nfin=6 ; slow leg, 1.5 uA: 4 fF over vdd/2 in ~1 ns
-Cxu  xu  VSS {4f*cscale} ; delay capacitance: sets both dead zones with the legs' currents
+Nfu  su  dzb   fo  VSS nmos_lvt L=20n nfin=2 ; fast leg (DZW low): ~50 ps tt, < 100 ps slow, > PFD min pulse at fast
+Nsu  su  NB    fo  VSS nmos_lvt L=1u nfin=4 ; slow leg, 1 uA: 3 fF + parasitics past the inverter threshold in ~1 ns
+Cxu  xu  VSS {3f*cscale} ; delay capacitance: sets both dead zones with the legs' currents
 * ---- DN delay node (same sizes)
 Npd  xd  DN    VDD VDD pmos_lvt L=20n nfin=2 ; as Npu
 Nkd  xd  FLLEN VDD VDD pmos_lvt L=20n nfin=1 ; as Nku
 Nxd  xd  DN    sd  VSS nmos_lvt L=20n nfin=2 ; as Nxu
-Nfd  sd  dzb   fo  VSS nmos_lvt L=20n nfin=1 ; as Nfu
-Nsd  sd  NB    fo  VSS nmos_lvt L=1u nfin=6 ; as Nsu
-Cxd  xd  VSS {4f*cscale} ; as Cxu
+Nfd  sd  dzb   fo  VSS nmos_lvt L=20n nfin=2 ; as Nfu
+Nsd  sd  NB    fo  VSS nmos_lvt L=1u nfin=4 ; as Nsu
+Cxd  xd  VSS {3f*cscale} ; as Cxu
 Nft  fo  FLLEN VSS VSS nmos_lvt L=20n nfin=4 ; shared foot: FLLEN low stops both discharges
 * ---- switch drivers
 Neu1 enu  xu  VDD VDD pmos_lvt L=20n nfin=1 ; ENUP = not xu
@@ -41,19 +41,19 @@ Neu3 enub enu VDD VDD pmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
 Neu4 enub enu VSS VSS nmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
 Ned1 endn  xd  VDD VDD pmos_lvt L=20n nfin=2 ; ENDN = not xd, drives the NMOS switch gates
 Ned2 endn  xd  VSS VSS nmos_lvt L=20n nfin=2 ; ENDN = not xd
-* ---- pump: each side mirrors a small bias device into a local diode with gain 17.5, so the
+* ---- pump: each side mirrors a small bias device into a local diode with gain 8.75, so the
 * switching output devices never kick NB or PB (their channel charge changes with the drain)
-Nrp  gn   PB   VDD VDD pmos_lvt L=1u nfin=16 ; 16 fins x 0.25 uA = 4 uA reference, drain steady
-Nrn  gn   gn   VSS VSS nmos_lvt L=100n nfin=4 ; local sink diode, 1 uA per fin
-Nsnk ns   gn   VSS VSS nmos_lvt L=100n nfin=70 ; x17.5 of the diode: 70 uA sink
-Nsn1 nm   endn ns  VSS nmos_lvt L=20n nfin=24 ; sink switch: ~20 mV drop at 70 uA
+Nrp  gn   PB   VDD VDD pmos_lvt L=1u nfin=32 ; 32 fins x 0.25 uA = 8 uA reference; its drain never moves: no kick on PB
+Nrn  gn   gn   VSS VSS nmos_lvt L=60n nfin=8 ; local sink diode; gain 8.75 and short L keep the gate kick of Nsnk small
+Nsnk ns   gn   VSS VSS nmos_lvt L=60n nfin=70 ; x8.75 of the diode: 70 uA sink
+Nsn1 nm   endn ns  VSS nmos_lvt L=20n nfin=24 ; inner sink switch, as Nsp1
 Nsn2 VCTRL endn nm VSS nmos_lvt L=20n nfin=24 ; outer switch: gate 0, source VCTRL, nm at vdd when off
 Ncn  nm   endn VDD VDD pmos_lvt L=20n nfin=1 ; off: lifts nm to vdd, outer switch Vgs = -VCTRL: leakage cut
-Nqn  gp   NB   VSS VSS nmos_lvt L=1u nfin=16 ; 16 fins x 0.25 uA = 4 uA reference, drain steady
-Nqp  gp   gp   VDD VDD pmos_lvt L=100n nfin=4 ; local source diode, 1 uA per fin
-Nsrc ps   gp   VDD VDD pmos_lvt L=100n nfin=70 ; x17.5 of the diode: 70 uA source
-Nsp1 pm   enub ps  VDD pmos_lvt L=20n nfin=24 ; source switch: ~20 mV drop at 70 uA
-Nsp2 VCTRL enub pm VDD pmos_lvt L=40n nfin=32 ; outer switch: gate vdd, source VCTRL, pm at 0 when off
+Nqn  gp   NB   VSS VSS nmos_lvt L=1u nfin=32 ; 32 fins x 0.25 uA = 8 uA reference; its drain never moves: no kick on NB
+Nqp  gp   gp   VDD VDD pmos_lvt L=60n nfin=8 ; local source diode, as Nrn
+Nsrc ps   gp   VDD VDD pmos_lvt L=60n nfin=70 ; x8.75 of the diode: 70 uA source
+Nsp1 pm   enub ps  VDD pmos_lvt L=20n nfin=24 ; inner source switch: 24 fins keep >= 50 uA at VCTRL 0.5 V, slow
+Nsp2 VCTRL enub pm VDD pmos_lvt L=40n nfin=32 ; outer switch: L=40n halves its leakage at Vgs = vdd-VCTRL (0.17 V, slow)
 Ncp  pm   enub VSS VSS nmos_lvt L=20n nfin=1 ; off: pulls pm to 0, outer switch Vgs = vdd-VCTRL: leakage cut
 * ---- FLLACT latch (set dominant)
 Nla1 la1  enu  VDD VDD pmos_lvt L=20n nfin=1 ; NOR3 pull-up stack

@@ -8,11 +8,11 @@
 * falls; the NMOS mirror Ncdd/Ncdm adds that current to the down summing node DNX.
 .subckt sscpcomp VDD VSS VCTRL NB PB UPX DNX
 * ---- up compensator ----
-Ncun CA VCTRL VSS VSS nmos_lvt L=1u nfin=1 ; sub-threshold below ~0.35 V, grows as VCTRL rises
+Ncun CA VCTRL VSS VSS nmos_lvt L=2u nfin=1 ; long and narrow: sub-threshold over most of the range, grows as VCTRL rises
 Ncud CA CA VDD VDD pmos_lvt L=1u nfin=8 ; mirror input
 Ncum UPX CA VDD VDD pmos_lvt L=1u nfin=8 ; 1:1 into UPX
 * ---- down compensator ----
-Ncdp CB VCTRL VDD VDD pmos_lvt L=2u nfin=1 ; grows as VCTRL falls
+Ncdp CB VCTRL VDD VDD pmos_lvt L=2u nfin=1 ; long and narrow: grows as VCTRL falls
 Ncdd CB CB VSS VSS nmos_lvt L=1u nfin=8 ; mirror input
 Ncdm DNX CB VSS VSS nmos_lvt L=1u nfin=8 ; 1:1 into DNX
 Cw_CA CA VSS {0.15f*wireload*cscale}

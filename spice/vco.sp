@@ -1,91 +1,109 @@
-* vco: autssp oscillator, FIRST CUT (sizes under study; ports final).
-* Ports: VDD VSS VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI. Band code 0 fastest, 63 slowest.
+* vco: autssp oscillator. 3-stage inverter ring, lightly starved from VCTRL, with a 6-bit
+* band bank; one equal buffer on each ring node.
+* Ports: VDD VSS VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI
+*   BAND = B5..B0 (B0 LSB), full-swing levels; code 0 is the fastest band, 63 the slowest.
+*   Frequency rises with VCTRL (0.20-0.50 V in use).
+*   SMP drives the sampler, DVI the first divider cell, OBI the output buffer.
+*
+* Frequency ~ G / C. The bank makes both sides linear in the code with binary weights:
+*   C(n): switched capacitors on every ring node (period grows linearly with n);
+*   G(n): drive legs in the shared header (PMOS, on while Bk is low) and, weaker, in the
+*   shared footer (NMOS, on while Bk is low, through a local inverter). ln G falls faster at
+*   high codes while ln C grows slower there, so the step ratio between codes stays near
+*   constant (measured ~4.6% at code 0 to ~3% at code 63, tt) over a ~6x span.
+* Light starving: the footer is a VDD-gated base device in parallel with a VCTRL-gated one,
+* so VCTRL moves only part of the falling edges' drive (band widths ~9-12% over 0.2-0.5 V).
+* The footer legs switch off with the code and so raise VCTRL's share at slow codes, where
+* the header legs would otherwise shrink it: the fractional tuning stays near constant.
+* Ring devices are L = 40 nm (twice the minimum) against flicker noise.
 .subckt vco VDD VSS VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI
-* ring core
-Nip1 n2 n1 VP VDD pmos_lvt L=40n nfin=8
-Nin1 n2 n1 VN VSS nmos_lvt L=40n nfin=8
-Nip2 n3 n2 VP VDD pmos_lvt L=40n nfin=8
-Nin2 n3 n2 VN VSS nmos_lvt L=40n nfin=8
-Nip3 n1 n3 VP VDD pmos_lvt L=40n nfin=8
-Nin3 n1 n3 VN VSS nmos_lvt L=40n nfin=8
-* header / footer
-Nhb VP VSS VDD VDD pmos_lvt L=40n nfin=16
-Nfb VN VDD VSS VSS nmos_lvt L=40n nfin=16
-Nfv VN VCTRL VSS VSS nmos_lvt L=40n nfin=4
-Nh0 VP B0 VDD VDD pmos_lvt L=40n nfin=1 m=1
-Nh1 VP B1 VDD VDD pmos_lvt L=40n nfin=1 m=2
-Nh2 VP B2 VDD VDD pmos_lvt L=40n nfin=1 m=4
-Nh3 VP B3 VDD VDD pmos_lvt L=40n nfin=1 m=8
-Nh4 VP B4 VDD VDD pmos_lvt L=40n nfin=1 m=16
-Nh5 VP B5 VDD VDD pmos_lvt L=40n nfin=1 m=32
-Nf0 VN BB0 VSS VSS nmos_lvt L=40n nfin=1 m=1
-Nf1 VN BB1 VSS VSS nmos_lvt L=40n nfin=1 m=2
-Nf2 VN BB2 VSS VSS nmos_lvt L=40n nfin=1 m=4
-Nf3 VN BB3 VSS VSS nmos_lvt L=40n nfin=1 m=8
-Nf4 VN BB4 VSS VSS nmos_lvt L=40n nfin=1 m=16
-Nf5 VN BB5 VSS VSS nmos_lvt L=40n nfin=1 m=32
-* bit inverters
-Nbp0 BB0 B0 VDD VDD pmos_lvt L=20n nfin=1
-Nbn0 BB0 B0 VSS VSS nmos_lvt L=20n nfin=1
-Nbp1 BB1 B1 VDD VDD pmos_lvt L=20n nfin=1
-Nbn1 BB1 B1 VSS VSS nmos_lvt L=20n nfin=1
-Nbp2 BB2 B2 VDD VDD pmos_lvt L=20n nfin=1
-Nbn2 BB2 B2 VSS VSS nmos_lvt L=20n nfin=1
-Nbp3 BB3 B3 VDD VDD pmos_lvt L=20n nfin=1
-Nbn3 BB3 B3 VSS VSS nmos_lvt L=20n nfin=1
-Nbp4 BB4 B4 VDD VDD pmos_lvt L=20n nfin=1
-Nbn4 BB4 B4 VSS VSS nmos_lvt L=20n nfin=1
-Nbp5 BB5 B5 VDD VDD pmos_lvt L=20n nfin=1
-Nbn5 BB5 B5 VSS VSS nmos_lvt L=20n nfin=1
-* fixed node caps
-Cf1 n1 VSS {10f*cscale}
-Cf2 n2 VSS {10f*cscale}
-Cf3 n3 VSS {10f*cscale}
-* bank: node - C - plate - switch(Bk) - VSS
-Cb10 n1 p10 {1*0.3f*cscale}
-Cb11 n1 p11 {2*0.3f*cscale}
-Cb12 n1 p12 {4*0.3f*cscale}
-Cb13 n1 p13 {8*0.3f*cscale}
-Cb14 n1 p14 {16*0.3f*cscale}
-Cb15 n1 p15 {32*0.3f*cscale}
-Cb20 n2 p20 {1*0.3f*cscale}
-Cb21 n2 p21 {2*0.3f*cscale}
-Cb22 n2 p22 {4*0.3f*cscale}
-Cb23 n2 p23 {8*0.3f*cscale}
-Cb24 n2 p24 {16*0.3f*cscale}
-Cb25 n2 p25 {32*0.3f*cscale}
-Cb30 n3 p30 {1*0.3f*cscale}
-Cb31 n3 p31 {2*0.3f*cscale}
-Cb32 n3 p32 {4*0.3f*cscale}
-Cb33 n3 p33 {8*0.3f*cscale}
-Cb34 n3 p34 {16*0.3f*cscale}
-Cb35 n3 p35 {32*0.3f*cscale}
-Ns10 p10 B0 VSS VSS nmos_lvt L=20n nfin=1 m=1
-Ns11 p11 B1 VSS VSS nmos_lvt L=20n nfin=1 m=2
-Ns12 p12 B2 VSS VSS nmos_lvt L=20n nfin=1 m=4
-Ns13 p13 B3 VSS VSS nmos_lvt L=20n nfin=1 m=8
-Ns14 p14 B4 VSS VSS nmos_lvt L=20n nfin=1 m=16
-Ns15 p15 B5 VSS VSS nmos_lvt L=20n nfin=1 m=32
-Ns20 p20 B0 VSS VSS nmos_lvt L=20n nfin=1 m=1
-Ns21 p21 B1 VSS VSS nmos_lvt L=20n nfin=1 m=2
-Ns22 p22 B2 VSS VSS nmos_lvt L=20n nfin=1 m=4
-Ns23 p23 B3 VSS VSS nmos_lvt L=20n nfin=1 m=8
-Ns24 p24 B4 VSS VSS nmos_lvt L=20n nfin=1 m=16
-Ns25 p25 B5 VSS VSS nmos_lvt L=20n nfin=1 m=32
-Ns30 p30 B0 VSS VSS nmos_lvt L=20n nfin=1 m=1
-Ns31 p31 B1 VSS VSS nmos_lvt L=20n nfin=1 m=2
-Ns32 p32 B2 VSS VSS nmos_lvt L=20n nfin=1 m=4
-Ns33 p33 B3 VSS VSS nmos_lvt L=20n nfin=1 m=8
-Ns34 p34 B4 VSS VSS nmos_lvt L=20n nfin=1 m=16
-Ns35 p35 B5 VSS VSS nmos_lvt L=20n nfin=1 m=32
-* buffers
-Nsp SMP n1 VDD VDD pmos_lvt L=20n nfin=4
-Nsn SMP n1 VSS VSS nmos_lvt L=20n nfin=4
-Ndp DVI n2 VDD VDD pmos_lvt L=20n nfin=4
-Ndn DVI n2 VSS VSS nmos_lvt L=20n nfin=4
-Nop OBI n3 VDD VDD pmos_lvt L=20n nfin=4
-Non OBI n3 VSS VSS nmos_lvt L=20n nfin=4
-* wire load of every local net
+* ---- ring core: n1 -> n2 -> n3 -> n1; P sources on the header rail VP, N on the footer rail VN
+Nip1 n2 n1 VP VDD pmos_lvt L=40n nfin=24 ; ring stage: 2x min L for flicker; 24 fins set ~13 GHz at code 0 with ~17 fF a node
+Nin1 n2 n1 VN VSS nmos_lvt L=40n nfin=24 ; matched to Nip1
+Nip2 n3 n2 VP VDD pmos_lvt L=40n nfin=24 ; as Nip1
+Nin2 n3 n2 VN VSS nmos_lvt L=40n nfin=24 ; as Nin1
+Nip3 n1 n3 VP VDD pmos_lvt L=40n nfin=24 ; as Nip1
+Nin3 n1 n3 VN VSS nmos_lvt L=40n nfin=24 ; as Nin1
+* ---- header VDD -> VP: base always on, plus binary legs on while Bk is low (code 0: all on)
+Nhb VP VSS VDD VDD pmos_lvt L=40n nfin=12 ; base pull-up drive at code 63: sets the slow end with the bank
+Nh0 VP B0 VDD VDD pmos_lvt L=40n nfin=1 m=1 ; header leg of bit 0: weight 1 of 63 fins, G(n) linear in the code
+Nh1 VP B1 VDD VDD pmos_lvt L=40n nfin=1 m=2 ; header leg of bit 1: weight 2 of 63 fins, G(n) linear in the code
+Nh2 VP B2 VDD VDD pmos_lvt L=40n nfin=1 m=4 ; header leg of bit 2: weight 4 of 63 fins, G(n) linear in the code
+Nh3 VP B3 VDD VDD pmos_lvt L=40n nfin=1 m=8 ; header leg of bit 3: weight 8 of 63 fins, G(n) linear in the code
+Nh4 VP B4 VDD VDD pmos_lvt L=40n nfin=1 m=16 ; header leg of bit 4: weight 16 of 63 fins, G(n) linear in the code
+Nh5 VP B5 VDD VDD pmos_lvt L=40n nfin=1 m=32 ; header leg of bit 5: weight 32 of 63 fins, G(n) linear in the code
+* ---- footer VN -> VSS: base, the VCTRL device (light starving), binary legs on while Bk is low
+Nfb VN VDD VSS VSS nmos_lvt L=40n nfin=16 ; base pull-down: keeps the ring running at VCTRL = 0
+Nfv VN VCTRL VSS VSS nmos_lvt L=40n nfin=48 ; tuning: ~10% band width over VCTRL 0.2-0.5 V; 2x min L for flicker
+Nf0 VN BB0 VSS VSS nmos_lvt L=800n nfin=1 m=1 ; footer leg of bit 0: weak (long L) so VCTRL's share rises only as the header's falls
+Nf1 VN BB1 VSS VSS nmos_lvt L=800n nfin=1 m=2 ; footer leg of bit 1: weak (long L) so VCTRL's share rises only as the header's falls
+Nf2 VN BB2 VSS VSS nmos_lvt L=800n nfin=1 m=4 ; footer leg of bit 2: weak (long L) so VCTRL's share rises only as the header's falls
+Nf3 VN BB3 VSS VSS nmos_lvt L=800n nfin=1 m=8 ; footer leg of bit 3: weak (long L) so VCTRL's share rises only as the header's falls
+Nf4 VN BB4 VSS VSS nmos_lvt L=800n nfin=1 m=16 ; footer leg of bit 4: weak (long L) so VCTRL's share rises only as the header's falls
+Nf5 VN BB5 VSS VSS nmos_lvt L=800n nfin=1 m=32 ; footer leg of bit 5: weak (long L) so VCTRL's share rises only as the header's falls
+* ---- local inverters: BBk = not Bk for the footer legs
+Nbp0 BB0 B0 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn0 BB0 B0 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbp1 BB1 B1 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn1 BB1 B1 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbp2 BB2 B2 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn2 BB2 B2 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbp3 BB3 B3 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn3 BB3 B3 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbp4 BB4 B4 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn4 BB4 B4 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbp5 BB5 B5 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
+Nbn5 BB5 B5 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
+* ---- fixed capacitance on each ring node: sets code 0 near 13 GHz (tt) and the bank's step
+* there (unit over node capacitance ~4.6%, under 5%)
+Cf1 n1 VSS {5.5f*cscale}
+Cf2 n2 VSS {5.5f*cscale}
+Cf3 n3 VSS {5.5f*cscale}
+* ---- band bank: node -- C -- plate -- NMOS switch (on while Bk is high) -- VSS; unit 0.55 fF
+Cb10 n1 p10 {1*0.55f*cscale}
+Cb11 n1 p11 {2*0.55f*cscale}
+Cb12 n1 p12 {4*0.55f*cscale}
+Cb13 n1 p13 {8*0.55f*cscale}
+Cb14 n1 p14 {16*0.55f*cscale}
+Cb15 n1 p15 {32*0.55f*cscale}
+Cb20 n2 p20 {1*0.55f*cscale}
+Cb21 n2 p21 {2*0.55f*cscale}
+Cb22 n2 p22 {4*0.55f*cscale}
+Cb23 n2 p23 {8*0.55f*cscale}
+Cb24 n2 p24 {16*0.55f*cscale}
+Cb25 n2 p25 {32*0.55f*cscale}
+Cb30 n3 p30 {1*0.55f*cscale}
+Cb31 n3 p31 {2*0.55f*cscale}
+Cb32 n3 p32 {4*0.55f*cscale}
+Cb33 n3 p33 {8*0.55f*cscale}
+Cb34 n3 p34 {16*0.55f*cscale}
+Cb35 n3 p35 {32*0.55f*cscale}
+Ns10 p10 B0 VSS VSS nmos_lvt L=20n nfin=2 m=1 ; bank switch of bit 0: ~1.5 ps R_on C, weight 1 as its capacitor
+Ns11 p11 B1 VSS VSS nmos_lvt L=20n nfin=2 m=2 ; bank switch of bit 1: ~1.5 ps R_on C, weight 2 as its capacitor
+Ns12 p12 B2 VSS VSS nmos_lvt L=20n nfin=2 m=4 ; bank switch of bit 2: ~1.5 ps R_on C, weight 4 as its capacitor
+Ns13 p13 B3 VSS VSS nmos_lvt L=20n nfin=2 m=8 ; bank switch of bit 3: ~1.5 ps R_on C, weight 8 as its capacitor
+Ns14 p14 B4 VSS VSS nmos_lvt L=20n nfin=2 m=16 ; bank switch of bit 4: ~1.5 ps R_on C, weight 16 as its capacitor
+Ns15 p15 B5 VSS VSS nmos_lvt L=20n nfin=2 m=32 ; bank switch of bit 5: ~1.5 ps R_on C, weight 32 as its capacitor
+Ns20 p20 B0 VSS VSS nmos_lvt L=20n nfin=2 m=1 ; bank switch of bit 0: ~1.5 ps R_on C, weight 1 as its capacitor
+Ns21 p21 B1 VSS VSS nmos_lvt L=20n nfin=2 m=2 ; bank switch of bit 1: ~1.5 ps R_on C, weight 2 as its capacitor
+Ns22 p22 B2 VSS VSS nmos_lvt L=20n nfin=2 m=4 ; bank switch of bit 2: ~1.5 ps R_on C, weight 4 as its capacitor
+Ns23 p23 B3 VSS VSS nmos_lvt L=20n nfin=2 m=8 ; bank switch of bit 3: ~1.5 ps R_on C, weight 8 as its capacitor
+Ns24 p24 B4 VSS VSS nmos_lvt L=20n nfin=2 m=16 ; bank switch of bit 4: ~1.5 ps R_on C, weight 16 as its capacitor
+Ns25 p25 B5 VSS VSS nmos_lvt L=20n nfin=2 m=32 ; bank switch of bit 5: ~1.5 ps R_on C, weight 32 as its capacitor
+Ns30 p30 B0 VSS VSS nmos_lvt L=20n nfin=2 m=1 ; bank switch of bit 0: ~1.5 ps R_on C, weight 1 as its capacitor
+Ns31 p31 B1 VSS VSS nmos_lvt L=20n nfin=2 m=2 ; bank switch of bit 1: ~1.5 ps R_on C, weight 2 as its capacitor
+Ns32 p32 B2 VSS VSS nmos_lvt L=20n nfin=2 m=4 ; bank switch of bit 2: ~1.5 ps R_on C, weight 4 as its capacitor
+Ns33 p33 B3 VSS VSS nmos_lvt L=20n nfin=2 m=8 ; bank switch of bit 3: ~1.5 ps R_on C, weight 8 as its capacitor
+Ns34 p34 B4 VSS VSS nmos_lvt L=20n nfin=2 m=16 ; bank switch of bit 4: ~1.5 ps R_on C, weight 16 as its capacitor
+Ns35 p35 B5 VSS VSS nmos_lvt L=20n nfin=2 m=32 ; bank switch of bit 5: ~1.5 ps R_on C, weight 32 as its capacitor
+* ---- one equal buffer on each ring node
+Nsp SMP n1 VDD VDD pmos_lvt L=20n nfin=6 ; SMP: drives the sampler's ~30 fins of gate and its 3 fF hold, slope >= 20 mV/ps
+Nsn SMP n1 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nsp
+Ndp DVI n2 VDD VDD pmos_lvt L=20n nfin=6 ; DVI: equal to the SMP buffer (keeps the ring symmetric)
+Ndn DVI n2 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Ndp
+Nop OBI n3 VDD VDD pmos_lvt L=20n nfin=6 ; OBI: equal to the SMP buffer (keeps the ring symmetric)
+Non OBI n3 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nop
+* ---- wire load of every local net
 Cw_n1 n1 VSS {0.15f*wireload*cscale}
 Cw_n2 n2 VSS {0.15f*wireload*cscale}
 Cw_n3 n3 VSS {0.15f*wireload*cscale}

@@ -446,3 +446,77 @@ def test_with_mismatch_takes_a_comment_that_names_delvtrand():
 def test_with_mismatch_rejects_seeds_below_one(seed):
     with pytest.raises(ValueError):
         ms.with_mismatch("Na d g s b nmos_lvt L=20n nfin=2\n", seed, SIGVT)
+
+
+# ---- cycles_nearest and locked_window (loop bench) ------------------------------------
+
+
+def test_cycles_nearest_counts_31_with_edges_on_the_reference():
+    # Output edges every T/31, reference edges exactly on every 31st output edge, with
+    # +-0.1 ps of jitter either side: a count between edges would flip 30/32, this must not.
+    T = 4e-9
+    out = np.arange(0, 31 * 12 + 1) * T / 31
+    ref = np.arange(1, 12) * T + np.array([1e-13, -1e-13] * 5 + [1e-13])
+    assert np.all(ms.cycles_nearest(ref, out) == 31)
+
+
+def test_cycles_nearest_sees_a_missing_and_a_doubled_cycle():
+    T = 4e-9
+    out = np.arange(0, 16 * 10 + 1) * T / 16 + T / 40
+    out = np.delete(out, 40)                       # one output cycle lost in period 2
+    ref = np.arange(1, 9) * T
+    counts = ms.cycles_nearest(ref, out)
+    assert counts[1] == 15 and np.all(np.delete(counts, 1) == 16)
+    out2 = np.sort(np.append(np.arange(0, 16 * 10 + 1) * T / 16 + T / 40, 2.5 * T + T / 64))
+    counts2 = ms.cycles_nearest(ref, out2)
+    assert counts2[1] == 17 and np.all(np.delete(counts2, 1) == 16)
+
+
+@pytest.mark.parametrize("ref, out", [
+    ([1e-9], [0.0, 2e-9]),                      # one reference edge
+    ([1e-9, 2e-9], [1.5e-9, 3e-9]),             # reference edge before the outputs
+    ([2e-9, 1e-9], [0.0, 3e-9]),                # not increasing
+    ([1e-9, np.nan], [0.0, 3e-9]),
+    ("12", [0.0, 3e-9]),
+])
+def test_cycles_nearest_refuses_bad_input(ref, out):
+    with pytest.raises(ValueError):
+        ms.cycles_nearest(ref, out)
+
+
+def test_locked_window_takes_the_longest_settled_tail():
+    pe = np.array([20.0, 10.0, 3.0, 0.4, -0.3, 0.2, 0.1, -0.2]) * 1e-12
+    ok = np.ones(pe.size, dtype=bool)
+    assert ms.locked_window(pe, ok, 1e-12) == 5
+    # narrower tolerances: 0.5 ps still holds the last five, 0.27 ps only the last four
+    assert ms.locked_window(pe, ok, 0.5e-12) == 5
+    assert ms.locked_window(pe, ok, 0.27e-12) == 4
+
+
+def test_locked_window_stops_at_a_failed_cycle_and_at_the_last_one():
+    pe = np.zeros(10)
+    ok = np.ones(10, dtype=bool)
+    ok[6] = False
+    assert ms.locked_window(pe, ok, 1e-12) == 3
+    ok[-1] = False
+    assert ms.locked_window(pe, ok, 1e-12) == 0
+
+
+def test_locked_window_in_both_orders_of_a_drift():
+    ramp = np.linspace(0, 3e-12, 31)             # 0.1 ps a cycle
+    ok = np.ones(ramp.size, dtype=bool)
+    n_up = ms.locked_window(ramp, ok, 1.05e-12)
+    n_down = ms.locked_window(ramp[::-1], ok, 1.05e-12)
+    assert n_up == n_down == 21                    # 2 ps of span: +-1 ps about the mean
+
+
+@pytest.mark.parametrize("pe, ok, tol", [
+    ([0.0, 0.0], [1, 1], 1e-12),                  # flags not booleans
+    ([0.0, 0.0], [True], 1e-12),                  # lengths differ
+    ([0.0, np.nan], [True, True], 1e-12),
+    ([0.0, 0.0], [True, True], 0.0),
+    ([], [], 1e-12),
+])
+def test_locked_window_refuses_bad_input(pe, ok, tol):
+    with pytest.raises(ValueError):
+        ms.locked_window(pe, np.asarray(ok), tol)

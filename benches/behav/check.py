@@ -6,7 +6,8 @@ with wr_singlescale and wr_vecnames) and reports, for every reference cycle:
   - the phase error: the sampling edge (CKS falling through vdd/2, when the sampler starts
     to hold) minus the nearest rising crossing of vdd/2 by the oscillator's SMP, in ps
     (positive: the sample is taken after the crossing, the oscillator is early);
-  - the count of SMP rising crossings from this sampling edge to the next (N when locked);
+  - the count of oscillator cycles in the reference period that this edge starts: from
+    this edge's nearest SMP crossing to the next edge's (N when locked);
 then the locked window: the number of cycles at the end of the run whose count is N and
 whose phase error lies within `tol` of the window's mean, and where that window starts.
 
@@ -64,7 +65,10 @@ def crossings(t, y, level, rising):
 
 def cycles(t_samp, t_cross):
     """Phase error (s) of every sampling edge against the nearest rising crossing, and the
-    count of crossings from each sampling edge to the next (the last edge has no count).
+    count of oscillator cycles in each reference period: the index of the next edge's
+    nearest crossing minus this edge's (the last edge has no count). Counting the crossings
+    that fall between two sampling edges instead would read N - 1 or N + 1 whenever the
+    phase error changes sign near zero, as it does in lock.
     Edges without a crossing on both sides are dropped."""
     if t_cross.size < 2:
         raise CheckError("fewer than two SMP crossings")
@@ -73,10 +77,9 @@ def cycles(t_samp, t_cross):
     if ts.size < 2:
         raise CheckError("fewer than two sampling edges inside the SMP record")
     j = np.searchsorted(t_cross, ts)           # t_cross[j-1] < ts <= t_cross[j]
-    before, after = t_cross[j - 1], t_cross[j]
-    nearest = np.where(ts - before <= after - ts, before, after)
-    pe = ts - nearest
-    count = np.diff(np.searchsorted(t_cross, ts))
+    pick = np.where(ts - t_cross[j - 1] <= t_cross[j] - ts, j - 1, j)
+    pe = ts - t_cross[pick]
+    count = np.diff(pick)
     return ts, pe, count
 
 

@@ -3,7 +3,7 @@
 * The filter starts at the lock control voltage; the reference is dphi off the lock phase
 * (the sampling edge dphi after SMP's rising crossing of vdd/2); one transient settles it.
 * Run it from a scratch folder: ngspice -b <path>/loop.sp, then python3 <path>/check.py
-* loop.dat (the wrdata file lands in the working folder).
+* loop.dat (the fixtures are found beside the deck; loop.dat lands in the working folder).
 
 * ---- corner and loop values (the plan's starting values, tt) ----
 .param vdd=0.7 rscale=1 cscale=1 wireload=1
@@ -20,6 +20,7 @@
 .param vc_lock={vc0 + (fout/fc - 1)*fc/kvco} dphi=20p
 * the sampling edge is the reference's vdd/2 crossing: half a ramp plus the source RC
 .param td_ref={16/fout + dphi - 0.5*tr_ref - rsrc*croute}
+* 0.25 ps maximum step: the per-cycle phase errors agree within 0.005 ps with a 0.5 ps step
 .param tstop=300n tmax=0.25p
 
 .include refbuf_behav.sp
@@ -79,7 +80,10 @@ Cw_vctrl VCTRL 0 {1f*wireload*cscale}
 .tran 0.1p {tstop} 0 {tmax}
 
 .control
+set num_threads=1
 run
+* 12 digits: steps at XSPICE events are shorter than 8 digits of time resolve
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 wrdata loop.dat v(cks) v(smp) v(vctrl) v(vsam) v(pulse) v(div)

@@ -23,7 +23,8 @@
 .model mmd_xor  d_xor(rise_delay=1p fall_delay=1p)
 .model mmd_inv  d_inverter(rise_delay=1p fall_delay=1p)
 
-Ain  [FIN P0 P1 P2 P3] [ck p0 p1 p2 p3] mmd_in
+* digital nets get names of their own: ngspice folds case, so a net p0 would be the port P0
+Ain  [FIN P0 P1 P2 P3] [ck dp0 dp1 dp2 dp3] mmd_in
 
 * state: Q4..Q0 (d, clk, set, reset, q, qbar)
 Aq0 d0 ck NULL NULL q0 qb0 mmd_ff
@@ -46,10 +47,10 @@ An3 [q3 c3] n3 mmd_xor
 An4 [q4 c4] n4 mmd_xor
 
 * load at TC: bit i of 15 - P is ~Pi (i = 0..3), bit 4 is 0
-Ax0 [tc p0] x0 mmd_nand
-Ax1 [tc p1] x1 mmd_nand
-Ax2 [tc p2] x2 mmd_nand
-Ax3 [tc p3] x3 mmd_nand
+Ax0 [tc dp0] x0 mmd_nand
+Ax1 [tc dp1] x1 mmd_nand
+Ax2 [tc dp2] x2 mmd_nand
+Ax3 [tc dp3] x3 mmd_nand
 Ad0 [qb0 x0] d0 mmd_and
 Ad1 [n1 x1] d1 mmd_and
 Ad2 [n2 x2] d2 mmd_and

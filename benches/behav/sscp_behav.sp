@@ -6,7 +6,7 @@
 *   i_up  = eu * (ipk/2 + y/2 + i_upx)               up source, 0..ipk, steered
 *   i_dn  = ed * (ipk/2 - y/2 + i_dnx)               down sink, 0..ipk, steered
 *   I(VCTRL) = i_up - i_dn  = y while both are enabled (plus the compensator's share)
-*   eu, ed = (1 + tanh((V(UPEN), V(DNEN) - vdd/2) / ven)) / 2
+*   eu = (1 + tanh((V(UPEN) - vdd/2) / ven)) / 2, ed likewise from DNEN
 * Sign: the held sample above VREF (the oscillator's rising edge came early) draws current
 * out of VCTRL and slows an oscillator whose frequency rises with VCTRL: negative feedback
 * when the sampling edge sits on SMP's rising slope. Default gcp 130 uA/V, ipk 40 uA.

@@ -1,0 +1,139 @@
+"""Divider bench: the highest input frequency that the divider chain divides right, over the
+oscillator's highest frequency at the corner.
+
+The deck is benches/div.sp: spice/mmd.sp (four div23 cells) fed from a pulse with 10 ps
+edges through kit INVx1 and INVx2 (a buffer like the vco's), 1 fF of route on FIN and DIV,
+and DIV loading the pfd (REF held low). Each run starts from 0 V on every node (uic), lets
+the chain settle for SETTLE_CYCLES input cycles and then reads DIV's rising crossings of
+vdd/2: the run divides right when the first CHECK_PERIODS + 1 rising edges after settling
+lie exactly N input periods apart (within a quarter of an input period; the input is an
+ideal pulse, so any slip is a whole period) and no other edge falls between them.
+
+The input frequency runs upward over f_osc * GRID (f_osc from bench_osc.fmax: band code 0,
+VCTRL 0.50 V, at this corner), each point at N = 31 then N = 16, and stops at the first point
+that fails either; then FINE_STEPS equal steps between the last point that passed and the
+first that failed (a 2.5% step of f_osc between grid points 10% apart) run upward the same
+way. headroom = the highest frequency passed with every lower point passed, over f_osc.
+A chain that fails at the lowest grid point gives no figure (the bench fails); one that
+passes the highest point prints that point, a lower bound, and says so.
+
+Prints headroom. Exits non-zero (SimError) if any simulation fails.
+"""
+from pathlib import Path
+
+import numpy as np
+
+from autssp import bench_osc
+from autssp.measure import crossings
+from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, run, wrdata
+
+DECK = ROOT / "benches" / "div.sp"
+MMD = ROOT / "spice" / "mmd.sp"
+BUFFER_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
+RATIOS = (31, 16)                    # both ends of the range; 31 first (its run is longer)
+GRID = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5)   # of f_osc, upward; 1.1 is the bar, 1.3 the aim
+FINE_STEPS = 4                       # steps between the last pass and the first fail
+SETTLE_CYCLES = 32                   # input cycles from 0 V before DIV is read (> one N = 31 cycle)
+CHECK_PERIODS = 3                    # DIV periods checked after settling
+PTS_PER_CYCLE = 30                   # largest time step: a 30th of the input period (the limit
+                                     # found with 25 and 80 steps a cycle agreed within 2%)
+TMAX_CAP = 3e-12                     # and never above 3 ps: 22 ps steps at 1.5 GHz stopped
+                                     # ngspice (time step too small in the kit's inverter)
+SLIP = 0.25                          # tolerance on each DIV period, in input periods
+
+
+def bits(n):
+    """P0..P3 for N = 16 + 8 P3 + 4 P2 + 2 P1 + P0."""
+    if not 16 <= n <= 31:
+        raise SimError(f"divide ratio {n} outside 16..31")
+    return [((n - 16) >> k) & 1 for k in range(4)]
+
+
+def divides_right(t, v, level, f, n):
+    """True when DIV's rising edges after settling are n input periods apart for
+    CHECK_PERIODS periods in a row, with no extra edge between them; False otherwise."""
+    tin = 1.0 / f
+    t_settle = SETTLE_CYCLES * tin
+    try:
+        rises = crossings(t, v, level, "rise")
+    except ValueError:              # no rising edge at all: DIV is dead at this frequency
+        return False
+    rises = rises[rises >= t_settle]
+    if rises.size < CHECK_PERIODS + 1:
+        return False
+    periods = np.diff(rises[:CHECK_PERIODS + 1]) / tin
+    return bool(np.all(np.abs(periods - n) < SLIP))
+
+
+def _run_point(c, folder, head, f, n, tag):
+    """One transient at input frequency f and ratio n; True when it divides right."""
+    tin = 1.0 / f
+    if 0.5 * tin - 10e-12 <= 0:
+        raise SimError(f"input frequency {f:.4g} Hz too high for a pulse with 10 ps edges")
+    # settle, then the first edge comes within n cycles, then CHECK_PERIODS more periods
+    tstop = (SETTLE_CYCLES + (CHECK_PERIODS + 1) * n + 2) * tin
+    out = Path(folder) / f"div_{tag}.txt"
+    if out.exists():
+        out.unlink()
+    body = DECK.read_text().replace("@FCLK@", f"{f:.6e}")
+    for k, b in enumerate(bits(n)):
+        body = body.replace(f"@P{k}@", str(b))
+    tmax = min(tin / PTS_PER_CYCLE, TMAX_CAP)
+    body = (body.replace("@TMAX@", f"{tmax:.4e}")
+            .replace("@TSTOP@", f"{tstop:.4e}").replace("@OUT@", out.name))
+    run(folder, f"div_{tag}", head + body)
+    t, (v,) = wrdata(out, 1)
+    if t[-1] < 0.99 * tstop:
+        raise SimError(f"{folder}/div_{tag}.log: the run stopped at {t[-1]:.4g} s")
+    return divides_right(t, v, c.vdd / 2, f, n)
+
+
+def _passes(c, folder, head, f, log):
+    for n in RATIOS:
+        ok = _run_point(c, folder, head, f, n, f"{f / 1e9:.3f}g_n{n}")
+        log.append((f, n, ok))
+        if not ok:
+            return False
+    return True
+
+
+def headroom(c, folder, f_osc):
+    """(headroom, lower_bound, log): the sweep described in the module's text."""
+    folder = Path(folder)
+    kit = kit_cells(BUFFER_CELLS, c.pdk_root, folder / "kitcells_div.sp")
+    # sim.kit_cells turns each blank line of the kit's netlist into a lone "N" (an empty
+    # line passes its `line[:1] in "Mm"` test); drop those lines until it is fixed there.
+    kit.write_text("".join(ln for ln in kit.read_text().splitlines(True) if ln.strip() != "N"))
+    head = deck_head(c, f"autssp div bench, corner {c.name}", [kit, MMD])
+    log = []
+    last_pass, first_fail = None, None
+    for g in GRID:
+        if _passes(c, folder, head, g * f_osc, log):
+            last_pass = g
+        else:
+            first_fail = g
+            break
+    if last_pass is None:
+        raise SimError(f"the divider fails at {GRID[0]} x f_osc, the sweep's lowest point: "
+                       f"{log}")
+    if first_fail is None:
+        return last_pass, True, log
+    for k in range(1, FINE_STEPS):
+        g = last_pass + (first_fail - last_pass) * k / FINE_STEPS
+        if not _passes(c, folder, head, g * f_osc, log):
+            break
+        last_pass = g
+    return last_pass, False, log
+
+
+def main(c):
+    folder = Path(c.dir)
+    f_osc = bench_osc.fmax(c, folder)
+    print(f"# f_osc = {f_osc / 1e9:.4g} GHz (band code 0, VCTRL 0.50 V)", flush=True)
+    h, lower_bound, log = headroom(c, folder, f_osc)
+    for f, n, ok in log:
+        print(f"# {f / 1e9:.4g} GHz, N = {n}: {'right' if ok else 'wrong'}", flush=True)
+    if lower_bound:
+        print(f"# the chain divides right at the sweep's top, {h} x f_osc: "
+              "headroom is at least this", flush=True)
+    emit("headroom", h)

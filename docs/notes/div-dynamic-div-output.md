@@ -1,0 +1,17 @@
+# div: DIV from cell 0's MODOUT never reached full swing
+
+**Symptom.** In the div bench (tt, 10 GHz in, N = 31) DIV peaked at 0.32 V and never
+crossed vdd/2; cell 0 also stopped swallowing (FOUT of cell 0 at 2 input cycles always).
+
+**Cause.** DIV was cell 0's MODOUT, the output of the dynamic p-stage MZ: two series
+one-fin PMOS that charge it while A is high, one input cycle (100 ps). The bench loads DIV
+as the core does, with 1 fF of route and the pfd's input, several times the chain's own
+load of 0.15 fF and two gates. MODOUT also feeds cell 0's swallow flip-flop, so the slow
+edge broke the swallow as well.
+
+**Fix.** DIV is cell 3's FOUT, a static inverter whose period is also one whole division
+cycle (N input cycles); cell 0's MODOUT now drives only its own flip-flop and 0.15 fF.
+With that the chain divides right at 10 GHz and up to 32 GHz at tt (N = 31). DIV's edge
+comes a few gate delays later after the input edge than cell 0's MODOUT would; the
+frequency-locked helper and the logic's counter, DIV's only users, count edges and do not
+need that phase.
