@@ -31,12 +31,12 @@ DECK = ROOT / "benches" / "div.sp"
 MMD = ROOT / "spice" / "mmd.sp"
 BUFFER_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
 RATIOS = (31, 16)                    # both ends of the range; 31 first (its run is longer)
-GRID = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5)   # of f_osc, upward; 1.1 is the bar, 1.3 the aim
+GRID = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5)  # of f_osc, upward; 1.1 is the bar, 1.3 the aim
 FINE_STEPS = 4                       # steps between the last pass and the first fail
 SETTLE_CYCLES = 32                   # input cycles from 0 V before DIV is read (> one N = 31 cycle)
 CHECK_PERIODS = 3                    # DIV periods checked after settling
-PTS_PER_CYCLE = 30                   # largest time step: a 30th of the input period (the limit
-                                     # found with 25 and 80 steps a cycle agreed within 2%)
+PTS_PER_CYCLE = 30                   # largest time step: a 30th of the input period (25 and 80
+                                     # steps a cycle gave the same limit at slow, 22.5-23 GHz)
 TMAX_CAP = 3e-12                     # and never above 3 ps: 22 ps steps at 1.5 GHz stopped
                                      # ngspice (time step too small in the kit's inverter)
 SLIP = 0.25                          # tolerance on each DIV period, in input periods
@@ -101,9 +101,6 @@ def headroom(c, folder, f_osc):
     """(headroom, lower_bound, log): the sweep described in the module's text."""
     folder = Path(folder)
     kit = kit_cells(BUFFER_CELLS, c.pdk_root, folder / "kitcells_div.sp")
-    # sim.kit_cells turns each blank line of the kit's netlist into a lone "N" (an empty
-    # line passes its `line[:1] in "Mm"` test); drop those lines until it is fixed there.
-    kit.write_text("".join(ln for ln in kit.read_text().splitlines(True) if ln.strip() != "N"))
     head = deck_head(c, f"autssp div bench, corner {c.name}", [kit, MMD])
     log = []
     last_pass, first_fail = None, None
@@ -129,10 +126,11 @@ def headroom(c, folder, f_osc):
 def main(c):
     folder = Path(c.dir)
     f_osc = bench_osc.fmax(c, folder)
-    print(f"# f_osc = {f_osc / 1e9:.4g} GHz (band code 0, VCTRL 0.50 V)", flush=True)
+    # notes carry no "name = number", which signoff would read as a figure
+    print(f"# f_osc {f_osc / 1e9:.4g} GHz (band code 0, VCTRL 0.50 V)", flush=True)
     h, lower_bound, log = headroom(c, folder, f_osc)
     for f, n, ok in log:
-        print(f"# {f / 1e9:.4g} GHz, N = {n}: {'right' if ok else 'wrong'}", flush=True)
+        print(f"# {f / 1e9:.4g} GHz in, ratio {n}: {'right' if ok else 'wrong'}", flush=True)
     if lower_bound:
         print(f"# the chain divides right at the sweep's top, {h} x f_osc: "
               "headroom is at least this", flush=True)

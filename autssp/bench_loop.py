@@ -56,44 +56,63 @@ def _ic(vc0):
             f"v(xcore.xvco.n1)=0\n")
 
 
+# Integration settings in the order tried (method, step cap): the kit's model stops some
+# runs with "timestep too small" under one setting and not another; the phase figures
+# prefer trap, which does not damp.
+SETTINGS = (("trap", T_MAX), ("gear", T_MAX), ("gear", T_MAX / 2))
+
+
 def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop):
+    errors = []
+    for k, setting in enumerate(SETTINGS):
+        try:
+            return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
+                              tstop, setting)
+        except SimError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            errors.append(str(e))
+    raise SimError(f"pass {name} stopped under every setting: " + " | ".join(errors))
+
+
+def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, setting):
+    method, t_max = setting
     body = (ROOT / "benches/loop.sp").read_text()
     vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
     control = (
         ".control\n"
-        f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
+        f"tran 1p {tstop:.4e} 0 {t_max:.3e}\n"
         f"wrdata {name}.dat {vecs}\n"
         "echo autssp_run_complete\n"
         ".endc\n.end\n")
     head = deck_head(c, f"autssp loop bench, pass {name}, corner {c.name}",
                      [ROOT / "spice/mmd.sp", ROOT / "spice/autssp_core.sp",
                       folder / "kitcells.sp"])
-    deck = head + _params(c, band, vc0, tref0, ssen, fllen, tstop) + body + _ic(vc0) + control
+    deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tstop) + body + _ic(vc0)
+            + f".options method={method}\n" + control)
     run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     return t, dict(zip(PROBES + ("i(vdd)",), ys))
 
 
 def pick_band(c, folder):
-    """Band and control voltage for 7.75 GHz nearest mid-range, from the loaded oscillator.
-    Frequency falls as the code rises: bisect on the mid-range frequency, then read the
-    tuning of the two codes around 7.75 GHz."""
-    lo, hi = 0, 63                       # f(lo) >= F_OUT >= f(hi) at mid-range, if reachable
-    f_lo, f_hi = frequencies(c, folder, [(lo, 0.35), (hi, 0.35)])
-    if not f_lo >= F_OUT >= f_hi:
-        raise SimError(f"7.75 GHz lies outside the bands at mid-range: "
-                       f"{f_hi / 1e9:.3f}-{f_lo / 1e9:.3f} GHz")
-    while hi - lo > 1:
-        mid = (lo + hi) // 2
-        (f_mid,) = frequencies(c, folder, [(mid, 0.35)])
-        lo, hi = (mid, hi) if f_mid >= F_OUT else (lo, mid)
+    """Band and control voltage for 7.75 GHz nearest mid-range, from the loaded oscillator
+    at this corner: every fourth code at mid-range, then the codes around 7.75 GHz over
+    the control range."""
+    coarse = list(range(0, 64, 4)) + [63]
+    f_mid = frequencies(c, folder, [(b, 0.35) for b in coarse], name="osc_coarse")
+    near = [b for b, f in zip(coarse, f_mid) if abs(np.log(f / F_OUT)) < 0.12]
+    if not near:
+        raise SimError("no band comes within 12% of 7.75 GHz at mid-range")
+    codes = list(range(max(0, min(near) - 3), min(63, max(near) + 3) + 1))
     vgrid = (0.20, 0.35, 0.50)
+    f = frequencies(c, folder, [(b, v) for b in codes for v in vgrid], name="osc_fine")
     best = None
-    for band in (lo, hi):
-        f = frequencies(c, folder, [(band, v) for v in vgrid])
-        if not f[0] <= F_OUT <= f[-1]:
+    for k, band in enumerate(codes):
+        fb = f[3 * k:3 * k + 3]
+        if not fb[0] <= F_OUT <= fb[-1]:
             continue
-        v = float(np.interp(F_OUT, f, vgrid))
+        v = float(np.interp(F_OUT, fb, vgrid))
         if best is None or abs(v - 0.35) < abs(best[1] - 0.35):
             best = (band, v)
     if best is None:

@@ -1,17 +1,24 @@
 """Oscillator bench: the loaded vco's frequency at every band code and control voltage.
 
 The deck is benches/osc.sp: the vco with SMP on the sampler (tracking), DVI on the first
-divider cell, OBI on the output buffer and the lane's load. One ngspice session steps the
-band bits and VCTRL from a .control block (alter, tran, meas) so the 128+ short runs stay
-fast. Each run starts the ring with an .ic kick on one ring node, lets it settle for
-RISE_FIRST - 1 cycles and measures the period on SMP over the next N_PER cycles.
+divider cell, OBI on the output buffer and the lane's load. Each point (band code, VCTRL) is
+its own short ngspice run, single-threaded, several at once: the ring starts from an .ic kick
+on one ring node, settles for RISE_FIRST - 1 cycles, and the period is measured on SMP over
+the next N_PER cycles. A run's length follows the frequency expected from the two end codes
+(run first); a run too short for its cycles is run again twice as long, and a run that the
+kit's model stops ("timestep too small") is run again under the next integration setting of
+SETTINGS. A point that fails every setting fails the bench.
 
 Prints fmin_ghz (lowest frequency of any band over VCTRL 0.20-0.50 V), fmax_ghz (highest)
 and overlap_min (least overlap of adjacent bands, as a share of the narrower band's range).
 
 Other benches call frequencies(corner, folder, points) and fmax(corner, folder).
 """
+import os
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, measures, run
 
@@ -19,13 +26,14 @@ LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 V_LOW, V_HIGH = 0.20, 0.50          # the control range of every band
 V_MID = 0.35                        # midpoint, run on every MID_EVERY-th code
 MID_EVERY = 8
-RISE_FIRST = 3                      # first SMP rising edge measured (start-up settled)
+RISE_FIRST = 5                      # first SMP rising edge measured (start-up settled)
 N_PER = 5                           # periods measured
-BANK_STEP = 0.08                    # period growth per code, bound for run length (see _control)
-F_CODE0 = 5.0e9                     # lowest code-0 frequency assumed (any corner, VCTRL 0.2 V),
-                                    # for the first run of a session
-PTS_PER_CYCLE = 50                  # largest time step: a 50th of the period,
-STEP_CAP = 2.5e-12                  # and never above 2.5 ps (longer steps stall the kit's model)
+PTS_PER_CYCLE = 50                  # largest time step: a 50th of the period, and at most
+# the cap of the setting. Settings in the order tried (method, step cap, charge tolerance).
+SETTINGS = (("gear", 2.5e-12, 1e-14), ("gear", 1.25e-12, 1e-16), ("trap", 1e-12, 1e-14))
+F_FLOOR = (5e9, 1e9)                # lowest frequency assumed at code 0 and 63, any corner:
+                                    # the length of the first two runs
+WORKERS = max(1, min(6, os.cpu_count() or 1))
 
 
 def _bits(code):
@@ -34,76 +42,71 @@ def _bits(code):
     return [(code >> k) & 1 for k in range(6)]
 
 
-def _control(points, vdd):
-    """The .control block: for each point, set the bits and VCTRL, run, measure SMP's
-    rising crossings of vdd/2. Points run from fast to slow; each run's length follows
-    the last measured frequency, stretched by the largest step that the move may make.
-    A measure that fails leaves its vector undefined, the next `let` errs, and sim.run
-    refuses the log: no point is ever read from an earlier run."""
-    order = sorted(range(len(points)), key=lambda i: (points[i][0], -points[i][1]))
-    thr = vdd / 2
-    ncyc = RISE_FIRST + N_PER + 2
-    first = points[order[0]][0]
-    lines = [".control", "save v(smp)",
-             f"set tnext = {ncyc * (1 + BANK_STEP * first) / F_CODE0:.4e}",
-             f"set tmax = {STEP_CAP:.3e}"]
-    prev = None
-    for i in order:
-        code, vc = points[i]
-        if prev is not None:
-            # slowest this point may be, against the last one: the bank adds period about
-            # linearly in the code (at most BANK_STEP of the code-0 period a code), VCTRL 30%
-            slow = ((1 + BANK_STEP * max(code, prev[0])) / (1 + BANK_STEP * prev[0]) *
-                    (1.3 if vc < prev[1] else 1.0) * 1.1)
-            # the last frequency lives in the last run's plot: it comes through $fpv
-            lines += ["let fprev = $fpv",
-                      f"let tn = {ncyc} * {slow:.6g} / fprev",
-                      f"let tm = 1 / ({PTS_PER_CYCLE} * fprev)",
-                      f"if tm > {STEP_CAP:.3e}", f"let tm = {STEP_CAP:.3e}", "end",
-                      "set tnext = \"$&tn\"", "set tmax = \"$&tm\""]
-        for k, b in enumerate(_bits(code)):
-            lines.append(f"alter vb{k} = {b * vdd:.6g}")
-        lines += [f"alter vctrl = {vc:.6g}",
-                  "tran 1p $tnext 0 $tmax uic",
-                  f"meas tran ta{i} when v(smp)={thr:.6g} rise={RISE_FIRST}",
-                  f"meas tran tb{i} when v(smp)={thr:.6g} rise={RISE_FIRST + N_PER}",
-                  f"let fprev = {N_PER} / (tb{i} - ta{i})",
-                  "set fpv = \"$&fprev\"", ""]
-        prev = (code, vc)
-    lines += ["echo autssp_run_complete", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def _point_deck(c, kit, title, code, vc, t_stop, setting):
+    method, cap, chgtol = setting
+    t_max = min(cap, t_stop / ((RISE_FIRST + N_PER + 2) * PTS_PER_CYCLE))
+    bits = " ".join(f"b{k}={b}" for k, b in enumerate(_bits(code)))
+    thr = c.vdd / 2
+    return (deck_head(c, f"{title}, corner {c.name}, code {code}, VCTRL {vc} V", [kit])
+            + f".param {bits} vc={vc:.6g}\n"
+            + (ROOT / "benches/osc.sp").read_text()
+            + f".options method={method} chgtol={chgtol:.1e}\n"
+            + ".control\nsave v(smp)\n"
+            + f"tran 1p {t_stop:.4e} 0 {t_max:.3e}\n"
+            + f"meas tran ta when v(smp)={thr:.6g} rise={RISE_FIRST}\n"
+            + f"meas tran tb when v(smp)={thr:.6g} rise={RISE_FIRST + N_PER}\n"
+            + "echo autssp_run_complete\n.endc\n.end\n")
 
 
-def _deck(c, folder, title, points):
-    kit = kit_cells(LOAD_CELLS, c.pdk_root, Path(folder) / "kitcells_osc.sp")
-    # sim.kit_cells turns each blank line of the kit's netlist into a lone "N" (an empty
-    # line passes its `line[:1] in "Mm"` test); drop those lines until it is fixed there.
-    kit.write_text("".join(ln for ln in kit.read_text().splitlines(True) if ln.strip() != "N"))
-    head = deck_head(c, f"{title}, corner {c.name}", [kit])
-    body = (ROOT / "benches/osc.sp").read_text()
-    return head + body + _control(points, c.vdd)
+def _one(c, folder, kit, name, code, vc, f_guess):
+    """Frequency of one point: longer runs for too few cycles, other settings for a run
+    that the model stopped; SimError once every setting has stopped."""
+    t_stop = (RISE_FIRST + N_PER + 2) / f_guess
+    errors = []
+    for k, setting in enumerate(SETTINGS):
+        for _ in range(3):          # a run too short is doubled, twice at most
+            try:
+                text = run(folder, f"{name}_{k}", _point_deck(c, kit, "autssp osc bench",
+                                                              code, vc, t_stop, setting))
+            except SimError as e:
+                errors.append(str(e))
+                break
+            m = measures(text)
+            if "ta" in m and "tb" in m and m["tb"] > m["ta"]:
+                return N_PER / (m["tb"] - m["ta"])
+            t_stop *= 2
+        else:
+            raise SimError(f"{folder}/{name}: the ring gave too few cycles at band {code}, "
+                           f"VCTRL {vc} V (did it run?)")
+    raise SimError(f"{folder}/{name}: stopped under every setting: " + " | ".join(errors))
 
 
 def frequencies(corner, folder, points, name="osc"):
     """Frequencies (Hz) of the loaded vco at each (band_code, vctrl) in `points`, simulated
-    in `folder` at `corner`, in the order given. Raises SimError if any run fails."""
+    in `folder` at `corner`, in the order given. Raises SimError if any point fails."""
     points = [(int(b), float(v)) for b, v in points]
     if not points:
         raise SimError("no points to simulate")
     for b, _ in points:
         _bits(b)
-    text = run(folder, name, _deck(corner, folder, "autssp osc bench", points))
-    m = measures(text)
-    out = []
-    for i in range(len(points)):
-        if f"ta{i}" not in m or f"tb{i}" not in m:
-            raise SimError(f"{folder}/{name}.log: no period measured at band "
-                           f"{points[i][0]}, VCTRL {points[i][1]} V (ring did not run?)")
-        dt = m[f"tb{i}"] - m[f"ta{i}"]
-        if not dt > 0:
-            raise SimError(f"{folder}/{name}.log: bad period at point {i}")
-        out.append(N_PER / dt)
-    return out
+    folder = Path(folder)
+    kit = kit_cells(LOAD_CELLS, corner.pdk_root, folder / "kitcells_osc.sp")
+    # The two end codes first, at the low control: they set each run's expected length.
+    ends = list(_run_all(corner, folder, kit, f"{name}_end",
+                         [(0, V_LOW, F_FLOOR[0]), (63, V_LOW, F_FLOOR[1])]))
+    slope = np.log(ends[1] / ends[0]) / 63
+
+    def guess(code):
+        return ends[0] * np.exp(slope * code) / 1.3      # a run 1.3 times long enough
+    return list(_run_all(corner, folder, kit, name,
+                         [(b, v, guess(b)) for b, v in points]))
+
+
+def _run_all(c, folder, kit, name, jobs):
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(_one, c, folder, kit, f"{name}{i}", b, v, g)
+                   for i, (b, v, g) in enumerate(jobs)]
+        return [f.result() for f in futures]
 
 
 def fmax(corner, folder):

@@ -22,8 +22,8 @@ from autssp.sim import ROOT, SimError, emit, measures, need, run, wrdata
 
 DECK = ROOT / "benches" / "pump.sp"
 V_LOW, V_HIGH, V_STEP = 0.20, 0.50, 0.01
-UP_WINDOW = (1.0e-6, 3.0e-6)        # up ramp, VCTRL rising (deck timing)
-DN_WINDOW = (4.0e-6, 6.0e-6)        # down ramp, VCTRL falling
+UP_WINDOW = (1.0e-6, 11.0e-6)        # up ramp, VCTRL rising (deck timing)
+DN_WINDOW = (12.0e-6, 22.0e-6)        # down ramp, VCTRL falling
 NB_RANGE = (0.25, 0.50)             # a running bias (NB, vdd - PB) at every corner
 
 

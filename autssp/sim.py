@@ -90,7 +90,7 @@ def kit_cells(names, pdk_root, out):
             if cur in want:
                 found.add(cur)
         if cur in want:
-            if line[:1] in "Mm":
+            if line[:1] and line[0] in "Mm":
                 line = "N" + re.sub(r"\s+[Ww]=\S+", "", line.split("$")[0]).rstrip()
             keep.append(line)
     if found != want:

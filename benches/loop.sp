@@ -41,4 +41,8 @@ Xld1 0 VDD CLK_OUT LD1 INVx3_ASAP7_75t_L
 Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
 Cld LD2 0 {10f*cscale}
 
-.options method=trap
+* the integration method comes with each pass (autssp/bench_loop.py: trap first)
+* 10 GOhm from every node to ground: the band bank's switched-off capacitor plates float
+* otherwise and stop the transient ("timestep too small"); it leaks 35 pA from VCTRL, a
+* hundredth of the filter switch's own leakage.
+.options rshunt=1e10

@@ -1,17 +1,18 @@
 * autssp osc bench: the vco with each output loaded by its next stage.
 * autssp/bench_osc.py puts the corner's header, the leaf cells (vco, sampler, div23, outbuf)
-* and the kit's load cells before these lines, then a .control block that steps the band
-* bits and VCTRL, runs a short transient for each point and measures the period on SMP.
+* and the kit's load cells before these lines, sets the band bits and VCTRL of one point
+* (.param b0..b5, vc) and the integration settings, then runs one transient and measures
+* the period on SMP.
 
 Vdd VDD 0 {vdd}
-* control voltage and band bits B5..B0 (full-swing DC levels; the .control block alters them)
-Vctrl VCTRL 0 0.35
-Vb0 B0 0 0
-Vb1 B1 0 0
-Vb2 B2 0 0
-Vb3 B3 0 0
-Vb4 B4 0 0
-Vb5 B5 0 0
+* control voltage and band bits B5..B0 (full-swing DC levels)
+Vctrl VCTRL 0 {vc}
+Vb0 B0 0 {b0*vdd}
+Vb1 B1 0 {b1*vdd}
+Vb2 B2 0 {b2*vdd}
+Vb3 B3 0 {b3*vdd}
+Vb4 B4 0 {b4*vdd}
+Vb5 B5 0 {b5*vdd}
 
 Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco
 * route between blocks, as in the core: 1 fF a net
@@ -32,10 +33,11 @@ Xld1 0 VDD CLK LD1 INVx3_ASAP7_75t_L
 Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
 Cld LD2 0 {10f*cscale}
 
-* start-up kick: node n1 of the ring held low for the operating point, then released
+* start-up kick: the operating point is solved with n1 held at 0 V, then the ring runs
 .ic v(xvco.n1)=0
-.options method=trap
-* 10 GOhm from every node to ground (70 pA at vdd: nothing here leaks-sensitive) gives the
-* bank's floating capacitor plates a DC path; without it, trap stopped with "timestep too
-* small" at node xvco.n2 at 2.5 ps steps (docs/notes/vco-bench-timestep.md)
+* rshunt: 10 GOhm from every node to ground (70 pA at vdd) for the bank's floating plates.
+* The method, step cap and charge tolerance come with the point (autssp/bench_osc.py): the
+* kit's model stops some runs with "timestep too small ... node xvco.n2" under one setting
+* and not another (docs/notes/vco-bench-timestep.md), so a stopped run is repeated under
+* the next setting of a fixed list; a point that stops under all of them fails the bench.
 .options rshunt=1e10

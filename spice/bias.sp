@@ -24,9 +24,11 @@ Nsu2 SU NB VSS VSS nmos_lvt L=100n nfin=2 ; NB running pulls SU low
 Nsu3 PB SU NB VSS nmos_lvt L=100n nfin=1 ; SU high: current from PB into NB starts the core
 Cw_SU SU VSS {0.15f*wireload*cscale}
 * ---- VREF = vdd/2 ----
-R2 VDD VREF {50k*rscale}
-R3 VREF VIN {37.5k*rscale}
-R4 VIN VSS {12.5k*rscale}
+* 12.5k + 12.5k (6.25 kOhm Thevenin, 27 uA): the enabled output gate's leakage (Nupo or Ndno,
+* hot) moved a 25 kOhm VREF by 1.5 mV between the up and down sweeps, ~1% of the bias at slow
+R2 VDD VREF {12.5k*rscale}
+R3 VREF VIN {9.375k*rscale}
+R4 VIN VSS {3.125k*rscale}
 C1 VREF VSS {2p*cscale}
 Cw_VIN VIN VSS {0.15f*wireload*cscale}
 * ---- VMID: PMOS flipped voltage follower, VMID = VIN + Vsg(Nfv1) ----

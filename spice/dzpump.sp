@@ -15,6 +15,13 @@
 * FLLEN low: the delay nodes are held high and their discharge foot is off: pump off.
 * FLLACT: set-dominant latch, fa = NOR(ENUP, ENDN, fb), fb = NOR(FLLCLR, fa), FLLACT = not fa:
 * set while either pump switch is on, cleared by FLLCLR high unless a set is on at that time.
+* Measured (scratch benches, bias 10 uA into 40-fin L=1u diodes for NB/PB, VCTRL 0.35 V
+* unless said; widths at vdd/2; tt / slow / fast):
+*   dead zone, DZW low   UP 42-52 / 72-82 / 26-36 ps, DN 44-54 / 76-86 / 27-37 ps
+*   dead zone, DZW high  UP 1.07-1.12 / 1.18-1.23 / 0.97-1.02 ns, DN 1.13-1.18 / 1.24-1.29 / 1.02-1.07 ns
+*   pump, VCTRL 0.2..0.5 V  up 70-64 / 69-53 / 71-68 uA, down 66-71 / 63-70 / 67-72 uA
+*   each firing starts with a ~110 uA peak settling in ~100 ps (a few fC extra a firing)
+*   off leakage into VCTRL at slow  +0.17 nA (0.2 V) .. -0.66 nA (0.5 V); |I| < 0.07 nA tt, fast
 .subckt dzpump VDD VSS UP DN FLLEN DZW FLLCLR NB PB VCTRL FLLACT
 * ---- dead-zone width select
 Ndzp dzb DZW VDD VDD pmos_lvt L=20n nfin=1 ; DZW inverter, static

@@ -9,7 +9,12 @@
 *      high by a PMOS gated by a when RST drops a. b is dynamic low until the reset.
 *   UP = not b.
 * RST = NOR(bu, bd): the reset path is three gates long (NOR, the pull-down on a, the pull-up
-* on b); its length sets the minimum UP/DN pulse (see docs/notes/pfd-*.md for the figures).
+* on b); its length sets the minimum UP/DN pulse. Measured (REF and DIV in phase, each through
+* two kit INVx2 from 30 ps edges, UP/DN loaded by dzpump + 1 fF, pre-layout wire loads):
+*   min UP/DN width at vdd/2   23 ps tt, 33 ps slow, 16 ps fast
+*   UP/DN peak in that pulse   0.680 of 0.70 V tt, 0.638 of 0.665 slow, 0.718 of 0.735 fast
+*   clock edge to UP/DN        14 ps tt, 20 ps slow, 11 ps fast
+*   later output to RST rise   2.2 ps tt, 3.2 ps slow, 1.8 ps fast; RST high 16/23/11 ps
 * Inputs: REF full swing from the reference buffer; DIV full swing from the divider.
 * Load on UP/DN: the dead-zone pump's input gates plus 1 fF of route (in the parent).
 .subckt pfd VDD VSS REF DIV UP DN

@@ -1,7 +1,9 @@
 * sscp: autssp sub-sampling charge pump core.
 * Ports: VDD VSS VSAM VREF UPEN DNEN VCTRL NB PB UPX DNX
 *
-* Up path: source Nsrc (PB mirror, 40 uA) into the summing node UPX. From UPX a PMOS pair
+* Up path: source Nsrc (PB mirror, 38 uA, 5% under the down sink on purpose: sscpcomp's
+* replica servo always adds the rest, so it can track the down side at both ends) into the
+* summing node UPX. From UPX a PMOS pair
 * steers the current: Nupo (gate GUP = VREF while enabled) to VCTRL, Nupd (gate VSAM) to
 * the dummy sink VSS. While UPEN is low, GUP is pulled to VDD (Nupo off for any VCTRL in
 * 0.2-0.5 V, since its gate is above both its terminals) and Nupx takes the current to VSS,
@@ -11,13 +13,14 @@
 * The pair is unequal (output device 16x the dummy in W/L) and works in weak inversion, so
 * that with VSAM = VREF most of the tail goes to the output and the slope of the output
 * current with VSAM, I p (1 - p) / (n Ut), is a fraction of the full pair's. Measured (DC,
-* both paths enabled, VCTRL 0.35 V, with sscpcomp): g_cp 170 uA/V tt, 125 slow, 234 fast;
-* VSAM above VREF pushes current into VCTRL (up).
-* Iup vs Idn rests on Nsrc, Nsnk and the bias's Npa, Nn1 (same L, replica drain voltages).
+* both paths enabled, VCTRL 0.35 V, VSAM = VREF +- 10 mV, with bias and sscpcomp, hand
+* deck): g_cp 144 uA/V tt, 111 slow, 212 fast; VSAM above VREF pushes current into VCTRL (up).
+* Iup vs Idn rests on Nsnk and the bias's Nn1 (same L, replica drain voltages), and on
+* sscpcomp's replica servo, which brings the up side to the down side's current.
 * UPX and DNX are ports: sscpcomp adds its currents there.
 .subckt sscp VDD VSS VSAM VREF UPEN DNEN VCTRL NB PB UPX DNX
 * ---- up path ----
-Nsrc UPX PB VDD VDD pmos_lvt L=2u nfin=320 ; 40 uA at PB; 32000 fin-lengths: sigma Vt 0.17 mV, ~0.15% of Iup
+Nsrc UPX PB VDD VDD pmos_lvt L=2u nfin=304 ; 38 uA at PB, 5% under the sink: sscpcomp's servo adds the rest; 30400 fin-lengths: sigma Vt 0.17 mV
 Nupo VCTRL GUP UPX VDD pmos_lvt L=40n nfin=384 ; output side in weak inversion: Vsg ~0.21 V (tt) leaves Nsrc Vsd ~0.14 V; sigma Vt 1.1 mV moves UPX little
 Nupd VSS VSAM UPX VDD pmos_lvt L=40n nfin=24 ; dummy side, 1/16 of Nupo: sets g_cp
 Nupx VSS UPEN UPX VDD pmos_lvt L=20n nfin=48 ; off-path while UPEN low: takes the 40 uA with UPX near 0.25 V

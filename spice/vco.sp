@@ -9,16 +9,19 @@
 *   C(n): switched capacitors on every ring node (period grows linearly with n);
 *   G(n): drive legs in the shared header (PMOS, on while Bk is low) and, weaker, in the
 *   shared footer (NMOS, on while Bk is low, through a local inverter). ln G falls faster at
-*   high codes while ln C grows slower there, so the step ratio between codes stays near
-*   constant (measured ~4.6% at code 0 to ~3% at code 63, tt) over a ~6x span.
+*   high codes while ln C grows slower there, so the step ratio between codes stays under
+*   5% over a ~6x span (2.0-13.0 GHz at tt in scratch runs of the sizing copy; osc deck, tt, real loads, codes 0-33: steps 1.8-4.7%, largest at
+*   the carries 3->4, 7->8, 15->16; codes 34-63 not yet run with the final netlist).
 * Light starving: the footer is a VDD-gated base device in parallel with a VCTRL-gated one,
-* so VCTRL moves only part of the falling edges' drive (band widths ~9-12% over 0.2-0.5 V).
+* so VCTRL moves only part of the falling edges' drive (osc deck, tt, codes 0-33: band
+* widths 12.0-13.7% over VCTRL 0.2-0.5 V).
 * The footer legs switch off with the code and so raise VCTRL's share at slow codes, where
-* the header legs would otherwise shrink it: the fractional tuning stays near constant.
+* the header legs would otherwise shrink it (scratch, tt: 11.6% at code 0, 12.4% at 32,
+* 9.2% at 63; slow 7.2% at 63 before the last VCTRL-fin increase, not rerun).
 * Ring devices are L = 40 nm (twice the minimum) against flicker noise.
 .subckt vco VDD VSS VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI
 * ---- ring core: n1 -> n2 -> n3 -> n1; P sources on the header rail VP, N on the footer rail VN
-Nip1 n2 n1 VP VDD pmos_lvt L=40n nfin=24 ; ring stage: 2x min L for flicker; 24 fins set ~13 GHz at code 0 with ~17 fF a node
+Nip1 n2 n1 VP VDD pmos_lvt L=40n nfin=24 ; ring stage: 2x min L for flicker; 24 fins: code 0 at 12.3 GHz (tt, 0.5 V) with ~17 fF a node
 Nin1 n2 n1 VN VSS nmos_lvt L=40n nfin=24 ; matched to Nip1
 Nip2 n3 n2 VP VDD pmos_lvt L=40n nfin=24 ; as Nip1
 Nin2 n3 n2 VN VSS nmos_lvt L=40n nfin=24 ; as Nin1
@@ -54,8 +57,8 @@ Nbp4 BB4 B4 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
 Nbn4 BB4 B4 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
 Nbp5 BB5 B5 VDD VDD pmos_lvt L=20n nfin=1 ; static level only: minimum size
 Nbn5 BB5 B5 VSS VSS nmos_lvt L=20n nfin=1 ; static level only: minimum size
-* ---- fixed capacitance on each ring node: sets code 0 near 13 GHz (tt) and the bank's step
-* there (unit over node capacitance ~4.6%, under 5%)
+* ---- fixed capacitance on each ring node: sets code 0 at 12.3 GHz (tt, 0.5 V) and keeps the
+* bank's first step under 5% (3.1% measured at tt)
 Cf1 n1 VSS {5.5f*cscale}
 Cf2 n2 VSS {5.5f*cscale}
 Cf3 n3 VSS {5.5f*cscale}
@@ -97,7 +100,7 @@ Ns33 p33 B3 VSS VSS nmos_lvt L=20n nfin=2 m=8 ; bank switch of bit 3: ~1.5 ps R_
 Ns34 p34 B4 VSS VSS nmos_lvt L=20n nfin=2 m=16 ; bank switch of bit 4: ~1.5 ps R_on C, weight 16 as its capacitor
 Ns35 p35 B5 VSS VSS nmos_lvt L=20n nfin=2 m=32 ; bank switch of bit 5: ~1.5 ps R_on C, weight 32 as its capacitor
 * ---- one equal buffer on each ring node
-Nsp SMP n1 VDD VDD pmos_lvt L=20n nfin=6 ; SMP: drives the sampler's ~30 fins of gate and its 3 fF hold, slope >= 20 mV/ps
+Nsp SMP n1 VDD VDD pmos_lvt L=20n nfin=6 ; SMP: sized for ~30 fins of sampler gate; on the real 96-fin sampler it gives 10.7 mV/ps (tt): OPEN, under 20
 Nsn SMP n1 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nsp
 Ndp DVI n2 VDD VDD pmos_lvt L=20n nfin=6 ; DVI: equal to the SMP buffer (keeps the ring symmetric)
 Ndn DVI n2 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Ndp

@@ -11,7 +11,9 @@ edge broke the swallow as well.
 
 **Fix.** DIV is cell 3's FOUT, a static inverter whose period is also one whole division
 cycle (N input cycles); cell 0's MODOUT now drives only its own flip-flop and 0.15 fF.
-With that the chain divides right at 10 GHz and up to 32 GHz at tt (N = 31). DIV's edge
-comes a few gate delays later after the input edge than cell 0's MODOUT would; the
-frequency-locked helper and the logic's counter, DIV's only users, count edges and do not
-need that phase.
+With that the chain divides right at 10 GHz and up to 32 GHz at tt (N = 31). DIV swings
+rail to rail with 10-90% edges of 30 ps rising and 23 ps falling at tt (50 and 35 ps at
+slow, 19 and 15 ps at fast), into 1 fF and the pfd. DIV's edge lags
+the input edge by a few more gate delays than cell 0's MODOUT would (the ripple through
+the four cells); the frequency-locked helper and the logic's counter, DIV's only users,
+work on DIV's frequency and count, not on that phase.

@@ -18,5 +18,5 @@ gain and the output gate area, not with any capacitance added to the node, so th
 gain and shorter L were the fix.
 
 **What remains.** Each firing still starts with a peak of ~110 uA that decays to the
-~70 uA plateau within ~100 ps: a few fC extra per firing (see the datasheet figures of
-charge against width). Cost: 16 uA of static reference current (11 uW at 0.7 V).
+~70 uA plateau within ~100 ps: a few fC extra per firing (figures in the header of
+spice/dzpump.sp). Cost: 16 uA of static reference current (11 uW at 0.7 V).

@@ -51,3 +51,60 @@ over the seeds). Directions not yet tried: a compensator that reproduces Nupo's 
 current from VCTRL and a replica of UPX0 (VREF + Vsg at Nupo's density, a PMOS follower) with
 gates only, so nothing depends on the pulsed node; or a lower VCTRL ceiling at slow, which is
 the specification owner's call, not the pump's.
+
+## Third round: attempt 3, a replica servo (recorded attempts: 3 of 3; not landed)
+
+**What.** sscpcomp's up branch replaced by a servo on a half-scale replica of the enabled
+pump: Nsr (PB, 160 fins L=2u) and Nror (192 fins L=40n) as the up path, Ndor (144 fins) and
+Nsnr (NB, 160 fins L=2u) plus a half copy of the down compensator's output as the down
+path, both meeting at a node XR; the cascode gates on a local 100k/100k divider (VREF is not
+a port of sscpcomp). A 5-transistor OTA (NMOS pair L=1u 16 fins, PMOS mirror, 2 uA tail
+from NB, 0.2 pF on its output G) compares XR with VCTRL (gates only: no DC current into
+VCTRL) and drives Ncr (48 fins L=1u) into the replica's up node until XR = VCTRL; Ncm (2x
+Ncr) adds the same correction into UPX. G is a DC node, so the correction does not depend on
+the pulsed UPX. It only adds current: where the up side is already stronger G rails at VDD.
+The down compensator (Ncdp) is kept. Beside it, bias's VREF divider cut from 50k+50k to
+12.5k+12.5k: with the servo in place the slow top end was seen to be limited by VREF moving
+1.5 mV between the bench's up and down sweeps (the enabled output gate's leakage, hot), which
+shifts the bias by ~1% (probe: replica down current 19.08 uA in the up sweep, 19.34 uA in the
+down sweep). Instances: sscp 14, sscpcomp 15, bias 12, total 41 (budget 50).
+
+**Figures (pump bench, `signoff sim signoff/autssp.toml pump`, run on a scratch copy of the
+project with these three files).**
+
+| corner | mismatch_pct, 16 seeds | systematic | before (attempts 0-2, kept) |
+|---|---|---|---|
+| slow | 2.23-3.96 % (8 over 3 %) | 2.86 % | 12.0-15.4 % |
+| tt | 0.22-1.74 % | 0.39 % | 0.38-2.15 % |
+| fast | 0.33-4.35 % (4 over 3 %) | 0.85 % | 1.16-2.89 % |
+
+At slow the top end is now held (systematic -1.96 % at 0.50 V, -0.4 % at 0.41 V, against
+-13.4 / -1.2 % without compensation); what remains is the low end, +2.86 % at 0.20 V, where
+the down path leaves saturation and the fixed down compensator gives only 0.07 uA hot. A
+slower ramp (scratch, 10 us a sweep) gave -1.5 % at 0.50 V: part of the top-end residue is
+the servo lagging the bench's 0.15 V/us ramp.
+
+**Why it fails at fast.** There the down compensator over-corrects at low VCTRL, so the
+servo is asked to act at 0.20-0.35 V, where the NMOS input pair's tail has no headroom (its
+source node at 0-30 mV): the loop slews from the rail, then overshoots; seed 7 reads +4.35 %
+at 0.38 V with XR 66 mV off VCTRL. A weakened up source (6 %) so that the servo always acts
+(scratch variant) fixed slow to -0.5..-2.0 % but oscillated at fast: the loop has two high
+impedance nodes (G and XR, the latter the cascoded replica output, ~0.5 MOhm) and was not
+compensated for the larger servo current.
+
+**Pulsed check (scratch deck, 10 pulses of 280 ps flat + 20 ps edges every 4 ns, each path
+alone, fully steered, VCTRL held).** tt, 0.35 V: charge per period into VCTRL, compensated
+up 2.88 fC / down 6.38 fC; without the compensator 3.40 / 6.44 fC (an ideal 40 uA x 300 ps is
+12 fC). In this deck the pulsed pump, with or without compensation, delivers a fraction of
+its DC current and its up/down charges differ by ~2x; the likely cause (summing nodes and
+output gates not settling within the pulse) was not probed, and the deck (PWL enables, no
+kit drivers) is a scratch check, not a bench. The DC row does not see this; the closed loop does. Ncm's drain adds to UPX and
+costs 0.5 fC of up charge a pulse. Only this one point ran in the time (3.4 min a run).
+
+**Verdict: rejected for now, not landed.** It is the first cut to bring slow near the row,
+but it breaks fast, which was met. The files stay as attempts 0-2 left them. Next steps, in
+order: a wider-range OTA input (complementary pair, ~5 more instances) or an input level
+shift so the servo works at 0.20 V; lead compensation of G (series R with Cg) checked by a
+step at each corner; a matching servo for the down path's low end or a down compensator that
+grows hot; and first of all the pulsed charge deficit above, which is larger than any DC
+mismatch.

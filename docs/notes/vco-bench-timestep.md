@@ -11,9 +11,14 @@ Fix: each run starts with `uic` from the .ic kick on n1 (no operating point); th
 starts on its own and the period is measured from the third rising edge of SMP on.
 
 Failure 3: with the real cells (signoff, tt) trap stopped again with "Timestep too small
-... trouble with node xvco.n2" at code 0 and code 10, VCTRL 0.5 V, 2.5 ps steps; 2 ps and
-1 ps passed, decoupling capacitors on the rails VP and VN did not help.
-Fix: `.options rshunt=1e10` in the bench deck (10 GOhm to ground on every node, 70 pA at
-vdd) gives the bank's floating capacitor plates a DC path; the failing point then ran at
-2.5 ps steps with its period within 0.1% of the 1 ps run. A 1 ps step cap instead would
-have made the 128-point sweep several times slower.
+... trouble with node xvco.n2", at code 0 (2.5 ps steps) and at code 10, VCTRL 0.5 V
+(1.75 ps steps), though the same points passed when run alone; decoupling capacitors on the
+rails VP and VN did not help, and `rshunt=1e10` alone cleared the first point but not the
+second.
+Tried, none a cure: `trtol=1` (with rshunt) ran the whole tt session to point 61 of 136,
+then stopped the same way (code 28, VCTRL 0.5 V, node xvco.n2); `xmu=0.45` reached point 73; adding
+`gmin=1e-10` reached 61. At the stop, n2 sits low (~30 mV) while the shared footer rail VN
+rises through it (other stages' pull-down current): the on NMOS of that stage crosses
+Vds = 0. Likely cause: the shared rails VP/VN bounce through the held node's on device.
+OPEN. Next step: per-stage footers/headers (each held node then sees its own quiet tail),
+then re-tune the bank; or split the sweep so one stop does not void the rest.
