@@ -2,13 +2,14 @@
 #   make run     the closed loop on transistors at the typical corner, N = 31, with its figures
 #   make check   the project's tests, then signoff on every configuration, then the pending list
 #   make bench B=osc C=tt   one bench at one corner while designing
+#   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 
-.PHONY: run check test signoff pending bench
+.PHONY: run check test signoff pending bench behav
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -16,7 +17,7 @@ run:
 check: test signoff pending
 
 test:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests benches/behav
 
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
@@ -27,3 +28,7 @@ pending:
 
 bench:
 	signoff sim signoff/autssp.toml $(B) --corner $(C)
+
+behav:
+	mkdir -p build/behav && cp benches/behav/*.sp build/behav/ && cd build/behav && ngspice -b loop.sp -o loop.log
+	$(PYTHON) benches/behav/check.py build/behav/loop.dat

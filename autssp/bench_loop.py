@@ -3,9 +3,9 @@
 1. Block run: the oscillator's tuning at this corner (bench_osc.frequencies) picks the band
    whose 7.75 GHz control voltage lies nearest mid-range, and that voltage.
 2. Open-loop passes (sampler loop and FLL off, control held by its preset): the whole core
-   at two control voltages gives the exact lock value, then one pass at that value gives the
-   times of the oscillator's crossings, of the divider's edges and the delays of the
-   reference buffer.
+   at the oscillator bench's value gives its frequency there and so, by the bench's local
+   gain, the lock value; one pass at that value gives the times of the oscillator's
+   crossings, of the divider's edges and the delays of the reference buffer.
 3. The closed-loop transient: the same preset, the reference placed 20 ps off the lock phase
    of the oscillator edge whose divider edge is nearest to it, the FLL on with its wide dead
    zone. Every figure comes from this run at this corner:
@@ -29,7 +29,7 @@ N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
 T_STOP = 300e-9          # one transient: settling, then the locked window
-T_MAX = 2e-12            # largest time step (about 65 a cycle at 7.75 GHz)
+T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz; edges get more)
 T_FIRST = 6e-9           # first reference edge: the ring and the bias have settled
 PASS1_STOP = 16e-9
 LOCK_TOL = 1e-12
@@ -40,7 +40,7 @@ LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 LOCK_EDGE = "fall"
 # Internal nets read from the core
 PROBES = ("xcore.smp", "xcore.cks", "xcore.vctrl", "xcore.div", "xcore.refd",
-          "clk_out", "xcore.fllact")
+          "clk_out", "fllact")
 
 
 def _params(c, band, vc0, tref0, ssen, fllen, tstop):
@@ -97,14 +97,14 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, setting):
 
 def pick_band(c, folder):
     """Band and control voltage for 7.75 GHz nearest mid-range, from the loaded oscillator
-    at this corner: every fourth code at mid-range, then the codes around 7.75 GHz over
-    the control range."""
-    coarse = list(range(0, 64, 4)) + [63]
-    f_mid = frequencies(c, folder, [(b, 0.35) for b in coarse], name="osc_coarse")
-    near = [b for b, f in zip(coarse, f_mid) if abs(np.log(f / F_OUT)) < 0.12]
-    if not near:
-        raise SimError("no band comes within 12% of 7.75 GHz at mid-range")
-    codes = list(range(max(0, min(near) - 3), min(63, max(near) + 3) + 1))
+    at this corner: every eighth code at mid-range, then the three codes nearest 7.75 GHz
+    (log-frequency interpolated) over the control range."""
+    coarse = list(range(0, 64, 8)) + [63]
+    f_mid = np.array(frequencies(c, folder, [(b, 0.35) for b in coarse], name="osc_coarse"))
+    # frequency falls with the code: interpolate the code on log f (an end code where
+    # 7.75 GHz lies beyond the bands at mid-range; the control range may still reach it)
+    c0 = int(round(np.interp(-np.log(F_OUT), -np.log(f_mid), coarse)))
+    codes = [b for b in (c0 - 1, c0, c0 + 1) if 0 <= b <= 63]
     vgrid = (0.20, 0.35, 0.50)
     f = frequencies(c, folder, [(b, v) for b in codes for v in vgrid], name="osc_fine")
     best = None
@@ -113,8 +113,10 @@ def pick_band(c, folder):
         if not fb[0] <= F_OUT <= fb[-1]:
             continue
         v = float(np.interp(F_OUT, fb, vgrid))
+        j = 0 if v < vgrid[1] else 1
+        gain = (fb[j + 1] - fb[j]) / (vgrid[j + 1] - vgrid[j])
         if best is None or abs(v - 0.35) < abs(best[1] - 0.35):
-            best = (band, v)
+            best = (band, v, gain)
     if best is None:
         raise SimError("no band reaches 7.75 GHz within control 0.20-0.50 V")
     return best
@@ -131,21 +133,18 @@ def _freq(t, y, vdd, t0):
 def main(c):
     folder = Path(c.dir)
     kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
-    band, v_guess = pick_band(c, folder)
+    band, v_guess, kvco = pick_band(c, folder)
 
-    # Open loop at two control voltages: the exact lock value, by the measured slope.
-    dv = 0.01
-    fs = []
-    for k, v in enumerate((v_guess, v_guess + dv)):
-        t, w = _deck(c, folder, f"open{k}", band, v, T_FIRST, 0, 0, PASS1_STOP)
-        fs.append(_freq(t, w["xcore.smp"], c.vdd, T_FIRST))
-    kvco = (fs[1] - fs[0]) / dv
+    # Open loop at the oscillator bench's value: the whole core's frequency there, and the
+    # lock value by the bench's local gain.
+    t, w = _deck(c, folder, "open0", band, v_guess, T_FIRST, 0, 0, PASS1_STOP)
+    f0 = _freq(t, w["xcore.smp"], c.vdd, T_FIRST)
     if kvco <= 0:
         raise SimError(f"the oscillator's gain is not positive: {kvco:.3g} Hz/V")
-    v_lock = v_guess + (F_OUT - fs[0]) / kvco
+    v_lock = v_guess + (F_OUT - f0) / kvco
 
     # Open loop at the lock value: where the oscillator crosses, where the sampler samples.
-    t, w = _deck(c, folder, "open2", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
+    t, w = _deck(c, folder, "open1", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
     f_open = _freq(t, w["xcore.smp"], c.vdd, T_FIRST)
     t_samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
     t_samp = t_samp[t_samp > T_FIRST]
@@ -157,16 +156,22 @@ def main(c):
         raise SimError("open-loop pass: no sampling edge, REFD edge or divider edges")
     d_samp = t_samp[0] - T_FIRST          # reference source to the sampling edge
     d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
-    # Candidate lock instants: crossings on the locking slope of the sampled node one reference period on.
-    cand = smp[(smp > T_FIRST + T_REF) & (smp < T_FIRST + 2 * T_REF)]
-    div_next = div[div > T_FIRST + T_REF - T_REF / 2][0]
+    # The divider edge one reference period on, and the candidate lock instants around it:
+    # crossings of the sampled node on its locking slope within half a period either side.
+    div_next = div[div > T_FIRST + T_REF][:1]
+    if len(div_next) == 0:
+        raise SimError("open-loop pass: no divider edge in its second reference period")
+    div_next = float(div_next[0])
+    cand = smp[np.abs(smp - div_next) <= T_REF / 2]
     if len(cand) == 0:
         raise SimError("open-loop pass: no oscillator crossing to lock to")
-    # For each candidate, the reference edge that samples 20 ps late, and its REFD edge's
-    # distance from the divider edge: take the nearest, so the FLL's dead zone holds.
+    # For each candidate, the reference edge that samples it 20 ps late, and its REFD edge's
+    # distance from the divider edge: take the nearest, so the FLL's dead zone holds. The
+    # first reference edge of the closed loop is that edge, whole periods earlier, between
+    # 4 and 8 ns (the ring and the bias have settled from the operating point by then).
     t_edge = cand + OFFSET - d_samp
     k = int(np.argmin(np.abs(t_edge + d_refd - div_next)))
-    tref0 = float(t_edge[k] - T_REF)      # first reference edge one period earlier
+    tref0 = float(t_edge[k] - T_REF * np.floor((t_edge[k] - 4e-9) / T_REF))
     pfd_skew = float(t_edge[k] + d_refd - div_next)
 
     # The closed loop.
@@ -176,7 +181,7 @@ def main(c):
     out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
     pe = measure.phase_errors(samp, smp)
     counts = measure.cycles_nearest(samp, out)
-    flla = np.array([np.max(w["xcore.fllact"][(t >= a) & (t < b)], initial=0.0)
+    flla = np.array([np.max(w["fllact"][(t >= a) & (t < b)], initial=0.0)
                      for a, b in zip(samp[:-1], samp[1:])])
     pe = pe[:-1]                               # one per whole reference period
     ok = (np.asarray(counts) == N_DIV) & (flla < c.vdd / 2)

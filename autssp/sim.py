@@ -122,9 +122,9 @@ def run(folder, name, deck):
 
 
 def check_log(text, where="log", returncode=0):
-    if returncode != 0:
-        raise SimError(f"ngspice exited {returncode}: {where}")
     bad = [ln for ln in text.splitlines() if _FATAL.search(ln) and not _BENIGN.search(ln)]
+    if returncode != 0:
+        raise SimError(f"{where}: ngspice exited {returncode}: " + " | ".join(bad[:5]))
     if bad:
         raise SimError(f"{where}: " + " | ".join(bad[:5]))
     if END_MARK not in text:

@@ -22,3 +22,16 @@ rises through it (other stages' pull-down current): the on NMOS of that stage cr
 Vds = 0. Likely cause: the shared rails VP/VN bounce through the held node's on device.
 OPEN. Next step: per-stage footers/headers (each held node then sees its own quiet tail),
 then re-tune the bank; or split the sweep so one stop does not void the rest.
+
+Failure 4 (and the fix in use): in the whole core, started from an operating point, trap
+with `trtol=1` stopped at code 12, VCTRL 0.35 V, 0.4 ns into the run (node xvco.n2); trap
+with the default trtol, gear, and `chgtol=1e-16` each ran that point, but each of them
+stopped some other point, always at xvco.n2 early in the ring's first cycles. No single
+setting ran every point. Fix: each oscillator point is its own ngspice run (several at once,
+one thread each), started from an operating point with the .ic kick rather than `uic`, and
+a run that the model stops is repeated under the next setting of a fixed list (gear 2.5 ps,
+gear 1.25 ps with chgtol 1e-16, trap 1 ps); a point that stops under all three fails the
+bench. The loop bench repeats a pass the same way (trap, then gear, then gear at half the
+step). The cause in the model (the held node's device crossing Vds = 0 while the shared
+footer rail moves) stays OPEN: per-stage footers would remove it from the circuit side.
+Measured: osc bench at slow, 4 min 58 s on 8 cores (136 points), rows met.
