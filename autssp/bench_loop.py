@@ -56,10 +56,12 @@ def _ic(vc0):
             f"v(xcore.xvco.n1)=0\n")
 
 
-# Integration settings in the order tried (method, step cap): the kit's model stops some
-# runs with "timestep too small" under one setting and not another; the phase figures
-# prefer trap, which does not damp.
-SETTINGS = (("trap", T_MAX), ("gear", T_MAX), ("gear", T_MAX / 2))
+# Integration settings in the order tried (method, step cap, charge tolerance): the kit's
+# model stops some runs with "timestep too small" under one setting and not another (at the
+# fast corner at the reference's first edge, node REF_IN, with the default charge
+# tolerance); the phase figures prefer trap, which does not damp.
+SETTINGS = (("trap", T_MAX, 1e-14), ("trap", T_MAX, 1e-16), ("gear", T_MAX, 1e-16),
+            ("gear", T_MAX / 2, 1e-16))
 
 
 def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop):
@@ -76,7 +78,7 @@ def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop):
 
 
 def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, setting):
-    method, t_max = setting
+    method, t_max, chgtol = setting
     body = (ROOT / "benches/loop.sp").read_text()
     vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
     control = (
@@ -89,7 +91,7 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, setting):
                      [ROOT / "spice/mmd.sp", ROOT / "spice/autssp_core.sp",
                       folder / "kitcells.sp"])
     deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tstop) + body + _ic(vc0)
-            + f".options method={method}\n" + control)
+            + f".options method={method} chgtol={chgtol:.1e}\n" + control)
     run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     return t, dict(zip(PROBES + ("i(vdd)",), ys))
@@ -122,8 +124,10 @@ def pick_band(c, folder):
     return best
 
 
-def _freq(t, y, vdd, t0):
-    r = measure.crossings(t, y, vdd / 2, "rise")
+def _freq(t, w, vdd, t0):
+    """The oscillator's frequency in an open-loop pass, read on CLK_OUT (the sampled node
+    carries the sampler's kick at each sampling edge, which can add crossings)."""
+    r = measure.crossings(t, w["clk_out"], vdd / 2, "rise")
     r = r[r > t0]
     if len(r) < 20:
         raise SimError("the ring gave too few cycles in the open-loop pass")
@@ -135,17 +139,25 @@ def main(c):
     kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
     band, v_guess, kvco = pick_band(c, folder)
 
-    # Open loop at the oscillator bench's value: the whole core's frequency there, and the
-    # lock value by the bench's local gain.
+    # Open loop at the oscillator bench's value, then one step by the bench's local gain,
+    # then the lock value by the secant of the two passes (the whole core's own gain).
     t, w = _deck(c, folder, "open0", band, v_guess, T_FIRST, 0, 0, PASS1_STOP)
-    f0 = _freq(t, w["xcore.smp"], c.vdd, T_FIRST)
+    f0 = _freq(t, w, c.vdd, T_FIRST)
     if kvco <= 0:
         raise SimError(f"the oscillator's gain is not positive: {kvco:.3g} Hz/V")
-    v_lock = v_guess + (F_OUT - f0) / kvco
+    v1 = v_guess + (F_OUT - f0) / kvco
+    if abs(v1 - v_guess) < 1e-3:
+        v1 = v_guess + 1e-3
+    t, w = _deck(c, folder, "open1", band, v1, T_FIRST, 0, 0, PASS1_STOP)
+    f1 = _freq(t, w, c.vdd, T_FIRST)
+    kvco = (f1 - f0) / (v1 - v_guess)
+    if kvco <= 0:
+        raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
+    v_lock = v1 + (F_OUT - f1) / kvco
 
     # Open loop at the lock value: where the oscillator crosses, where the sampler samples.
-    t, w = _deck(c, folder, "open1", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
-    f_open = _freq(t, w["xcore.smp"], c.vdd, T_FIRST)
+    t, w = _deck(c, folder, "open2", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
+    f_open = _freq(t, w, c.vdd, T_FIRST)
     t_samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
     t_samp = t_samp[t_samp > T_FIRST]
     refd = measure.crossings(t, w["xcore.refd"], c.vdd / 2, "rise")
@@ -180,7 +192,7 @@ def main(c):
     smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
     out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
     pe = measure.phase_errors(samp, smp)
-    counts = measure.cycles_nearest(samp, out)
+    counts = measure.cycles_per_period(samp, out)
     flla = np.array([np.max(w["fllact"][(t >= a) & (t < b)], initial=0.0)
                      for a, b in zip(samp[:-1], samp[1:])])
     pe = pe[:-1]                               # one per whole reference period
@@ -192,7 +204,9 @@ def main(c):
     t0, t1 = samp[-win - 1], samp[-1]
     sel = (t >= t0) & (t <= t1)
     power = float(np.mean(-w["i(vdd)"][sel] * c.vdd))   # uniform enough at T_MAX steps
-    spur = measure.spur_dbc(t[sel], w["clk_out"][sel], F_OUT, F_REF)
+    # the carrier where the output runs over the window (7.75 GHz once locked)
+    f_car = measure.frequency(t, w["clk_out"], c.vdd / 2, t0, t1)
+    spur = measure.spur_dbc(t[sel], w["clk_out"][sel], f_car, F_REF)
 
     emit("band_code", band)
     emit("vctrl_lock_v", v_lock)

@@ -246,21 +246,25 @@ def cycles_between(ref_edges, out_edges):
     return np.searchsorted(o, r[1:], "left") - np.searchsorted(o, r[:-1], "left")
 
 
-def cycles_nearest(ref_edges, out_edges):
-    """Output cycles in each reference period, as the difference of the indices of the
-    output edges nearest to successive reference edges: an int array one shorter than
-    ref_edges. Unlike cycles_between, it does not flip between N-1 and N+1 when an output
-    edge sits on a reference edge (as it does in a locked loop). Both lists increasing;
-    every reference edge must lie within the output edges' span."""
+def cycles_per_period(ref_edges, out_edges):
+    """Output cycles in each reference period, counted between boundaries placed midway
+    between output edges: an int array one shorter than ref_edges. The boundaries are the
+    reference edges moved by the median offset of the nearest output edge less half the
+    median output period, so an output edge that sits on a reference edge (as in a locked
+    loop, at any fixed delay) is never split between two periods, while a cycle lost or
+    gained still shows as N-1 or N+1. Both lists increasing; every reference edge must lie
+    within the output edges' span."""
     r = _series(ref_edges, "ref_edges", min_len=2)
-    o = _series(out_edges, "out_edges", min_len=2)
+    o = _series(out_edges, "out_edges", min_len=3)
     _increasing(r, "ref_edges", strict=True)
     _increasing(o, "out_edges", strict=True)
     if r[0] < o[0] or r[-1] > o[-1]:
         raise ValueError("a reference edge lies outside the output edges' span")
     k = np.clip(np.searchsorted(o, r), 1, o.size - 1)
-    nearest = np.where(np.abs(o[k - 1] - r) <= np.abs(o[k] - r), k - 1, k)
-    return np.diff(nearest)
+    nearest = np.where(np.abs(o[k - 1] - r) <= np.abs(o[k] - r), o[k - 1], o[k])
+    shift = np.median(nearest - r) - np.median(np.diff(o)) / 2
+    b = r + shift
+    return np.searchsorted(o, b[1:], "left") - np.searchsorted(o, b[:-1], "left")
 
 
 def locked_window(errors, ok, tol):

@@ -15,13 +15,16 @@ Vp0 P0 0 {vdd}
 Vp1 P1 0 {vdd}
 Vp2 P2 0 {vdd}
 Vp3 P3 0 {vdd}
-* filter precharge off, FLL on with its wide dead zone, sampler loop on or off by pass
+* filter precharge off, sampler loop on or off by pass, FLL with its wide dead zone: enabled
+* just after the first reference edge (as the logic, clocked by REFD, would: before it the
+* PFD sees divider edges alone), FLLACT cleared once a cycle at the reference's falling edge
+* (the logic reads FLLACT and pulses FLLCLR there, away from the rising edges)
 Vhold  HOLD  0 0
 Vholdb HOLDB 0 {vdd}
-Vfllen FLLEN 0 {fllen*vdd}
+Vfllen FLLEN 0 PWL(0 0 {tref0+0.5n} 0 {tref0+0.52n} {fllen*vdd})
 Vdzw   DZW   0 {vdd}
 Vssen  SSEN  0 {ssen*vdd}
-Vfllclr FLLCLR 0 0
+Vfllclr FLLCLR 0 PULSE(0 {vdd} {tref0+2n} 20p 20p 200p 4n)
 Vdccen DCCEN 0 {vdd}
 
 * ---- supply: the core and its load share it, so the power includes buffer and load ----

@@ -100,14 +100,17 @@ Ns33 p33 B3 VSS VSS nmos_lvt L=20n nfin=2 m=8 ; bank switch of bit 3: ~1.5 ps R_
 Ns34 p34 B4 VSS VSS nmos_lvt L=20n nfin=2 m=16 ; bank switch of bit 4: ~1.5 ps R_on C, weight 16 as its capacitor
 Ns35 p35 B5 VSS VSS nmos_lvt L=20n nfin=2 m=32 ; bank switch of bit 5: ~1.5 ps R_on C, weight 32 as its capacitor
 * ---- one equal buffer on each ring node
-Nsp SMP n1 VDD VDD pmos_lvt L=20n nfin=6 ; SMP: sized for ~30 fins of sampler gate; on the real 96-fin sampler it gives 10.7 mV/ps (tt): OPEN, under 20
-Nsn SMP n1 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nsp
+Nsp SMPI n1 VDD VDD pmos_lvt L=20n nfin=6 ; SMP's first stage: equal to the DVI and OBI buffers (keeps the ring symmetric)
+Nsn SMPI n1 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nsp
+Nsp2 SMP SMPI VDD VDD pmos_lvt L=20n nfin=24 ; SMP's second stage: drives the 96-fin sampler, its hold capacitor and VSAM's load while tracking (one 6-fin stage swung only 0.06-0.54 V there)
+Nsn2 SMP SMPI VSS VSS nmos_lvt L=20n nfin=24 ; matched to Nsp2
 Ndp DVI n2 VDD VDD pmos_lvt L=20n nfin=6 ; DVI: equal to the SMP buffer (keeps the ring symmetric)
 Ndn DVI n2 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Ndp
 Nop OBI n3 VDD VDD pmos_lvt L=20n nfin=6 ; OBI: equal to the SMP buffer (keeps the ring symmetric)
 Non OBI n3 VSS VSS nmos_lvt L=20n nfin=6 ; matched to Nop
 * ---- wire load of every local net
 Cw_n1 n1 VSS {0.15f*wireload*cscale}
+Cw_SMPI SMPI VSS {0.15f*wireload*cscale}
 Cw_n2 n2 VSS {0.15f*wireload*cscale}
 Cw_n3 n3 VSS {0.15f*wireload*cscale}
 Cw_VP VP VSS {0.15f*wireload*cscale}

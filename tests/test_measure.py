@@ -448,40 +448,40 @@ def test_with_mismatch_rejects_seeds_below_one(seed):
         ms.with_mismatch("Na d g s b nmos_lvt L=20n nfin=2\n", seed, SIGVT)
 
 
-# ---- cycles_nearest and locked_window (loop bench) ------------------------------------
+# ---- cycles_per_period and locked_window (loop bench) ------------------------------------
 
 
-def test_cycles_nearest_counts_31_with_edges_on_the_reference():
+def test_cycles_per_period_counts_31_with_edges_on_the_reference():
     # Output edges every T/31, reference edges exactly on every 31st output edge, with
     # +-0.1 ps of jitter either side: a count between edges would flip 30/32, this must not.
     T = 4e-9
     out = np.arange(0, 31 * 12 + 1) * T / 31
     ref = np.arange(1, 12) * T + np.array([1e-13, -1e-13] * 5 + [1e-13])
-    assert np.all(ms.cycles_nearest(ref, out) == 31)
+    assert np.all(ms.cycles_per_period(ref, out) == 31)
 
 
-def test_cycles_nearest_sees_a_missing_and_a_doubled_cycle():
+def test_cycles_per_period_sees_a_missing_and_a_doubled_cycle():
     T = 4e-9
     out = np.arange(0, 16 * 10 + 1) * T / 16 + T / 40
     out = np.delete(out, 40)                       # one output cycle lost in period 2
     ref = np.arange(1, 9) * T
-    counts = ms.cycles_nearest(ref, out)
+    counts = ms.cycles_per_period(ref, out)
     assert counts[1] == 15 and np.all(np.delete(counts, 1) == 16)
     out2 = np.sort(np.append(np.arange(0, 16 * 10 + 1) * T / 16 + T / 40, 2.5 * T + T / 64))
-    counts2 = ms.cycles_nearest(ref, out2)
+    counts2 = ms.cycles_per_period(ref, out2)
     assert counts2[1] == 17 and np.all(np.delete(counts2, 1) == 16)
 
 
 @pytest.mark.parametrize("ref, out", [
-    ([1e-9], [0.0, 2e-9]),                      # one reference edge
-    ([1e-9, 2e-9], [1.5e-9, 3e-9]),             # reference edge before the outputs
-    ([2e-9, 1e-9], [0.0, 3e-9]),                # not increasing
-    ([1e-9, np.nan], [0.0, 3e-9]),
-    ("12", [0.0, 3e-9]),
+    ([1e-9], [0.0, 1e-9, 2e-9]),                # one reference edge
+    ([1e-9, 2e-9], [1.5e-9, 2e-9, 3e-9]),       # reference edge before the outputs
+    ([2e-9, 1e-9], [0.0, 1e-9, 3e-9]),          # not increasing
+    ([1e-9, np.nan], [0.0, 1e-9, 3e-9]),
+    ("12", [0.0, 1e-9, 3e-9]),
 ])
-def test_cycles_nearest_refuses_bad_input(ref, out):
+def test_cycles_per_period_refuses_bad_input(ref, out):
     with pytest.raises(ValueError):
-        ms.cycles_nearest(ref, out)
+        ms.cycles_per_period(ref, out)
 
 
 def test_locked_window_takes_the_longest_settled_tail():
@@ -520,3 +520,17 @@ def test_locked_window_in_both_orders_of_a_drift():
 def test_locked_window_refuses_bad_input(pe, ok, tol):
     with pytest.raises(ValueError):
         ms.locked_window(pe, np.asarray(ok), tol)
+
+
+def test_cycles_per_period_with_edges_half_a_period_off_the_reference():
+    # Output edges half an output period after each reference edge, drifting by 0.1 ps a
+    # period: nearest-edge counting flips 30/32 where the drift crosses the midpoint; this
+    # count must stay 31.
+    T = 4e-9
+    tout = T / 31
+    ref = np.arange(1, 40) * T
+    drift = np.arange(ref.size) * 1e-13
+    out = np.sort(np.concatenate([r + tout / 2 + d + np.arange(-15, 16) * tout
+                                  for r, d in zip(ref, drift)]))
+    out = np.unique(np.round(out, 16))
+    assert np.all(ms.cycles_per_period(ref[1:-1], out) == 31)
