@@ -3,13 +3,14 @@
 #   make check   the project's tests, then signoff on every configuration, then the pending list
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
+#   make loop-fast   the closed loop at the fast corner, about an hour (beyond CI's budget)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 
-.PHONY: run check test signoff pending bench behav
+.PHONY: run check test signoff pending bench behav loop-fast
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -32,3 +33,6 @@ bench:
 behav:
 	mkdir -p build/behav && cp benches/behav/*.sp build/behav/ && cd build/behav && ngspice -b loop.sp -o loop.log
 	$(PYTHON) benches/behav/check.py build/behav/loop.dat
+
+loop-fast:
+	signoff sim signoff/autssp.toml loop --corner fast
