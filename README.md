@@ -31,7 +31,29 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 
 ## Results
 
-RESULTS_TABLE
+Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
+on a clean clone of commit 115b1c7, the run whose verdict closes this landing), read from
+each bench's log in build/signoff/autssp/spec/: every figure is from the **schematic**
+(pre-layout; ideal R and C with the corner's spread, estimated wire loads); none comes from
+the model or an extracted layout (neither exists yet). The closed loop at fast did not run
+(the kit's model stops its transient, docs/notes/loop-fast-timestep.md). signoff's own
+table (spec/table.md of that run) judges the rows; signoff/pending lists what is open.
+
+| figure | unit | limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| lowest frequency, any band, VCTRL 0.2-0.5 V | GHz | at most 4 | 2.183 | 1.313 | 3.766 |
+| highest frequency, any band | GHz | at least 7.75 | 12.18 | 7.91 | 18.51 |
+| least band overlap | band | at least 0.25 | 0.59 | 0.5088 | 0.6394 |
+| divider headroom (1.5: the sweep's top point still divides) | x | at least 1.1 | 1.5 | 1.5 | 1.5 |
+| pump mismatch, worst of 16 seeds, compensated | % | at most 3 | 1.708 | 2.545 | 1.761 |
+| same pump without its compensator (stretch, shown against it) | % | - | 7.549 | 19.01 | 6.998 |
+| compensated, no mismatch (stretch) | % | - | 0.5594 | 1.619 | 0.2879 |
+| locked reference cycles at the end (lock_typical at tt) | cycles | at least 32 | 66 | 62 | did not run |
+| static phase error | ps | at most 2 | 3.293 | 3.583 | did not run |
+| reference spur (bound at slow) | dBc | at most -35 | -62.37 | -62.65 | did not run |
+| supply power, core, buffer, corrector and load (bound at tt) | mW | at most 12 | 0.51 | 0.423 | did not run |
+| control voltage at lock (band code: see loop log) | V | - | 0.3493 | 0.3943 | did not run |
+
 
 ## Commands
 
