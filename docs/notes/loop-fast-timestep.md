@@ -6,8 +6,9 @@ open-loop passes (16 ns) run once the charge tolerance of the truncation-error c
 1e-16 C (default 1e-14): scratch runs passed with trap or gear at 1e-16 (and 3e-16) and
 stopped at 1e-15 (node vdd) and at the default (node ref_in). The 300 ns closed loop stops
 under every setting of the bench's ladder: trap at 4.8 ns, trap at 1e-16 at 27 ns (node
-ref_in both times), and gear at 1e-16 ends right after its initial solution without an
-error line (ngspice exits 0 without reaching the end), which the bench refuses.
+ref_in both times), and gear at 1e-16 ended right after its initial solution without an
+error line in one scratch run (ngspice exits 0 without reaching the end), which the bench
+refuses, while in a CI rehearsal it ran on past the bench's 50-minute budget.
 
 **Cause.** Not found. The same deck runs at tt and slow; the trouble sits at the input of
 the reference buffer (REF_IN behind the stated 1 kOhm and 5 fF, 30 ps edges) when cold. A
