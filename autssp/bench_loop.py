@@ -3,9 +3,10 @@
 1. Block run: the oscillator's tuning at this corner (bench_osc.frequencies) picks the band
    whose 7.75 GHz control voltage lies nearest mid-range, and that voltage.
 2. Open-loop passes (sampler loop and FLL off, control held by its preset): the whole core
-   at the oscillator bench's value gives its frequency there and so, by the bench's local
-   gain, the lock value; one pass at that value gives the times of the oscillator's
-   crossings, of the divider's edges and the delays of the reference buffer.
+   at the oscillator bench's value, a second at one step by the bench's local gain, and the
+   lock value by the secant of the two (frequencies read on CLK_OUT); a third pass at that
+   value gives the times of the oscillator's crossings, of the divider's edges and the
+   delays of the reference buffer.
 3. The closed-loop transient: the same preset, the reference placed 20 ps off the lock phase
    of the oscillator edge whose divider edge is nearest to it, the FLL on with its wide dead
    zone. Every figure comes from this run at this corner:
