@@ -3,7 +3,7 @@
 #   make check   the project's tests, then signoff on every configuration, then the pending list
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
-#   make loop-fast   the closed loop at the fast corner (the kit's model stops it: docs/notes/loop-fast-timestep.md)
+#   make loop-fast   the closed loop at the fast corner (the kit's model stops it: doc/notes/loop-fast-timestep.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

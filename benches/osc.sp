@@ -38,6 +38,6 @@ Cld LD2 0 {10f*cscale}
 * rshunt: 10 GOhm from every node to ground (70 pA at vdd) for the bank's floating plates.
 * The method, step cap and charge tolerance come with the point (autssp/bench_osc.py): the
 * kit's model stops some runs with "timestep too small ... node xvco.n2" under one setting
-* and not another (docs/notes/vco-bench-timestep.md), so a stopped run is repeated under
+* and not another (doc/notes/vco-bench-timestep.md), so a stopped run is repeated under
 * the next setting of a fixed list; a point that stops under all of them fails the bench.
 .options rshunt=1e10

@@ -17,7 +17,7 @@
 * there is, serves. The chain draws 11-12 uW at 7.75 GHz, tt (N = 31 and 16); FIN presents
 * about 0.4 fF to its driver.
 * Ordering rule in the dynamic stages: the transistor that isolates a held node sits next
-* to that node (docs/notes/div-latch-charge-sharing.md).
+* to that node (doc/notes/div-latch-charge-sharing.md).
 .subckt div23 VDD VSS FIN P MODIN FOUT MODOUT
 * ---- FA: AB <= NAND(AB, BB) on FIN's rise: the /2 loop, the cell's critical path ----
 NA1a fa1 AB VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (AB); 1 fin: loop right to 22.5 GHz at slow

@@ -9,7 +9,7 @@
 * 0.2-0.5 V, since its gate is above both its terminals) and Nupx, a copy of Nupo with its
 * gate GUPX at VREF, takes the current to VSS: the source keeps running, VCTRL sees no charge
 * between pulses, and UPX rests at the level it holds in the pulse, so no charge is spent
-* recharging it at each enable (docs/notes/pump-pulsed-charge.md). The down path is the
+* recharging it at each enable (doc/notes/pump-pulsed-charge.md). The down path is the
 * NMOS mirror image (sink Nsnk from DNX, Ndno to VCTRL, Ndnd to VDD, Ndnx off-path).
 * The pair is unequal (output device 16x the dummy in W/L) and works in weak inversion, so
 * that with VSAM = VREF most of the tail goes to the output and the slope of the output

@@ -11,7 +11,7 @@ path as that path loses it at the ends of the control range, so the two stay mat
 0.20-0.50 V (technique after M. Barpour, K. Rajabpour Moghadam, P. Mohamadi Khalilabad,
 "A fully integrated fractional-N frequency synthesizer in 180 nm CMOS technology for the
 ISM frequency band", title in translation, sections 3-4; here the up branch measures the
-loss on a replica of the enabled path, see docs/notes/pump-slow-top-end.md).
+loss on a replica of the enabled path, see doc/notes/pump-slow-top-end.md).
 
 It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 -40 to 125 C, low power first. Every analog block is hand-written transistors in spice/.
@@ -36,7 +36,7 @@ on a clean clone of commit 115b1c7, the run whose verdict closes this landing), 
 each bench's log in build/signoff/autssp/spec/: every figure is from the **schematic**
 (pre-layout; ideal R and C with the corner's spread, estimated wire loads); none comes from
 the model or an extracted layout (neither exists yet). The closed loop at fast did not run
-(the kit's model stops its transient, docs/notes/loop-fast-timestep.md). signoff's own
+(the kit's model stops its transient, doc/notes/loop-fast-timestep.md). signoff's own
 table (spec/table.md of that run) judges the rows; signoff/pending lists what is open.
 
 | figure | unit | limit | tt | slow | fast |
@@ -85,7 +85,7 @@ it is what this landing gives.
 | autssp/ | sim.py (ngspice runs), measure.py (readers: crossings, duty, spur, mismatch, cycle count, locked window; the mismatch sampler), bench.py and bench_*.py (the command benches) |
 | signoff/ | autssp.toml (configuration), autssp.limits.toml (the locked limits), pending (what is open) |
 | tests/ | pytest cases of the readers (tests/cases/ inputs written here), tests/faults/ planted faults |
-| docs/ | review.md (review findings and their coverage), ports.md (port changes), notes/ (each design failure met, its cause and fix) |
+| doc/ | review.md (review findings and their coverage), ports.md (port changes), notes/ (each design failure met, its cause and fix) |
 
 ## What is not built yet
 
