@@ -2,15 +2,16 @@
 #   make run     the closed loop on transistors at the typical corner, N = 31, with its figures
 #   make check   the project's tests, then signoff on every configuration, then the pending list
 #   make bench B=osc C=tt   one bench at one corner while designing
+#   make model   the model bench at the typical corner (block runs, bandwidth, phase margin, cold starts)
+#   make logic   the logic's testbench (cocotb in Icarus around the model) and its reset test
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
-#   make loop-fast   the closed loop at the fast corner (the kit's model stops it: doc/notes/loop-fast-timestep.md)
 SHELL := /bin/bash
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 
-.PHONY: run check test signoff pending bench behav loop-fast
+.PHONY: run check test signoff pending bench model logic behav
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -34,5 +35,8 @@ behav:
 	mkdir -p build/behav && cp benches/behav/*.sp build/behav/ && cd build/behav && ngspice -b loop.sp -o loop.log
 	$(PYTHON) benches/behav/check.py build/behav/loop.dat
 
-loop-fast:
-	signoff sim signoff/autssp.toml loop --corner fast
+model:
+	signoff sim signoff/autssp.toml model --corner tt
+
+logic:
+	signoff sim signoff/autssp.toml logic --corner tt

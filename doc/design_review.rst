@@ -1,29 +1,213 @@
-# autssp review table
+Design review
+=============
 
-Every finding of the plan's reviews, with the test or row of the project that covers it and
-its status in this landing. "Row" means a [[spec]] row of signoff/autssp.toml (its limits
-file); "pending" means it stands in signoff/pending with its reason. Figures come from
-`signoff run signoff/autssp.toml` (CI) unless said.
+The plan was read three times before and during the design: a first review by three readers
+(R1-R10), a second reading (S1-S5) and a review of the changes that those cases brought
+(R11-R13). Each fault below was shown with a failing case, the plan was fixed, and the fix
+is covered by a row of signoff/autssp.toml, a bench, a logic case or a recorded run. A
+"row" is a ``[[spec]]`` row of the locked limits; "pending" means that the item stands in
+signoff/pending with its reason. Status figures come from ``signoff run
+signoff/autssp.toml`` in CI unless another run is named.
 
-## First review (three readers, one kind of fault each)
+Severity is *high* where the fault breaks a binding row or the loop's lock, *medium* where it
+costs margin, time or a diagnosis.
 
-| # | finding | covered by | status |
-|---|---|---|---|
-| R1 | pump matching by area was out by 3x to 10x (weak-inversion sources) | row pump_mismatch, every corner, 16 seeds, bench pump (sources ~40 uA in strong inversion, >= 8000 fin-lengths, long L as one instance; each path enabled alone, fully steered) | met at tt, slow and fast on 16 seeds (worst seed 1.7%, 2.5%, 1.8%; signoff's pump bench); the up branch of the compensator measures the loss on a replica (doc/notes/pump-slow-top-end.md) |
-| R2 | band plan missed both ends of the range, with gaps | rows range_low, range_high, band_overlap at every corner, bench osc (every band at VCTRL 0.20 and 0.50 V) | met at tt, slow and fast (osc bench in CI: 2.18-12.18 GHz at tt, 1.31-7.91 GHz at slow, 3.77-18.5 GHz at fast; least overlap 0.51 band at slow) |
-| R3 | band search coarser than a band; VCTRL not at VMID while it counts | rows lock_every_n, cold_lock (model) and the logic bench's cases; lpf precharges VCTRL and the R1-C1 node from VMID | not built: the logic and the model are pending |
-| R4 | FLL and sampler loop fight at hand-over; the FLL rings | row lock_typical (locked_cycles counts only cycles with FLLACT low, the FLL on with its wide dead zone); lock_every_n, cold_lock for the hand-over | lock_typical: met at tt (66 locked cycles in CI, counted with FLLACT low and the FLL on with its 1 ns dead zone) and at slow (62); the fast corner's transient doesn't run (pending, doc/notes/loop-fast-timestep.md); hand-over: pending (logic, model) |
-| R5 | lock detection raced its own inputs | logic bench: a case with DIV aligned to REFD, a case with FLL activity in lock; FLLACT is a set-dominant latch cleared by FLLCLR (dzpump) | latch built; logic bench pending |
-| R6 | a dead or overdriven divider hung or ran the search away | row divider_headroom at every corner, bench div; logic bench case with a dead oscillator | met: the chain divides right at 1.5x the oscillator's fastest frequency (the bench's top point) at every corner; logic case pending |
-| R7 | phase margin could not hold over the bandwidth spread | rows loop_bandwidth, phase_margin (model) | pending: the model is not built |
-| R8 | static phase error budget left out the sampler | row static_phase_error at every corner, bench loop (C_h ~3 fF, R_on C_h <= 0.5 ps at slow, CKS edges <= 5 ps) | unmet: 3.29 ps at tt, 3.58 ps at slow (CI); pending row static_phase_error (pump's pulsed up/down difference, sampler pedestal) |
-| R9 | precharge switch leaks into VCTRL | row static_phase_error at slow; the lpf's T-switch (block deck) | switch leakage 1.24 nA at slow, 0.5 V (block deck, doc/notes/lpf-precharge-settling.md); static_phase_error pending as above |
-| R10 | the loop bench could not fit its sequence | one 300 ns transient from a preset 20 ps off; rows lock_typical, lock_every_corner, model_agreement; CI time | met at tt, slow and fast on 16 seeds (worst seed 1.7%, 2.5%, 1.8%; signoff's pump bench); the up branch of the compensator measures the loss on a replica (doc/notes/pump-slow-top-end.md)0 |
+First review
+------------
 
-## Second review (by reading the plan; three cases)
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
 
-| # | case | covered by | status |
-|---|---|---|---|
-| S1 | the sequencer steps the band on VCTRL outside 0.25-0.45 V, but no circuit compares VCTRL with those limits; a binary search can end a step short of the target (0.9 of a 5% step away gives 4.5%, which needs 0.17 V of control the loop doesn't have) | held for the plan. Rule for the parts to come: a transistor window comparator on VCTRL with stated thresholds, offset and leakage, benched at every corner, its outputs to the logic through kit inverters, its measured thresholds used by the model | not built: pending row vctrl_window |
-| S2 | LOCK rests on the DIV count and FLLACT, which a ~1 ns dead zone lets pass while the sampler loop slips (0.1% off drifts 4 ps a cycle) | held for the plan. Rule: a transistor detector that checks the held VSAM within a window around VREF each reference cycle; LOCK needs it, repeated failures set LOL | not built: pending row lock_vsam_window |
-| S3 | no bench ramps the supply: bias start-up and the filter precharge are assumed by the model (1 kOhm plus R1 into 57.5 pF is 147 ns at slow, 0.68 us to 1%) | held for the plan. The lpf precharges the R1-C1 node directly as well as VCTRL (precharge time reported in doc/notes); rule: a transistor run at every corner that ramps the supply from zero with the bias, HOLD switch and filter, its measured times fed to the model's cold start | not built: pending row startup_bench |
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R1
+     - 128-fin pump sources at a few uA sit in weak inversion, so sigma(dI/I) is 5-24%
+       against 3% on every one of 16 seeds
+     - high
+     - sources of about 40 uA in strong inversion, each at least 8000 fin-lengths, long L as
+       one instance; mismatch measured with each path enabled alone and fully steered
+     - row pump_mismatch at every corner, 16 seeds (bench pump)
+     - met at tt, slow and fast
+   * - R2
+     - the band plan missed both ends of the range (7.77 GHz at the slow top, 4.45 GHz at the
+       fast bottom) and left gaps between 6% bands
+     - high
+     - tt span 2.4-11.5 GHz with corner factors that include cscale, plus 10%; 6-bit bank of
+       near-constant ratio, bands at least 8% wide
+     - rows range_low, range_high, band_overlap at every corner (bench osc)
+     - met at tt, slow and fast
+   * - R3
+     - one count in 32 is 3.1%, so the band search can stop 7.6% off while a band tunes
+       +-3%; VCTRL near 0.1 V while the early decisions count
+     - high
+     - 1% resolution in the last decisions, the nearer of the last two bands kept; VCTRL
+       precharged to VMID while the search counts; a band step after the FLL when VCTRL lies
+       outside 0.25-0.45 V
+     - rows lock_every_n and cold_lock (bench model, the logic in Icarus around the model);
+       the logic bench's cold starts
+     - see rows lock_every_n and cold_lock in signoff/pending and the README's results
+   * - R4
+     - the sampler pump out-holds a 10 uA dead-zone pump up to 400 ps beyond its zone, so
+       FLLACT fires every cycle and LOCK never rises; the FLL rings (zeta about 0.14)
+     - high
+     - the FLL acquires alone (SSEN low, dead zone at most 100 ps, 50-100 uA), then SSEN and
+       a 1 ns dead zone (DZW)
+     - row lock_typical (locked cycles count only with FLLACT low); rows lock_every_n,
+       cold_lock
+     - lock_typical met at tt; hand-over in the model's cold starts
+   * - R5
+     - FLLACT cleared on the REFD edge that reads it, so LOCK rested on the count alone; the
+       count window sampled by DIV edges that lock parks next to REFD
+     - high
+     - set-dominant FLLACT latch (dzpump) cleared by the logic after it has read it; a
+       free-running Gray count sampled on REFD's falling edge
+     - logic bench: cold starts with DIV aligned to REFD in lock, cases with FLL activity
+       in lock (DIV late and early)
+     - logic bench (rows logic_failures, logic_cases)
+   * - R6
+     - a dead divider never ends "read once stopped"; a TSPC cell that drops edges reads
+       slow, so the search runs to code 0
+     - medium
+     - count by difference (a dead DIV reads 0 and ends in CAL_FAIL); a time-out on every
+       wait; BAND resets to the slowest code; divider headroom of at least 1.1
+     - row divider_headroom at every corner (bench div); the logic bench's dead-oscillator
+       case
+     - headroom met at every corner; logic case in the logic bench
+   * - R7
+     - C2 = C1/10 gives 37 deg at 18 MHz (31 deg with slow RC) after the half-period
+       sampling delay
+     - high
+     - C2 = C1/20 and a loop designed from the measured gains
+     - rows loop_bandwidth and phase_margin at every corner and every N (bench model); the
+       planted fault lpf-c2-ratio
+     - see rows loop_bandwidth and phase_margin
+   * - R8
+     - a 10 fF hold behind about 0.5 kOhm lags by about 5 ps; slow clock edges open the gate
+       early; leakage alone used the 1 ps budget at K_pd 1.5 uA/rad
+     - high
+     - C_h about 3 fF, R_on C_h at most 0.5 ps at slow, CKS edges at most 5 ps, the budget
+       split by term
+     - row static_phase_error at every corner (bench loop)
+     - unmet: pending row static_phase_error
+   * - R9
+     - a 15-fin precharge gate leaks about 130 nA at ss 125 C, 2.3 ps of static phase error
+     - medium
+     - T-switch on each filter node, at most 5 nA into VCTRL when off
+     - row static_phase_error at slow; the lpf block deck (1.24 nA at slow, 0.5 V,
+       doc/notes/lpf-precharge-settling.md)
+     - switch leakage met; static_phase_error pending
+   * - R10
+     - settling from a 30 ps preset (about 155 ns), a 20 ps step (about 140 ns) and 128 ns
+       locked do not fit in a 400 ns run, and take about 600 ns at 6 MHz
+     - medium
+     - one transient whose preset offset is the step: the model comparison over its first
+       40 cycles, the locked window from the rest, about 300 ns; at most 400 instances
+     - rows lock_typical, lock_every_corner, model_agreement (bench loop); CI's time
+     - see rows lock_every_corner and model_agreement
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - S1
+     - nothing compares VCTRL with the 0.25-0.45 V limits; a target 0.9 of a 5% step from the
+       last code leaves 4.5% to the loop, about 0.17 V in an 8% band
+     - high
+     - vwin, a transistor window comparator on VCTRL (VLO, VHI); after the FLL settles the
+       logic steps the band towards mid-range and retries at most twice, then CAL_FAIL
+     - det bench (thresholds, offsets, leakage) at every corner; the logic's band-step rule
+       in the logic bench; row lock_every_n
+     - logic rule built; vwin not built (pending vctrl_window), the model takes the plan's
+       thresholds
+   * - S2
+     - LOCK rests on the count and FLLACT, which a 1 ns dead zone lets pass while the
+       sampler loop slips (0.1% off drifts 4 ps a cycle)
+     - high
+     - lockdet: VSAM within a window around VREF each cycle (VSOK); LOCK needs it in 60 of 64
+       cycles, VSOK low in 16 of 32 sets LOL
+     - det bench; the logic bench's slipping-loop case
+     - logic rule built; lockdet not built (pending lock_vsam_window)
+   * - S3
+     - no bench ramps the supply: bias start-up and precharge are assumed (VMID's 1 kOhm plus
+       R1 into 57.5 pF takes 0.68 us to 1% at slow)
+     - medium
+     - a start-up bench on transistors at every corner; its times set the sequencer's waits
+       and the model's cold start
+     - startup bench; row cold_lock
+     - not built (pending startup_bench, precharge_time); the logic and the model take the
+       plan's 0.3 us
+   * - S4
+     - the duty bench drives the buffer from 45% only: a corrector that lengthens the high
+       time by 6% but shortens it by 1% passes, while OBI at 55% stays near 54%
+     - medium
+     - the dcc bench drives from 45% and from 55% sources (wider if OBI's measured duty lies
+       outside); the osc bench prints OBI's duty
+     - row duty at slow and fast, both sources, 16 seeds (bench dcc)
+     - not built (pending dcc_bench, duty)
+   * - S5
+     - FLLCLR clears FLLACT on the cycle after a read of 1, so with DIV held 1.1 ns late the
+       reads go 1, 0, 1, 0 and LOL never sees two in a row: about 10 ps of error with LOCK
+     - high
+     - the FLLACT sample taken at the end of an FLLCLR pulse is not valid; two successive
+       valid samples reading 1 set LOL
+     - logic bench: DIV held 1.1 ns late, and early by the dead zone plus 10 ps and 200 ps
+     - logic bench (rows logic_failures, logic_cases)
+
+Review of the changes for S1-S5
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R11
+     - VMID at 1.3-3.2 kOhm precharges 57.5 pF to 1% in 497 ns at slow; a factor-2 wait
+       makes 994 ns against 0.3 us, so cold lock passes 3 us; each VLO/VHI retry adds an
+       unbudgeted 0.3 us
+     - high
+     - each filter node through its own T-switch from a VMID buffer of at most 0.3 kOhm that
+       runs only while HOLD is high (1% in about 85 ns); one retry budgeted (2.7 us in all)
+     - startup bench at every corner; row cold_lock
+     - not built (pending precharge_time, startup_bench); the model's cold start takes the
+       plan's times
+   * - R12
+     - a +-5 ps VSOK window lies inside the loop's own sampled phase noise plus its static
+       offset, so 64 clean cycles take 0.8-100 us and 4-of-8 gives a false LOL every
+       0.4-70 us
+     - high
+     - W is the held value of a 10 ps error at 7.75 GHz's slope (about 0.25 V); LOCK on VSOK
+       in at least 60 of 64 cycles, LOL on VSOK low in at least 16 of 32; lockdet offset
+       sigma at most 10 mV
+     - det bench; the logic bench's cases with phase noise (about 2 ps rms, seeded) and with
+       a slipping loop
+     - logic rule built; lockdet not built (pending lock_vsam_window)
+   * - R13
+     - with DIV early by more than the dead zone, the PFD pulse spans REFD's rising edge
+       where FLLACT was sampled: every read after the first is 1 and ends an FLLCLR pulse,
+       so none is valid and LOL never sets, while 2-8 ps of error holds with LOCK high
+     - high
+     - FLLACT sampled and FLLCLR clocked on REFD's falling edge through two flops; FLLCLR
+       pulses only after valid reads of 1
+     - logic bench: DIV early by the dead zone plus 10 ps and plus 200 ps, with the latch's
+       and inverters' delays
+     - logic bench (rows logic_failures, logic_cases)
