@@ -9,7 +9,7 @@ import sys
 
 from autssp.sim import Corner, SimError, write_spiceinit
 
-BENCHES = ("osc", "div", "pump", "loop", "model", "logic")
+BENCHES = ("osc", "div", "pump", "loop", "model")
 
 
 def main(argv):

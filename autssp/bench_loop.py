@@ -1,21 +1,24 @@
 """Bench loop: the closed loop on transistors at N = 31, 7.75 GHz, at the run's corner.
 
-1. Block run: the oscillator's tuning at this corner (bench_osc.frequencies) picks the band
-   whose 7.75 GHz control voltage lies nearest mid-range, and that voltage.
-2. Open-loop passes (sampler loop and FLL off, control held by its preset): the whole core
-   at the oscillator bench's value, a second at one step by the bench's local gain, and the
-   lock value by the secant of the two (frequencies read on CLK_OUT); a third pass at that
-   value gives the times of the oscillator's crossings, of the divider's edges and the
-   delays of the reference buffer.
-3. The closed-loop transient: the same preset, the reference placed 20 ps off the lock phase
-   of the oscillator edge whose divider edge is nearest to it, the FLL on with its wide dead
-   zone. Every figure comes from this run at this corner:
-   locked_cycles  reference cycles at the end with 31 output cycles, a phase error within
-                  1 ps of the window's mean, and the FLL idle (FLLACT low)
-   spe_ps         |mean phase error| over the locked window (the last 32 cycles if shorter)
-   spur_dbc       largest 250 MHz sideband of CLK_OUT over that window
-   power_mw       mean supply power over that window (core, buffer, corrector and load)
+The whole core starts from a preset band and control voltage (found on the oscillator at
+this corner and refined by open-loop passes of the core) with the reference 20 ps off the
+lock phase, and runs until that has settled. Every figure comes from that closed-loop run:
+
+| figure | meaning |
+|---|---|
+| locked_cycles | reference cycles at the end with 31 output cycles, a phase error within 1 ps of the window's mean, and the FLL idle (FLLACT low) |
+| spe_ps | absolute mean phase error over the locked window (the last 32 cycles if shorter) |
+| spur_dbc | largest 250 MHz sideband of CLK_OUT over that window |
+| power_mw | mean supply power over that window (core, buffer, corrector and load) |
+| vctrl_lock_v | mean control voltage at the sampling edges of that window |
+
+With AUTSSP_LOOP_STUDY=steps in the environment it also runs the closed loop with half the
+time step at the buffer's edges and prints how far spe_ps and locked_cycles moved.
 """
+import os
+import re
+import resource
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,8 +32,8 @@ T_REF = 1 / F_REF
 N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
-T_STOP = 300e-9          # one transient: settling, then the locked window
-T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz; edges get more)
+LOOP_CYCLES = 56         # closed-loop reference periods: settling, then 32 locked
+T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
 T_FIRST = 6e-9           # first reference edge: the ring and the bias have settled
 PASS1_STOP = 16e-9
 LOCK_TOL = 1e-12
@@ -40,14 +43,36 @@ LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 # so the loop is stable where the sampled node falls through vdd/2: it locks on that slope.
 LOCK_EDGE = "fall"
 # Internal nets read from the core
-PROBES = ("xcore.smp", "xcore.cks", "xcore.vctrl", "xcore.div", "xcore.refd",
-          "clk_out", "fllact")
+PROBES = ("xcore.smp", "xcore.cks", "xcore.cksb", "xcore.vctrl", "xcore.div", "xcore.refd",
+          "xcore.xref.dlb", "clk_out", "fllact")
+
+# Time steps at the reference buffer's edges. The kit's BSIM-CMG returns a NaN iterate when
+# a whole driver edge (CKS switches in 1.3 ps at fast) falls inside one step, and ngspice
+# retries at that same iterate until the step collapses. Breakpoints every BREAK_STEP from
+# EDGE_LEAD before each group of the buffer's edges to EDGE_TRAIL after it keep every such
+# edge resolved, and the sampling instant with it. The groups, each timed from its source
+# edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE), the same on the
+# falling edge, and the delay line's output DLB falling (the pulse's end) and rising.
+BREAK_STEP = 1e-12
+EDGE_LEAD = 15e-12       # the pre-drivers switch a few ps ahead of the outputs
+EDGE_TRAIL = 20e-12      # PULSE, the dummy's clock and the held node settle after CKS
+GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("xcore.refd", "rise"))),
+          "fall": (1, (("xcore.cksb", "fall"), ("xcore.cks", "rise"), ("xcore.refd", "fall"))),
+          "end": (0, (("xcore.xref.dlb", "fall"),)),
+          "back": (1, (("xcore.xref.dlb", "rise"),))}
+# Settings in the order tried (breakpoint spacing, margins scaled by): a run that stops or
+# ends without its end mark is run again with finer steps over wider windows.
+SETTINGS = ((BREAK_STEP, 1.0), (BREAK_STEP / 2, 2.0))
+# Integration: trap (no numerical damping of the phase), the default charge tolerance.
+METHOD = "trap"
+CHGTOL = 1e-14
 
 
-def _params(c, band, vc0, tref0, ssen, fllen, tstop):
+def _params(c, band, vc0, tref0, ssen, fllen, tper):
     bits = [(band >> k) & 1 for k in range(6)]
     lines = [f".param b{k}={b}" for k, b in enumerate(bits)]
-    lines += [f".param vc0={vc0:.6f} tref0={tref0:.6e} ssen={ssen} fllen={fllen}"]
+    lines += [f".param vc0={vc0:.6f} tref0={tref0:.6e} ssen={ssen} fllen={fllen} "
+              f"tper={tper:.6e}"]
     return "\n".join(lines) + "\n"
 
 
@@ -57,45 +82,103 @@ def _ic(vc0):
             f"v(xcore.xvco.n1)=0\n")
 
 
-# Integration settings in the order tried (method, step cap, charge tolerance): the kit's
-# model stops some runs with "timestep too small" under one setting and not another (at the
-# fast corner at the reference's first edge, node REF_IN, with the default charge
-# tolerance); the phase figures prefer trap, which does not damp.
-SETTINGS = (("trap", T_MAX, 1e-14), ("trap", T_MAX, 1e-16), ("gear", T_MAX, 1e-16),
-            ("gear", T_MAX / 2, 1e-16))
+def _source_edges(tref0, tstop, tper):
+    """The reference source's rising and falling edges within a pass."""
+    rises = tref0 + tper * np.arange(int(np.floor((tstop - tref0) / tper)) + 1)
+    return rises, rises + T_REF / 2
 
 
-def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop):
+def _windows(edges, tref0, tstop, tper, scale):
+    """Spans to hold breakpoints in. `edges` gives each group's first and last edge after
+    its source edge (s); None, for the first pass, which knows no edges yet and takes the
+    whole period after its single reference pulse."""
+    if edges is None:
+        return [(tref0 - 2e-12, min(tref0 + T_REF, tstop))]
+    lead, trail = EDGE_LEAD * scale, EDGE_TRAIL * scale
+    sources = _source_edges(tref0, tstop, tper)
+    spans = [(x + lo - lead, x + hi + trail)
+             for name, (kind, _) in GROUPS.items() for lo, hi in [edges[name]]
+             for x in sources[kind]]
+    return sorted((a, min(b, tstop)) for a, b in spans if a < tstop)
+
+
+def _breakpoints(spans, step):
+    """A dummy PWL source on its own node whose corners are ngspice breakpoints."""
+    points = np.unique(np.concatenate(
+        [a + step * np.arange(int(np.floor((b - a) / step + 1e-6)) + 1) for a, b in spans]))
+    points = points[points > 0]
+    items = [f"{x:.7e} 0" for x in points]
+    lines = ["Vbrk BRK 0 PWL("]
+    lines += ["+ " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8)]
+    lines += ["+ )", "Rbrk BRK 0 1G"]
+    return "\n".join(lines) + "\n"
+
+
+def _operating_point(text):
+    """Node voltages of the initial transient solution in an ngspice log (top-level and
+    subcircuit nets; the models' internal nodes and branch currents are left out)."""
+    if "Initial Transient Solution" not in text:
+        return {}
+    op = {}
+    for line in text.split("Initial Transient Solution", 1)[1].splitlines()[5:]:
+        if not line.strip():
+            break
+        m = re.match(r"([a-z0-9_.]+)\s+([-+0-9.e]+)$", line.strip())
+        if m:
+            op[m.group(1)] = float(m.group(2))
+    return op
+
+
+def _nodeset(op):
+    # The whole core's operating point is fragile: gmin and source stepping fail on some
+    # decks and pass on near copies of them. Start every pass after the first from the
+    # previous pass's solution. The .ic nets stay with .ic.
+    held = ("xcore.vctrl", "xcore.xlpf.vc1", "xcore.xvco.n1")
+    items = [f"v({k})={v:.6g}" for k, v in op.items() if k not in held]
+    return "".join(".nodeset " + " ".join(items[i:i + 8]) + "\n"
+                   for i in range(0, len(items), 8))
+
+
+def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, edges, op, tper=T_REF,
+          settings=SETTINGS):
+    """One pass under the first setting that runs it: time, the probes, and its operating
+    point."""
     errors = []
-    for k, setting in enumerate(SETTINGS):
+    for k, (step, scale) in enumerate(settings):
+        spans = _windows(edges, tref0, tstop, tper, scale)
         try:
             return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
-                              tstop, setting)
+                              tstop, tper, spans, step, op)
         except SimError as e:
-            if "timestep too small" not in str(e).lower():
+            text = str(e).lower()
+            if ("timestep too small" not in text and "did not reach its end" not in text
+                    and "operating point" not in text):
                 raise
             errors.append(str(e))
     raise SimError(f"pass {name} stopped under every setting: " + " | ".join(errors))
 
 
-def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, setting):
-    method, t_max, chgtol = setting
+def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, spans, step,
+               op):
     body = (ROOT / "benches/loop.sp").read_text()
     vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
     control = (
         ".control\n"
-        f"tran 1p {tstop:.4e} 0 {t_max:.3e}\n"
+        f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
         f"wrdata {name}.dat {vecs}\n"
         "echo autssp_run_complete\n"
         ".endc\n.end\n")
     head = deck_head(c, f"autssp loop bench, pass {name}, corner {c.name}",
                      [ROOT / "spice/mmd.sp", ROOT / "spice/autssp_core.sp",
                       folder / "kitcells.sp"])
-    deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tstop) + body + _ic(vc0)
-            + f".options method={method} chgtol={chgtol:.1e}\n" + control)
-    run(folder, name, deck)
+    deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tper) + body
+            + _breakpoints(spans, step) + _ic(vc0) + (_nodeset(op) if op else "")
+            + f".options method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
+    text = run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
-    return t, dict(zip(PROBES + ("i(vdd)",), ys))
+    print(f"run {name}: {len(t)} time points, breakpoints every {step * 1e12:g} ps "
+          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns", flush=True)
+    return t, dict(zip(PROBES + ("i(vdd)",), ys)), _operating_point(text)
 
 
 def pick_band(c, folder):
@@ -135,6 +218,68 @@ def _freq(t, w, vdd, t0):
     return (len(r) - 1) / (r[-1] - r[0])
 
 
+def _edges(t, w, vdd, tref0, tstop, tper):
+    """Each group's first and last edge in a pass, timed from the latest source edge of its
+    kind (s)."""
+    sources = _source_edges(tref0, tstop, tper)
+    out = {}
+    for name, (kind, signals) in GROUPS.items():
+        delays = []
+        for signal, edge in signals:
+            x = measure.crossings(t, w[signal], vdd / 2, edge)
+            x = x[x > sources[kind][0]]
+            if len(x) == 0:
+                raise SimError(f"open-loop pass: no {edge} edge on {signal}")
+            k = np.searchsorted(sources[kind], x, "right") - 1
+            delays.append(x - sources[kind][k])
+        delays = np.concatenate(delays)
+        out[name] = (float(np.min(delays)), float(np.max(delays)))
+    return out
+
+
+def _open_pass(c, folder, name, band, vc0, edges, op):
+    """An open-loop pass: the oscillator's frequency and the buffer's edges. The first
+    pass has one reference pulse and runs one period after it."""
+    tper, tstop = (1.0, T_FIRST + T_REF * 1.125) if edges is None else (T_REF, PASS1_STOP)
+    t, w, op = _deck(c, folder, name, band, vc0, T_FIRST, 0, 0, tstop, edges, op, tper)
+    edges = _edges(t, w, c.vdd, T_FIRST, tstop, tper)
+    print(f"run {name}: buffer edges after the source edge (ps): " + ", ".join(
+        f"{g} {lo * 1e12:.1f}-{hi * 1e12:.1f}" for g, (lo, hi) in edges.items()), flush=True)
+    return t, w, op, _freq(t, w, c.vdd, T_FIRST), edges
+
+
+def _closed_loop(c, folder, name, band, v_preset, tref0, edges, op, settings):
+    """The closed-loop figures of one run."""
+    t_stop = tref0 + LOOP_CYCLES * T_REF + T_REF / 8
+    t, w, _ = _deck(c, folder, name, band, v_preset, tref0, 1, 1, t_stop, edges, op,
+                    settings=settings)
+    samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
+    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
+    out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
+    pe = measure.phase_errors(samp, smp)
+    counts = measure.cycles_per_period(samp, out)
+    flla = np.array([np.max(w["fllact"][(t >= a) & (t < b)], initial=0.0)
+                     for a, b in zip(samp[:-1], samp[1:])])
+    pe = pe[:-1]                               # one per whole reference period
+    ok = (np.asarray(counts) == N_DIV) & (flla < c.vdd / 2)
+    locked = measure.locked_window(pe, ok, LOCK_TOL)
+    win = max(locked, MIN_WINDOW)
+    if win > len(pe):
+        raise SimError("the run is shorter than the locked window")
+    t0, t1 = samp[-win - 1], samp[-1]
+    sel = (t >= t0) & (t <= t1)
+    # the time steps are uneven (fine at the buffer's edges): average over time
+    power = -np.trapezoid(w["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]) * c.vdd
+    # the carrier where the output runs over the window (7.75 GHz once locked)
+    f_car = measure.frequency(t, w["clk_out"], c.vdd / 2, t0, t1)
+    spur = measure.spur_dbc(t[sel], w["clk_out"][sel], f_car, F_REF)
+    vctrl = np.interp(samp[-win - 1:], t, w["xcore.vctrl"])
+    return {"vctrl_lock_v": float(np.mean(vctrl)), "pe_first_ps": pe[0] * 1e12,
+            "locked_cycles": locked,
+            "spe_ps": abs(float(np.mean(pe[-win:]))) * 1e12, "spur_dbc": spur,
+            "power_mw": float(power) * 1e3}
+
+
 def main(c):
     folder = Path(c.dir)
     kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
@@ -142,23 +287,20 @@ def main(c):
 
     # Open loop at the oscillator bench's value, then one step by the bench's local gain,
     # then the lock value by the secant of the two passes (the whole core's own gain).
-    t, w = _deck(c, folder, "open0", band, v_guess, T_FIRST, 0, 0, PASS1_STOP)
-    f0 = _freq(t, w, c.vdd, T_FIRST)
+    _, _, op, f0, edges = _open_pass(c, folder, "open0", band, v_guess, None, None)
     if kvco <= 0:
         raise SimError(f"the oscillator's gain is not positive: {kvco:.3g} Hz/V")
     v1 = v_guess + (F_OUT - f0) / kvco
     if abs(v1 - v_guess) < 1e-3:
         v1 = v_guess + 1e-3
-    t, w = _deck(c, folder, "open1", band, v1, T_FIRST, 0, 0, PASS1_STOP)
-    f1 = _freq(t, w, c.vdd, T_FIRST)
+    _, _, op, f1, edges = _open_pass(c, folder, "open1", band, v1, edges, op)
     kvco = (f1 - f0) / (v1 - v_guess)
     if kvco <= 0:
         raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
     v_lock = v1 + (F_OUT - f1) / kvco
 
     # Open loop at the lock value: where the oscillator crosses, where the sampler samples.
-    t, w = _deck(c, folder, "open2", band, v_lock, T_FIRST, 0, 0, PASS1_STOP)
-    f_open = _freq(t, w, c.vdd, T_FIRST)
+    t, w, op, f_open, edges = _open_pass(c, folder, "open2", band, v_lock, edges, op)
     t_samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
     t_samp = t_samp[t_samp > T_FIRST]
     refd = measure.crossings(t, w["xcore.refd"], c.vdd / 2, "rise")
@@ -187,36 +329,40 @@ def main(c):
     tref0 = float(t_edge[k] - T_REF * np.floor((t_edge[k] - 4e-9) / T_REF))
     pfd_skew = float(t_edge[k] + d_refd - div_next)
 
-    # The closed loop.
-    t, w = _deck(c, folder, "loop", band, v_lock, tref0, 1, 1, T_STOP)
-    samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
-    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
-    out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")
-    pe = measure.phase_errors(samp, smp)
-    counts = measure.cycles_per_period(samp, out)
-    flla = np.array([np.max(w["fllact"][(t >= a) & (t < b)], initial=0.0)
-                     for a, b in zip(samp[:-1], samp[1:])])
-    pe = pe[:-1]                               # one per whole reference period
-    ok = (np.asarray(counts) == N_DIV) & (flla < c.vdd / 2)
-    locked = measure.locked_window(pe, ok, LOCK_TOL)
-    win = max(locked, MIN_WINDOW)
-    if win > len(pe):
-        raise SimError("the run is shorter than the locked window")
-    t0, t1 = samp[-win - 1], samp[-1]
-    sel = (t >= t0) & (t <= t1)
-    power = float(np.mean(-w["i(vdd)"][sel] * c.vdd))   # uniform enough at T_MAX steps
-    # the carrier where the output runs over the window (7.75 GHz once locked)
-    f_car = measure.frequency(t, w["clk_out"], c.vdd / 2, t0, t1)
-    spur = measure.spur_dbc(t[sel], w["clk_out"][sel], f_car, F_REF)
+    # The preset: one more secant step from this pass's frequency. The closed loop's slow
+    # tail (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
+    if abs(v_lock - v1) > 1e-4 and (f_open - f1) / (v_lock - v1) > 0:
+        kvco = (f_open - f1) / (v_lock - v1)
+    v_preset = v_lock + (F_OUT - f_open) / kvco
 
     emit("band_code", band)
-    emit("vctrl_lock_v", v_lock)
+    emit("vctrl_preset_v", v_preset)
     emit("kvco_ghz_per_v", kvco / 1e9)
     emit("open_loop_ghz", f_open / 1e9)
     emit("pfd_skew_ps", pfd_skew * 1e12)
-    emit("pe_first_ps", pe[0] * 1e12)
-    emit("locked_cycles", locked)
-    emit("spe_ps", abs(float(np.mean(pe[-win:]))) * 1e12)
-    emit("spur_dbc", spur)
-    emit("power_mw", power * 1e3)
 
+    # The closed loop; for the study, the same with half the step at the buffer's edges.
+    if os.environ.get("AUTSSP_LOOP_STUDY") == "steps":
+        halved = tuple((step / 2, scale) for step, scale in SETTINGS)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            jobs = [pool.submit(_closed_loop, c, folder, name, band, v_preset, tref0, edges,
+                                op, s)
+                    for name, s in (("loop", SETTINGS), ("loop_half", halved))]
+            figures, half = [j.result() for j in jobs]
+    else:
+        figures = _closed_loop(c, folder, "loop", band, v_preset, tref0, edges, op,
+                               SETTINGS)
+    print(f"figures below: closed loop on transistors, pass loop, corner {c.name}",
+          flush=True)
+    for name, value in figures.items():
+        emit(name, value)
+    if os.environ.get("AUTSSP_LOOP_STUDY") == "steps":
+        print("figures below: the same closed loop with half the step at the buffer's "
+              "edges, pass loop_half", flush=True)
+        for name in ("pe_first_ps", "locked_cycles", "spe_ps"):
+            emit(name + "_half_step", half[name])
+        emit("spe_shift_ps", abs(half["spe_ps"] - figures["spe_ps"]))
+        emit("locked_cycles_shift", abs(half["locked_cycles"] - figures["locked_cycles"]))
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice CPU time (user + sys) of this bench: "
+          f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} min", flush=True)

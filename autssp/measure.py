@@ -316,6 +316,21 @@ def worst(values, sense):
     raise ValueError(f"sense must be 'max' or 'min', not {sense!r}")
 
 
+STEP_CYCLES = 40
+
+
+def step_error_pct(pe_model, pe_transistor, step):
+    """Largest |pe_model - pe_transistor| over the first 40 reference cycles of two
+    phase-error trajectories after the same step, in percent of |step|. Both must hold at
+    least 40 cycles; a zero step raises."""
+    a = _series(pe_model, "pe_model", min_len=STEP_CYCLES)
+    b = _series(pe_transistor, "pe_transistor", min_len=STEP_CYCLES)
+    size = abs(_scalar(step, "step"))
+    if size == 0:
+        raise ValueError("step: zero, no share to take")
+    return float(100.0 * np.max(np.abs(a[:STEP_CYCLES] - b[:STEP_CYCLES])) / size)
+
+
 # ---- mismatch sampler -------------------------------------------------------------------
 
 _UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}

@@ -4,7 +4,7 @@ Every bench run by `signoff` gets the corner's header (models, temperature, para
 in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.
 This module writes the decks around those two files, runs ngspice in batch mode with one
 thread, and refuses every run that did not finish cleanly: a non-zero exit, an error or
-abort in the log, or a missing end marker all raise SimError.
+abort or a singular matrix in the log, or a missing end marker all raise SimError.
 """
 import os
 import re
@@ -17,9 +17,10 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT_CELLS = "asap7/netlist/asap7sc7p5t_28_L.sp"
 END_MARK = "autssp_run_complete"
 
-# Lines of an ngspice log that void a run.
+# Lines of an ngspice log that void a run. A singular matrix voids it even where gmin
+# stepping carries on past it and the run ends normally.
 _FATAL = re.compile(
-    r"(^|\s)(error|fatal)\b|aborted|timestep too small|"
+    r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix|"
     r"no simulations run|simulation interrupted|could not find|"
     r"unknown (subckt|model|parameter)",
     re.IGNORECASE,

@@ -31,7 +31,8 @@ Vdccen DCCEN 0 {vdd}
 Vdd VDD 0 {vdd}
 
 * ---- reference: 0 to vdd, 30 ps edges (10-90%: 37.5 ps 0-100%), 1 kOhm, 5 fF of route ----
-Vrefsrc REFSRC 0 PULSE(0 {vdd} {tref0} 37.5p 37.5p {2n-37.5p} 4n)
+* tper is 4 ns, or longer than the pass for the single pulse of the first open-loop pass
+Vrefsrc REFSRC 0 PULSE(0 {vdd} {tref0} 37.5p 37.5p {2n-37.5p} {tper})
 Rsrc REFSRC REF_IN 1k
 Croute REF_IN 0 {5f*cscale}
 
@@ -44,7 +45,7 @@ Xld1 0 VDD CLK_OUT LD1 INVx3_ASAP7_75t_L
 Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
 Cld LD2 0 {10f*cscale}
 
-* the integration method comes with each pass (autssp/bench_loop.py: trap first)
+* the integration settings and the breakpoint source come with each pass (autssp/bench_loop.py)
 * 10 GOhm from every node to ground: the band bank's switched-off capacitor plates float
 * otherwise and stop the transient ("timestep too small"); it leaks 35 pA from VCTRL, a
 * hundredth of the filter switch's own leakage.

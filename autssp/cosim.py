@@ -1,0 +1,157 @@
+"""The logic (rtl/) in Icarus, driven by cocotb around autssp.loop.Loop.
+
+build() compiles the RTL once into a folder; run_module() runs one cocotb test module of
+benches/logic against it and returns its cases from cocotb's results file. cold_starts()
+runs benches/logic/cold_start.py: one cold start from reset a ratio, for the model bench.
+Anything that stops Icarus or cocotb from running, or leaves no result, raises
+CosimError (a SimError), so a bench that uses it fails.
+"""
+import json
+import sys
+import xml.etree.ElementTree as ElementTree
+from dataclasses import dataclass
+from pathlib import Path
+
+from autssp.loop import Params
+from autssp.sim import ROOT, SimError
+
+RTL = ROOT / "rtl"
+BENCH = ROOT / "benches" / "logic"
+TOP = "autssp_logic"
+RATIOS = range(16, 32)
+
+
+class CosimError(SimError):
+    """Icarus or cocotb did not run, or left no usable result."""
+
+
+@dataclass
+class ColdStart:
+    n_div: int
+    lock_time: float | None      # s from reset release; None if LOCK never rose and stayed
+    vctrl: float                 # V, at the end of the run
+    band: int                    # code in use at the end
+    cal_fail: bool
+
+
+@dataclass
+class Case:
+    name: str
+    passed: bool
+    message: str
+
+
+def _runner():
+    try:
+        from cocotb_tools.runner import get_runner
+        return get_runner("icarus")
+    except Exception as e:               # cocotb missing or Icarus not found
+        raise CosimError(f"cocotb with Icarus cannot run: {e}") from e
+
+
+def _search_path():
+    # The simulator's Python gets the runner's sys.path: the project root and the
+    # harness must be on it as absolute paths.
+    for path in (str(BENCH), str(ROOT)):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+
+
+def build(folder, rtl=RTL):
+    """Compile every module of `rtl` into folder/sim_build; returns the build folder."""
+    folder = Path(folder)
+    sources = sorted(Path(rtl).glob("*.sv"))
+    if not sources:
+        raise CosimError(f"no SystemVerilog sources in {rtl}")
+    build_dir = folder / "sim_build"
+    build_dir.mkdir(parents=True, exist_ok=True)
+    runner = _runner()
+    try:
+        runner.build(sources=sources, hdl_toplevel=TOP, build_dir=build_dir, always=True,
+                     timescale=("1ps", "1ps"), log_file=folder / "build.log")
+    except (Exception, SystemExit) as e:
+        raise CosimError(f"Icarus did not compile {rtl} "
+                         f"(see {folder / 'build.log'}): {e}") from e
+    return build_dir
+
+
+def read_results(path):
+    """Cases of a cocotb results file; a missing or garbled file raises CosimError."""
+    try:
+        root = ElementTree.parse(path).getroot()
+    except (OSError, ElementTree.ParseError) as e:
+        raise CosimError(f"no readable cocotb results in {path}: {e}") from e
+    cases = []
+    for case in root.iter("testcase"):
+        bad = [child for child in case if child.tag in ("failure", "error", "skipped")]
+        message = ""
+        if bad:
+            message = (bad[0].get("message") or bad[0].text or bad[0].tag).strip()
+        first_line = message.splitlines()[0] if message else ""
+        cases.append(Case(case.get("name", "?"), not bad, first_line))
+    if not cases:
+        raise CosimError(f"{path} lists no test case")
+    return cases
+
+
+def run_module(folder, build_dir, module, env):
+    """Run one cocotb module of benches/logic on a build; returns its cases."""
+    folder = Path(folder)
+    _search_path()
+    results = folder / f"{module}.xml"
+    results.unlink(missing_ok=True)
+    runner = _runner()
+    environment = {"AUTSSP_LOGIC_OUT": str(folder), **env}
+    try:
+        runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
+                    build_dir=build_dir, test_dir=folder, seed=1, extra_env=environment,
+                    results_xml=str(results), log_file=folder / f"{module}.log")
+    except (Exception, SystemExit) as e:
+        # Under pytest the runner exits on a failed case, results written.
+        if not results.is_file():
+            raise CosimError(f"cocotb module {module} did not run "
+                             f"(see {folder / (module + '.log')}): {e}") from e
+    return read_results(results)
+
+
+def cold_starts(params_json, folder, ratios, seed=1):
+    """One cold start from reset for each ratio (N = 16..31), the logic around the model
+    with the parameters of params_json. Returns {N: ColdStart}."""
+    ratios = [int(n) for n in ratios]
+    if not ratios or any(n not in RATIOS for n in ratios):
+        raise ValueError(f"ratios must lie in 16..31: {ratios}")
+    Params.from_json(params_json)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = build(folder)
+    env = {"AUTSSP_PARAMS": str(Path(params_json).resolve()),
+           "AUTSSP_RATIOS": ",".join(map(str, ratios)),
+           "AUTSSP_SEED": str(int(seed))}
+    cases = run_module(folder, build_dir, "cold_start", env)
+    failed = [c for c in cases if not c.passed]
+    if failed:
+        raise CosimError(f"cold starts did not finish: {failed[0].message}")
+    return read_cold_starts(folder / "cold_starts.json", ratios)
+
+
+def read_cold_starts(path, ratios):
+    """The cold starts written by benches/logic/cold_start.py, one for every ratio."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise CosimError(f"no readable cold starts in {path}: {e}") from e
+    starts = {}
+    for n in ratios:
+        entry = data.get(str(n))
+        if not isinstance(entry, dict):
+            raise CosimError(f"{path}: no cold start for N = {n}")
+        try:
+            lock_time = entry["lock_time"]
+            starts[n] = ColdStart(
+                n_div=n, lock_time=None if lock_time is None else float(lock_time),
+                vctrl=float(entry["vctrl"]), band=int(entry["band"]),
+                cal_fail=bool(entry["cal_fail"]))
+        except (KeyError, TypeError, ValueError) as e:
+            raise CosimError(f"{path}: cold start for N = {n} is garbled: {e}") from e
+    return starts
+

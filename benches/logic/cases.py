@@ -1,0 +1,323 @@
+"""Cases of the logic bench: autssp_logic around the model at the typical corner."""
+import os
+
+import cocotb
+
+from harness import (ADDR_BAND, ADDR_CLEAR, ADDR_CTRL, ADDR_NDIV, ADDR_STATUS, BIT_ERR,
+                     BIT_LOL, CTRL_AUTO_RELOCK, CTRL_DCCEN, CTRL_EN, Harness, load_params,
+                     new_loop, pfd_sets)
+
+SEED = 1
+# A bound on the sequence, not the cold-lock figure, which the model bench prints
+COLD_LIMIT = 1000
+HOLD_CYCLES = 256          # LOCK must then stay high, with LOL low
+FAIL_LIMIT = 2000          # a calibration that cannot succeed must end within this
+DETECT_LIMIT = 64          # a held DIV offset must set LOL within this
+SLIP_LIMIT = 1000
+RELOCK_LIMIT = 1500
+NOISE_HOLD = 2000
+PHASE_NOISE = 2e-12        # rms, on the sampled phase
+SLIP = 1.001               # 0.1% frequency error: 4 ps a reference cycle
+FREQUENCY_STEP = 1.08
+SEARCH_RATIOS = (16, 23, 31)
+SEARCH_RESOLUTION = 0.01
+UNREACHABLE = 0.5          # N = 31 needs 7.75 GHz: every band falls short at this scale
+
+PARAMS = load_params(os.environ["AUTSSP_PARAMS"])
+
+
+async def start(dut, phase_noise=0.0, n_div=31):
+    harness = Harness(dut, PARAMS, new_loop(PARAMS, seed=SEED, phase_noise=phase_noise))
+    await harness.reset()
+    if n_div != 31:
+        await harness.write(ADDR_NDIV, n_div)
+    return harness
+
+
+async def cold_lock(harness):
+    locked = await harness.run(COLD_LIMIT, until=lambda r: r.lock)
+    assert locked, f"no LOCK within {COLD_LIMIT} cycles from reset"
+    held = await harness.run(HOLD_CYCLES, until=lambda r: not r.lock or r.lol)
+    assert not held, "LOCK dropped or LOL set in the first cycles after lock"
+    return harness.records[-1]
+
+
+def held_div(harness, offset, first, last=None):
+    """Show the logic DIV at `offset` from REFD from period `first` on (to `last`), with
+    the PFD's dzpump events that such an edge makes behind the wide dead zone."""
+    dead_zone = harness.params.dz_wide
+    period_time = harness.period_time
+
+    def hook(k, period):
+        if k < first or (last is not None and k > last):
+            return period
+        if offset >= 0:
+            edge = period.t_refd + offset
+            refd = period.t_refd
+            edges = [edge]
+        else:
+            # An early edge belongs to the next REFD edge. Where the offset begins, the
+            # period keeps its own edge as well so that no count window loses an edge.
+            refd = period.t_refd + period_time
+            edge = refd + offset
+            edges = [edge] if k > first else sorted(period.div_edges + [edge])
+        period.div_edges = edges
+        period.fllact_set = pfd_sets(refd, edge, dead_zone, harness.params.fllact_delay)
+        return period
+
+    return hook
+
+
+async def expect_cal_fail(harness):
+    failed = await harness.run(FAIL_LIMIT, until=lambda r: r.cal_fail)
+    assert failed, f"CAL_FAIL not set within {FAIL_LIMIT} cycles"
+    assert not any(r.lock for r in harness.records), "LOCK rose on an impossible target"
+    await harness.run(32)
+    quiet = harness.records[-1].controls
+    assert not (quiet.fllen or quiet.ssen or quiet.hold), "loop still driven after CAL_FAIL"
+
+
+@cocotb.test()
+async def cold_start_n31(dut):
+    """Cold start at N = 31: LOCK rises and holds."""
+    harness = await start(dut)
+    last = await cold_lock(harness)
+    dut._log.info("lock at %.3f us, band %d, VCTRL %.3f V",
+                  next(r.t_refd for r in harness.records if r.lock) * 1e6,
+                  last.controls.band, last.vctrl)
+
+
+@cocotb.test()
+async def cold_start_n16(dut):
+    """Cold start at N = 16 (NDIV written after reset): LOCK rises and holds."""
+    harness = await start(dut, n_div=16)
+    last = await cold_lock(harness)
+    assert last.controls.n_div == 16
+    dut._log.info("lock at %.3f us, band %d, VCTRL %.3f V",
+                  next(r.t_refd for r in harness.records if r.lock) * 1e6,
+                  last.controls.band, last.vctrl)
+
+
+@cocotb.test()
+async def search_picks_nearest_band(dut):
+    """At N = 16, 23 and 31 the searched band's frequency at VMID lies within 1% of the
+    target's error in the best band."""
+    for n_div in SEARCH_RATIOS:
+        harness = await start(dut, n_div=n_div)
+        found = await harness.run(COLD_LIMIT, until=lambda r: r.controls.fllen)
+        assert found, f"no band searched at N = {n_div}"
+        target = n_div * PARAMS.f_ref
+        error = {band: abs(PARAMS.frequency(band, PARAMS.vmid) / target - 1)
+                 for band in PARAMS.measured_bands()}
+        band = harness.records[-1].controls.band
+        assert error[band] <= min(error.values()) + SEARCH_RESOLUTION, \
+            f"N = {n_div}: band {band} is {error[band]:.2%} off, the best {min(error.values()):.2%}"
+
+
+@cocotb.test()
+async def unreachable_target(dut):
+    """No band reaches 7.75 GHz: CAL_FAIL, no LOCK, the loop left idle."""
+    harness = await start(dut)
+    harness.loop.osc_scale = UNREACHABLE
+    await expect_cal_fail(harness)
+
+
+@cocotb.test()
+async def dead_oscillator(dut):
+    """No DIV edges at all: every trial of the search counts nothing and CAL_FAIL is set."""
+    harness = await start(dut)
+    harness.loop.osc_scale = 0.0
+    await expect_cal_fail(harness)
+
+
+@cocotb.test()
+async def vctrl_low_steps_band(dut):
+    """VLO after the FLL settles in the searched band: the band steps to the next slower
+    code and the FLL acquires again."""
+    harness = await start(dut)
+    await harness.run(COLD_LIMIT, until=lambda r: r.controls.fllen)
+    searched = harness.records[-1].controls.band
+
+    def low_in_searched_band(k, period):
+        if harness.controls().band == searched:
+            period.vlo = True
+        return period
+
+    harness.period_hook = low_in_searched_band
+    stepped = await harness.run(COLD_LIMIT, until=lambda r: r.controls.band != searched)
+    assert stepped, "the band did not step after VLO"
+    await harness.run(2)
+    last = harness.records[-1]
+    assert last.controls.band == searched + 1, f"band {last.controls.band} after VLO in {searched}"
+    assert last.controls.fllen and not last.controls.ssen and not last.cal_fail, \
+        "the FLL does not acquire again in the stepped band"
+
+
+@cocotb.test()
+async def vctrl_high_gives_up(dut):
+    """VHI after every FLL settle: two steps towards faster codes, then CAL_FAIL."""
+    harness = await start(dut)
+
+    def always_high(k, period):
+        period.vhi = True
+        return period
+
+    harness.period_hook = always_high
+    await harness.run(COLD_LIMIT, until=lambda r: r.controls.fllen)
+    searched = harness.records[-1].controls.band
+    failed = await harness.run(FAIL_LIMIT, until=lambda r: r.cal_fail)
+    assert failed, f"CAL_FAIL not set within {FAIL_LIMIT} cycles"
+    bands = sorted({r.controls.band for r in harness.records if r.controls.fllen})
+    assert bands == [searched - 2, searched - 1, searched], f"bands tried: {bands}"
+    assert not any(r.lock for r in harness.records), "LOCK rose while VHI stayed high"
+
+
+@cocotb.test()
+async def bad_register_writes(dut):
+    """NDIV 15, NDIV 32 and an unused address each set ERR and change nothing."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    before = [await harness.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_BAND)]
+    assert before[1] == 31
+    for address, data in ((ADDR_NDIV, 15), (ADDR_NDIV, 32), (6, 0xff)):
+        await harness.write(address, data)
+        status = await harness.read(ADDR_STATUS)
+        assert status >> BIT_ERR & 1, f"ERR not set by a write of {data} to {address}"
+        after = [await harness.read(a) for a in (ADDR_CTRL, ADDR_NDIV, ADDR_BAND)]
+        assert after == before, f"registers changed by a refused write: {before} -> {after}"
+        await harness.write(ADDR_CLEAR, 1 << BIT_ERR)
+        status = await harness.read(ADDR_STATUS)
+        assert not status >> BIT_ERR & 1, "ERR not cleared"
+    assert all(r.lock for r in harness.records[-40:]), "a refused write disturbed the lock"
+
+
+@cocotb.test()
+async def enable_and_ratio_restart(dut):
+    """In lock, clearing EN stops the loop; setting it restarts and locks; an NDIV write
+    restarts the calibration at the new ratio."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    await harness.write(ADDR_CTRL, CTRL_DCCEN)
+    await harness.run(3)
+    last = harness.records[-1]
+    assert not (last.lock or last.controls.fllen or last.controls.ssen or last.controls.hold), \
+        "the loop still runs with EN clear"
+    await harness.write(ADDR_CTRL, CTRL_EN | CTRL_AUTO_RELOCK | CTRL_DCCEN)
+    await cold_lock(harness)
+    await harness.write(ADDR_NDIV, 20)
+    await harness.run(3)
+    assert not harness.records[-1].lock, "LOCK held across a new ratio"
+    last = await cold_lock(harness)
+    assert last.controls.n_div == 20 and (await harness.read(ADDR_NDIV)) == 20
+
+
+@cocotb.test()
+async def relock_after_frequency_step(dut):
+    """An 8% frequency step in lock: LOL sets, AUTO_RELOCK recalibrates and LOCK returns."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    band = harness.records[-1].controls.band
+    harness.loop.osc_scale = FREQUENCY_STEP
+    lost = await harness.run(RELOCK_LIMIT, until=lambda r: r.lol)
+    assert lost, "LOL not set after the frequency step"
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda r: r.lock)
+    assert relocked, f"no LOCK within {RELOCK_LIMIT} cycles of the loss"
+    held = await harness.run(HOLD_CYCLES, until=lambda r: not r.lock)
+    assert not held, "LOCK dropped after the relock"
+    assert harness.records[-1].lol, "LOL is sticky until cleared"
+    await harness.write(ADDR_CLEAR, 1 << BIT_LOL)
+    assert not (await harness.read(ADDR_STATUS)) >> BIT_LOL & 1, "LOL not cleared"
+    dut._log.info("band %d before the step, %d after", band, harness.records[-1].controls.band)
+
+
+async def held_offset_case(dut, offset):
+    harness = await start(dut)
+    await cold_lock(harness)
+    await harness.write(ADDR_CTRL, CTRL_EN | CTRL_DCCEN)
+    harness.period_hook = held_div(harness, offset, harness.k)
+    lost = await harness.run(DETECT_LIMIT, until=lambda r: r.lol)
+    assert lost, f"LOL not set within {DETECT_LIMIT} cycles of DIV held {offset * 1e12:.0f} ps"
+
+
+@cocotb.test()
+async def div_late_1100ps(dut):
+    """DIV held 1.1 ns late in lock: the FLL pump fires every cycle and LOL sets."""
+    await held_offset_case(dut, 1.1e-9)
+
+
+@cocotb.test()
+async def div_late_dead_zone_100ps(dut):
+    """DIV held late by the wide dead zone plus 100 ps in lock: LOL sets."""
+    await held_offset_case(dut, PARAMS.dz_wide + 100e-12)
+
+
+@cocotb.test()
+async def div_early_dead_zone_10ps(dut):
+    """DIV held early by the wide dead zone plus 10 ps: LOL sets."""
+    await held_offset_case(dut, -(PARAMS.dz_wide + 10e-12))
+
+
+@cocotb.test()
+async def div_early_dead_zone_200ps(dut):
+    """DIV held early by the wide dead zone plus 200 ps: LOL sets."""
+    await held_offset_case(dut, -(PARAMS.dz_wide + 200e-12))
+
+
+@cocotb.test()
+async def single_fll_event(dut):
+    """One isolated FLL event in lock (DIV late by the wide dead zone plus 100 ps for one
+    cycle) is not a loss of lock."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    harness.period_hook = held_div(harness, PARAMS.dz_wide + 100e-12, harness.k, harness.k)
+    lost = await harness.run(HOLD_CYCLES, until=lambda r: r.lol or not r.lock)
+    assert not lost, "a single FLL event set LOL or dropped LOCK"
+
+
+def slipping(harness):
+    """From now on the sampler pump is dead and the oscillator 0.1% fast; the FLL's events
+    are kept from the logic."""
+    harness.loop.osc_scale = SLIP
+
+    def controls(k, c):
+        c.ssen = False
+        return c
+
+    def period(k, p):
+        p.fllact_set = []
+        return p
+
+    harness.control_hook = controls
+    harness.period_hook = period
+
+
+@cocotb.test()
+async def slip_at_handover(dut):
+    """The sampler loop slips from the hand-over on, FLLACT quiet: LOCK never rises."""
+    harness = await start(dut)
+    handed = await harness.run(COLD_LIMIT, until=lambda r: r.controls.ssen)
+    assert handed, "no hand-over to the sampler loop"
+    slipping(harness)
+    await harness.run(SLIP_LIMIT, until=lambda r: r.lol or r.cal_fail)
+    records = harness.records
+    assert not any(r.lock for r in records) or any(r.lol for r in records), \
+        "LOCK rose on a slipping loop and LOL stayed low"
+
+
+@cocotb.test()
+async def slip_in_lock(dut):
+    """The sampler loop starts to slip in lock, FLLACT quiet: LOL sets."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    slipping(harness)
+    lost = await harness.run(SLIP_LIMIT, until=lambda r: r.lol)
+    assert lost, f"LOL not set within {SLIP_LIMIT} cycles of a 0.1% slip"
+
+
+@cocotb.test()
+async def phase_noise_holds_lock(dut):
+    """A good loop with 2 ps rms of sampled phase noise locks and holds LOCK, no false LOL."""
+    harness = await start(dut, phase_noise=PHASE_NOISE)
+    await cold_lock(harness)
+    lost = await harness.run(NOISE_HOLD, until=lambda r: r.lol or not r.lock)
+    assert not lost, f"LOL or LOCK low within {NOISE_HOLD} cycles of noisy lock"

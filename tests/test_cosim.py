@@ -1,0 +1,139 @@
+"""Tests of the logic's cosimulation: the harness's PFD events, the readers of cocotb's
+results and of the cold starts, and the reset test run on the RTL and on a copy whose read
+register has lost its reset."""
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+from autssp import cosim
+from autssp.sim import ROOT
+
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+from cold_start import lock_time  # noqa: E402
+from harness import Record, pfd_sets  # noqa: E402
+
+NS = 1e-9
+PS = 1e-12
+PLAN = ROOT / "tests" / "cases" / "plan_params.json"
+
+
+# PFD events behind the dead zone
+def test_late_div_sets_after_the_dead_zone():
+    (start, end), = pfd_sets(10 * NS, 11.1 * NS, 1 * NS, 50 * PS)
+    assert start == pytest.approx(11.05 * NS)
+    assert end == pytest.approx(11.15 * NS)
+
+
+def test_early_div_sets_before_refd():
+    (start, end), = pfd_sets(10 * NS, 10 * NS - 1010 * PS, 1 * NS, 50 * PS)
+    assert start == pytest.approx(10 * NS + 40 * PS)
+    assert end == pytest.approx(10 * NS + 50 * PS)
+
+
+def test_edges_inside_the_dead_zone_set_nothing():
+    assert pfd_sets(10 * NS, 10.9 * NS, 1 * NS, 50 * PS) == []
+    assert pfd_sets(10 * NS, 9.1 * NS, 1 * NS, 50 * PS) == []
+
+
+# lock time from the records
+def record(k, lock):
+    return Record(k=k, t_refd=k * 4 * NS, controls=None, vctrl=0.35, phase_error=0.0,
+                  f_out=7.75e9, lock=lock, lol=False, done=True, cal_fail=False)
+
+
+def test_lock_time_is_the_start_of_the_last_locked_stretch():
+    flags = [False, True, True, False, False, True, True, True]
+    assert lock_time([record(k, f) for k, f in enumerate(flags)]) == pytest.approx(20 * NS)
+
+
+def test_lock_time_is_none_unless_locked_at_the_end():
+    assert lock_time([record(k, f) for k, f in enumerate([True, True, False])]) is None
+    assert lock_time([]) is None
+
+
+# cocotb results
+RESULTS = """<testsuites><testsuite name="all">
+<testcase name="good" classname="cases"/>
+<testcase name="bad" classname="cases"><failure message="LOL not set&#10;more"/></testcase>
+<testcase name="broken" classname="cases"><error message="crash"/></testcase>
+<testcase name="left" classname="cases"><skipped/></testcase>
+</testsuite></testsuites>"""
+
+
+def test_results_name_each_miss(tmp_path):
+    path = tmp_path / "r.xml"
+    path.write_text(RESULTS)
+    cases = cosim.read_results(path)
+    assert [(c.name, c.passed) for c in cases] == [
+        ("good", True), ("bad", False), ("broken", False), ("left", False)]
+    assert cases[1].message == "LOL not set"
+
+
+@pytest.mark.parametrize("text", ["", "<testsuites>", "<testsuites/>"])
+def test_garbled_or_empty_results_fail(tmp_path, text):
+    path = tmp_path / "r.xml"
+    path.write_text(text)
+    with pytest.raises(cosim.CosimError):
+        cosim.read_results(path)
+
+
+def test_missing_results_fail(tmp_path):
+    with pytest.raises(cosim.CosimError):
+        cosim.read_results(tmp_path / "none.xml")
+
+
+# cold starts
+def test_cold_starts_read_back(tmp_path):
+    path = tmp_path / "c.json"
+    path.write_text(json.dumps({
+        "31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False},
+        "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True}}))
+    starts = cosim.read_cold_starts(path, [31, 16])
+    assert starts[31].lock_time == pytest.approx(2.5e-6) and starts[31].band == 16
+    assert starts[16].lock_time is None and starts[16].cal_fail
+
+
+@pytest.mark.parametrize("data", [
+    {"31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False}},
+    {"31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False},
+     "16": {"vctrl": 0.36, "band": 16, "cal_fail": False}},
+    {"31": {"lock_time": 2.5e-6, "vctrl": "high", "band": 16, "cal_fail": False},
+     "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True}},
+])
+def test_missing_or_garbled_cold_starts_fail(tmp_path, data):
+    path = tmp_path / "c.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(cosim.CosimError):
+        cosim.read_cold_starts(path, [31, 16])
+
+
+@pytest.mark.parametrize("ratios", [[], [15], [31, 32]])
+def test_cold_starts_refuse_ratios_outside_the_range(tmp_path, ratios):
+    with pytest.raises(ValueError):
+        cosim.cold_starts(PLAN, tmp_path, ratios)
+
+
+# the reset test in Icarus
+def unknown_outputs(folder, rtl):
+    build_dir = cosim.build(folder, rtl)
+    cosim.run_module(folder, build_dir, "reset", {})
+    return json.loads((Path(folder) / "reset.json").read_text())["unknown_outputs"]
+
+
+def test_reset_leaves_no_unknown_output(tmp_path):
+    assert unknown_outputs(tmp_path, cosim.RTL) == []
+
+
+def test_reset_test_finds_a_flop_without_reset(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    for source in cosim.RTL.glob("*.sv"):
+        text = source.read_text()
+        if source.name == "autssp_regs.sv":
+            cut = text.replace("      REG_RDATA <= '0;\n    end else begin", "    end else begin")
+            assert cut != text
+            text = cut
+        (rtl / source.name).write_text(text)
+    assert unknown_outputs(tmp_path / "run", rtl) == ["REG_RDATA"]

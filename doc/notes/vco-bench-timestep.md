@@ -1,37 +1,54 @@
-# osc bench: "timestep too small" at the slowest band; singular-matrix warnings
+# osc bench: "timestep too small" at xvco.n2, and singular matrices at xvco.bbK
 
-Failure 1: at code 63, VCTRL 0.2 V (tt) a transient with a largest step of a 50th of the
-period (8 ps) stopped with "Timestep too small ... trouble with node xvco.n2".
-Fix: the largest step is a 50th of the period and never over 2.5 ps.
+**Failure.** The osc bench's transients stop with "Timestep too small ... trouble with node
+xvco.n2", the step collapsing to about 3e-24 s. It happened at code 63, VCTRL 0.2 V (tt)
+with a largest step of 8 ps, then under the whole-cell netlist at other points (code 0 with
+2.5 ps steps, code 10 at 0.5 V with 1.75 ps, code 12 at 0.35 V 0.4 ns into the run), each
+point stopping under one integration setting and running under another. No single setting
+ran every point. In this session's loop-bench runs at fast the band pick's oscillator runs
+stopped the same way, some 35 ps after the start. Separately, the operating point logged
+"singular matrix: check node xvco.bb0" (or "nodes xvco.bb0 and vb0#branch", xvco.bb4) during
+gmin stepping at the fast and slow corners.
 
-Failure 2: the operating point after each `alter` of the band bits went through gmin
-stepping and printed "singular matrix: check nodes xvco.bb1 and vb1#branch"; sim.run
-rightly refuses such a log.
-Fix: each run starts with `uic` from the .ic kick on n1 (no operating point); the ring
-starts on its own and the period is measured from the third rising edge of SMP on.
+**Cause of the stops.** A step collapsing to 1e-24 s with this kit is a NaN and not a stiff
+node. One Newton iterate of the kit's BSIM-CMG turns NaN when a whole switching edge falls
+inside one time step, and ngspice evaluates at that iterate again after it rejects the step,
+so every retry is NaN. The node in the message is only the first node of ngspice's list that
+no source holds, so xvco.n2 says nothing about where the edge is. The earlier reading (n2's
+on device crossing Vds = 0 while the shared footer rail VN moves) was drawn from that name
+and is withdrawn, as is the per-stage footer proposed to cure it. Which edge of the osc deck
+does it was not measured. The loop bench met the same failure at the reference buffer's
+edges (doc/notes/loop-fast-timestep.md), where breakpoints around the measured edges cured
+it.
 
-Failure 3: with the real cells (signoff, tt) trap stopped again with "Timestep too small
-... trouble with node xvco.n2", at code 0 (2.5 ps steps) and at code 10, VCTRL 0.5 V
-(1.75 ps steps), though the same points passed when run alone; decoupling capacitors on the
-rails VP and VN did not help, and `rshunt=1e10` alone cleared the first point but not the
-second.
-Tried, none a cure: `trtol=1` (with rshunt) ran the whole tt session to point 61 of 136,
-then stopped the same way (code 28, VCTRL 0.5 V, node xvco.n2); `xmu=0.45` reached point 73; adding
-`gmin=1e-10` reached 61. At the stop, n2 sits low (~30 mV) while the shared footer rail VN
-rises through it (other stages' pull-down current): the on NMOS of that stage crosses
-Vds = 0. Likely cause: the shared rails VP/VN bounce through the held node's on device.
-OPEN. Next step: per-stage footers/headers (each held node then sees its own quiet tail),
-then re-tune the bank; or split the sweep so one stop does not void the rest.
+**Cause of the singular matrices.** The sampler (the SMP load in the osc deck) had its
+dummy's drain and source on one net. Operating points of two of those runs (fast, code 0
+and code 8 at 0.35 V, tstop 2 ps) logged the xvco.bb0 warning with the old sampler and none
+with the strapped dummy of doc/notes/loop-sampler-dummy-singular.md. As with the time step,
+the node named was not the place. With the strapped dummy the slow corner still logs one:
+code 63 at 0.2 V gave "singular matrix: check nodes xvco.bb1 and vb1#branch" during gmin
+stepping under all three settings, which stopped the loop bench's band pick at slow. That
+one is the homotopy's path and not a device. Removing the sampler, the divider cell, the
+output buffer and its load, or rshunt (any one of them) cleared it, and so did
+`gminsteps=0`, which sends ngspice straight to source stepping. With that option in
+benches/osc.sp (a run copy, not this tree) every oscillator run of the loop bench's slow
+pick solved without a singular matrix. Singular matrices that come with a NaN stop inside a
+transient are refused with the stop itself.
 
-Failure 4 (and the fix in use): in the whole core, started from an operating point, trap
-with `trtol=1` stopped at code 12, VCTRL 0.35 V, 0.4 ns into the run (node xvco.n2); trap
-with the default trtol, gear, and `chgtol=1e-16` each ran that point, but each of them
-stopped some other point, always at xvco.n2 early in the ring's first cycles. No single
-setting ran every point. Fix: each oscillator point is its own ngspice run (several at once,
-one thread each), started from an operating point with the .ic kick rather than `uic`, and
-a run that the model stops is repeated under the next setting of a fixed list (gear 2.5 ps,
-gear 1.25 ps with chgtol 1e-16, trap 1 ps); a point that stops under all three fails the
-bench. The loop bench repeats a pass the same way (trap, then gear, then gear at half the
-step). The cause in the model (the held node's device crossing Vds = 0 while the shared
-footer rail moves) stays OPEN: per-stage footers would remove it from the circuit side.
-Measured: osc bench at slow, 4 min 58 s on 8 cores (136 points), rows met.
+**Open.** The osc bench starts every point from a zero operating-point guess, and the first
+Newton steps or gmin steps from there can pass through a singular matrix before they
+converge. Since autssp/sim.py refuses such logs, the osc bench at tt stopped at code 2,
+VCTRL 0.5 V ("check nodes xvco.bb3 and vb4#branch" during gmin stepping, all three
+settings). With `gminsteps=0` it got further and stopped at code 16, 0.2 V, where the first
+Newton step logged "check nodes xvco.bb2 and vb0#branch" before source stepping. Neither run
+finished, so `gminsteps=0` alone is not the cure. The loop bench avoids the search after its
+first pass by starting each pass from the previous solution (doc/notes/loop-operating-point.md);
+the osc bench needs a start of its own of that kind.
+
+**Fix in use.** The largest step is a 50th of the period and never over 2.5 ps. Each point
+is its own ngspice run, started from an operating point with the .ic kick, and a run that
+stops is repeated under the next setting of a fixed list (gear 2.5 ps, gear 1.25 ps with
+chgtol 1e-16, trap 1 ps). A point that stops under all three fails the bench. autssp/sim.py
+refuses every log with a singular matrix. Breakpoints at the ring's own edges, as in the
+loop bench, were not tried here.
+Before this change the osc bench at slow took 4 min 58 s on 8 cores (136 points), rows met.

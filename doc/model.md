@@ -1,0 +1,162 @@
+# Loop model
+
+The loop model (autssp/loop.py) steps the PLL one reference period at a time, and inside
+each period from event to event: the REFD edge, the sampling edge, the end of the pump
+pulse, every DIV edge, the PFD's reset and the moment a dead-zone pump switch turns on.
+Between two events every current into VCTRL is constant, so the filter is updated exactly
+and only the oscillator's phase is integrated numerically. Every curve that the model uses
+is measured on the blocks at the run's corner, so the model never takes a slope from the
+plan. The logic's outputs arrive once a period as `Controls` (band, ratio, HOLD, FLLEN,
+DZW, SSEN), and each period returns a `Period` with its DIV edges, FLLACT set intervals,
+held value, phase error and window comparator outputs. The logic bench and the cold starts
+of the model bench run the RTL in Icarus around it (autssp/cosim.py).
+
+## Equations
+
+Times are absolute, from power-up. The reference edge of period k is at t0 = k / f_ref,
+REFD rises at t0 + d_refd, and the sampler takes its sample at t_s = t0 + d_sample.
+
+**Filter.** The states are VCTRL (on C2) and VC1 (on C1). For a constant current I into
+VCTRL during a time t, we use the charge-weighted mean and the difference of the two nodes:
+
+    v_m = (C1 VC1 + C2 VCTRL) / (C1 + C2)        v_m(t) = v_m(0) + I t / (C1 + C2)
+    d   = VCTRL - VC1                             d(t) = d_inf + (d(0) - d_inf) exp(-t / tau)
+    tau = R1 C1 C2 / (C1 + C2)                    d_inf = I R1 C1 / (C1 + C2)
+    VCTRL = v_m + d C1 / (C1 + C2)                VC1 = v_m - d C2 / (C1 + C2)
+
+I is the sum of i_leak (always), the sampler pump while its pulse lasts and the dead-zone
+pump while a switch is on. While HOLD is high both nodes settle to VMID as
+exp(-t ln(100) / t_precharge) and the pumps are ignored, because the VMID buffer holds the
+nodes. Before t_bias every pump is off.
+
+**Oscillator.** The phase phi counts cycles and is an integer where SMP falls through
+vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, where f_band is
+the measured tuning of the band, interpolated linearly in VCTRL and held at the table's end
+values outside it. Since VCTRL(t) is known in closed form between events, the phase is
+integrated by Simpson's rule on steps of 20 ps or less (the frequency moves by well under
+0.1% in a step).
+
+**Divider.** Every n_div-th oscillator edge clocks DIV, d_div later. The edge that DVI
+passes to the divider is taken at the same instant as SMP's falling crossing, and d_div
+holds the whole path from there to DIV. A change of ratio takes effect from the next count.
+
+**Sampler.** At t_s the fractional phase x = phi - round(phi) gives the sampling offset
+dt = x / f from the nearest falling crossing (positive: the edge is late). The held value
+is interpolated in the measured curve sam_v(dt), and between the measured frequencies
+linearly in frequency. The curve covers the falling crossing only, so for |x| > 1/4 we take
+the rising crossing as its mirror image, which assumes a 50% duty waveform. With
+phase_noise set, a seeded Gaussian time of that rms is added to the sampling instant.
+
+**Sampler pump.** With SSEN high the pump delivers the measured charge Q(VSAM, VCTRL)
+(bilinear in its table, VCTRL at the pulse's start) as a constant current Q / tau_p from
+t_s to t_s + tau_p.
+
+**PFD and dead-zone pump.** REFD sets UP and DIV sets DN; once both are high they reset
+together pfd_min later, and an edge that arrives while its output is high is ignored. With
+FLLEN high, the source (fll_i_up) or the sink (fll_i_dn) runs for the part of the pulse
+beyond the dead zone (dz_narrow with DZW low, dz_wide with DZW high). Each on-interval,
+delayed by fllact_delay, is returned as a FLLACT set interval.
+
+**Window comparators.** VLO and VHI compare VCTRL at the end of the period with vlo and
+vhi. VSOK is high while |VSAM - vdd/2| < vsok_window. Until vwin and lockdet are built,
+these three take the plan's values and the model bench says so in its log.
+
+## Parameters
+
+Every parameter is measured at the run's corner by `autssp.blocks.measure` and kept in
+the run's folder as params.json. A few have no bench yet and take the plan's values, which
+`Params.source` and `thresholds_source` record.
+
+| parameter | block and run |
+|---|---|
+| osc_vctrl, osc_f | vco loaded as in the oscillator bench, every band over VCTRL 0.15-0.55 V |
+| sam_f, sam_dt, sam_v | sampler on the ring's own waveform, driven by refbuf from the stated source |
+| cp_vsam, cp_vctrl, cp_q, tau_p | sscp, sscpcomp and bias with refbuf's real pulse |
+| i_leak | VCTRL with every pump off |
+| r1, c1, c2 | spice/lpf.sp with the corner's rscale and cscale |
+| vmid, d_sample, d_refd, d_div | bias, refbuf and the divider chain |
+| fll_i_up, fll_i_dn, dz_narrow, dz_wide, pfd_min, fllact_delay | pfd and dzpump |
+| t_bias, t_precharge | the plan's values until a start-up bench exists |
+| vlo, vhi, vsok_window | the plan's values until vwin and lockdet exist |
+
+## Linearised loop
+
+The bench's bandwidth and phase margin come from the loop linearised at the lock point
+(autssp/linear.py). For a ratio N and the band in use, the lock VCTRL is where the band
+runs at N f_ref. The lock value of VSAM is where one pulse's charge cancels a period of
+leakage, Q(VSAM, VCTRL) + i_leak / f_ref = 0, and the sampling offset is where the held
+value equals it. Then:
+
+| gain | definition |
+|---|---|
+| K_sam | slope of the held value at that offset, over 2 pi f_out (V/rad) |
+| K_cp | dQ/dVSAM at the lock point, times f_ref (A/V) |
+| K_pd | K_sam K_cp (A/rad) |
+| K_vco | slope of the band's tuning at the lock VCTRL (Hz/V) |
+
+The held value's slope is a straight line fitted to the measured points within 1 ps of the
+lock offset. The block run takes each offset from its own sampling edge, and the points
+scatter by a few tens of millivolts, which the slope of a single segment would follow. On
+the tt block run (autssp.blocks.measure, schematic) one segment gave K_sam from 1.0 to
+3.8 V/rad over the ratios, and the fit gives 1.6 to 2.7 V/rad.
+
+    G(s) = K_pd Z(s) 2 pi K_vco / s exp(-s / (2 f_ref))
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+
+There is no 1/N because the sampler compares the oscillator itself with the reference.
+The sampling delay is taken as a pure delay of half a reference period, which has the
+zero-order hold's phase and ignores its small loss of gain. The bandwidth is the frequency
+where |G| = 1 and the phase margin is 180 deg plus the phase of G there. For the plan's
+hand case (K_pd 4 uA/rad, K_vco 2 GHz/V, R1 1.3 kOhm, C1 50 pF, C2 2.5 pF) this gives
+10.0 MHz and 58.0 deg (tests/test_linear.py).
+
+`linear.step_response` is the same linear loop in sampled form, with each sample's charge
+as a pulse of tau_p and the filter and phase advanced by the matrix exponential. It is a
+cross-check of the edge-by-edge model for small steps (tests/test_loop.py).
+
+## Model bench
+
+`python3 -m autssp.bench model` measures the blocks, runs a cold start for each ratio with
+the logic in Icarus, and then computes the linearised loop for every ratio at the band
+that the search picked. It prints:
+
+| figure | meaning |
+|---|---|
+| bw_mhz | unity-gain frequency of G, one for each N of 16..31 |
+| pm_deg | phase margin of G, one for each N |
+| lock_us | cold start at N = 31, from reset to LOCK |
+| locked_n | ratios whose cold start reaches LOCK and holds it, with no calibration failure and VCTRL within 0.20-0.50 V at the end |
+
+The log names every ratio with its band, VCTRL, gains and figures, and the ratios with the
+smallest and largest bandwidth. A failed block run or cold start, and a ratio whose band
+gives no lock point, make the bench exit non-zero, because a ratio left out of bw_mhz or
+pm_deg would go unjudged. A cold start at N = 31 that never locks leaves lock_us out, and
+its row then fails as not measured.
+
+## Step error
+
+The loop bench compares the model with the transistors on the response to a reference
+phase step. Both start from the same band and ratio with the reference placed the same
+amount off the lock phase, and give the phase error at each reference edge. The model
+should be preset at its own lock VCTRL (`phase_step(..., vctrl=None, ...)`) so that it
+starts without a frequency error, as the transistor run does. The step error is
+
+    step_error_pct = 100 max over k = 0..39 of |pe_model[k] - pe_transistor[k]| / |step|
+
+taken over the first 40 reference cycles (`measure.step_error_pct`). A 20 ps step whose
+two trajectories differ by at most 3 ps reads 15%. A difference in the static phase
+error counts in full, because it shows in every cycle.
+
+## What the model leaves out
+
+- Device noise. The phase_noise argument only spreads the sampling instant, for the
+  logic's tests. The jitter estimate is a separate analysis.
+- The supply, the bias start-up and the precharge as circuits. They enter as t_bias,
+  t_precharge and VMID.
+- The held value's dependence on anything but the offset and the frequency. Kickback,
+  pedestal and droop are in the measured curve only as far as its run contains them.
+- Reference ripple on VCTRL within a period beyond the rectangular pump pulse, so the
+  model gives no spur.
+- The PFD's and dead-zone pump's own edges. The pump switches fully on and off, and the
+  ring's waveform is assumed to have 50% duty away from the measured falling edge.
+- Frequencies outside the measured VCTRL range, which are held at the table's end values.

@@ -1,0 +1,13 @@
+# Logic bench: DIV held 1.1 ns late set no LOL on measured parameters (open)
+
+**Failure.** On block parameters measured at tt (autssp.blocks.measure on the schematic, a
+development run outside CI, commit not recorded) the case div_late_1100ps missed: LOL
+stayed low for 64 cycles with DIV held 1.1 ns after REFD.
+
+**Cause.** The measured wide dead zone is 1.175 ns, so a PFD pulse of 1.1 ns never turns a
+dzpump switch on and FLLACT never sets. The loop is not disturbed either, since no FLL
+current flows, so the logic has nothing to flag. The case assumed the plan's 1 ns zone.
+
+**Fix.** The case stays as it is. div_late_dead_zone_100ps and single_fll_event now place
+DIV relative to the measured zone, and both pass on these parameters. Whether 1.175 ns is
+the intended wide dead zone is the dzpump's question (the plan asks for about 1 ns).
