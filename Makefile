@@ -4,6 +4,7 @@
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make model   the model bench at the typical corner (block runs, bandwidth, phase margin, cold starts)
 #   make logic   the logic's testbench (cocotb in Icarus around the model) and its reset test
+#   make loop-steps C=tt   the loop bench twice, the second with half the time step at the buffer's edges
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 
-.PHONY: run check test signoff pending bench model logic behav
+.PHONY: run check test signoff pending bench model logic loop-steps behav
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -40,3 +41,6 @@ model:
 
 logic:
 	signoff sim signoff/autssp.toml logic --corner tt
+
+loop-steps:
+	AUTSSP_LOOP_STUDY=steps signoff sim signoff/autssp.toml loop --corner $(C) --out build/loop-steps-$(C)

@@ -2,8 +2,8 @@
 
 The deck is benches/osc.sp: the vco with SMP on the sampler (tracking), DVI on the first
 divider cell, OBI on the output buffer and the lane's load. Each point (band code, VCTRL) is
-its own short ngspice run, single-threaded, several at once: the ring starts from an .ic kick
-on one ring node, settles for RISE_FIRST - 1 cycles, and the period is measured on SMP over
+its own short ngspice run, single-threaded, several at once: the ring starts from every node at
+0 V (no operating point), settles for RISE_FIRST - 1 cycles, and the period is measured on SMP over
 the next N_PER cycles. A run's length follows the frequency expected from the two end codes
 (run first); a run too short for its cycles is run again twice as long, and a run that the
 kit's model stops ("timestep too small") is run again under the next integration setting of
@@ -52,7 +52,7 @@ def _point_deck(c, kit, title, code, vc, t_stop, setting):
             + (ROOT / "benches/osc.sp").read_text()
             + f".options method={method} chgtol={chgtol:.1e}\n"
             + ".control\nsave v(smp)\n"
-            + f"tran 1p {t_stop:.4e} 0 {t_max:.3e}\n"
+            + f"tran 1p {t_stop:.4e} 0 {t_max:.3e} uic\n"
             + f"meas tran ta when v(smp)={thr:.6g} rise={RISE_FIRST}\n"
             + f"meas tran tb when v(smp)={thr:.6g} rise={RISE_FIRST + N_PER}\n"
             + "echo autssp_run_complete\n.endc\n.end\n")

@@ -33,7 +33,9 @@ Xld1 0 VDD CLK LD1 INVx3_ASAP7_75t_L
 Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
 Cld LD2 0 {10f*cscale}
 
-* start-up kick: the operating point is solved with n1 held at 0 V, then the ring runs
+* start-up: no operating point (uic): every node starts at 0 V and the ring starts by itself.
+* The operating point passed through singular matrices at the band bank's nodes at some
+* codes (doc/notes/osc-operating-point.md), and the project refuses every such run.
 .ic v(xvco.n1)=0
 * rshunt: 10 GOhm from every node to ground (70 pA at vdd) for the bank's floating plates.
 * The method, step cap and charge tolerance come with the point (autssp/bench_osc.py): the

@@ -68,7 +68,7 @@ First review
        free-running Gray count sampled on REFD's falling edge
      - logic bench: cold starts with DIV aligned to REFD in lock, cases with FLL activity
        in lock (DIV late and early)
-     - logic bench (rows logic_failures, logic_cases)
+     - the cases pass; logic_failures stays pending for an R12 miss
    * - R6
      - a dead divider never ends "read once stopped"; a TSPC cell that drops edges reads
        slow, so the search runs to code 0
@@ -83,9 +83,9 @@ First review
        sampling delay
      - high
      - C2 = C1/20 and a loop designed from the measured gains
-     - rows loop_bandwidth and phase_margin at every corner and every N (bench model); the
-       planted fault lpf-c2-ratio
-     - see rows loop_bandwidth and phase_margin
+     - rows loop_bandwidth and phase_margin at every corner and every N (bench model)
+     - unmet with the plan's filter (crossover far above 25 MHz from the measured gains);
+       redesign attempt 1 rejected (doc/notes/loop-bandwidth-redesign.md), pending
    * - R8
      - a 10 fF hold behind about 0.5 kOhm lags by about 5 ps; slow clock edges open the gate
        early; leakage alone used the 1 ps budget at K_pd 1.5 uA/rad
@@ -108,7 +108,8 @@ First review
      - one transient whose preset offset is the step: the model comparison over its first
        40 cycles, the locked window from the rest, about 300 ns; at most 400 instances
      - rows lock_typical, lock_every_corner, model_agreement (bench loop); CI's time
-     - see rows lock_every_corner and model_agreement
+     - 56 reference cycles a corner, breakpoints at the buffer's edges; lock at every
+       corner; model_agreement pending
 
 Second review
 -------------
@@ -165,7 +166,8 @@ Second review
      - the FLLACT sample taken at the end of an FLLCLR pulse is not valid; two successive
        valid samples reading 1 set LOL
      - logic bench: DIV held 1.1 ns late, and early by the dead zone plus 10 ps and 200 ps
-     - logic bench (rows logic_failures, logic_cases)
+     - rule built and its cases pass, but the planted FLLCLR-mask slip is not caught yet
+       (pending fault_fllclr_mask)
 
 Review of the changes for S1-S5
 -------------------------------
@@ -200,7 +202,8 @@ Review of the changes for S1-S5
        sigma at most 10 mV
      - det bench; the logic bench's cases with phase noise (about 2 ps rms, seeded) and with
        a slipping loop
-     - logic rule built; lockdet not built (pending lock_vsam_window)
+     - logic rule built; the phase-noise case misses with the plan's window on the measured
+       held curve (pending logic_failures); lockdet not built (pending lock_vsam_window)
    * - R13
      - with DIV early by more than the dead zone, the PFD pulse spans REFD's rising edge
        where FLLACT was sampled: every read after the first is 1 and ends an FLLCLR pulse,
@@ -210,4 +213,4 @@ Review of the changes for S1-S5
        pulses only after valid reads of 1
      - logic bench: DIV early by the dead zone plus 10 ps and plus 200 ps, with the latch's
        and inverters' delays
-     - logic bench (rows logic_failures, logic_cases)
+     - rule built and its cases pass; see S5 for the planted slip

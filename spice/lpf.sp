@@ -7,10 +7,11 @@
 * leakage into the filter at slow (VMID 0.35 V): 0.28 nA in at VCTRL 0.2 V, 1.24 nA out at
 * 0.5 V. Precharge from 0 V to 1 % of VMID (1 kOhm*rscale): 497 ns at slow.
 .subckt lpf VDD VSS VCTRL VMID HOLD HOLDB
-* --- filter (retuned from the measured gains: one line each)
+* --- filter: the plan's values; with the measured gains the sampler loop crosses over far
+* above 25 MHz, and the first redesign was rejected (doc/notes/loop-bandwidth-redesign.md)
 R1  VCTRL VC1 {1.3k*rscale} ; zero at 2.45 MHz with C1
 C1  VC1   VSS {50p*cscale}  ; integrating capacitor
-C2  VCTRL VSS {2.5p*cscale} ; C1/20: pole at 51 MHz, phase margin >= 50 deg (review R7)
+C2  VCTRL VSS {2.5p*cscale} ; C1/20: pole at 51 MHz (review R7)
 * --- T-switch, nmos half: inner devices on VCTRL and VC1, outer to VMID, mid node MN
 Nin_nc MN HOLD VCTRL VSS nmos_lvt L=20n nfin=8 ; inner, on VCTRL: only C2 behind it
 Nin_n1 MN HOLD VC1   VSS nmos_lvt L=20n nfin=32 ; inner, on C1: carries the precharge

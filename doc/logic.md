@@ -220,15 +220,17 @@ autssp.cosim.cold_starts() runs the same harness from reset once a ratio
 
 ### Results
 
-Run here on the model with tests/cases/plan_params.json (the plan's starting values, not
-a measurement of any corner), because benches/logic/model_tt.json did not exist yet: all
-18 cases passed and reset_unknowns was 0. All 16 ratios locked from cold, with lock times
-of 2.71 to 3.28 us at this parameter set (N = 31: 2.90 us, band 16, VCTRL 0.363 V). The
-FLL takes most of it, about 1.2 us against a budget of 0.3 us, because this parameter
-set's FLL rings for several hundred nanoseconds after it acquires a random DIV phase. These
-are model figures on plan values and say nothing about a corner. The bench took about 25 s
-of CPU time and the 16 cold starts about 22 s.
+With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
+signoff/autssp.toml model --corner tt` on commit 6dc4656), 17 of the 18 cases pass and
+reset_unknowns is 0; the bench took about 25 s of CPU time. The miss is
+phase_noise_holds_lock: VSOK still takes the plan's 0.25 V window, which does not sit
+around the lock point on the measured held-value curve (doc/notes/logic-vsok-window-slope.md).
+The model bench's cold starts on the same block runs lock every ratio, 2.24 us at N = 31.
 
-The planted fault tests/faults/logic-fllclr-mask.patch (the end-of-pulse read counted as
-valid) made the four held-DIV cases fail on a patched copy with the same parameters,
-while the clean copy passed every case.
+DIV 1.1 ns late lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump
+stays idle there, yet div_late_1100ps sees LOL set. The held-DIV cases check only that LOL
+sets, not which rule set it, and on these parameters they pass with the planted FLLCLR-mask
+slip (tests/faults/logic-fllclr-mask.patch) applied too, although they caught it on the
+plan's values (tests/cases/plan_params.json). Which rule sets LOL there was not traced. That fault is listed in signoff/pending. The
+planted NDIV range slip (tests/faults/logic-ndiv-range.patch) fails bad_register_writes, and
+signoff plants it through `bench_logic --require bad_register_writes`.

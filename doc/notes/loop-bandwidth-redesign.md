@@ -74,4 +74,22 @@ this filter. The static phase error does not move: K_pd, the pump's offset and t
 slope are unchanged, and the leakage term stays below 0.01 ps. The ripple on VCTRL from one
 pulse falls with the larger C2.
 
-**Status.** Open. The transistor loop has not been rerun with these values here.
+**Result on the transistors and in the cold start.** Two runs with these values, both at
+tt on the schematic:
+
+- The loop bench (`signoff sim signoff/autssp.toml loop --corner tt`, commit 7afe279 with
+  this filter and the breakpoints of doc/notes/loop-fast-timestep.md, 35 CPU-minutes) settled
+  too slowly for its 56 reference cycles: 10 locked cycles at the end against 32, so
+  lock_typical, met with the first filter, was missed. The phase error read 1.68 ps over the
+  last 32 cycles, which were still settling.
+- The model bench's cold starts (the logic in Icarus around the model, 16 ratios) ended in
+  CAL_FAIL at every ratio (doc/notes/model-cold-start-fll-damping.md). The frequency-locked
+  helper shares the filter, and its proportional step (dead-zone pump current times R1) fell
+  from about 90 mV to 8 mV, so it rings for microseconds and the sequencer's FLL wait runs
+  out.
+
+**Status.** Rejected, and the first filter is back in spice/lpf.sp. loop_bandwidth and
+phase_margin stay unmet with the first filter's figures. The next attempt must keep the
+FLL's I R1 and the transistor loop's settling within the bench while it lowers the sampler
+loop's gain: a filter whose R1 is raised while the FLL acquires (DZW low) and lowered when
+the sampler loop runs, or a lower sampler-pump gain that lets R1 stay near 1.3 kOhm.
