@@ -10,11 +10,9 @@ Prints, from the model:
    locked_n   ratios whose cold start reaches LOCK and holds it, no calibration failure, with
               VCTRL settled within 0.20-0.50 V
 """
-import importlib
-import importlib.util
 from pathlib import Path
 
-from autssp import blocks, linear
+from autssp import blocks, cosim, linear
 from autssp.sim import SimError, emit
 
 RATIOS = tuple(range(16, 32))
@@ -40,46 +38,36 @@ def main(c):
             f"+-{params.vsok_window} V): vwin and lockdet are not measured")
 
     # Cold starts
-    starts = None
+    cosim_folder = folder / "cosim"
+    cosim_folder.mkdir(exist_ok=True)
+    starts = cosim.cold_starts(params_json, cosim_folder, list(RATIOS), seed=SEED)
+    missing = [n for n in RATIOS if n not in starts]
+    if missing:
+        raise SimError(f"cold starts missing for N {missing}")
     locked = []
-    if importlib.util.find_spec("autssp.cosim") is None:
-        log("no cold starts: autssp.cosim is not built, so lock_us and locked_n are not "
-            "printed and each ratio takes the band whose VCTRL lies nearest mid-range")
-    else:
-        cosim = importlib.import_module("autssp.cosim")
-        cosim_folder = folder / "cosim"
-        cosim_folder.mkdir(exist_ok=True)
-        starts = cosim.cold_starts(params_json, cosim_folder, list(RATIOS), seed=SEED)
-        missing = [n for n in RATIOS if n not in starts]
-        if missing:
-            raise SimError(f"cold starts missing for N {missing}")
-        for n in RATIOS:
-            s = starts[n]
-            settled = VCTRL_SETTLED[0] <= s.vctrl <= VCTRL_SETTLED[1]
-            if s.lock_time is not None and not s.cal_fail and settled:
-                locked.append(n)
-            lock = "never" if s.lock_time is None else f"at {s.lock_time * 1e6:.3f} us"
-            log(f"cold start N {n}: band {s.band}, VCTRL {s.vctrl:.3f} V, lock {lock}"
-                + (", calibration failed" if s.cal_fail else "")
-                + ("" if settled else ", VCTRL outside 0.20-0.50 V"))
+    for n in RATIOS:
+        s = starts[n]
+        settled = VCTRL_SETTLED[0] <= s.vctrl <= VCTRL_SETTLED[1]
+        if s.lock_time is not None and not s.cal_fail and settled:
+            locked.append(n)
+        lock = "never" if s.lock_time is None else f"at {s.lock_time * 1e6:.3f} us"
+        log(f"cold start N {n}: band {s.band}, VCTRL {s.vctrl:.3f} V, lock {lock}"
+            + (", calibration failed" if s.cal_fail else "")
+            + ("" if settled else ", VCTRL outside 0.20-0.50 V"))
 
     # Linearised loop at each ratio's band
     failures = []
     results = []
     for n in RATIOS:
         f_out = n * params.f_ref
+        band = starts[n].band
         try:
-            if starts is None:
-                band, _ = linear.mid_range_band(params, f_out)
-            else:
-                band = starts[n].band
             g, f_c, margin = linear.bandwidth(params, band, f_out)
         except ValueError as e:
             failures.append(f"N {n}: {e}")
             continue
         results.append((n, band, f_c, margin))
-        pick = "mid-range" if starts is None else "search"
-        log(f"N {n}, band {band} ({pick}), VCTRL {g.vctrl:.3f} V: K_sam {g.k_sam:.3f} V/rad, "
+        log(f"N {n}, band {band} (search), VCTRL {g.vctrl:.3f} V: K_sam {g.k_sam:.3f} V/rad, "
             f"K_cp {g.k_cp * 1e6:.2f} uA/V, K_pd {g.k_pd * 1e6:.2f} uA/rad, "
             f"K_vco {g.k_vco / 1e9:.2f} GHz/V, f_c {f_c / 1e6:.2f} MHz, "
             f"margin {margin:.1f} deg")
@@ -93,11 +81,10 @@ def main(c):
 
     # A cold start that never locks has no lock time: lock_us is left out, so its row
     # reads as not measured and fails, while the other figures of the run still count.
-    if starts is not None:
-        if starts[LOCK_RATIO].lock_time is None:
-            log(f"N {LOCK_RATIO}: the cold start never locked, so lock_us has no value")
-        else:
-            emit("lock_us", starts[LOCK_RATIO].lock_time * 1e6)
-        emit("locked_n", len(locked))
+    if starts[LOCK_RATIO].lock_time is None:
+        log(f"N {LOCK_RATIO}: the cold start never locked, so lock_us has no value")
+    else:
+        emit("lock_us", starts[LOCK_RATIO].lock_time * 1e6)
+    emit("locked_n", len(locked))
     if failures:
         raise SimError("; ".join(failures))
