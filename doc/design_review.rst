@@ -165,9 +165,10 @@ Second review
      - high
      - the FLLACT sample taken at the end of an FLLCLR pulse is not valid; two successive
        valid samples reading 1 set LOL
-     - logic bench: DIV held 1.1 ns late, and early by the dead zone plus 10 ps and 200 ps
-     - rule built and its cases pass, but the planted FLLCLR-mask slip is not caught yet
-       (pending fault_fllclr_mask)
+     - logic bench: DIV held 1.1 ns late, and early by the dead zone plus 10 ps and 200 ps;
+       fll_reads_alone_set_lol (DIV late, VSOK high) with the planted FLLCLR-mask slip
+       (fault fllclr_mask)
+     - built; the slip is caught
 
 Review of the changes for S1-S5
 -------------------------------

@@ -13,6 +13,7 @@ COLD_LIMIT = 1000
 HOLD_CYCLES = 256          # LOCK must then stay high, with LOL low
 FAIL_LIMIT = 2000          # a calibration that cannot succeed must end within this
 DETECT_LIMIT = 64          # a held DIV offset must set LOL within this
+READ_LIMIT = 16            # two valid FLLACT reads of 1, a clear and its masked reads apart
 SLIP_LIMIT = 1000
 RELOCK_LIMIT = 1500
 NOISE_HOLD = 2000
@@ -261,6 +262,27 @@ async def div_early_dead_zone_10ps(dut):
 async def div_early_dead_zone_200ps(dut):
     """DIV held early by the wide dead zone plus 200 ps: LOL sets."""
     await held_offset_case(dut, -(PARAMS.dz_wide + 200e-12))
+
+
+@cocotb.test()
+async def fll_reads_alone_set_lol(dut):
+    """DIV held late beyond the wide dead zone while VSOK stays high, as when the sampler
+    loop holds its phase against the FLL pump: the FLLACT reads alone must set LOL. The
+    read taken as a FLLCLR pulse ends may have lost an event that the pulse erased, so it
+    must not break the run of valid reads of 1."""
+    harness = await start(dut)
+    await cold_lock(harness)
+    await harness.write(ADDR_CTRL, CTRL_EN | CTRL_DCCEN)
+    late = held_div(harness, PARAMS.dz_wide + 100e-12, harness.k)
+
+    def hook(k, period):
+        period = late(k, period)
+        period.vlo, period.vhi, period.vsok = False, False, True
+        return period
+
+    harness.period_hook = hook
+    lost = await harness.run(READ_LIMIT, until=lambda r: r.lol)
+    assert lost, f"LOL not set within {READ_LIMIT} cycles by the FLLACT reads alone"
 
 
 @cocotb.test()

@@ -199,6 +199,7 @@ are fixed and every limit is a count of cycles.
 | div_late_dead_zone_100ps | in lock: DIV late by the wide dead zone + 100 ps | LOL within 64 cycles |
 | div_early_dead_zone_10ps | in lock: DIV early by the wide dead zone + 10 ps | LOL within 64 cycles |
 | div_early_dead_zone_200ps | in lock: DIV early by the wide dead zone + 200 ps | LOL within 64 cycles |
+| fll_reads_alone_set_lol | in lock: DIV late by the wide dead zone + 100 ps, VSOK held high | LOL within 16 cycles |
 | single_fll_event | in lock: DIV late by the wide dead zone + 100 ps for one cycle | no LOL, LOCK held for 256 cycles |
 | slip_at_handover | from the hand-over: sampler pump off, oscillator 0.1% fast, FLLACT quiet | LOCK never rises (or LOL sets) |
 | slip_in_lock | the same, from lock | LOL within 1000 cycles |
@@ -221,16 +222,20 @@ autssp.cosim.cold_starts() runs the same harness from reset once a ratio
 ### Results
 
 With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
-signoff/autssp.toml model --corner tt` on commit 6dc4656), 17 of the 18 cases pass and
-reset_unknowns is 0; the bench took about 25 s of CPU time. The miss is
+signoff/autssp.toml model --corner tt` on commit 6dc4656), 18 of the 19 cases pass and
+reset_unknowns is 0; the bench takes about 35 s of CPU time. The miss is
 phase_noise_holds_lock: VSOK still takes the plan's 0.25 V window, which does not sit
 around the lock point on the measured held-value curve (doc/notes/logic-vsok-window-slope.md).
 The model bench's cold starts on the same block runs lock every ratio, 2.24 us at N = 31.
 
 DIV 1.1 ns late lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump
 stays idle there, yet div_late_1100ps sees LOL set. The held-DIV cases check only that LOL
-sets, not which rule set it, and on these parameters they pass with the planted FLLCLR-mask
-slip (tests/faults/logic-fllclr-mask.patch) applied too, although they caught it on the
-plan's values (tests/cases/plan_params.json). Which rule sets LOL there was not traced. That fault is listed in signoff/pending. The
-planted NDIV range slip (tests/faults/logic-ndiv-range.patch) fails bad_register_writes, and
-signoff plants it through `bench_logic --require bad_register_writes`.
+sets, not which rule set it, and they also pass with the planted FLLCLR-mask slip
+(tests/faults/logic-fllclr-mask.patch) applied. A trace of the late case under that slip
+showed why: the valid FLLACT reads alternate 0, 1, as the slip intends, and LOL is set
+62 cycles in by the count rule at the end of its 64-cycle window instead. The case
+fll_reads_alone_set_lol therefore holds VSOK high and allows 16 cycles, which two valid
+reads of 1 need at most, so that only the FLLACT rule can pass it. It passes on the clean
+logic and misses under the slip, and signoff plants the slip through `bench_logic --require
+fll_reads_alone_set_lol`. The planted NDIV range slip (tests/faults/logic-ndiv-range.patch)
+fails bad_register_writes and is planted the same way.
