@@ -1,8 +1,9 @@
 """Bench loop: the closed loop on transistors at N = 31, 7.75 GHz, at the run's corner.
 
 The whole core starts from a preset band and control voltage (found on the oscillator at
-this corner and refined by open-loop passes of the core) with the reference 20 ps off the
-lock phase, and runs until that has settled. Every figure comes from that closed-loop run:
+this corner and refined by open-loop passes of the core) with the reference 20 ps late
+against the oscillator's crossing, and runs until that step has settled. The model
+(autssp.loop), fitted to block runs made alongside at this corner, answers the same step.
 
 | figure | meaning |
 |---|---|
@@ -11,6 +12,7 @@ lock phase, and runs until that has settled. Every figure comes from that closed
 | spur_dbc | largest 250 MHz sideband of CLK_OUT over that window |
 | power_mw | mean supply power over that window (core, buffer, corrector and load) |
 | vctrl_lock_v | mean control voltage at the sampling edges of that window |
+| step_error_pct | largest difference over the first 40 cycles between the model's and the transistors' phase error, in percent of the step (the first error less the locked mean) |
 
 With AUTSSP_LOOP_STUDY=steps in the environment it also runs the closed loop with half the
 time step at the buffer's edges and prints how far spe_ps and locked_cycles moved.
@@ -18,6 +20,8 @@ time step at the buffer's edges and prints how far spe_ps and locked_cycles move
 import os
 import re
 import resource
+import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -25,6 +29,7 @@ import numpy as np
 
 from autssp import measure
 from autssp.bench_osc import frequencies
+from autssp.loop import Params, phase_step
 from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, run, wrdata
 
 F_REF = 250e6
@@ -32,10 +37,15 @@ T_REF = 1 / F_REF
 N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
-LOOP_CYCLES = 56         # closed-loop reference periods: settling, then 32 locked
+# Closed-loop reference periods: the settling, then 32 locked. The loop settles its step in
+# about 6 periods; 56 leave 32 locked cycles for a loop four times slower.
+LOOP_CYCLES = 56
 T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
-T_FIRST = 6e-9           # first reference edge: the ring and the bias have settled
-PASS1_STOP = 16e-9
+T_FIRST = 6e-9           # first reference edge of the open-loop passes
+PASS_STOP = T_FIRST + 1.5 * T_REF
+# The first pass knows no edges yet and takes breakpoints from each source edge to
+# FIRST_SPAN after it, which holds every group of the buffer's edges.
+FIRST_SPAN = T_REF / 4
 LOCK_TOL = 1e-12
 MIN_WINDOW = 32
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
@@ -44,16 +54,20 @@ LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 LOCK_EDGE = "fall"
 # Internal nets read from the core
 PROBES = ("xcore.smp", "xcore.cks", "xcore.cksb", "xcore.vctrl", "xcore.div", "xcore.refd",
-          "xcore.xref.dlb", "clk_out", "fllact")
+          "xcore.xref.dlb", "clk_out", "fllact", "xcore.vsam", "xcore.pulse")
+HOLD_READ = 1e-9         # the held VSAM is read this long after each sampling edge
 
 # Time steps at the reference buffer's edges. The kit's BSIM-CMG returns a NaN iterate when
 # a whole driver edge (CKS switches in 1.3 ps at fast) falls inside one step, and ngspice
 # retries at that same iterate until the step collapses. Breakpoints every BREAK_STEP from
 # EDGE_LEAD before each group of the buffer's edges to EDGE_TRAIL after it keep every such
-# edge resolved, and the sampling instant with it. The groups, each timed from its source
+# edge resolved, and the sampling instant with it. ngspice cuts the step to a tenth of the
+# gap after each breakpoint and lets it double from there, so 2 ps breakpoints give steps
+# of 0.2-0.8 ps at the edges; 1 ps breakpoints took a quarter more time points for the
+# same figures (doc/notes/loop-step-halving.md). The groups, each timed from its source
 # edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE), the same on the
 # falling edge, and the delay line's output DLB falling (the pulse's end) and rising.
-BREAK_STEP = 1e-12
+BREAK_STEP = 2e-12
 EDGE_LEAD = 15e-12       # the pre-drivers switch a few ps ahead of the outputs
 EDGE_TRAIL = 20e-12      # PULSE, the dummy's clock and the held node settle after CKS
 GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("xcore.refd", "rise"))),
@@ -90,10 +104,11 @@ def _source_edges(tref0, tstop, tper):
 
 def _windows(edges, tref0, tstop, tper, scale):
     """Spans to hold breakpoints in. `edges` gives each group's first and last edge after
-    its source edge (s); None, for the first pass, which knows no edges yet and takes the
-    whole period after its single reference pulse."""
+    its source edge (s); None, for the first pass, which knows no edges yet and takes
+    FIRST_SPAN after each edge of its single reference pulse."""
     if edges is None:
-        return [(tref0 - 2e-12, min(tref0 + T_REF, tstop))]
+        return [(x - 2e-12, min(x + FIRST_SPAN, tstop)) for x in (tref0, tref0 + T_REF / 2)
+                if x < tstop]
     lead, trail = EDGE_LEAD * scale, EDGE_TRAIL * scale
     sources = _source_edges(tref0, tstop, tper)
     spans = [(x + lo - lead, x + hi + trail)
@@ -165,6 +180,7 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     control = (
         ".control\n"
         f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
+        "rusage time\n"
         f"wrdata {name}.dat {vecs}\n"
         "echo autssp_run_complete\n"
         ".endc\n.end\n")
@@ -176,9 +192,18 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
             + f".options method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
     text = run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
+    cpu = _analysis_minutes(text)
     print(f"run {name}: {len(t)} time points, breakpoints every {step * 1e12:g} ps "
-          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns", flush=True)
+          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns, "
+          + (f"{cpu:.1f} CPU-min" if cpu is not None else "CPU time not logged"), flush=True)
     return t, dict(zip(PROBES + ("i(vdd)",), ys)), _operating_point(text)
+
+
+def _analysis_minutes(text):
+    """ngspice's own CPU time of a run (`rusage time`), in minutes; None if not logged."""
+    m = re.search(r"^Total analysis time \(seconds\) = ([0-9.]+(?:e[-+]?\d+)?)\s*$", text,
+                  re.MULTILINE)
+    return float(m.group(1)) / 60 if m else None
 
 
 def pick_band(c, folder):
@@ -240,7 +265,7 @@ def _edges(t, w, vdd, tref0, tstop, tper):
 def _open_pass(c, folder, name, band, vc0, edges, op):
     """An open-loop pass: the oscillator's frequency and the buffer's edges. The first
     pass has one reference pulse and runs one period after it."""
-    tper, tstop = (1.0, T_FIRST + T_REF * 1.125) if edges is None else (T_REF, PASS1_STOP)
+    tper, tstop = (1.0, T_FIRST + T_REF * 1.125) if edges is None else (T_REF, PASS_STOP)
     t, w, op = _deck(c, folder, name, band, vc0, T_FIRST, 0, 0, tstop, edges, op, tper)
     edges = _edges(t, w, c.vdd, T_FIRST, tstop, tper)
     print(f"run {name}: buffer edges after the source edge (ps): " + ", ".join(
@@ -274,17 +299,83 @@ def _closed_loop(c, folder, name, band, v_preset, tref0, edges, op, settings):
     f_car = measure.frequency(t, w["clk_out"], c.vdd / 2, t0, t1)
     spur = measure.spur_dbc(t[sel], w["clk_out"][sel], f_car, F_REF)
     vctrl = np.interp(samp[-win - 1:], t, w["xcore.vctrl"])
-    return {"vctrl_lock_v": float(np.mean(vctrl)), "pe_first_ps": pe[0] * 1e12,
-            "locked_cycles": locked,
-            "spe_ps": abs(float(np.mean(pe[-win:]))) * 1e12, "spur_dbc": spur,
-            "power_mw": float(power) * 1e3}
+    held = np.interp(samp[:-1] + HOLD_READ, t, w["xcore.vsam"])
+    return pe, {"vsam_held_v": held, "vctrl_lock_v": float(np.mean(vctrl)),
+                "pe_first_ps": pe[0] * 1e12, "locked_cycles": locked,
+                "pe_lock_ps": float(np.mean(pe[-win:])) * 1e12,
+                "spe_ps": abs(float(np.mean(pe[-win:]))) * 1e12, "spur_dbc": spur,
+                "power_mw": float(power) * 1e3}
 
 
-def main(c):
-    folder = Path(c.dir)
-    kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
-    band, v_guess, kvco = pick_band(c, folder)
+def _place(t, w, vdd, f_open):
+    """The closed loop's first reference edge, from the open-loop pass at the lock value:
+    it samples an oscillator crossing OFFSET late, lies within half a period of T_FIRST,
+    and puts REFD nearest a divider edge so that the FLL's dead zone holds. Returns that
+    edge and the REFD edge's distance from the divider edge (s)."""
+    t_samp = measure.crossings(t, w["xcore.cks"], vdd / 2, "fall")
+    refd = measure.crossings(t, w["xcore.refd"], vdd / 2, "rise")
+    t_samp, refd = t_samp[t_samp > T_FIRST], refd[refd > T_FIRST]
+    if len(t_samp) < 1 or len(refd) < 1:
+        raise SimError("open-loop pass: no sampling edge or REFD edge")
+    d_samp = t_samp[0] - T_FIRST          # reference source to the sampling edge
+    d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
 
+    # The closed loop's ring runs at 7.75 GHz from its preset and this pass's ring at
+    # f_open, so its crossings and divider edges come f_open / F_OUT as late. Shifting
+    # crossings by whole reference periods instead put the first error 10-17 ps off.
+    scale = f_open / F_OUT
+    smp = measure.crossings(t, w["xcore.smp"], vdd / 2, LOCK_EDGE) * scale
+    div = measure.crossings(t, w["xcore.div"], vdd / 2, "rise") * scale
+    t_edge = smp + OFFSET - d_samp
+    t_edge = t_edge[np.abs(t_edge - T_FIRST) <= T_REF / 2]
+    if len(t_edge) == 0 or len(div) == 0:
+        raise SimError("open-loop pass: no oscillator crossing or divider edge to place "
+                       "the reference on")
+    k = np.clip(np.searchsorted(div, t_edge + d_refd), 1, len(div) - 1)
+    skew = np.where(np.abs(t_edge + d_refd - div[k - 1]) <= np.abs(t_edge + d_refd - div[k]),
+                    t_edge + d_refd - div[k - 1], t_edge + d_refd - div[k])
+    if len(div) == 1:
+        skew = t_edge + d_refd - div[0]
+    j = int(np.argmin(np.abs(skew)))
+    return float(t_edge[j]), float(skew[j])
+
+
+def _model_bands(band):
+    return [b for b in (band - 1, band, band + 1) if 0 <= b <= 63]
+
+
+def _fit(folder, bands):
+    """autssp.blocks.measure over `bands` in folder/blocks, in a child Python process so
+    that its CPU time is counted apart: the model's parameters and that CPU time (min).
+    The child's own output goes to folder/blocks.log."""
+    code = ("from autssp.sim import Corner\nfrom autssp import blocks\nc = Corner()\n"
+            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r})\n")
+    log = Path(folder) / "blocks.log"
+    with open(log, "w") as out:
+        proc = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT, stdout=out,
+                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(proc.pid, 0)
+    proc.returncode = os.waitstatus_to_exitcode(status)
+    if proc.returncode != 0:
+        tail = log.read_text(errors="replace").strip().splitlines()[-3:]
+        raise SimError(f"the model's block runs failed (exit {proc.returncode}, "
+                       f"{log}): " + " | ".join(tail))
+    params = Params.from_json(Path(folder) / "blocks/params.json")
+    return params, (usage.ru_utime + usage.ru_stime) / 60
+
+
+def _step_error(params, band, pe, pe_lock):
+    """The model's answer to the transistors' step and the step error (%). The model starts
+    at its own lock value with the transistors' first phase error; the step is that error
+    less the transistors' locked mean."""
+    pe_model = phase_step(params, band, N_DIV, None, float(pe[0]), measure.STEP_CYCLES)
+    step = float(pe[0]) - pe_lock
+    return pe_model, step, measure.step_error_pct(pe_model, pe, step)
+
+
+def _transistors(c, folder, band, v_guess, kvco):
+    """The open-loop passes and the closed loop: their printed figures, and the closed
+    loop's phase errors and figures."""
     # Open loop at the oscillator bench's value, then one step by the bench's local gain,
     # then the lock value by the secant of the two passes (the whole core's own gain).
     _, _, op, f0, edges = _open_pass(c, folder, "open0", band, v_guess, None, None)
@@ -299,70 +390,87 @@ def main(c):
         raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
     v_lock = v1 + (F_OUT - f1) / kvco
 
-    # Open loop at the lock value: where the oscillator crosses, where the sampler samples.
+    # Open loop at the lock value: where the oscillator crosses, where the sampler samples
     t, w, op, f_open, edges = _open_pass(c, folder, "open2", band, v_lock, edges, op)
-    t_samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
-    t_samp = t_samp[t_samp > T_FIRST]
-    refd = measure.crossings(t, w["xcore.refd"], c.vdd / 2, "rise")
-    refd = refd[refd > T_FIRST]
-    div = measure.crossings(t, w["xcore.div"], c.vdd / 2, "rise")
-    smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
-    if len(t_samp) < 1 or len(refd) < 1 or len(div) < 2:
-        raise SimError("open-loop pass: no sampling edge, REFD edge or divider edges")
-    d_samp = t_samp[0] - T_FIRST          # reference source to the sampling edge
-    d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
-    # The divider edge one reference period on, and the candidate lock instants around it:
-    # crossings of the sampled node on its locking slope within half a period either side.
-    div_next = div[div > T_FIRST + T_REF][:1]
-    if len(div_next) == 0:
-        raise SimError("open-loop pass: no divider edge in its second reference period")
-    div_next = float(div_next[0])
-    cand = smp[np.abs(smp - div_next) <= T_REF / 2]
-    if len(cand) == 0:
-        raise SimError("open-loop pass: no oscillator crossing to lock to")
-    # For each candidate, the reference edge that samples it 20 ps late, and its REFD edge's
-    # distance from the divider edge: take the nearest, so the FLL's dead zone holds. The
-    # first reference edge of the closed loop is that edge, whole periods earlier, between
-    # 4 and 8 ns (the ring and the bias have settled from the operating point by then).
-    t_edge = cand + OFFSET - d_samp
-    k = int(np.argmin(np.abs(t_edge + d_refd - div_next)))
-    tref0 = float(t_edge[k] - T_REF * np.floor((t_edge[k] - 4e-9) / T_REF))
-    pfd_skew = float(t_edge[k] + d_refd - div_next)
+    tref0, pfd_skew = _place(t, w, c.vdd, f_open)
 
     # The preset: one more secant step from this pass's frequency. The closed loop's slow
     # tail (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
     if abs(v_lock - v1) > 1e-4 and (f_open - f1) / (v_lock - v1) > 0:
         kvco = (f_open - f1) / (v_lock - v1)
     v_preset = v_lock + (F_OUT - f_open) / kvco
-
-    emit("band_code", band)
-    emit("vctrl_preset_v", v_preset)
-    emit("kvco_ghz_per_v", kvco / 1e9)
-    emit("open_loop_ghz", f_open / 1e9)
-    emit("pfd_skew_ps", pfd_skew * 1e12)
-
-    # The closed loop; for the study, the same with half the step at the buffer's edges.
-    if os.environ.get("AUTSSP_LOOP_STUDY") == "steps":
-        halved = tuple((step / 2, scale) for step, scale in SETTINGS)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            jobs = [pool.submit(_closed_loop, c, folder, name, band, v_preset, tref0, edges,
-                                op, s)
-                    for name, s in (("loop", SETTINGS), ("loop_half", halved))]
-            figures, half = [j.result() for j in jobs]
-    else:
-        figures = _closed_loop(c, folder, "loop", band, v_preset, tref0, edges, op,
-                               SETTINGS)
-    print(f"figures below: closed loop on transistors, pass loop, corner {c.name}",
-          flush=True)
-    for name, value in figures.items():
+    printed = {"band_code": band, "vctrl_preset_v": v_preset, "kvco_ghz_per_v": kvco / 1e9,
+               "open_loop_ghz": f_open / 1e9, "pfd_skew_ps": pfd_skew * 1e12}
+    for name, value in printed.items():
         emit(name, value)
-    if os.environ.get("AUTSSP_LOOP_STUDY") == "steps":
-        print("figures below: the same closed loop with half the step at the buffer's "
-              "edges, pass loop_half", flush=True)
-        for name in ("pe_first_ps", "locked_cycles", "spe_ps"):
-            emit(name + "_half_step", half[name])
-        emit("spe_shift_ps", abs(half["spe_ps"] - figures["spe_ps"]))
-        emit("locked_cycles_shift", abs(half["locked_cycles"] - figures["locked_cycles"]))
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice CPU time (user + sys) of this bench: "
-          f"{(usage.ru_utime + usage.ru_stime) / 60:.1f} min", flush=True)
+
+    # The closed loop; for the study, the same with half the step at the buffer's edges
+    if os.environ.get("AUTSSP_LOOP_STUDY") != "steps":
+        pe, figures = _closed_loop(c, folder, "loop", band, v_preset, tref0, edges, op,
+                                   SETTINGS)
+        return pe, figures, None
+    halved = tuple((step / 2, scale) for step, scale in SETTINGS)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(_closed_loop, c, folder, name, band, v_preset, tref0, edges, op,
+                            s)
+                for name, s in (("loop", SETTINGS), ("loop_half", halved))]
+        (pe, figures), (_, half) = [j.result() for j in jobs]
+    return pe, figures, half
+
+
+def _cpu_minutes(who=resource.RUSAGE_CHILDREN):
+    usage = resource.getrusage(who)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+def main(c):
+    folder = Path(c.dir)
+    kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells.sp")
+    band, v_guess, kvco = pick_band(c, folder)
+    cpu_pick = _cpu_minutes()
+
+    # The model's block runs at this corner, in the lock band and its neighbours, run
+    # alongside the transistor passes so that the bench takes no longer.
+    with ThreadPoolExecutor(max_workers=1) as side:
+        fit = side.submit(_fit, folder, _model_bands(band))
+        pe, figures, half = _transistors(c, folder, band, v_guess, kvco)
+
+        print(f"figures below: closed loop on transistors, pass loop, corner {c.name}",
+              flush=True)
+        for name in ("vctrl_lock_v", "pe_first_ps", "pe_lock_ps", "locked_cycles", "spe_ps",
+                     "spur_dbc", "power_mw"):
+            emit(name, figures[name])
+        if half is not None:
+            print("figures below: the same closed loop with half the step at the buffer's "
+                  "edges, pass loop_half", flush=True)
+            for name in ("pe_first_ps", "locked_cycles", "spe_ps"):
+                emit(name + "_half_step", half[name])
+            emit("spe_shift_ps", abs(half["spe_ps"] - figures["spe_ps"]))
+            emit("locked_cycles_shift",
+                 abs(half["locked_cycles"] - figures["locked_cycles"]))
+        params, cpu_blocks = fit.result()
+
+    if figures["locked_cycles"] < MIN_WINDOW:
+        print(f"pass loop kept {figures['locked_cycles']} locked cycles, under {MIN_WINDOW}: "
+              "its mean over the last 32 cycles is not a locked value, so the step and the "
+              "step error below are not measured on a settled loop", flush=True)
+    pe_model, step, error = _step_error(params, band, pe, figures["pe_lock_ps"] * 1e-12)
+    cycles = measure.STEP_CYCLES
+    print(f"phase error (ps) at cycles 0-{cycles - 1}, pass loop: "
+          + " ".join(f"{x * 1e12:.2f}" for x in pe[:cycles]), flush=True)
+    print(f"phase error (ps) at cycles 0-{cycles - 1}, model (autssp.loop.phase_step, "
+          f"block runs at corner {c.name} in folder blocks, bands "
+          f"{_model_bands(band)}): " + " ".join(f"{x * 1e12:.2f}" for x in pe_model),
+          flush=True)
+    print(f"held VSAM (mV) {HOLD_READ * 1e9:g} ns after the sampling edges of cycles "
+          f"0-{cycles - 1}, pass loop: "
+          + " ".join(f"{x * 1e3:.0f}" for x in figures["vsam_held_v"][:cycles]), flush=True)
+    print("figures below: the model against pass loop", flush=True)
+    emit("step_ps", step * 1e12)
+    emit("step_error_pct", error)
+    children = _cpu_minutes()
+    own = _cpu_minutes(resource.RUSAGE_SELF)
+    print(f"CPU time (min, user + sys): band pick on the oscillator {cpu_pick:.1f}, "
+          f"transistor passes {children - cpu_pick - cpu_blocks:.1f}, block runs "
+          f"{cpu_blocks:.1f}, the bench's own readers {own:.1f}, whole bench "
+          f"{children + own:.1f}", flush=True)

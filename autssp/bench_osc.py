@@ -1,39 +1,55 @@
-"""Oscillator bench: the loaded vco's frequency at every band code and control voltage.
-
-The deck is benches/osc.sp: the vco with SMP on the sampler (tracking), DVI on the first
-divider cell, OBI on the output buffer and the lane's load. Each point (band code, VCTRL) is
-its own short ngspice run, single-threaded, several at once: the ring starts from every node at
-0 V (no operating point), settles for RISE_FIRST - 1 cycles, and the period is measured on SMP over
-the next N_PER cycles. A run's length follows the frequency expected from the two end codes
-(run first); a run too short for its cycles is run again twice as long, and a run that the
-kit's model stops ("timestep too small") is run again under the next integration setting of
-SETTINGS. A point that fails every setting fails the bench.
-
-Prints fmin_ghz (lowest frequency of any band over VCTRL 0.20-0.50 V), fmax_ghz (highest)
-and overlap_min (least overlap of adjacent bands, as a share of the narrower band's range).
-
-Other benches call frequencies(corner, folder, points) and fmax(corner, folder).
-"""
+"""Oscillator bench: the loaded vco's frequency at every band code and control voltage."""
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, measures, run
+from autssp import measure
+from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, run, wrdata
 
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 V_LOW, V_HIGH = 0.20, 0.50          # the control range of every band
 V_MID = 0.35                        # midpoint, run on every MID_EVERY-th code
 MID_EVERY = 8
-RISE_FIRST = 5                      # first SMP rising edge measured (start-up settled)
-N_PER = 5                           # periods measured
-PTS_PER_CYCLE = 50                  # largest time step: a 50th of the period, and at most
-# the cap of the setting. Settings in the order tried (method, step cap, charge tolerance).
+
+# Time step: the trapezoidal rule reads the period long by about 2.8 / n^2 at n steps a
+# period (0.1% at 54), so every figure moves by less than 0.1% when the step halves.
+STEPS_PER_CYCLE = 54
+STEPS_MIN = 50                      # a run with fewer steps in its shortest period is repeated
+STEP_CAP = 5e-12                    # trap at 9 ps stopped at band 63 (tt)
+CHGTOL = 1e-14
+# KLU takes the same steps as the default solver, a fifth faster
+SOLVER = "klu"
+# A run that the kit's model stops ("timestep too small") is repeated with these methods
+# and shares of its step.
+RETRIES = (("trap", 1.0), ("trap", 0.5), ("gear", 0.5))
+
+# Settling. The ring's start moves the footer rail's mean, which kicks the inverted band bits
+# off their levels through the gates of the long footer legs. The bits' minimum inverters
+# restore them with a time constant of about 0.4 ns for the largest leg (bit 5), less for
+# the smaller ones, and until then the period reads up to 0.7% short. The kick grows as
+# VCTRL falls, so a point below the highest level settles for STEP_TIME, scaled to the
+# largest leg that is on. At the slow codes the ring's own start sets the settling: its first
+# cycle is short, and the second reads 0.05% short at code 63.
+START_CYCLES, START_TIME = 3, 0.25e-9
+STEP_TIME = 1.0e-9
+WINDOW = 1.7                        # cycles that hold one whole period of rises or of falls
+# Every point below the cap takes the same steps a period, so that the step's error scales
+# every frequency alike and drops out of the overlaps. Its step follows the period that the
+# code below it gave, grown by GROWTH, and its run is long enough for periods NEXT times as
+# long.
+NEXT = 1.07                         # the next code's period over this one's, at most
+GROWTH = 1.028                      # and on average (about 5.6 times over the 63 steps)
+BAND_SPAN = 1.3                     # a band's longest period over its shortest, at most
+LONGER = 1.5                        # a run too short for its windows is repeated this long
+TRIES = 3                           # runs for each method before the next one
+F_FLOOR = (5e9, 1e9)                # lowest frequency of code 0 and 63 at any corner: the
+                                    # probe that starts each chain of codes
+WORKERS = max(1, min(4, os.cpu_count() or 1))
+
+# Method, step cap and charge tolerance of the model's block runs (autssp/blocks.py)
 SETTINGS = (("gear", 2.5e-12, 1e-14), ("gear", 1.25e-12, 1e-16), ("trap", 1e-12, 1e-14))
-F_FLOOR = (5e9, 1e9)                # lowest frequency assumed at code 0 and 63, any corner:
-                                    # the length of the first two runs
-WORKERS = max(1, min(6, os.cpu_count() or 1))
 
 
 def _bits(code):
@@ -42,43 +58,103 @@ def _bits(code):
     return [(code >> k) & 1 for k in range(6)]
 
 
-def _point_deck(c, kit, title, code, vc, t_stop, setting):
-    method, cap, chgtol = setting
-    t_max = min(cap, t_stop / ((RISE_FIRST + N_PER + 2) * PTS_PER_CYCLE))
+def step_time(code):
+    """Settling of a point below the highest level, from the largest footer leg that is on."""
+    on = [k for k in range(6) if not (code >> k) & 1]
+    return STEP_TIME * 2.0 ** (max(on) - 5) if on else 0.0
+
+
+def window(vc, period, settle=STEP_TIME):
+    """Measuring window of a point at `vc` whose period is at most `period`."""
+    wait = max(START_CYCLES * period, START_TIME, settle if vc < V_HIGH else 0.0)
+    return wait, wait + WINDOW * period
+
+
+def level_period(t, v, half, lo, hi):
+    """The first whole period of `v` inside [lo, hi], between two rising or two falling
+    crossings of `half`, whichever pair ends first; None without one."""
+    ends = []
+    for edge in ("rise", "fall"):
+        try:
+            x = measure.crossings(t, v, half, edge)
+        except ValueError:
+            continue
+        x = x[(x >= lo) & (x <= hi)]
+        if x.size >= 2:
+            ends.append((x[1], x[1] - x[0]))
+    return min(ends)[1] if ends else None
+
+
+def _deck(c, kit, tag, code, vc, t_stop, t_max, method):
     bits = " ".join(f"b{k}={b}" for k, b in enumerate(_bits(code)))
-    thr = c.vdd / 2
-    return (deck_head(c, f"{title}, corner {c.name}, code {code}, VCTRL {vc} V", [kit])
+    title = f"autssp osc bench, corner {c.name}, code {code}, VCTRL {vc} V"
+    return (deck_head(c, title, [kit])
             + f".param {bits} vc={vc:.6g}\n"
             + (ROOT / "benches/osc.sp").read_text()
-            + f".options method={method} chgtol={chgtol:.1e}\n"
+            + f".options {SOLVER} method={method} chgtol={CHGTOL:.1e}\n"
             + ".control\nsave v(smp)\n"
-            + f"tran 1p {t_stop:.4e} 0 {t_max:.3e} uic\n"
-            + f"meas tran ta when v(smp)={thr:.6g} rise={RISE_FIRST}\n"
-            + f"meas tran tb when v(smp)={thr:.6g} rise={RISE_FIRST + N_PER}\n"
+            + f"tran 1p {t_stop:.5e} 0 {t_max:.4e} uic\n"
+            + f"wrdata {tag}.dat v(smp)\n"
             + "echo autssp_run_complete\n.endc\n.end\n")
 
 
-def _one(c, folder, kit, name, code, vc, f_guess):
-    """Frequency of one point: longer runs for too few cycles, other settings for a run
-    that the model stopped; SimError once every setting has stopped."""
-    t_stop = (RISE_FIRST + N_PER + 2) / f_guess
+def _point(c, folder, kit, name, code, vc, longest, shortest, probe=False):
+    """Period of one point, from the longest and shortest period expected. A probe takes
+    any step. SimError once every method of RETRIES has stopped."""
     errors = []
-    for k, setting in enumerate(SETTINGS):
-        for _ in range(3):          # a run too short is doubled, twice at most
+    for k, (method, share) in enumerate(RETRIES):
+        expected, fastest = longest, shortest
+        for attempt in range(TRIES):
+            step = min(STEP_CAP, fastest / STEPS_PER_CYCLE)
+            lo, hi = window(vc, expected, step_time(code))
+            tag = f"{name}_{k}{'abcdefgh'[attempt]}"
             try:
-                text = run(folder, f"{name}_{k}", _point_deck(c, kit, "autssp osc bench",
-                                                              code, vc, t_stop, setting))
+                run(folder, tag, _deck(c, kit, tag, code, vc, hi, step * share, method))
             except SimError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
                 errors.append(str(e))
                 break
-            m = measures(text)
-            if "ta" in m and "tb" in m and m["tb"] > m["ta"]:
-                return N_PER / (m["tb"] - m["ta"])
-            t_stop *= 2
+            t, (v,) = wrdata(folder / f"{tag}.dat", 1)
+            found = level_period(t, v, c.vdd / 2, lo, hi)
+            if found is None:
+                expected *= LONGER
+                continue
+            if probe or step <= found / STEPS_MIN:
+                return found
+
+            # too coarse a step for the period found: again on that period
+            expected, fastest = 1.02 * found, found
         else:
-            raise SimError(f"{folder}/{name}: the ring gave too few cycles at band {code}, "
-                           f"VCTRL {vc} V (did it run?)")
+            raise SimError(f"{folder}/{name}: no run of {TRIES} held a whole period at a fine "
+                           f"enough step (band {code}, VCTRL {vc} V; did the ring run?)")
     raise SimError(f"{folder}/{name}: stopped under every setting: " + " | ".join(errors))
+
+
+def _chain(c, folder, kit, name, bands):
+    """{(code, vctrl): period} of neighbouring codes in rising order, each point sized on
+    the code before it, the first on a short probe."""
+    out, last, last_code = {}, {}, None
+    for code, levels in bands:
+        found = {}
+        for vc in levels:
+            tag = f"{name}_b{code}_v{round(vc * 1000)}"
+            if last:
+                levels_0 = sorted(last)
+                known = float(np.interp(vc, levels_0, [last[v] for v in levels_0]))
+                n = code - last_code
+                longest, shortest = known * NEXT ** n, known * GROWTH ** n
+                if not levels_0[0] <= vc <= levels_0[-1]:
+                    longest *= BAND_SPAN
+            else:
+                floor = 1 / np.exp(np.interp(code, (0, 63), np.log(F_FLOOR)))
+                first = _point(c, folder, kit, f"{tag}_probe", code, vc, floor, floor,
+                               probe=True)
+                longest, shortest = 1.05 * first, first
+            found[vc] = _point(c, folder, kit, tag, code, vc, longest, shortest)
+        out.update({(code, vc): p for vc, p in found.items()})
+        last, last_code = found, code
+    return out
 
 
 def frequencies(corner, folder, points, name="osc"):
@@ -91,22 +167,16 @@ def frequencies(corner, folder, points, name="osc"):
         _bits(b)
     folder = Path(folder)
     kit = kit_cells(LOAD_CELLS, corner.pdk_root, folder / "kitcells_osc.sp")
-    # The two end codes first, at the low control: they set each run's expected length.
-    ends = list(_run_all(corner, folder, kit, f"{name}_end",
-                         [(0, V_LOW, F_FLOOR[0]), (63, V_LOW, F_FLOOR[1])]))
-    slope = np.log(ends[1] / ends[0]) / 63
-
-    def guess(code):
-        return ends[0] * np.exp(slope * code) / 1.3      # a run 1.3 times long enough
-    return list(_run_all(corner, folder, kit, name,
-                         [(b, v, guess(b)) for b, v in points]))
-
-
-def _run_all(c, folder, kit, name, jobs):
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(_one, c, folder, kit, f"{name}{i}", b, v, g)
-                   for i, (b, v, g) in enumerate(jobs)]
-        return [f.result() for f in futures]
+    codes = sorted({b for b, _ in points})
+    bands = [(b, sorted({v for b2, v in points if b2 == b}, reverse=True)) for b in codes]
+    chains = [list(x) for x in np.array_split(np.arange(len(bands)), min(WORKERS, len(bands)))]
+    with ThreadPoolExecutor(max_workers=len(chains)) as pool:
+        parts = list(pool.map(
+            lambda idx: _chain(corner, folder, kit, name, [bands[i] for i in idx]), chains))
+    periods = {}
+    for part in parts:
+        periods.update(part)
+    return [float(1 / periods[p]) for p in points]
 
 
 def fmax(corner, folder):

@@ -26,12 +26,22 @@ F_LOW = 4.0e9
 N_LOCK = 31
 V_CENTRE = 0.35
 
-# Oscillator
+# Oscillator: cycles counted in the expected period of the band at each level
 OSC_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
-OSC_START = 3                       # cycles before the first step's window
-OSC_SETTLE = 1                      # cycles skipped after each step
-OSC_MEASURE = 2                     # periods read on each step
+OSC_START = 2                       # cycles before the first step
+OSC_SETTLE = 0.5                    # cycles skipped after each step (within 0.05% of 1)
+OSC_WINDOW = 1.55                   # cycles that hold one whole period of rises or of falls
 OSC_STEPS_PER_CYCLE = 40
+OSC_NEXT = 1.07                     # the next code's period over this one's, at most
+OSC_FIRST_SPEED = 3.5               # a run's first code, sized on F_FLOOR, may run this much
+                                    # faster (code 0 at fast); its step is sized on that
+OSC_FAR = 0.05                      # beyond the output range: a band run at its ends only
+# Trap at 40 steps a cycle (5 ps at most) reads the frequency within 0.15% of 1.25 ps steps
+# (doc/notes/blocks-osc-step.md); the osc bench's settings follow if it stops
+OSC_RUN_SETTINGS = (("trap", 5e-12, 1e-14),) + OSC_SETTINGS
+# A band beyond the range needs its frequency within about 1%, and 10 ps steps read it within
+# 0.2% of 5 ps at slow; they stop more often, and the next setting is the ordinary one
+OSC_FAR_SETTINGS = (("trap", 10e-12, 1e-14),) + OSC_RUN_SETTINGS
 
 # Sampler pump
 PUMP_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
@@ -46,18 +56,24 @@ FLL_VCTRL = 0.35
 FLL_PERIOD = 4e-9
 FLL_SPAN = 1.5e-9                   # late or early divider edge in the pump events
 
-# Sampler: planned offsets of the sampling edge from the falling crossing at 7.75 GHz,
-# stretched with the period at lower frequencies (the edge slows with the ring), fine ones
-# first (they sit closest to the pilot's timing, so the ring's drift moves them least)
-SAM_FINE = (-2e-12, 8e-12)          # span of the fine points
-SAM_STEP = 0.5e-12                  # their spacing, stretched up to SAM_STEP_MAX
-SAM_STEP_MAX = 0.75e-12
-SAM_MID = (-6e-12, 6e-12, 10e-12)
-SAM_WIDE = (-0.3, -0.15, 0.15, 0.3)   # fractions of the oscillator's period
-SAM_FIRST = 1.5e-9                  # first reference edge: the ring has settled
-SAM_PASSES = 3
-SAM_MAX_GAP = 2.0                   # largest gap across the crossing, in fine steps
-SAM_LOCK_SPAN = 2e-12               # around the held value's crossing of vdd/2
+# Sampler: offsets of the sampling edge from the undisturbed falling crossing. The coarse
+# pass places points at 7.75 GHz offsets, stretched with the period at lower frequencies
+# (the edge slows with the ring), and wide ones; each fine pass places points around the
+# lock level's crossing as the points so far give it. Every pass has the same number of
+# edges at the same reference times (see sampler_curve).
+SAM_COARSE = (-6e-12, -2e-12, 1e-12, 4e-12, 10e-12)
+SAM_WIDE = (0.15, 0.3)              # fractions of the oscillator's period (the early side
+                                    # is level from the first coarse point on)
+SAM_STEP = 0.35e-12                 # fine spacing, stretched with the period
+SAM_FINE = 3                        # fine points either side of the crossing, so that a
+                                    # fine pass has as many edges as the coarse one
+SAM_FIRST = 0.8e-9                  # first reference edge: the ring has settled, and
+SAM_FIRST_CYCLES = 6                # has run this many cycles
+SAM_PILOT = 1                       # edges of the pilot run
+SAM_PASSES = 5                      # the coarse pass and up to four fine ones
+SAM_LOCK_SPAN = linear.SLOPE_SPAN   # the slope fit's span around the lock offset at
+SAM_LOCK_POINTS = 4                 # 7.75 GHz, stretched with the period, and the points
+                                    # that the fit needs within it
 SAM_PRIOR = 3                       # crossings that place the one the edge samples
 
 REF_RAMP = 37.5e-12                 # 30 ps 10-90 %
@@ -173,13 +189,17 @@ def _control(tstop, t_max, method, chgtol, name, vectors, extra="", uic=False):
 EDGE_SETTINGS = (("trap", CHGTOL, T_CAP), ("trap", 1e-16, T_CAP), ("gear", 1e-16, T_CAP))
 PUMP_SETTINGS = (("trap", CHGTOL, 2 * T_CAP), ("trap", 1e-16, 2 * T_CAP),
                  ("gear", 1e-16, 2 * T_CAP))
-QUIET_SETTINGS = (("trap", CHGTOL, None), ("trap", 1e-16, None), ("gear", 1e-16, None))
+# The fll run starts at the tighter charge tolerance, which keeps the steps short at its
+# edges without breakpoints: under CHGTOL it stopped at a new delay after each repair at
+# fast (doc/notes/blocks-fll-timestep.md)
+FLL_SETTINGS = PUMP_SETTINGS[1:]
 REPAIRS = 4
 _STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
-              settings=(("trap", CHGTOL, None),), windows=(), anchors=(), uic=False):
+              settings=(("trap", CHGTOL, None),), windows=(), anchors=(), uic=False,
+              hint=None):
     """One transient, returning (t, {vector: values}); `windows` get breakpoints.
 
     The kit's BSIM-CMG can return a NaN iterate when a fast edge falls inside one step, and
@@ -190,7 +210,12 @@ def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
     and the run is repeated. After REPAIRS repairs, or with no anchors, the next setting is
     tried. `anchors` is a list of groups of times (rising edges, falling edges, ...): the
     breakpoints go at the stop's delay after every time of the group whose latest time
-    precedes the stop."""
+    precedes the stop.
+
+    `hint` (a dict, or None) carries what one run learned to the next run of the same kind:
+    that run starts from the setting and the breakpoint delays that this one ended with.
+    Runs of one kind stop at the same delays after their edges, so only the first pays
+    for the repairs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     # the oscillator's runs share a folder: rewriting .spiceinit while another run starts
@@ -198,9 +223,15 @@ def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
     if not (folder / ".spiceinit").exists():
         write_spiceinit(folder, c.pdk_root)
     groups = [np.sort(np.asarray(g, float)) for g in anchors]
-    guard, errors = [], []
+    hint = {} if hint is None else hint
+    delays = list(hint.get("delays", []))       # (group index, delay after its times)
+    errors = []
     for k, (method, chgtol, cap) in enumerate(settings):
+        if k < hint.get("setting", 0):
+            continue
         for repair in range(REPAIRS + 1):
+            guard = [(a + d - 10e-12, a + d + 4e-12, 1e-12) for g, d in delays
+                     for a in groups[g]]
             tag = f"{name}_{k}{'abcdefgh'[repair]}"
             deck = (deck_head(c, f"{title}, corner {c.name}", includes) + body
                     + breakpoints(list(windows) + guard)
@@ -212,55 +243,98 @@ def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
                     raise
                 errors.append(str(e))
                 m = _STOP_TIME.search(str(e))
-                latest = [(g[g <= float(m.group(1))][-1], g) for g in groups
+                latest = [(g[g <= float(m.group(1))][-1], j) for j, g in enumerate(groups)
                           if m and np.any(g <= float(m.group(1)))]
                 if not latest:
                     break
-                last, group = max(latest, key=lambda x: x[0])
-                delay = float(m.group(1)) - last
-                guard += [(a + delay - 10e-12, a + delay + 4e-12, 1e-12) for a in group]
+                last, j = max(latest, key=lambda x: x[0])
+                delays.append((j, float(m.group(1)) - last))
                 continue
             t, ys = wrdata(folder / f"{tag}.dat", len(vectors))
+            # runs that share a hint may run at once: keep what each of them learned
+            hint.update(setting=k, delays=delays + [d for d in hint.get("delays", [])
+                                                     if d not in delays])
             return t, dict(zip(vectors, ys))
     raise SimError(f"{folder}/{name}: stopped under every setting: " + " | ".join(errors))
 
 
 # ---- oscillator ---------------------------------------------------------------------------
 
+def bank_levels(band, vdd):
+    """Initial levels of the bank's inverted bits (.ic items). From 0 V their minimum
+    inverters take about 2 ns to charge the footer legs' gates, and the ring's frequency
+    drifts by 1% meanwhile; from these levels it settles within two cycles."""
+    return [f"v(xvco.bb{k})={0.0 if (band >> k) & 1 else vdd:.6g}" for k in range(6)]
+
+
 def _osc_schedule(periods):
-    """Step times of VCTRL and each step's window for a band whose expected period at each
-    control level is `periods`."""
+    """Step times of VCTRL and each step's window for a band whose period at each control
+    level is at most `periods`."""
     t = OSC_START * periods[0]
     starts, windows = [], []
     for p in periods:
         starts.append(t)
-        length = (OSC_SETTLE + OSC_MEASURE + 0.8) * p
-        windows.append((t + OSC_SETTLE * p, t + length))
-        t += length
+        windows.append((t + OSC_SETTLE * p, t + (OSC_SETTLE + OSC_WINDOW) * p))
+        t += (OSC_SETTLE + OSC_WINDOW) * p + 10e-12
     return starts, windows, t
 
 
-def _osc_band(c, folder, kit, band, periods):
-    """Frequencies (Hz) of the loaded ring at `band` on each OSC_VCTRL level."""
+def step_frequency(t, v, half, lo, hi):
+    """Frequency from the first whole period within [lo, hi], between two rising or two
+    falling crossings, whichever pair ends first; None without one."""
+    ends = []
+    for edge in ("rise", "fall"):
+        x = readers.crossings(t, v, half, edge)
+        x = x[(x >= lo) & (x <= hi)]
+        if x.size >= 2:
+            ends.append((x[1], x[1] - x[0]))
+    if not ends:
+        return None
+    return 1 / min(ends)[1]
+
+
+def _osc_band(c, folder, kit, band, periods, ends_only=False, shortest=None, hint=None):
+    """Frequencies (Hz) of the loaded ring at `band` on each OSC_VCTRL level, for periods
+    at most `periods` (a run too short for them is repeated 1.5 times as long) and, if
+    given, at least `shortest`, on which the step is sized. With `ends_only` the run steps
+    only through the two end levels, and the row holds the straight line between them at
+    the inner levels, as the model would read a row of two. `hint` (a dict) carries the
+    setting that ran the last band beyond the range to the next one."""
+    if ends_only:
+        f = _osc_band_levels(c, folder, kit, band, [periods[0], periods[-1]],
+                             [OSC_VCTRL[0], OSC_VCTRL[-1]], OSC_FAR_SETTINGS, shortest, hint)
+        return list(np.interp(OSC_VCTRL, [OSC_VCTRL[0], OSC_VCTRL[-1]], f))
+    return _osc_band_levels(c, folder, kit, band, periods, OSC_VCTRL, shortest=shortest)
+
+
+def _osc_band_levels(c, folder, kit, band, periods, levels, settings=OSC_RUN_SETTINGS,
+                     shortest=None, hint=None):
     periods = np.asarray(periods, float)
+    hint = {} if hint is None else hint
     errors = []
-    for setting_index, (method, cap, chgtol) in enumerate(OSC_SETTINGS):
+    for setting_index, (method, cap, chgtol) in enumerate(settings):
+        if setting_index < hint.get("setting", 0):
+            continue
         scale = 1.0
         for _ in range(3):
             starts, windows, tstop = _osc_schedule(periods * scale)
-            pts = [(0.0, OSC_VCTRL[0])]
-            for v0, v1, ts in zip(OSC_VCTRL, OSC_VCTRL[1:], starts[1:]):
+            pts = [(0.0, levels[0])]
+            for v0, v1, ts in zip(levels, levels[1:], starts[1:]):
                 pts += [(ts - 10e-12, v0), (ts, v1)]
+            # the divider cell's outputs are loaded as the next cell's nets are: unloaded,
+            # they switch within one step, and the kit's model stops at a NaN iterate
             body = (_bits("B", band, 6) + "\nVdd VDD 0 {vdd}\n"
                     + f"Vctrl VCTRL 0 {_pwl(pts)}\n"
                     + "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n"
                     + "Xsam VDD 0 SMP VDD 0 VSAM sampler\n"
-                    + "Xdiv VDD 0 DVI 0 VDD FOUT MODOUT div23\n" + RING_LOADS
-                    + ".ic v(xvco.n1)=0\n")
+                    + "Xdiv VDD 0 DVI 0 VDD FOUT MODOUT div23\n"
+                    + "Cw_fout FOUT 0 {1f*wireload*cscale}\n"
+                    + "Cw_modout MODOUT 0 {1f*wireload*cscale}\n" + RING_LOADS
+                    + ".ic v(xvco.n1)=0 " + " ".join(bank_levels(band, c.vdd)) + "\n")
             # uic: the operating point of the ring alone is singular at some codes (node
             # xvco.bb1 at code 1); from all nodes at 0 V the ring starts on its own
-            t_max = min(cap, periods.min() * scale / OSC_STEPS_PER_CYCLE)
-            name = f"osc_b{band}_s{setting_index}_x{scale:g}"
+            t_max = min(cap, (shortest or periods.min() * scale) / OSC_STEPS_PER_CYCLE)
+            name = f"osc_b{band}_n{len(levels)}_s{setting_index}_x{scale:g}"
             try:
                 t, w = _simulate(c, folder, name, f"autssp blocks osc, band {band}", [kit],
                                  body, tstop, t_max, ["v(smp)"], ((method, chgtol, None),),
@@ -270,48 +344,63 @@ def _osc_band(c, folder, kit, band, periods):
                     raise
                 errors.append(str(e))
                 break
-            rises = readers.crossings(t, w["v(smp)"], c.vdd / 2, "rise")
-            freqs = []
-            for lo, hi in windows:
-                r = rises[(rises >= lo) & (rises <= hi)]
-                if r.size < OSC_MEASURE + 1:
-                    break
-                freqs.append((r.size - 1) / (r[-1] - r[0]))
-            if len(freqs) == len(windows):
+            freqs = [step_frequency(t, w["v(smp)"], c.vdd / 2, lo, hi) for lo, hi in windows]
+            if None not in freqs:
+                hint["setting"] = setting_index
                 return freqs
-            scale *= 2
+            scale *= 1.5
         else:
-            raise SimError(f"osc band {band}: too few cycles on a step (did the ring run?)")
+            raise SimError(f"osc band {band}: no whole period on a step (did the ring run?)")
     raise SimError(f"osc band {band}: stopped under every setting: " + " | ".join(errors))
 
 
+def far_band(freqs, codes_on):
+    """True when a band `codes_on` codes slower than one with `freqs` (at OSC_VCTRL) lies
+    wholly more than OSC_FAR beyond the output range: above it even at its slowest, or
+    below it at its fastest. No ratio can lock there, and the search reads it only at
+    VMID, so it is run at the two end levels."""
+    slowest = freqs[0] / OSC_NEXT ** codes_on
+    return bool(slowest > F_LOCK * (1 + OSC_FAR) or freqs[-1] < F_LOW / (1 + OSC_FAR))
+
+
+def _osc_chunks(bands, parts):
+    """`bands` (ascending) cut into at most `parts` runs of neighbouring codes, balanced on
+    the period, which grows about fivefold from code 0 to 63."""
+    weight = np.array([5.0 ** (b / 63) for b in bands])
+    cuts = np.searchsorted(np.cumsum(weight), weight.sum() * np.arange(1, parts) / parts)
+    return [list(x) for x in np.split(np.asarray(bands, int), cuts) if len(x)]
+
+
 def oscillator(c, folder, bands, pool):
-    """{band: [f at each OSC_VCTRL]} for the listed bands; the end codes run first when
-    they are listed, and set the length of the other runs."""
+    """{band: [f at each OSC_VCTRL]} for the listed bands. Each worker takes a run of
+    neighbouring codes from fast to slow, and sizes every run on the code before it, whose
+    periods the next code exceeds by at most OSC_NEXT. The first code of a run is sized on
+    the slowest frequencies that codes 0 and 63 reach at any corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, c.pdk_root)
     kit = kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells_osc.sp")
     floor = np.log(F_FLOOR)
 
-    def guess_floor(band):
-        return np.full(len(OSC_VCTRL), 1 / np.exp(floor[0] + (floor[1] - floor[0]) * band / 63))
+    def chunk(codes):
+        out, last, far = {}, None, {}
+        for b in codes:
+            if last is None:
+                guess = np.full(len(OSC_VCTRL),
+                                1 / np.exp(floor[0] + (floor[1] - floor[0]) * b / 63))
+                out[b] = _osc_band(c, folder, kit, b, guess,
+                                   shortest=guess.min() / OSC_FIRST_SPEED)
+            else:
+                guess = OSC_NEXT ** (b - last) / np.asarray(out[last])
+                out[b] = _osc_band(c, folder, kit, b, guess, far_band(out[last], b - last),
+                                   hint=far)
+            last = b
+        return out
 
+    # a run of a few codes stays in one worker, where each code sizes the next
     out = {}
-    ends = [b for b in (0, 63) if b in bands]
-    for b, f in zip(ends, pool.map(lambda b: _osc_band(c, folder, kit, b, guess_floor(b)),
-                                   ends)):
-        out[b] = f
-    rest = [b for b in bands if b not in out]
-    if 0 in out and 63 in out:
-        lf0, lf63 = np.log(out[0]), np.log(out[63])
-
-        def guess(band):
-            return 1.25 / np.exp(lf0 + (lf63 - lf0) * band / 63)
-    else:
-        guess = guess_floor
-    for b, f in zip(rest, pool.map(lambda b: _osc_band(c, folder, kit, b, guess(b)), rest)):
-        out[b] = f
+    for part in pool.map(chunk, _osc_chunks(sorted(bands), max(1, min(POOL, len(bands) // 8)))):
+        out.update(part)
     for b, f in out.items():
         if any(f2 <= f1 for f1, f2 in zip(f, f[1:])):
             raise SimError(f"osc band {b} does not tune upward with VCTRL: {f}")
@@ -343,7 +432,7 @@ def pick_band(osc, f_target):
 
 # ---- sampler pump -------------------------------------------------------------------------
 
-def _pump_run(c, folder, vctrl):
+def _pump_run(c, folder, vctrl, hint=None):
     """Charge (C) into VCTRL per pulse at each PUMP_DVSAM, and PULSE's width (s)."""
     edges = [PUMP_PERIOD * (k + 0.5) for k in range(len(PUMP_DVSAM))]
     high = PUMP_PERIOD / 2
@@ -357,7 +446,7 @@ def _pump_run(c, folder, vctrl):
     vectors = ["i(vct)", "v(pulse)", "v(nb)", "v(pb)", "v(vref)"]
     t, w = _simulate(c, folder, f"pump_v{vctrl:.2f}", f"autssp blocks pump, VCTRL {vctrl} V",
                      [], body, edges[-1] + PUMP_PERIOD * 0.8, 20e-12, vectors,
-                     PUMP_SETTINGS, anchors=[edges, [e + high for e in edges]])
+                     PUMP_SETTINGS, anchors=[edges, [e + high for e in edges]], hint=hint)
     nb, pb, vref = (float(np.interp(edges[0] - 0.1e-9, t, w[k]))
                     for k in ("v(nb)", "v(pb)", "v(vref)"))
     if not (NB_RANGE[0] < nb < NB_RANGE[1] and NB_RANGE[0] < c.vdd - pb < NB_RANGE[1]
@@ -371,6 +460,22 @@ def _pump_run(c, folder, vctrl):
     if widths.size != len(edges):
         raise SimError(f"pump run at {vctrl} V: {widths.size} pulses for {len(edges)} edges")
     return q, float(np.mean(widths))
+
+
+def pump_table(c, folder, levels=PUMP_VCTRL):
+    """_pump_run at each control level in one worker, mid-range first: the later runs start
+    from the setting and breakpoints that the first one needed. Returns [(q, width)]."""
+    hint = {}
+    order = sorted(range(len(levels)), key=lambda k: abs(levels[k] - V_CENTRE))
+    out = {k: _pump_run(c, Path(folder) / f"pump{PUMP_VCTRL.index(levels[k])}", levels[k],
+                        hint) for k in order}
+    return [out[k] for k in range(len(levels))]
+
+
+def pump_levels(vctrl):
+    """The two PUMP_VCTRL levels either side of `vctrl` (the end pair beyond the table)."""
+    k = int(np.clip(np.searchsorted(PUMP_VCTRL, vctrl), 1, len(PUMP_VCTRL) - 1))
+    return PUMP_VCTRL[k - 1:k + 1]
 
 
 def pulse_widths(rises, falls):
@@ -444,10 +549,8 @@ def _fll_run(c, folder):
             + "Cw_nb NB 0 {1f*wireload*cscale}\nCw_pb PB 0 {1f*wireload*cscale}\n")
     vectors = ["i(vct)", "v(up)", "v(dn)", "v(xdz.enu)", "v(xdz.endn)", "v(fllact)"]
     t, w = _simulate(c, folder, "fll", "autssp blocks fll", [kit], body,
-                     edges[-1] + FLL_PERIOD - 0.75e-9, 20e-12, vectors, QUIET_SETTINGS,
-                     [(e - 2e-12, e + 70e-12, 1e-12)
-                      for e in edges + [e + high for e in edges] + div_edges],
-                     [edges, [e + high for e in edges], div_edges])
+                     edges[-1] + FLL_PERIOD - 0.75e-9, 20e-12, vectors, FLL_SETTINGS,
+                     anchors=[edges, [e + high for e in edges], div_edges])
     return fll_figures(t, w, c.vdd, edges[1:])
 
 
@@ -524,37 +627,52 @@ def _dc_run(c, folder, v_lock):
 # ---- sampler ------------------------------------------------------------------------------
 
 def _sampler_body(c, band, vctrl, edges, high):
+    """The sampler deck. The divider is its first cell alone, which is all that loads DVI:
+    the later cells would cost a third of the run, and they change the ring's phase by a
+    few picoseconds against the pilot (d_div has its own run)."""
+    divider = ("Xd0 VDD 0 DVI P0 VDD F1 M0 div23\nVdiv DIV 0 0\n"
+               "Cw_f1 F1 0 {1f*wireload*cscale}\nCw_m0 M0 0 {0.15f*wireload*cscale}\n")
     return (_bits("B", band, 6) + "\n" + _bits("P", N_LOCK - 16, 4) + "\n"
             + "Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n"
             + f"Vrefsrc REFSRC 0 {reference_pwl(edges, high)}\n" + REFERENCE
             + "Xsam VDD 0 SMP CKS CKSB VSAM sampler\n" + PUMP
             + f"Vct VCTRL 0 {vctrl:.6f}\n"
             + "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n" + RING_LOADS
-            + "Xmmd VDD 0 DVI P0 P1 P2 P3 DIV mmd\nCw_div DIV 0 {1f*wireload*cscale}\n"
+            + divider + "Cw_div DIV 0 {1f*wireload*cscale}\n"
             + "Xpfd VDD 0 REFD DIV UP DN pfd\n"
             + "Cw_up UP 0 {1f*wireload*cscale}\nCw_dn DN 0 {1f*wireload*cscale}\n"
             + ".ic v(xvco.n1)=0\n")
 
 
-SAM_VECTORS = ["v(smp)", "v(cks)", "v(vsam)", "v(pulse)", "v(refd)", "v(dvi)",
-               "v(xmmd.f1)", "v(xmmd.f2)", "v(xmmd.f3)", "v(div)"]
+SAM_VECTORS = ["v(smp)", "v(cks)", "v(vsam)", "v(pulse)", "v(refd)"]
+CHAIN_VECTORS = ["v(dvi)", "v(xmmd.f1)", "v(xmmd.f2)", "v(xmmd.f3)", "v(div)"]
+# divider run: DIV edges traced once the ring and the chain have settled
+DIV_SETTLE = 0.5e-9
+DIV_SETTLE_CYCLES = 4
+DIV_SETTINGS = (("trap", CHGTOL, None), ("trap", 1e-16, None), ("gear", 1e-16, None))
 
 
 _NODE_VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def operating_point(c, folder, kit, vctrl):
-    """Node voltages of the sampler deck at band code 0, where its operating point solves.
-    At the slow codes (31, 47, 63 at tt) ngspice's operating point of this deck stops with
-    "timestep too small", so every sampler pass starts from these values with `uic`: only
-    the band bits and the bank's switches differ, and they settle within picoseconds."""
+    """Node voltages of the sampler deck with the ring's three buffer outputs held at 0 V.
+    The ring itself has only its unstable mid-rail point, which ngspice's operating point
+    meets or misses by the band, the control voltage and the corner ("timestep too small" at
+    codes 31, 47 and 63 at tt, and at code 35 at fast). Every sampler pass starts from these
+    values with `uic`, and the ring starts from 0 V with its kick, as in the oscillator runs."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_spiceinit(folder, c.pdk_root)
+    ring = "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n"
+    body = _sampler_body(c, 0, vctrl, [1e-9], 0.5e-9)
+    if ring not in body:
+        raise SimError("sampler deck: no ring to hold")
+    body = (body.replace(ring, "Vsmp SMP 0 0\nVdvi DVI 0 0\nVobi OBI 0 0\n")
+            .replace(".ic v(xvco.n1)=0\n", ""))
     deck = (deck_head(c, f"autssp blocks sampler, operating point, corner {c.name}",
                       [kit, ROOT / "spice/mmd.sp"])
-            + _sampler_body(c, 0, vctrl, [1e-9], 0.5e-9)
-            + ".options rshunt=1e10\n.control\nop\nprint all\n"
+            + body + ".options rshunt=1e10\n.control\nop\nprint all\n"
             + "echo autssp_run_complete\n.endc\n.end\n")
     text = run(folder, "sam_op", deck)
     nodes = {}
@@ -568,22 +686,24 @@ def operating_point(c, folder, kit, vctrl):
     return nodes
 
 
-def _initial(nodes, band):
-    """.ic lines from an operating point, the band bits at their new levels and the ring's
-    kick on n1."""
-    skip = {f"b{k}" for k in range(6)} | {"xvco.n1"}
-    items = [f"v({n})={v:.6g}" for n, v in sorted(nodes.items()) if n not in skip]
-    items.append("v(xvco.n1)=0")
+def _initial(nodes, band, vdd):
+    """.ic lines from the operating point, the bank's inverted bits at the band's levels and
+    the ring's kick on n1."""
+    skip = {f"b{k}" for k in range(6)}
+    items = [f"v({n})={v:.6g}" for n, v in sorted(nodes.items())
+             if n not in skip and not n.startswith("xvco.")]
+    items += ["v(xvco.n1)=0"] + bank_levels(band, vdd)
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 
 
-def _sampler_pass(c, folder, kit, band, vctrl, name, edges, high, windows, tstop, nodes):
-    body = _sampler_body(c, band, vctrl, edges, high).replace(".ic v(xvco.n1)=0\n",
-                                                              _initial(nodes, band))
+def _sampler_pass(c, folder, kit, band, vctrl, name, edges, high, windows, tstop, nodes,
+                  hint=None):
+    body = _sampler_body(c, band, vctrl, edges, high).replace(
+        ".ic v(xvco.n1)=0\n", _initial(nodes, band, c.vdd))
     return _simulate(c, folder, name, f"autssp blocks sampler, band {band}",
                      [kit, ROOT / "spice/mmd.sp"], body, tstop, T_CAP,
-                     SAM_VECTORS, EDGE_SETTINGS, windows, [edges, [e + high for e in edges]],
-                     uic=True)
+                     SAM_VECTORS, EDGE_SETTINGS, windows,
+                     [edges, [e + high for e in edges]], uic=True, hint=hint)
 
 
 def undisturbed_crossing(crossings, instant, cycles=SAM_PRIOR):
@@ -624,6 +744,26 @@ def held_values(t, w, vdd, edges):
     return rows
 
 
+def divider_run(c, folder, kit, band, vctrl, f_osc):
+    """d_div: the ring at `band` and `vctrl` (near `f_osc`) with the SMP load of the
+    oscillator runs and the whole divider chain at N_LOCK, loaded by the PFD, from 0 V."""
+    after = max(DIV_SETTLE, DIV_SETTLE_CYCLES / f_osc)
+    tstop = after + (N_LOCK + 3) / f_osc + 0.3e-9
+    body = (_bits("B", band, 6) + "\n" + _bits("P", N_LOCK - 16, 4) + "\n"
+            + "Vdd VDD 0 {vdd}\n" + f"Vct VCTRL 0 {vctrl:.6f}\n"
+            + "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n" + RING_LOADS
+            + "Xsam VDD 0 SMP VDD 0 VSAM sampler\n"
+            + "Xmmd VDD 0 DVI P0 P1 P2 P3 DIV mmd\nCw_div DIV 0 {1f*wireload*cscale}\n"
+            + "Vrefd REFD 0 0\nXpfd VDD 0 REFD DIV UP DN pfd\n"
+            + "Cw_up UP 0 {1f*wireload*cscale}\nCw_dn DN 0 {1f*wireload*cscale}\n"
+            + ".ic v(xvco.n1)=0 " + " ".join(bank_levels(band, c.vdd)) + "\n")
+    t, w = _simulate(c, folder, "div", f"autssp blocks divider, band {band}",
+                     [kit, ROOT / "spice/mmd.sp"], body, tstop,
+                     min(T_CAP, 1 / (OSC_STEPS_PER_CYCLE * f_osc)), ["v(smp)"] + CHAIN_VECTORS,
+                     DIV_SETTINGS, uic=True)
+    return divider_delay(t, w, c.vdd, after)
+
+
 def divider_delay(t, w, vdd, after):
     """DIV's rising edge less the oscillator's falling crossing at SMP that started it: the
     DVI rising edge is traced back through the chain (each cell's output rises on a rising
@@ -651,27 +791,33 @@ def divider_delay(t, w, vdd, after):
     return float(np.median(delays))
 
 
-def sampler_curve(c, folder, kit, band, vctrl, tau_p):
-    """Held VSAM against the sampling edge's offset at `band` and `vctrl`: returns
-    (f_osc, dt array, v array, d_sample, d_refd, d_div)."""
+def sampler_curve(c, folder, kit, band, vctrl, f_osc, tau_p, level, hint=None):
+    """Held VSAM against the sampling edge's offset at `band` and `vctrl`, where the ring
+    runs near `f_osc`, resolved around its crossing of `level` (the lock point's VSAM):
+    returns (f_osc, dt array, v array, d_sample, d_refd). The values are the
+    measured ones, made monotone (falling) by pooling neighbours that the kick puts out
+    of order (see monotone_falling). `hint` carries the repairs of the runs (see _simulate)
+    from one curve to the other."""
     period = max(1.0e-9, 2.5 * (tau_p + 100e-12))
     high = period / 2
+    first = max(SAM_FIRST, SAM_FIRST_CYCLES / f_osc)
     nodes = operating_point(c, folder, kit, vctrl)
+    hint = {} if hint is None else hint
 
-    # pilot: three edges give the buffer's delay, and the ring's period and phase
-    pilot = [SAM_FIRST + k * period for k in range(3)]
+    # pilot: the buffer's delay, and the ring's period and phase
+    pilot = [first + k * period for k in range(SAM_PILOT)]
     t, w = _sampler_pass(c, folder, kit, band, vctrl, "sam_pilot", pilot, high,
                          [(e + 10e-12, e + 80e-12, 1e-12) for e in pilot],
-                         pilot[-1] + period, nodes)
+                         pilot[-1] + period, nodes, hint=hint)
     half = c.vdd / 2
     samp = readers.crossings(t, w["v(cks)"], half, "fall")
     d_sample = float(np.median([samp[samp > e][0] - e for e in pilot]))
     smp = readers.crossings(t, w["v(smp)"], half, "fall")
-    # the period across the pilot's edges (its steps are cut as the main pass's are) from
-    # the crossings that no sampling edge disturbed, the phase from the last one before them
+    # the period from the crossings that no sampling edge disturbed, the phase from the
+    # last one before the first edge
     kicked = np.any(np.abs(smp[:, None] - samp[None, :]) < 40e-12, axis=1)
-    ring = smp[(smp > 0.6e-9) & ~kicked]
-    before = ring[ring < SAM_FIRST]
+    ring = smp[(smp > 0.4e-9) & ~kicked]
+    before = ring[ring < first]
     if ring.size < 8 or before.size < 1:
         raise SimError(f"sampler pilot, band {band}: the ring gave too few cycles")
     index = np.round((ring - ring[0]) / np.median(np.diff(ring)))
@@ -679,15 +825,24 @@ def sampler_curve(c, folder, kit, band, vctrl, tau_p):
     origin = float(before[-1])
 
     stretch = F_LOCK * t_osc
-    step = min(SAM_STEP * stretch, SAM_STEP_MAX)
-    fine = np.arange(SAM_FINE[0] * stretch, SAM_FINE[1] * stretch + step / 2, step)
-    targets = list(fine) + [x * stretch for x in SAM_MID] + [x * t_osc for x in SAM_WIDE]
+    step = SAM_STEP * stretch
+    targets = [x * stretch for x in SAM_COARSE] + [x * t_osc for x in SAM_WIDE]
     shift = np.zeros(len(targets))
     dts, vs = np.zeros(0), np.zeros(0)
+    d_refd = None
     for p in range(SAM_PASSES):
+        if p > 0:
+            at = held_crossing(dts, vs, level)
+            if at is None:
+                break
+            # each edge is moved by the miss of the same edge in the pass before: the
+            # sampler's load and kicks move the ring's phase between edges by up to a
+            # picosecond or two, much the same way in every pass
+            shift = shift + np.array(targets) - landed
+            targets = [at + k * step for k in range(-SAM_FINE, SAM_FINE + 1)]
         edges = []
         for k, dt in enumerate(targets):
-            nominal = SAM_FIRST + k * period + d_sample
+            nominal = first + k * period + d_sample
             m = np.round((nominal - origin) / t_osc)
             edges.append(origin + m * t_osc + dt + shift[k] - d_sample)
         # fine steps over the sampling instant, the crossing it is read against and the
@@ -695,53 +850,104 @@ def sampler_curve(c, folder, kit, band, vctrl, tau_p):
         windows = []
         for e, dt in zip(edges, targets):
             s = e + d_sample
-            reach = abs(dt) if abs(dt) <= max(SAM_MID) * stretch else 0.0
+            reach = abs(dt) if abs(dt) <= max(SAM_COARSE) * stretch else 0.0
             windows.append((s - (dt > 0) * reach - 3e-12, s + (dt < 0) * reach + 3e-12,
                             0.5e-12))
             x = s - dt
             windows += [(x - j * t_osc - 5e-12, x - j * t_osc + 5e-12, 1e-12)
                         for j in range(1, SAM_PRIOR + 1)]
         t, w = _sampler_pass(c, folder, kit, band, vctrl, f"sam_p{p}", edges, high, windows,
-                             edges[-1] + period, nodes)
+                             edges[-1] + high, nodes, hint=hint)
         # every pass samples the same curve, so the points of all passes are kept
         rows = held_values(t, w, c.vdd, edges)
         landed = np.array([r[1] for r in rows])
         dts = np.concatenate([dts, landed])
         vs = np.concatenate([vs, [r[2] for r in rows]])
-        if curve_resolved(dts, vs, c.vdd, SAM_MAX_GAP * step):
+        if d_refd is None:
+            refd = readers.crossings(t, w["v(refd)"], half, "rise")
+            d_refd = float(np.median([refd[refd > e][0] - e for e in edges]))
+        if curve_resolved(dts, vs, level, c.vdd, SAM_LOCK_SPAN * stretch):
             break
-        shift += np.array(targets) - landed
     else:
-        raise SimError(f"sampler, band {band}: the crossing is not resolved after "
-                       f"{SAM_PASSES} passes")
-    order = np.argsort(dts)
-    refd = readers.crossings(t, w["v(refd)"], half, "rise")
-    d_refd = float(np.median([refd[refd > e][0] - e for e in edges]))
-    d_div = divider_delay(t, w, c.vdd, SAM_FIRST)
-    return 1 / t_osc, dts[order], vs[order], d_sample, d_refd, d_div
+        raise SimError(f"sampler, band {band}: the crossing of {level:.3f} V is not "
+                       f"resolved after {SAM_PASSES} passes")
+    if not curve_resolved(dts, vs, level, c.vdd, SAM_LOCK_SPAN * stretch):
+        raise SimError(f"sampler, band {band}: the held value never crosses {level:.3f} V")
+    dt, v = monotone_falling(dts, vs)
+    return 1 / t_osc, dt, v, d_sample, d_refd
 
 
-def curve_resolved(dt, v, vdd, max_gap):
-    """The held value falls from its early level to its late level (a falling crossing) by
-    half of vdd or more, and the points within SAM_LOCK_SPAN of its crossing of vdd/2, where
-    the loop locks, lie at most `max_gap` apart."""
+def monotone_falling(dt, v):
+    """The held values in order of offset, made non-increasing by pooling: each run of
+    points out of order is replaced by its mean (least squares, pool-adjacent-violators).
+    Points at one offset are merged first. Returns (offsets, values)."""
     dt = np.asarray(dt, float)
     v = np.asarray(v, float)
-    order = np.argsort(dt)
+    if dt.size != v.size or dt.size == 0:
+        raise ValueError("held values: offsets and values do not pair up")
+    order = np.argsort(dt, kind="stable")
     dt, v = dt[order], v[order]
-    if v[0] - v[-1] < 0.5 * vdd:
-        return False
-    below = np.nonzero(v < vdd / 2)[0]
+    keys, first = np.unique(dt, return_index=True)
+    sums = np.add.reduceat(v, first)
+    counts = np.diff(np.append(first, dt.size)).astype(float)
+    pools = []                                  # [sum, count, points]
+    for total, n in zip(sums, counts):
+        pools.append([total, n, 1])
+        while len(pools) > 1 and pools[-2][0] / pools[-2][1] < pools[-1][0] / pools[-1][1]:
+            total, n, k = pools.pop()
+            pools[-1][0] += total
+            pools[-1][1] += n
+            pools[-1][2] += k
+    values = np.concatenate([np.full(k, total / n) for total, n, k in pools])
+    return keys, values
+
+
+def held_crossing(dt, v, level):
+    """The offset where the monotone held value falls through `level` (linear between the
+    points either side), or None if it does not."""
+    if len(dt) == 0:
+        return None
+    x, y = monotone_falling(dt, v)
+    below = np.nonzero(y < level)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
     k = int(below[0])
-    if k == 0:
+    j = k - 1
+    return float(x[j] + (level - y[j]) * (x[k] - x[j]) / (y[k] - y[j]))
+
+
+def curve_resolved(dt, v, level, vdd, span=SAM_LOCK_SPAN):
+    """The held value falls by half of vdd or more and through `level`, and the measured
+    points give the slope fit there: SAM_LOCK_POINTS or more within `span` of the
+    crossing, with some on either side of it, on a falling straight line."""
+    dt = np.asarray(dt, float)
+    v = np.asarray(v, float)
+    if dt.size < 2:
         return False
-    at = dt[k - 1] + (vdd / 2 - v[k - 1]) * (dt[k] - dt[k - 1]) / (v[k] - v[k - 1])
-    inside = np.nonzero(np.abs(dt - at) <= SAM_LOCK_SPAN)[0]
-    if inside.size == 0:
+    _, y = monotone_falling(dt, v)
+    if y[0] - y[-1] < 0.5 * vdd:
         return False
-    span = dt[max(inside[0] - 1, 0):inside[-1] + 2]
-    return bool(span[0] < at - SAM_LOCK_SPAN and span[-1] > at + SAM_LOCK_SPAN
-                and np.all(np.diff(span) <= max_gap))
+    at = held_crossing(dt, v, level)
+    if at is None:
+        return False
+    near = np.abs(dt - at) <= span
+    x = dt[near]
+    if x.size < SAM_LOCK_POINTS or not (x.min() < at < x.max()):
+        return False
+    return bool(np.polyfit(x, v[near], 1)[0] < 0)
+
+
+def lock_level(cp_vsam, cp_vctrl, cp_q, vctrl, i_leak, vdd):
+    """VSAM at which one pump pulse cancels a reference period of leakage at `vctrl`
+    (bilinear in the pump's table, as the model reads it); vdd/2 if the table never does."""
+    column = np.array([np.interp(vctrl, cp_vctrl, row) for row in cp_q]) + i_leak / F_REF
+    for k in range(len(cp_vsam) - 1):
+        a, b = column[k], column[k + 1]
+        if a == 0:
+            return float(cp_vsam[k])
+        if a * b < 0:
+            return float(cp_vsam[k] + a * (cp_vsam[k + 1] - cp_vsam[k]) / (a - b))
+    return vdd / 2
 
 
 # ---- filter -------------------------------------------------------------------------------
@@ -807,6 +1013,7 @@ def measure(corner, folder, bands=None):
       fll      pfd and dzpump behind REFD and a divider edge in phase, late and early
       dc       leakage into VCTRL with every pump off, and VMID
       sampler  near 7.75 GHz and near 4 GHz: held VSAM against the sampling offset
+      div      the ring at the lock band with the whole divider chain: d_div
     t_bias, t_precharge and the window thresholds are the plan's values; the field
     thresholds_source says so."""
     c = corner
@@ -818,25 +1025,48 @@ def measure(corner, folder, bands=None):
             raise SimError(f"band code {b} outside 0..63")
     lpf = filter_values((ROOT / "spice/lpf.sp").read_text(), c.rscale, c.cscale)
 
+    # a call over a few bands (the lock band and its neighbours) gets the pump at the two
+    # levels around the lock, which are all that the model reads near it
+    full = len(bands) == 64
     with ThreadPoolExecutor(max_workers=POOL) as pool:
-        pumps = [pool.submit(_pump_run, c, folder / f"pump{k}", v)
-                 for k, v in enumerate(PUMP_VCTRL)]
+        pump_vctrl = PUMP_VCTRL
+        pumps = pool.submit(pump_table, c, folder) if full else None
         fll = pool.submit(_fll_run, c, folder / "fll")
         osc = oscillator(c, folder / "osc", bands, pool)
-        pump = [f.result() for f in pumps]
-        tau_p = float(np.mean([w for _, w in pump]))
-
         band_lock, v_lock = pick_band(osc, F_LOCK)
-        targets = [(band_lock, v_lock)]
-        band_low, v_low = pick_band(osc, F_LOW)
-        if band_low != band_lock:
-            targets.append((band_low, v_low))
         dc = pool.submit(_dc_run, c, folder / "dc", v_lock)
         kit = kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells_sam.sp")
-        curves = list(pool.map(
-            lambda bv: sampler_curve(c, folder / f"sam_b{bv[0]}", kit, bv[0], bv[1], tau_p),
-            targets))
+        d_div = pool.submit(divider_run, c, folder / "div", kit, band_lock, v_lock,
+                            float(np.interp(v_lock, OSC_VCTRL, osc[band_lock])))
+        if pumps is None:
+            pump_vctrl = pump_levels(v_lock)
+            pumps = pool.submit(pump_table, c, folder, pump_vctrl)
+        pump = pumps.result()
+        tau_p = float(np.mean([w for _, w in pump]))
+
+        targets = [(band_lock, v_lock)]
+        # the 4 GHz curve only where a measured band reaches 4 GHz (not on a call for the
+        # bands around the lock band alone)
+        band_low, v_low = pick_band(osc, F_LOW)
+        if band_low != band_lock and control_for(F_LOW, osc[band_low]) is not None:
+            targets.append((band_low, v_low))
         i_leak, vmid = dc.result()
+        cp_q = np.array([q for q, _ in pump]).T          # [vsam][vctrl]
+        cp_vsam = [float(np.clip(c.vdd / 2 + d, 0, c.vdd)) for d in PUMP_DVSAM]
+
+        # each curve is resolved around the held value at which the loop locks there; both
+        # stop at the same delays after the reference edges, so they share their repairs
+        sam_hint = {}
+
+        def curve(target):
+            band, vctrl = target
+            level = lock_level(cp_vsam, pump_vctrl, cp_q, vctrl, i_leak, c.vdd)
+            f_osc = float(np.interp(vctrl, OSC_VCTRL, osc[band]))
+            return sampler_curve(c, folder / f"sam_b{band}", kit, band, vctrl, f_osc, tau_p,
+                                 level, sam_hint)
+
+        curves = list(pool.map(curve, targets))
+        d_div = d_div.result()
         fll = fll.result()
 
     # one offset axis for every curve: the points of all curves within the narrowest span,
@@ -848,7 +1078,6 @@ def measure(corner, folder, bands=None):
     sam_dt = sam_dt[(sam_dt >= lo) & (sam_dt <= hi)]
     sam_v = [np.interp(sam_dt, r[1], r[2]).tolist() for r in curves]
     lock_curve = next(r for r in curves if r[0] == max(x[0] for x in curves))
-    cp_q = np.array([q for q, _ in pump]).T          # [vsam][vctrl]
     fields = {
         "corner": c.name,
         "source": f"autssp.blocks.measure, corner {c.name}, commit {_commit()}, "
@@ -858,13 +1087,13 @@ def measure(corner, folder, bands=None):
         "osc_f": [list(map(float, osc[b])) if b in osc else [] for b in range(64)],
         "sam_f": [float(r[0]) for r in curves],
         "sam_dt": sam_dt.tolist(), "sam_v": sam_v,
-        "cp_vsam": [float(np.clip(c.vdd / 2 + d, 0, c.vdd)) for d in PUMP_DVSAM],
-        "cp_vctrl": list(PUMP_VCTRL), "cp_q": cp_q.tolist(),
+        "cp_vsam": cp_vsam,
+        "cp_vctrl": list(pump_vctrl), "cp_q": cp_q.tolist(),
         "tau_p": tau_p, "i_leak": i_leak,
         "r1": lpf["r1"], "c1": lpf["c1"], "c2": lpf["c2"], "vmid": vmid,
         "t_bias": PLAN["t_bias"], "t_precharge": PLAN["t_precharge"],
         **fll,
-        "d_sample": lock_curve[3], "d_refd": lock_curve[4], "d_div": lock_curve[5],
+        "d_sample": lock_curve[3], "d_refd": lock_curve[4], "d_div": d_div,
         "vlo": PLAN["vlo"], "vhi": PLAN["vhi"], "vsok_window": PLAN["vsok_window"],
         "thresholds_source": "plan (t_bias, t_precharge, vlo, vhi, vsok_window: "
                              "no start-up or detector bench yet)",

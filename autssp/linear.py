@@ -7,7 +7,9 @@ from scipy.linalg import expm
 from scipy.optimize import brentq
 
 V_MID_RANGE = 0.35
-SLOPE_SPAN = 1e-12          # half-width of the held value's slope fit
+SLOPE_SPAN = 1e-12          # half-width of the held value's slope fit at SLOPE_F,
+SLOPE_F = 7.75e9            # stretched with the period below it (the edge slows with it)
+MIN_SLOPE = 1e9             # V/s (1 mV/ps): a held value that falls less is flat
 
 
 @dataclass
@@ -86,15 +88,22 @@ def gains(params, band, f_out, vctrl=None):
 
 def held_slope(params, f_out, dt):
     """Falling slope of the held value (V/s) at offset dt: a straight line fitted to the
-    measured points within SLOPE_SPAN of it. The points scatter by a few tens of mV, since
-    the ring drifts between sampling edges, and one segment's slope would follow that."""
+    curve's points within SLOPE_SPAN of it (stretched below SLOPE_F). The block runs'
+    points scatter by a few tens of mV near the crossing, and the curve pools those out of
+    order into flat runs, so the slope of one segment could be anything from zero to
+    several times the fit's."""
+    span = SLOPE_SPAN * max(1.0, SLOPE_F / f_out)
     grid = np.asarray(params.sam_dt, dtype=float)
-    near = grid[np.abs(grid - dt) <= SLOPE_SPAN]
+    near = grid[np.abs(grid - dt) <= span]
     if near.size < 3:
-        raise ValueError(f"fewer than 3 held values within {SLOPE_SPAN * 1e12:.1f} ps of "
+        raise ValueError(f"fewer than 3 held values within {span * 1e12:.2f} ps of "
                          f"{dt * 1e12:.2f} ps")
     values = [params.held(x, f_out) for x in near]
-    return float(-np.polyfit(near, values, 1)[0])
+    slope = float(-np.polyfit(near, values, 1)[0])
+    if not slope > MIN_SLOPE:
+        raise ValueError(f"the held value does not fall within {span * 1e12:.2f} ps "
+                         f"of {dt * 1e12:.2f} ps")
+    return slope
 
 
 def impedance(s, r1, c1, c2):

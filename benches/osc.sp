@@ -1,8 +1,7 @@
 * autssp osc bench: the vco with each output loaded by its next stage.
 * autssp/bench_osc.py puts the corner's header, the leaf cells (vco, sampler, div23, outbuf)
 * and the kit's load cells before these lines, sets the band bits and VCTRL of one point
-* (.param b0..b5, vc) and the integration settings, then runs one transient and measures
-* the period on SMP.
+* (.param b0..b5, vc), the integration method and the time step, then runs one transient.
 
 Vdd VDD 0 {vdd}
 * control voltage and band bits B5..B0 (full-swing DC levels)
@@ -24,6 +23,10 @@ Cw_obi OBI 0 {1f*wireload*cscale}
 Xsam VDD 0 SMP VDD 0 VSAM sampler
 * DVI -> the first TSPC 2/3 cell of the divider, dividing by 2 (P low, MODIN high)
 Xdiv VDD 0 DVI 0 VDD FOUT MODOUT div23
+* The cell's outputs carry the route of the next cell's nets. Bare, they switch within one
+* step, and the kit's model stops the run at a NaN iterate.
+Cw_fout FOUT 0 {1f*wireload*cscale}
+Cw_modout MODOUT 0 {1f*wireload*cscale}
 * OBI -> output buffer with a neutral trim (VTP = VTN = vdd/2), then the lane's load:
 * 3 fF of route, kit INVx3, kit INVx8, 10 fF
 Vtrim VTRIM 0 {vdd/2}
@@ -33,13 +36,11 @@ Xld1 0 VDD CLK LD1 INVx3_ASAP7_75t_L
 Xld2 0 VDD LD1 LD2 INVx8_ASAP7_75t_L
 Cld LD2 0 {10f*cscale}
 
-* start-up: no operating point (uic): every node starts at 0 V and the ring starts by itself.
-* The operating point passed through singular matrices at the band bank's nodes at some
-* codes (doc/notes/osc-operating-point.md), and the project refuses every such run.
-.ic v(xvco.n1)=0
-* rshunt: 10 GOhm from every node to ground (70 pA at vdd) for the bank's floating plates.
-* The method, step cap and charge tolerance come with the point (autssp/bench_osc.py): the
-* kit's model stops some runs with "timestep too small ... node xvco.n2" under one setting
-* and not another (doc/notes/vco-bench-timestep.md), so a stopped run is repeated under
-* the next setting of a fixed list; a point that stops under all of them fails the bench.
+* start-up without an operating point, which passes through singular matrices in the band
+* bank (doc/notes/osc-operating-point.md). The ring starts by itself from 0 V. The inverted
+* band bits start at their static levels, because their minimum inverters take about 2 ns
+* to charge the footer legs' gates (doc/notes/blocks-osc-bank-start.md).
+.ic v(xvco.n1)=0 v(xvco.bb0)={(1-b0)*vdd} v(xvco.bb1)={(1-b1)*vdd} v(xvco.bb2)={(1-b2)*vdd}
++ v(xvco.bb3)={(1-b3)*vdd} v(xvco.bb4)={(1-b4)*vdd} v(xvco.bb5)={(1-b5)*vdd}
+* rshunt: 10 GOhm from every node to ground (70 pA at vdd) for the bank's floating plates
 .options rshunt=1e10

@@ -85,7 +85,9 @@ First review
      - C2 = C1/20 and a loop designed from the measured gains
      - rows loop_bandwidth and phase_margin at every corner and every N (bench model)
      - unmet with the plan's filter (crossover far above 25 MHz from the measured gains);
-       redesign attempt 1 rejected (doc/notes/loop-bandwidth-redesign.md), pending
+       three redesign attempts recorded and rejected, the last two meeting both rows in the
+       model but not the transistor loop's pull-in (doc/notes/loop-bandwidth-redesign.md),
+       pending
    * - R8
      - a 10 fF hold behind about 0.5 kOhm lags by about 5 ps; slow clock edges open the gate
        early; leakage alone used the 1 ps budget at K_pd 1.5 uA/rad
@@ -108,8 +110,8 @@ First review
      - one transient whose preset offset is the step: the model comparison over its first
        40 cycles, the locked window from the rest, about 300 ns; at most 400 instances
      - rows lock_typical, lock_every_corner, model_agreement (bench loop); CI's time
-     - 56 reference cycles a corner, breakpoints at the buffer's edges; lock at every
-       corner; model_agreement pending
+     - 64 reference cycles a corner, breakpoints at the buffer's edges; model_agreement
+       printed at every corner and pending (see signoff/pending)
 
 Second review
 -------------

@@ -8,7 +8,7 @@
 * 0.5 V. Precharge from 0 V to 1 % of VMID (1 kOhm*rscale): 497 ns at slow.
 .subckt lpf VDD VSS VCTRL VMID HOLD HOLDB
 * --- filter: the plan's values; with the measured gains the sampler loop crosses over far
-* above 25 MHz, and the first redesign was rejected (doc/notes/loop-bandwidth-redesign.md)
+* above 25 MHz, and redesign attempts 1 to 3 were rejected (doc/notes/loop-bandwidth-redesign.md)
 R1  VCTRL VC1 {1.3k*rscale} ; zero at 2.45 MHz with C1
 C1  VC1   VSS {50p*cscale}  ; integrating capacitor
 C2  VCTRL VSS {2.5p*cscale} ; C1/20: pole at 51 MHz (review R7)

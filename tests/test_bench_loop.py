@@ -1,10 +1,15 @@
-"""The loop bench's own readers and breakpoint placement, on known inputs."""
+"""The loop bench's own readers, breakpoint placement, reference placement and step
+error, on known inputs."""
+import os
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from autssp import bench_loop as bl
+from autssp import linear
+from autssp.loop import Params, phase_step
+from autssp.sim import SimError
 
 CASES = Path(__file__).resolve().parent / "cases"
 EDGES = {"rise": (50e-12, 54e-12), "fall": (52e-12, 56e-12), "end": (262e-12, 262e-12),
@@ -26,6 +31,13 @@ def test_nodeset_leaves_the_ic_nets_alone():
     assert "xcore.vctrl" not in text
 
 
+def test_analysis_time_in_minutes():
+    log = "No. of Data Rows : 3495\nTotal analysis time (seconds) = 64.2999\n\nTransient\n"
+    assert bl._analysis_minutes(log) == pytest.approx(64.2999 / 60)
+    assert bl._analysis_minutes("No. of Data Rows : 3495\n") is None
+    assert bl._analysis_minutes("Total analysis time (seconds) = n/a\n") is None
+
+
 def test_windows_cover_every_group_of_every_period():
     tref0, tstop = 6e-9, 6e-9 + 3 * bl.T_REF
     spans = bl._windows(EDGES, tref0, tstop, bl.T_REF, 1.0)
@@ -44,8 +56,13 @@ def test_windows_widen_with_the_scale():
     assert two[0] < one[0] and two[1] > one[1]
 
 
-def test_first_pass_covers_the_period_after_its_pulse():
-    assert bl._windows(None, 6e-9, 10.5e-9, 1.0, 1.0) == [(6e-9 - 2e-12, 10e-9)]
+def test_first_pass_covers_both_edges_of_its_pulse():
+    spans = bl._windows(None, 6e-9, 10.5e-9, 1.0, 1.0)
+    want = [(6e-9 - 2e-12, 6e-9 + bl.FIRST_SPAN), (8e-9 - 2e-12, 8e-9 + bl.FIRST_SPAN)]
+    assert np.allclose(spans, want, rtol=0, atol=1e-18)
+    # every group of the buffer's edges at the slow corner lies within them
+    for delay in (66.8e-12, 73.8e-12, 462.1e-12, 512.6e-12):
+        assert any(a < 8e-9 + delay < b for a, b in spans)
 
 
 def test_breakpoints_every_step_inside_the_spans():
@@ -55,3 +72,109 @@ def test_breakpoints_every_step_inside_the_spans():
     assert times == pytest.approx([1e-9 + k * 1e-12 for k in range(5)]
                                   + [2e-9 + k * 1e-12 for k in range(3)], abs=1e-16)
     assert text.startswith("Vbrk BRK 0 PWL(") and "Rbrk BRK 0 1G" in text
+
+
+# ---- reference placement ----
+
+VDD = 0.7
+F_OPEN = 7.74e9            # the open pass runs 0.13% slow
+D_SAMP, D_REFD, D_DIV = 61e-12, 60e-12, 160e-12
+HALF_RAMP = 0.5e-12        # an edge crosses VDD/2 half its ramp after it starts
+
+
+def trapezoid(t, rises, falls, ramp=1e-12):
+    """0 to VDD at each rise, back at each fall, with linear ramps."""
+    corners = [(0.0, 0.0)]
+    for a, b in zip(rises, falls):
+        corners += [(a, 0.0), (a + ramp, VDD), (b, VDD), (b + ramp, 0.0)]
+    x, y = zip(*corners)
+    return np.interp(t, x, y)
+
+
+def open_pass(t_stop=12e-9, phase=0.3):
+    """An open-loop pass: the ring at F_OPEN, a divider edge every 31 falling crossings,
+    reference edges every 4 ns from T_FIRST."""
+    t = np.arange(0.0, t_stop, 0.05e-12)
+    smp = VDD / 2 + VDD / 2 * np.sin(2 * np.pi * (F_OPEN * t + phase))
+    falls = (np.arange(int(F_OPEN * t_stop) + 2) + 0.5 - phase) / F_OPEN
+    falls = falls[falls > 0]
+    div_rise = falls[3::31] + D_DIV
+    sources = bl.T_FIRST + bl.T_REF * np.arange(2)
+    cks = VDD - trapezoid(t, sources + D_SAMP, sources + D_SAMP + bl.T_REF / 2)
+    refd = trapezoid(t, sources + D_REFD, sources + D_REFD + bl.T_REF / 2)
+    div = trapezoid(t, div_rise, div_rise + bl.T_REF / 2)
+    w = {"xcore.smp": smp, "xcore.cks": cks, "xcore.refd": refd, "xcore.div": div}
+    return t, w, falls, div_rise
+
+
+@pytest.mark.parametrize("phase", [0.3, 0.05, 0.8])
+def test_place_samples_a_crossing_offset_late(phase):
+    t, w, falls, div_rise = open_pass(phase=phase)
+    tref0, skew = bl._place(t, w, VDD, F_OPEN)
+    assert abs(tref0 - bl.T_FIRST) <= bl.T_REF / 2
+    # the closed loop's ring runs at 7.75 GHz: its crossings come F_OPEN / F_OUT as late
+    scale = F_OPEN / bl.F_OUT
+    sample = tref0 + D_SAMP + HALF_RAMP
+    crossing = falls[np.argmin(np.abs(falls * scale - sample))] * scale
+    assert sample - crossing == pytest.approx(bl.OFFSET, abs=0.05e-12)
+    refd = tref0 + D_REFD + HALF_RAMP
+    div = (div_rise + HALF_RAMP) * scale
+    assert skew == pytest.approx(refd - div[np.argmin(np.abs(div - refd))], abs=0.05e-12)
+    assert abs(skew) <= 0.5 / bl.F_OUT + 1e-13
+
+
+def test_place_without_divider_edges_raises():
+    t, w, _, _ = open_pass()
+    w["xcore.div"] = np.zeros_like(t)
+    with pytest.raises((SimError, ValueError)):
+        bl._place(t, w, VDD, F_OPEN)
+
+
+def test_model_bands_stay_in_the_bank():
+    assert bl._model_bands(13) == [12, 13, 14]
+    assert bl._model_bands(0) == [0, 1]
+    assert bl._model_bands(63) == [62, 63]
+
+
+# ---- step error ----
+
+PARAMS = Params.from_json(CASES / "plan_params.json")
+
+
+def model_step(first, cycles=56):
+    band, _ = linear.mid_range_band(PARAMS, bl.F_OUT)
+    return band, phase_step(PARAMS, band, bl.N_DIV, None, first, cycles)
+
+
+def test_step_error_of_the_model_against_itself_is_zero():
+    band, pe = model_step(20e-12)
+    lock = float(np.mean(pe[-32:]))
+    pe_model, step, error = bl._step_error(PARAMS, band, pe, lock)
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert step == pytest.approx(20e-12 - lock)
+    assert pe_model[0] == pytest.approx(20e-12, abs=1e-15)
+
+
+def test_step_error_reads_a_late_difference_as_a_share_of_the_step():
+    band, pe = model_step(20e-12)
+    other = pe.copy()
+    other[1:] += 2e-12                   # same start, 2 ps apart from the next cycle on
+    lock = float(np.mean(other[-32:]))
+    _, step, error = bl._step_error(PARAMS, band, other, lock)
+    assert error == pytest.approx(100 * 2e-12 / step, rel=1e-6)
+
+
+def test_step_error_needs_40_cycles():
+    band, pe = model_step(20e-12, cycles=30)
+    with pytest.raises(ValueError):
+        bl._step_error(PARAMS, band, pe, 0.0)
+
+
+def test_failed_block_runs_fail_the_comparison(tmp_path, monkeypatch):
+    # outside signoff the child finds no corner and exits non-zero
+    for name in list(os.environ):
+        if name.startswith("SIGNOFF_"):
+            monkeypatch.delenv(name)
+    with pytest.raises(SimError, match="block runs failed"):
+        bl._fit(tmp_path, [13])
+    assert "not run by signoff" in (tmp_path / "blocks.log").read_text()

@@ -1,6 +1,7 @@
 """Tests of the readers in autssp.blocks on signals with known answers, swapped or scaled
 inputs, and garbled input that must fail."""
 import json
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -153,19 +154,321 @@ def _curve(dts, width=2 * PS):
     return 0.43 - 0.4 * np.tanh(np.asarray(dts) / width)
 
 
+LEVEL = 0.338
+
+
 def test_curve_resolved():
-    fine = np.concatenate([[-40, -20, -8], np.arange(-4, 4.01, 0.5), [8, 20, 40]]) * PS
-    assert blocks.curve_resolved(fine, _curve(fine), VDD, 0.75 * PS)
+    fine = np.concatenate([[-40, -20, -8], np.arange(-2, 2.01, 0.35), [8, 20, 40]]) * PS
+    assert blocks.curve_resolved(fine, _curve(fine), LEVEL, VDD)
     coarse = np.array([-40, -20, -8, -4, 0, 4, 8, 20, 40]) * PS
-    assert not blocks.curve_resolved(coarse, _curve(coarse), VDD, 0.75 * PS)
+    assert not blocks.curve_resolved(coarse, _curve(coarse), LEVEL, VDD)
     # a rising curve is the wrong crossing
-    assert not blocks.curve_resolved(fine, _curve(-fine), VDD, 0.75 * PS)
+    assert not blocks.curve_resolved(fine, _curve(-fine), LEVEL, VDD)
     # a swing short of half the supply never reached the saturated levels
-    assert not blocks.curve_resolved(fine[3:-3], _curve(fine[3:-3], 16 * PS), VDD,
-                                     0.75 * PS)
+    assert not blocks.curve_resolved(fine[3:-3], _curve(fine[3:-3], 16 * PS), LEVEL, VDD)
+    # points on one side of the crossing only
+    one_side = np.concatenate([coarse, np.arange(-1.5, 0.01, 0.3) * PS])
+    assert not blocks.curve_resolved(one_side, _curve(one_side), 0.2, VDD)
+
+
+def _kicked(dts, at=1.2 * PS, wiggle=0.05):
+    """A falling curve through LEVEL near `at`, with a wiggle of `wiggle` V within 1.5 ps
+    of it, as the sampling edge's kick and the offsets' scatter give."""
+    dts = np.asarray(dts)
+    return (LEVEL + 0.03 - 0.4 * np.tanh((dts - at) / (2 * PS))
+            + wiggle * np.sin(dts / (0.23 * PS)) * (np.abs(dts - at) < 1.5 * PS))
+
+
+def test_monotone_falling_pools_the_wiggle():
+    dts = np.concatenate([[-40, -20, -6, -2, 2, 6, 12, 20, 40],
+                          np.arange(-0.2, 2.61, 0.35), np.arange(-0.1, 2.61, 0.35)]) * PS
+    v = _kicked(dts)
+    assert np.any(np.diff(v[np.argsort(dts)]) > 0)
+    x, y = blocks.monotone_falling(dts, v)
+    assert np.all(np.diff(x) > 0) and np.all(np.diff(y) <= 0)
+    # pooling keeps the mean and leaves points in order untouched
+    assert np.mean(y) == pytest.approx(np.mean(v))
+    assert y[0] == pytest.approx(v[np.argmin(dts)]) and y[-1] == pytest.approx(v[np.argmax(dts)])
+    # one crossing, and the slope fit near it falls
+    at = blocks.held_crossing(dts, v, LEVEL)
+    assert at == pytest.approx(1.3 * PS, abs=0.5 * PS)
+    assert blocks.curve_resolved(dts, v, LEVEL, VDD)
+
+
+def test_monotone_falling_known_pools():
+    x, y = blocks.monotone_falling([3, 1, 2, 4, 2], [0.1, 0.9, 0.5, 0.0, 0.7])
+    assert list(x) == [1, 2, 3, 4]
+    assert list(y) == pytest.approx([0.9, 0.6, 0.1, 0.0])
+    x, y = blocks.monotone_falling([1, 2, 3], [0.2, 0.4, 0.3])
+    assert list(y) == pytest.approx([0.3, 0.3, 0.3])
+    with pytest.raises(ValueError):
+        blocks.monotone_falling([1, 2], [0.3])
+
+
+def test_held_crossing():
+    dts = np.array([-20, -6, -2, 2, 6, 20]) * PS
+    at = blocks.held_crossing(dts, _curve(dts - 1 * PS), VDD / 2)
+    assert at == pytest.approx(1.25 * PS, abs=0.3 * PS)
+    assert blocks.held_crossing(dts[::-1], _curve(dts[::-1] - 1 * PS), VDD / 2) == at
+    assert blocks.held_crossing(dts, np.full(dts.size, 0.6), VDD / 2) is None
+    assert blocks.held_crossing(dts, np.full(dts.size, 0.1), VDD / 2) is None
+    assert blocks.held_crossing([], [], VDD / 2) is None
+
+
+def test_lock_level():
+    vsam = [0.0, 0.3, 0.35, 0.4, 0.7]
+    vctrl = [0.2, 0.5]
+    q = [[2e-15, 2e-15], [0.5e-15, 0.7e-15], [0.0, 0.2e-15], [-0.5e-15, -0.3e-15],
+         [-2e-15, -2e-15]]
+    assert blocks.lock_level(vsam, vctrl, q, 0.2, 0.0, VDD) == pytest.approx(0.35)
+    # 0.1 fF of charge a pulse: half-way at 0.35 V, so VSAM 0.36 V
+    assert blocks.lock_level(vsam, vctrl, q, 0.35, 0.0, VDD) == pytest.approx(0.36)
+    # 62.5 nA of leakage into VCTRL brings 0.25 fC a reference period
+    assert blocks.lock_level(vsam, vctrl, q, 0.2, 62.5e-9, VDD) == pytest.approx(0.375)
+    # a pump that never cancels the leakage
+    assert blocks.lock_level(vsam, vctrl, q, 0.2, -1e-6, VDD) == pytest.approx(VDD / 2)
+
+
+# ---- oscillator ---------------------------------------------------------------------------
+
+def test_osc_schedule_and_step_frequency():
+    periods = np.array([160, 150, 140, 130, 125]) * PS
+    starts, windows, tstop = blocks._osc_schedule(periods)
+    assert starts[0] == pytest.approx(blocks.OSC_START * periods[0])
+    assert all(s < lo < hi <= s2 for s, (lo, hi), s2 in zip(starts, windows, starts[1:] + [tstop]))
+    # a ring 5% faster than each guess: every window holds one whole period
+    t = np.arange(0, tstop, 0.25 * PS)
+    freq = 1.05 / periods[np.clip(np.searchsorted(starts, t, "right") - 1, 0, None)]
+    phase = np.cumsum(freq) * 0.25 * PS
+    v = VDD / 2 * (1 + np.sin(2 * np.pi * phase))
+    for (lo, hi), p in zip(windows[1:], periods[1:]):
+        f = blocks.step_frequency(t, v, VDD / 2, lo, hi)
+        assert f == pytest.approx(1.05 / p, rel=2e-3)
+    assert blocks.step_frequency(t, v, VDD / 2, windows[0][0], windows[0][0] + 50 * PS) is None
+
+
+def test_osc_chunks_balance_and_keep_order():
+    chunks = blocks._osc_chunks(list(range(64)), 3)
+    assert [b for c in chunks for b in c] == list(range(64))
+    weight = [sum(5.0 ** (b / 63) for b in c) for c in chunks]
+    assert max(weight) < 1.15 * min(weight)
+    assert len(chunks[0]) > len(chunks[-1])
+    assert blocks._osc_chunks([12, 13, 14], 3) == [[12], [13], [14]]
+    assert blocks._osc_chunks([5], 3) == [[5]]
+
+
+def test_bank_levels():
+    items = blocks.bank_levels(0b101001, VDD)
+    assert items == ["v(xvco.bb0)=0", "v(xvco.bb1)=0.7", "v(xvco.bb2)=0.7", "v(xvco.bb3)=0",
+                     "v(xvco.bb4)=0.7", "v(xvco.bb5)=0"]
+
+
+def test_far_band():
+    lock, low = blocks.F_LOCK, blocks.F_LOW
+    # a band whose next code is still above the top of the range even at 0.15 V
+    assert blocks.far_band([lock * 1.2, lock * 1.3], 1)
+    assert not blocks.far_band([lock * 1.1, lock * 1.3], 1)
+    assert not blocks.far_band([lock * 1.2, lock * 1.3], 3)
+    # a band below 4 GHz even at 0.55 V: every slower code is too
+    assert blocks.far_band([low * 0.8, low * 0.9], 1)
+    assert not blocks.far_band([low * 0.8, low * 0.97], 1)
+    assert not blocks.far_band([low * 0.9, lock * 1.1], 1)
+
+
+def test_osc_band_ends_only_fills_the_straight_line(monkeypatch):
+    calls = []
+
+    def levels(c, folder, kit, band, periods, vctrl, settings=blocks.OSC_RUN_SETTINGS,
+               shortest=None, hint=None):
+        calls.append((list(periods), list(vctrl), settings))
+        return [3e9 + 2e9 * v for v in vctrl]
+
+    monkeypatch.setattr(blocks, "_osc_band_levels", levels)
+    periods = [300 * PS, 290 * PS, 280 * PS, 270 * PS, 260 * PS]
+    f = blocks._osc_band(None, None, None, 60, periods, ends_only=True)
+    assert calls == [([300 * PS, 260 * PS], [0.15, 0.55], blocks.OSC_FAR_SETTINGS)]
+    assert f == pytest.approx([3e9 + 2e9 * v for v in blocks.OSC_VCTRL])
+    blocks._osc_band(None, None, None, 30, periods)
+    assert calls[-1] == (periods, list(blocks.OSC_VCTRL), blocks.OSC_RUN_SETTINGS)
+
+
+def test_sampler_passes_share_their_length():
+    # the miss of edge k in one pass moves edge k in the next
+    assert len(blocks.SAM_COARSE) + len(blocks.SAM_WIDE) == 2 * blocks.SAM_FINE + 1
+
+
+def test_osc_first_code_of_a_run_sized_for_speed(monkeypatch):
+    seen = []
+
+    def fake_simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
+                      settings, uic=False):
+        seen.append((t_max, settings[0][0]))
+        raise blocks.SimError("stopped under every setting: test")
+
+    monkeypatch.setattr(blocks, "_simulate", fake_simulate)
+
+    class Corner:
+        name = "tt"
+        vdd = VDD
+
+    periods = [200 * PS] * 5
+    with pytest.raises(blocks.SimError):
+        blocks._osc_band(Corner, None, None, 0, periods, shortest=200 * PS / 3.5)
+    # every setting is tried, each on the step of the shortest period or its own cap
+    caps = [cap for _, cap, _ in blocks.OSC_RUN_SETTINGS]
+    assert [t for t, _ in seen] == pytest.approx(
+        [min(cap, 200 * PS / 3.5 / 40) for cap in caps])
+    seen.clear()
+    with pytest.raises(blocks.SimError):
+        blocks._osc_band(Corner, None, None, 0, periods)
+    assert seen[0] == (pytest.approx(5 * PS), "trap")
+    seen.clear()
+    with pytest.raises(blocks.SimError):
+        blocks._osc_band(Corner, None, None, 60, [400 * PS] * 5, ends_only=True)
+    assert seen[0] == (pytest.approx(10 * PS), "trap")
+    assert len(seen) == len(blocks.OSC_FAR_SETTINGS)
+    # a band beyond the range starts at the setting that ran the last one
+    hint = {"setting": 1}
+    seen.clear()
+    with pytest.raises(blocks.SimError):
+        blocks._osc_band(Corner, None, None, 61, [400 * PS] * 5, ends_only=True, hint=hint)
+    assert seen[0] == (pytest.approx(5 * PS), "trap")
+    assert len(seen) == len(blocks.OSC_FAR_SETTINGS) - 1
+
+
+def test_operating_point_holds_the_ring(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, name, deck):
+        decks.append(deck)
+        return ("nb = 3.6e-01\npb = 2.9e-01\nvref = 3.5e-01\nvsam = 0.0e+00\n"
+                "cks = 7.0e-01\nxd0.q = 0.0e+00\nvsmp#branch = 1e-09\n")
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    monkeypatch.setattr(blocks, "write_spiceinit", lambda folder, root: None)
+    monkeypatch.setattr(blocks, "deck_head", lambda c, title, includes=(): "* deck\n")
+
+    class Corner:
+        name = "tt"
+        vdd = VDD
+        pdk_root = tmp_path
+
+    nodes = blocks.operating_point(Corner, tmp_path, "kit", 0.35)
+    assert "Xvco" not in decks[0] and "Vsmp SMP 0 0" in decks[0]
+    assert ".ic" not in decks[0]
+    assert nodes["nb"] == pytest.approx(0.36) and "vsmp#branch" not in nodes
+    # the divider is its first cell alone, in the operating point as in every pass
+    assert "Xd0 VDD 0 DVI" in decks[0] and "Xmmd" not in decks[0]
+    # a pass gives the ring its kick and the band's levels
+    ic = blocks._initial(nodes, 5, VDD)
+    assert "v(xvco.n1)=0" in ic and "v(xvco.bb0)=0" in ic and "v(xvco.bb1)=0.7" in ic
+    assert "v(nb)=0.36" in ic and "v(xd0.q)=0" in ic
+
+
+def test_simulate_hint_carries_breakpoints(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(folder, tag, deck):
+        decks.append(deck)
+        if "Vbrk BRK 0 0" in deck:
+            raise blocks.SimError("timestep too small; time = 1.05e-09")
+        return ""
+
+    monkeypatch.setattr(blocks, "run", fake_run)
+    monkeypatch.setattr(blocks, "write_spiceinit", lambda folder, root: None)
+    monkeypatch.setattr(blocks, "deck_head", lambda c, title, includes=(): "* deck\n")
+    monkeypatch.setattr(blocks, "wrdata",
+                        lambda path, n: (np.array([0.0, 1e-9]), [np.array([0.0, 1.0])]))
+
+    class Corner:
+        name = "tt"
+        pdk_root = tmp_path
+
+    hint = {}
+    for name, anchor in (("first", 1e-9), ("second", 2e-9)):
+        blocks._simulate(Corner, tmp_path, name, "t", [], "", 3e-9, 1e-12, ["v(a)"],
+                         anchors=[[anchor]], hint=hint)
+    # the first run was repaired once, the second started with its breakpoints, 50 ps
+    # after its own edge
+    assert len(decks) == 3
+    assert "Vbrk BRK 0 0" not in decks[2] and "2.05" in decks[2].replace("e-09", "")
+    assert hint["setting"] == 0 and hint["delays"] == [(0, pytest.approx(50e-12))]
+    # a run that shares the hint keeps what another run added to it meanwhile
+    def other_run(folder, tag, deck):
+        hint["delays"] = hint["delays"] + [(1, 70e-12)]
+        return ""
+
+    monkeypatch.setattr(blocks, "run", other_run)
+    blocks._simulate(Corner, tmp_path, "third", "t", [], "", 3e-9, 1e-12, ["v(a)"],
+                     anchors=[[1e-9], [1.5e-9]], hint=hint)
+    assert hint["delays"] == [(0, pytest.approx(50e-12)), (1, pytest.approx(70e-12))]
 
 
 # ---- divider and helper -------------------------------------------------------------------
+
+def test_divider_run_deck_and_length(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
+                      settings, uic=False):
+        seen.update(body=body, tstop=tstop, t_max=t_max, vectors=vectors, uic=uic,
+                    settings=settings)
+        raise blocks.SimError("stop here")
+
+    monkeypatch.setattr(blocks, "_simulate", fake_simulate)
+
+    class Corner:
+        name = "tt"
+        vdd = VDD
+
+    with pytest.raises(blocks.SimError):
+        blocks.divider_run(Corner, tmp_path, "kit", 13, 0.35, 7.75e9)
+    body = seen["body"]
+    # the whole chain at N_LOCK, loaded by the PFD; SMP loaded as in the oscillator runs
+    assert "Xmmd VDD 0 DVI P0 P1 P2 P3 DIV mmd" in body and "Xpfd VDD 0 REFD DIV" in body
+    assert "Xsam VDD 0 SMP VDD 0 VSAM sampler" in body and "v(xvco.bb0)=0" in body
+    assert all(f"VP{k} P{k} 0 {{1*vdd}}" in body for k in range(4))
+    # one DIV edge after the settling time, whatever the chain's first count
+    assert seen["tstop"] >= blocks.DIV_SETTLE + (blocks.N_LOCK + 1) / 7.75e9
+    assert seen["t_max"] == pytest.approx(1 / (40 * 7.75e9))
+    assert seen["uic"] and seen["vectors"] == ["v(smp)"] + blocks.CHAIN_VECTORS
+
+
+def test_pump_levels():
+    assert blocks.pump_levels(0.354) == (0.35, 0.45)
+    assert blocks.pump_levels(0.35) == (0.25, 0.35)
+    assert blocks.pump_levels(0.2) == (0.15, 0.25)
+    # beyond the table: the end pair
+    assert blocks.pump_levels(0.1) == (0.15, 0.25)
+    assert blocks.pump_levels(0.6) == (0.45, 0.55)
+
+
+def test_pump_table_order_and_folders(monkeypatch):
+    calls = []
+
+    def fake_pump(c, folder, vctrl, hint):
+        calls.append((Path(folder).name, vctrl))
+        hint.setdefault("runs", 0)
+        hint["runs"] += 1
+        return vctrl * 1e-15, 300e-12
+
+    monkeypatch.setattr(blocks, "_pump_run", fake_pump)
+    out = blocks.pump_table(None, "pumps", (0.45, 0.55))
+    # results in the order given, runs from mid-range outwards, folders by table index
+    assert out == [(pytest.approx(0.45e-15), 300e-12), (pytest.approx(0.55e-15), 300e-12)]
+    assert calls == [("pump3", 0.45), ("pump4", 0.55)]
+    calls.clear()
+    blocks.pump_table(None, "pumps")
+    assert [v for _, v in calls] == [0.35, 0.25, 0.45, 0.15, 0.55]
+    # a level off the table has no folder
+    with pytest.raises(ValueError):
+        blocks.pump_table(None, "pumps", (0.3, 0.4))
+
+
+def test_fll_run_starts_at_the_tight_tolerance():
+    assert blocks.FLL_SETTINGS[0] == ("trap", 1e-16, 2 * blocks.T_CAP)
+    assert blocks.FLL_SETTINGS == blocks.PUMP_SETTINGS[1:]
+
 
 def test_divider_delay_traced_through_the_chain():
     t = np.arange(0, 20 * NS, 0.5 * PS)

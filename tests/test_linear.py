@@ -186,3 +186,29 @@ def test_held_slope_fits_through_scatter():
     with pytest.raises(ValueError):
         linear.held_slope(replace(PARAMS, sam_dt=(np.array(PARAMS.sam_dt) * 10).tolist()),
                           f_out, 0.0)
+
+
+def test_pooled_wiggle_gives_one_lock_point_and_a_positive_gain():
+    # held values near the crossing out of order by up to 60 mV, as the block runs give
+    # them, made monotone as autssp.blocks does: one lock offset, and a slope near the
+    # curve's own 20 mV/ps
+    from autssp.blocks import monotone_falling
+    rng = np.random.default_rng(3)
+    dts = np.concatenate([np.array(PARAMS.sam_dt), rng.uniform(-1.5e-12, 1.5e-12, 40)])
+    values = np.array([PARAMS.held(x, PARAMS.sam_f[0]) for x in dts])
+    near = np.abs(dts) < 1.5e-12
+    values[near] += rng.uniform(-0.03, 0.03, np.count_nonzero(near))
+    dt, v = monotone_falling(dts, values)
+    pooled = replace(PARAMS, sam_dt=dt.tolist(), sam_v=[v.tolist()] * len(PARAMS.sam_f))
+    f_out = 31 * PARAMS.f_ref
+    band, _ = linear.mid_range_band(pooled, f_out)
+    g = linear.gains(pooled, band, f_out)
+    assert pooled.held(g.dt, f_out) == pytest.approx(g.vsam, abs=1e-6)
+    assert abs(g.dt) < 1.5e-12
+    assert g.k_sam * 2 * math.pi * f_out == pytest.approx(20e-3 / 1e-12, rel=0.25)
+
+
+def test_held_slope_of_a_flat_curve_raises():
+    flat = replace(PARAMS, sam_v=np.full(np.shape(PARAMS.sam_v), 0.35).tolist())
+    with pytest.raises(ValueError):
+        linear.held_slope(flat, 31 * PARAMS.f_ref, 0.0)

@@ -69,8 +69,8 @@ the run's folder as params.json. A few have no bench yet and take the plan's val
 
 | parameter | block and run |
 |---|---|
-| osc_vctrl, osc_f | vco loaded as in the oscillator bench, every band over VCTRL 0.15-0.55 V |
-| sam_f, sam_dt, sam_v | sampler on the ring's own waveform, driven by refbuf from the stated source |
+| osc_vctrl, osc_f | vco loaded as in the oscillator bench, every band over VCTRL 0.15-0.55 V (bands beyond the output range at the two ends only) |
+| sam_f, sam_dt, sam_v | sampler on the ring's own waveform, driven by refbuf from the stated source, at the bands for 7.75 GHz and 4 GHz |
 | cp_vsam, cp_vctrl, cp_q, tau_p | sscp, sscpcomp and bias with refbuf's real pulse |
 | i_leak | VCTRL with every pump off |
 | r1, c1, c2 | spice/lpf.sp with the corner's rscale and cscale |
@@ -78,6 +78,63 @@ the run's folder as params.json. A few have no bench yet and take the plan's val
 | fll_i_up, fll_i_dn, dz_narrow, dz_wide, pfd_min, fllact_delay | pfd and dzpump |
 | t_bias, t_precharge | the plan's values until a start-up bench exists |
 | vlo, vhi, vsok_window | the plan's values until vwin and lockdet exist |
+
+## Block runs
+
+`autssp.blocks.measure` makes every run at the corner, three ngspice runs at a time, each
+single-threaded. The kit's BSIM-CMG returns a NaN iterate when a whole switching edge
+falls inside one time step, so every run caps its step (40 steps a cycle and at most 5 ps
+in the oscillator and divider runs, 4 ps with the reference buffer in the sampler runs,
+8 ps in the pump and helper runs) and any run that still stops is repeated with
+breakpoints at the stop's delay after every reference edge. Runs of one kind (the two
+sampler curves included) share those breakpoints, so that only the first pays for the
+repair. The helper run starts at the
+tighter charge tolerance, which shortens its steps at every edge without breakpoints
+(doc/notes/blocks-fll-timestep.md). The cost of a run is set by its simulated time over
+the step cap.
+
+**Oscillator.** One run a band steps VCTRL through the five levels of osc_vctrl and reads
+one whole period of SMP (rising or falling crossings) half a cycle after each step. The
+ring starts from 0 V with a kick on n1 and with its band's inverted bits already at their
+levels (doc/notes/blocks-osc-bank-start.md), and settles within two cycles. Each worker
+takes a run of neighbouring codes from fast to slow and sizes each run on the code before
+it. A band that lies wholly more than 5% beyond 4.0-7.75 GHz, judged from its neighbour,
+is run at 0.15 V and 0.55 V only, first with 10 ps steps, and its row holds the straight
+line between them at the inner levels. No ratio can lock in such a band, and the band
+search reads it only near VMID, where the line is within about 1% of the curve. That saves
+the slow codes, which have the longest periods. Trap at 40 steps a cycle reads the
+frequency within 0.15% of 1.25 ps steps (doc/notes/blocks-osc-step.md).
+
+**Sampler.** The held value is measured at the band and VCTRL whose frequency is nearest
+7.75 GHz and 4 GHz. A pilot edge gives the reference buffer's delay and the ring's period
+and phase. The coarse pass places seven sampling edges at fixed offsets from the
+undisturbed falling crossing, and each fine pass places seven more 0.35 ps apart (stretched
+with the period) around the crossing of the lock level, the held value at which one pump
+pulse cancels a period of leakage. Each sample moves the ring's phase by up to a couple of
+picoseconds (the sampler's kick and the change of SMP's load between track and hold), so
+every pass moves each edge by the miss of the same edge in the pass before. A curve is
+resolved once four measured points lie within 1 ps (stretched) of the lock crossing, on
+both sides of it. Every pass carries the divider's first cell alone, the whole load on
+DVI, because the later cells move the ring's phase against the pilot's
+(doc/notes/blocks-sampler-divider-chain.md). d_div comes from a run of its own, the ring at
+the lock band with the whole chain, which traces each DIV edge back to the falling crossing
+of SMP that started it.
+
+The offset of each sample is read against the crossing extrapolated from the three before
+it, and that reading scatters by about 0.7 ps from sample to sample (tt, band 13: the
+ring's phase between two samples moved by 0.3-2 ps at one offset). The held values
+themselves follow the true offset closely, so near the crossing the measured points fall
+out of order by a few tens of millivolts. The model's curve is those measured values made
+monotone by pooling: each run of points out of order is replaced by its mean, which is the
+least-squares falling curve through them (`blocks.monotone_falling`). The held value in
+the model thus comes from the waveform, every lock level has one lock offset, and the
+slope fit of the linearised loop cannot turn positive.
+
+**Pump.** One run for each level of cp_vctrl steps VSAM through the eleven levels of
+cp_vsam, one reference pulse each, and integrates the current into VCTRL. A call over a
+few bands (the loop bench's, over the lock band and its neighbours) runs the pump only at
+the two levels either side of the lock VCTRL, which are all that the model reads near the
+lock point, and it measures no 4 GHz curve.
 
 ## Linearised loop
 
@@ -94,11 +151,15 @@ value equals it. Then:
 | K_pd | K_sam K_cp (A/rad) |
 | K_vco | slope of the band's tuning at the lock VCTRL (Hz/V) |
 
-The held value's slope is a straight line fitted to the measured points within 1 ps of the
-lock offset. The block run takes each offset from its own sampling edge, and the points
-scatter by a few tens of millivolts, which the slope of a single segment would follow. On
-the tt block run (autssp.blocks.measure, schematic) one segment gave K_sam from 1.0 to
-3.8 V/rad over the ratios, and the fit gives 1.6 to 2.7 V/rad.
+The held value's slope is a straight line fitted to the curve's points within 1 ps of the
+lock offset. The curve pools the measured points that fall out of order into flat runs, so
+the slope of a single segment ranges from zero to several times the fit's, and a fit that
+does not fall by 1 mV/ps is refused. Before the curve was made monotone, the tt block run
+gave K_sam from 0.8 to 2.5 V/rad over the ratios (model bench on commit 6dc4656), and one
+slow run read a negative K_pd at N = 28.
+The fit rests on five to ten points, and at tt its slope moved between 101 and 151 mV/ps
+from one set of points to another, so K_sam and the bandwidth carry a spread of about a
+fifth (doc/notes/blocks-sampler-slope-scatter.md).
 
     G(s) = K_pd Z(s) 2 pi K_vco / s exp(-s / (2 f_ref))
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
@@ -136,16 +197,30 @@ its row then fails as not measured.
 ## Step error
 
 The loop bench compares the model with the transistors on the response to a reference
-phase step. Both start from the same band and ratio with the reference placed the same
-amount off the lock phase, and give the phase error at each reference edge. The model
-should be preset at its own lock VCTRL (`phase_step(..., vctrl=None, ...)`) so that it
-starts without a frequency error, as the transistor run does. The step error is
+phase step. Its closed loop on transistors starts from the preset that runs the open-loop
+ring at 7.75 GHz, with the first sampling edge placed 20 ps after the oscillator's falling
+crossing (doc/notes/loop-reference-placement.md), and gives the phase error at each
+reference edge. While that runs, the bench makes the model's block runs at the same corner
+in its own folder (`autssp.blocks.measure` over the lock band and its two neighbours, in a
+child process whose CPU time is printed apart). The model then starts in the same band at
+its own lock VCTRL (`phase_step(..., vctrl=None, ...)`), with the transistors' first phase
+error and no frequency error. The step is that first error less the transistors' mean over
+their locked window, which is the 20 ps placement less the static phase error. The step
+error is
 
     step_error_pct = 100 max over k = 0..39 of |pe_model[k] - pe_transistor[k]| / |step|
 
 taken over the first 40 reference cycles (`measure.step_error_pct`). A 20 ps step whose
 two trajectories differ by at most 3 ps reads 15%. A difference in the static phase
-error counts in full, because it shows in every cycle.
+error counts in full, because it shows in every cycle. The bench prints both trajectories
+in its log, with the held VSAM of the same cycles, and step_ps with the figure.
+
+Note that the transistors' preset is exact only for the open-loop ring. In the closed loop
+the ring has run up to a few MHz off that tuning at the same VCTRL
+(doc/notes/loop-step-pull-in.md), and the figure counts that offset as the loop does. When
+the transistors keep fewer than 32 locked cycles, their mean over the last 32 is not a lock
+value. The bench then says so in its log, and the figure shows only that the two responses
+part.
 
 ## What the model leaves out
 

@@ -1,23 +1,19 @@
-# Block runs: an oscillator run refused at fast stops the measurement (open)
+# Block runs: oscillator runs stopped at fast by the divider cell's bare outputs (fixed)
 
-**Failure.** At the fast corner, the oscillator run of autssp/blocks.py at band 57 logged
-"singular matrix: check nodes xvco.bb1 and xvco.bb4" under the gear setting with a 2.5 ps
-step cap, and the runner refused the log. The band loop passed on only "stopped under
-every setting", so the refusal ended the whole measurement (model bench, fast, on the
-schematic netlist). At fast the gear settings also stop with "timestep too small" within
-the ring's first half nanosecond at most codes, and the band is measured under a later
-setting.
+**Failure.** At the fast corner, oscillator runs of autssp/blocks.py stopped with "timestep
+too small ... trouble with node xvco.n2" under the gear setting with a 2.5 ps step cap, and
+one retry under the next setting also logged "singular matrix: check nodes xvco.bb1 and
+xvco.bb4" (band 57). Bands 22, 57 and 59 ran only under a later setting, and the runner
+rightly refused the log with the singular matrix, which ended the whole measurement.
 
-**Cause.** The same ring start-up as in blocks-operating-point.md: with its bank switched
-in, the ring has no solution that ngspice reaches at every step from all nodes at 0 V.
-Which setting meets it depends on the exact step sequence, so a change of the run's length
-can move it from one code to another.
+**Cause.** The ring's load in these runs is one divider cell on DVI, as in the osc bench,
+and that cell's outputs FOUT and MODOUT were left with nothing on them. With no capacitance
+beyond the cell's own drains, FOUT fell from 0.76 V to 0.18 V within one 2.5 ps step (fast,
+band 57, 0.74 ns into the run, read from every node of the stopped run), and the kit's
+BSIM-CMG returned a NaN iterate there. The node in the message is only the first one that
+no source holds. The singular matrix came with the same NaN stop.
 
-**Fix, tried.** A refused log of an oscillator run is treated like a stop: the band is run afresh
-under the next setting, and its figures come from that run alone. A band that no setting
-runs still stops the measurement.
-
-**Status.** Open. With the fix the oscillator table finished at fast (bands 22, 57 and 59
-ran under a later setting), and the measurement stopped next in the sampler's operating
-point for the 4 GHz curve (band 35, "timestep too small" in the transient operating
-point). The change was not run at tt and is not in autssp/blocks.py.
+**Fix.** FOUT and MODOUT carry the 1 fF wire load of every top-level net. With it, the full
+tables at tt, slow and fast (autssp.blocks.measure, 64 bands each) ran bands 22, 57 and 59
+under the first setting and logged no singular matrix. A refused log is not retried under
+the next setting, so a singular matrix still ends the measurement.

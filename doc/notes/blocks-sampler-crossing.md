@@ -1,4 +1,4 @@
-# Sampler curve: fine points planned around the wrong crossing (open)
+# Sampler curve: fine points planned around the wrong crossing (fixed)
 
 **Failure.** At the slow and fast corners, autssp/blocks.py stopped at its own check of
 the 7.75 GHz sampler curve ("the crossing is not resolved after 3 passes"). The held value
@@ -14,18 +14,18 @@ held value's crossing. Near that crossing the kick also makes the curve wiggle b
 tens of millivolts, which moves the crossing by a fraction of a picosecond as points are
 added.
 
-**Fix, tried.** The first pass places coarse points (-6 ps to 10 ps at 7.75 GHz, stretched with
-the period) and the wide ones. Every later pass finds the crossing of vdd/2 on all the
-points so far and places fine points 0.5 ps apart over 2.5 ps on each side of it. The fine
-passes share one list of offsets, so each edge is moved by the miss of the same edge in the
-pass before, as the old passes did. A first attempt fitted a straight line to the coarse
-pass's misses over the edge index and moved the fine edges by it: the ring follows the
-sampling edges through the kick, so the fine edges landed further off with every pass
-(slow corner, model bench on the schematic netlist). A curve that is still not resolved
-after the coarse pass and three fine ones stops the measurement, as before.
+**Fix.** The coarse pass places five points from -6 ps to 10 ps at 7.75 GHz (stretched with
+the period) and two wide ones. Every later pass finds the crossing of the lock level, the
+held value at which one pump pulse cancels a period of leakage, on all the points so far,
+and places seven fine points 0.35 ps apart (stretched) around it. The passes have the same
+number of edges at the same reference times, so each edge is moved by the miss of the same
+edge in the pass before. A first attempt fitted a straight line to the coarse pass's misses
+over the edge index and moved the fine edges by it: the ring follows the sampling edges
+through the kick, so the fine edges landed further off with every pass (slow corner, model
+bench on the schematic netlist). The crossing is read on the points made monotone by
+pooling (doc/model.md), so the wiggle gives one crossing and a slope fit that cannot turn
+positive. A curve is resolved once four measured points lie within 1 ps (stretched) of the
+crossing, on both sides of it, and it must be within four fine passes.
 
-**Status.** Open. The fix above resolved both sampler curves at slow in one model-bench run
-(schematic, 13.2 CPU-minutes), but that run then stopped in the linearised loop, which read
-a negative K_pd at N = 28 from the curve's wiggle, and the change was not run at tt. It is
-not in autssp/blocks.py, which still plans its fine points around the undisturbed crossing
-and stops at slow and fast.
+**Status.** Fixed. In the model bench on the schematic netlist both curves were resolved
+after one fine pass at tt, slow and fast, and K_pd was positive at every ratio.

@@ -24,6 +24,8 @@ measured at the run's corner. The first open-loop pass has a single reference pu
 breakpoints over the whole period after it, and it measures the edges that place the
 breakpoints of every later pass. Trap, the 4 ps cap and the default chgtol stay. A pass
 that stops is run again with breakpoints every 0.5 ps over windows twice as wide.
+The breakpoints have since gone to 2 ps apart (1 ps for the second setting), and the first
+pass now covers 1 ns after each edge of its pulse (doc/notes/loop-bench-cost.md).
 
 Delays from the reference source's edge, measured in the first open-loop pass of each
 corner's bench run (schematic):

@@ -13,8 +13,8 @@ meet a singular matrix there before the solution converges. The transient that f
 not in doubt, but such a log cannot be told apart from a run that went wrong.
 
 **Fix.** The osc deck skips the operating point (`tran ... uic`): every node starts at 0 V
-and the ring starts by itself, as the block runs of the model do. The first RISE_FIRST - 1
-cycles are skipped as before. `signoff sim signoff/autssp.toml osc` on the schematic with
-this change: tt 2.18-12.12 GHz, least overlap 0.61 band (13.2 CPU-minutes); slow
-1.31-7.88 GHz, least overlap 0.52 band (18.1 CPU-minutes). The slow corner's top read
-7.91 GHz with the operating point in the previous landing's CI.
+and the ring starts by itself, as the block runs of the model do. Each run reads the ring
+once it has settled (doc/notes/osc-bench-cost.md). `signoff sim signoff/autssp.toml osc` on
+the schematic with this change: tt 2.18-12.12 GHz, least overlap 0.61 band
+(13.2 CPU-minutes); slow 1.31-7.88 GHz, least overlap 0.52 band (18.1 CPU-minutes). The
+slow corner's top read 7.91 GHz with the operating point in the previous landing's CI.

@@ -35,20 +35,15 @@ benches/osc.sp (a run copy, not this tree) every oscillator run of the loop benc
 pick solved without a singular matrix. Singular matrices that come with a NaN stop inside a
 transient are refused with the stop itself.
 
-**Open.** The osc bench starts every point from a zero operating-point guess, and the first
-Newton steps or gmin steps from there can pass through a singular matrix before they
-converge. Since autssp/sim.py refuses such logs, the osc bench at tt stopped at code 2,
-VCTRL 0.5 V ("check nodes xvco.bb3 and vb4#branch" during gmin stepping, all three
-settings). With `gminsteps=0` it got further and stopped at code 16, 0.2 V, where the first
-Newton step logged "check nodes xvco.bb2 and vb0#branch" before source stepping. Neither run
-finished, so `gminsteps=0` alone is not the cure. The loop bench avoids the search after its
-first pass by starting each pass from the previous solution (doc/notes/loop-operating-point.md);
-the osc bench needs a start of its own of that kind.
+**Operating point.** The osc bench no longer solves one (doc/notes/osc-operating-point.md).
+Every run starts from 0 V with the inverted band bits at their static levels, so the gmin
+and source steps that met the singular matrices above are not run.
 
-**Fix in use.** The largest step is a 50th of the period and never over 2.5 ps. Each point
-is its own ngspice run, started from an operating point with the .ic kick, and a run that
-stops is repeated under the next setting of a fixed list (gear 2.5 ps, gear 1.25 ps with
-chgtol 1e-16, trap 1 ps). A point that stops under all three fails the bench. autssp/sim.py
-refuses every log with a singular matrix. Breakpoints at the ring's own edges, as in the
-loop bench, were not tried here.
-Before this change the osc bench at slow took 4 min 58 s on 8 cores (136 points), rows met.
+**Fix in use.** The osc bench runs the trapezoidal rule at a 54th of the period expected
+and at most 5 ps (doc/notes/osc-bench-cost.md). In scratch runs at tt, band 63 at
+0.20 V stopped at a 9 ps step under both trap and gear and ran at 5 ps. The divider cell's
+outputs carry their 1 fF of route, which cured the stops of the block runs at fast
+(doc/notes/blocks-osc-fast-singular.md). A run that stops is repeated with half the step,
+then under gear with half the step, and a point that stops under all three fails the bench.
+autssp/sim.py refuses every log with a singular matrix. Breakpoints at the ring's own edges
+were not tried here.

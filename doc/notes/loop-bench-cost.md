@@ -1,0 +1,56 @@
+# Loop bench: CPU time against the 20-minute budget (not met)
+
+**Failure.** The loop bench must stay within 20 CPU-minutes a corner, side block runs
+included, while it keeps 64 closed-loop reference cycles (32 locked after a settling that
+may take five times the first loop's). It takes 28 to 35 minutes:
+
+| corner | band pick | open-loop passes | closed loop (64 cycles) | block runs | whole bench |
+|---|---|---|---|---|---|
+| tt | 1.1 | 3.5 | 22.6 | 4.4 | 32.0 |
+| slow | 1.1 | 4.5 | 25.4 | 4.7 | 35.0 |
+| fast | 1.2 | 4.3 | 20.3 | 5.2 | 30.0 |
+| tt, first pump | 1.1 | 3.6 | 21.1 | 2.2 | 27.6 |
+
+The figures are CPU-minutes (user and sys) from the bench's own split and, for the passes,
+from ngspice's `rusage time` in each pass's log, so the rows need not add up exactly. The
+runs are `signoff sim signoff/autssp.toml loop --corner X` on the schematic, commit 6ba1433
+with the working tree of the bandwidth redesign (sampler pump at 1/8 of the first pump's
+current, C1 70 pF), on two cores. The tt run predates the per-pass print, so its passes are
+taken from the study run of doc/notes/loop-step-halving.md, which ran the same decks to the
+same time points. The last row is the same bench at tt on commit 6ba1433 with the first pump
+and filter and the cheaper block runs of the working tree.
+
+**Cause.** The time goes into device evaluation, and it follows the number of time points.
+In a 3 ns piece of the tt run's last open-loop pass, ngspice spent 11.1 s of 12.4 s loading
+the matrix (the BSIM-CMG devices) and 0.7 s factoring and solving it. Every pass takes about
+four Newton iterations a time point, and neither reltol 2e-3 nor vntol 10 uV changed that
+(14032 and 13968 iterations against 14266 for the same 12 ns pass). A time point costs about
+16 ms.
+
+The closed loop at tt has 86063 time points. Of them, 65411 lie outside the breakpoint
+windows, nearly all at the 4 ps cap, and 20651 inside the windows, which span 9.3 ns of the
+262 ns (2.2 points a picosecond with breakpoints 2 ps apart). The cap can't be raised: the
+same 12 ns pass stopped at a NaN iterate ("timestep too small", step 1e-23 s) 82 ps into the
+run with an 8 ps cap and 0.73 ns in with a 6 ps cap. A 5 ps cap ran it with 17% fewer points
+at tt, but that is a picosecond short of a cap that stops, and the fast corner was not
+tried.
+
+**Fix.** Partial. The breakpoints went from 1 ps to 2 ps apart, which halves the points
+inside the windows and takes 4 of 26.6 CPU-minutes off the closed loop at tt
+(doc/notes/loop-step-halving.md has the study that shows the figures do not move). The first
+open-loop pass takes breakpoints over 1 ns after each edge of its single pulse, in place of
+the whole period after it. The block runs go in a child process beside the transistor
+passes, so the bench's wall time grows little, and the bench prints the CPU split.
+
+What is left does not fit. The 64-cycle closed loop alone takes 20 to 25 CPU-minutes. Within
+20 minutes for the whole bench it would have to shed half its time points, and neither the
+cap nor the windows can give that much. Smaller savings remain in the open-loop passes: they
+start the reference at 6 ns, of which half may do for the ring and the bias (not tried), the
+first one's windows could end 0.6 ns after each edge (the slowest group, DLB rising at slow,
+comes 513 ps after its source edge), and the second pass could go if the oscillator bench's
+gain is trusted for the first step. Together these are about 2.5 CPU-minutes a corner.
+
+The slower loops of redesign attempts 2 and 3 were not landed
+(doc/notes/loop-bandwidth-redesign.md), and the loop settles its step in about 6 cycles, so
+the closed loop went back to 56 reference cycles. That takes an eighth off its time points.
+The budget of 20 CPU-minutes a corner is still not met.
