@@ -38,8 +38,8 @@ N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
 # Closed-loop reference periods: the settling, then 32 locked. The loop settles its step in
-# about 6 periods; 56 leave 32 locked cycles for a loop four times slower.
-LOOP_CYCLES = 56
+# 4 to 7 periods; 48 leave 32 locked cycles for a loop twice as slow.
+LOOP_CYCLES = 48
 T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
 T_FIRST = 6e-9           # first reference edge of the open-loop passes
 PASS_STOP = T_FIRST + 1.5 * T_REF

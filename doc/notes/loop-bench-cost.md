@@ -52,5 +52,8 @@ gain is trusted for the first step. Together these are about 2.5 CPU-minutes a c
 
 The slower loops of redesign attempts 2 and 3 were not landed
 (doc/notes/loop-bandwidth-redesign.md), and the loop settles its step in about 6 cycles, so
-the closed loop went back to 56 reference cycles. That takes an eighth off its time points.
+the closed loop now runs 48 reference cycles. With 56 the bench took 28.5, 27.4 and 31.0
+CPU-minutes at tt, slow and fast in CI (`bash .ci/run` on a clean clone of commit 2c4bbc4,
+closed loops of 25.2, 24.4 and 26.6 minutes), and the whole CI run 157 CPU-minutes against
+its 150. The locked windows held 49 to 52 of the 56 cycles, so 48 still leave at least 41.
 The budget of 20 CPU-minutes a corner is still not met.

@@ -38,6 +38,18 @@ slowly to 0.18 ps, as a loop that hardly corrects lets a small frequency differe
 up. Both shifts are within the tolerance, but a locked loop would give a sharper test, and
 this study should be repeated once the loop settles.
 
+The study was repeated on the first pump and filter, whose loop settles, with 2 ps and 1 ps
+breakpoints (`make loop-steps C=tt` on commit 2c4bbc4, 56 cycles, schematic):
+
+| figure | 2 ps breakpoints | 1 ps breakpoints | shift | tolerance |
+|---|---|---|---|---|
+| spe_ps | 2.080 ps | 2.046 ps | 0.034 ps | 0.2 ps |
+| locked_cycles | 49 | 49 | 0 | 2 |
+| pe_first_ps | 19.874 ps | 19.869 ps | 0.005 ps | |
+
+The same run gave step_error_pct 17.5 against the 2 ps run. The slow and fast corners were
+not studied with 2 ps breakpoints.
+
 An earlier study of the same kind compared 1 ps and 0.5 ps breakpoints with the first pump
 and filter (56 cycles, commit 7afe279 with its working tree). It moved spe_ps by 0.0018 ps
 at tt and 0.0091 ps at fast and left locked_cycles unchanged, with at most 0.057 ps between
