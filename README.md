@@ -32,44 +32,43 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit 2a76628; verdict SIGNOFF OPEN, 37 minutes on
-8 cores), read from each bench's log and from spec/values.csv of that run. The transistor
-figures are from the **schematic** (pre-layout; ideal R and C with the corner's spread,
-estimated wire loads). The model figures are from the **model** fitted to that run's block
-runs on the schematic at the same corner; at slow and fast its block runs stopped (the
-sampler curve was not resolved), so the model printed at tt alone. No figure comes from an
-extracted layout. signoff's own table (spec/table.md of that run) judges the rows;
+with an empty HOME on a clean clone of commit b63d304; verdict SIGNOFF OPEN, 33 minutes on
+8 cores and 144 CPU-minutes), read from each bench's log. The transistor figures are from the **schematic**
+(pre-layout; ideal R and C with the corner's spread, estimated wire loads). The model
+figures are from the **model** fitted to that run's block runs on the schematic at the same
+corner. No figure comes from an extracted layout. signoff's own table judges the rows;
 signoff/pending lists what is open.
 
 | figure | source | unit | limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
-| lowest frequency, any band, VCTRL 0.2-0.5 V | schematic | GHz | at most 4 | 2.183 | 1.313 | 3.766 |
-| highest frequency, any band | schematic | GHz | at least 7.75 | 12.12 | 7.876 | 18.37 |
-| least band overlap | schematic | band | at least 0.25 | 0.610 | 0.519 | 0.690 |
+| lowest frequency, any band, VCTRL 0.2-0.5 V | schematic | GHz | at most 4 | 2.183 | 1.313 | 3.765 |
+| highest frequency, any band | schematic | GHz | at least 7.75 | 12.25 | 7.915 | 18.62 |
+| least band overlap | schematic | band | at least 0.25 | 0.591 | 0.505 | 0.646 |
 | divider headroom (1.5: the sweep's top point still divides) | schematic | x | at least 1.1 | 1.5 | 1.5 | 1.5 |
 | pump mismatch, worst of 16 seeds, compensated | schematic | % | at most 3 | 1.708 | 2.545 | 1.761 |
 | same pump without its compensator (stretch, shown against it) | schematic | % | - | 7.549 | 19.01 | 6.998 |
 | compensated, no mismatch (stretch) | schematic | % | - | 0.559 | 1.619 | 0.288 |
-| locked reference cycles of 56 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 52 | 52 | 50 |
-| static phase error | schematic | ps | at most 2 | 2.011 | 3.159 | 1.557 |
-| reference spur (bound at slow) | schematic | dBc | at most -35 | -60.20 | -64.22 | -58.69 |
-| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.510 | 0.421 | 0.655 |
-| control voltage at lock (band code 13, 0, 35) | schematic | V | - | 0.349 | 0.393 | 0.359 |
-| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 29.9-91.5 | not run | not run |
-| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -38.1 to 33.6 | not run | not run |
-| cold start to LOCK at N = 31, band search included (bound at slow) | model | us | at most 3 | 2.24 | not run | not run |
-| ratios that lock from cold | model | ratios | at least 16 | 16 | not run | not run |
-| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 18, 1, 0 | | |
+| locked reference cycles of 48 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 41 | 44 | 44 |
+| static phase error | schematic | ps | at most 2 | 2.077 | 3.259 | 1.586 |
+| reference spur (bound at slow) | schematic | dBc | at most -35 | -63.43 | -63.69 | -59.13 |
+| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.509 | 0.421 | 0.655 |
+| control voltage at lock (band code 13, 0, 35) | schematic | V | - | 0.349 | 0.393 | 0.360 |
+| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 17.5 | 10.95 | 14.04 |
+| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 53.6-94.7 | 34.0-67.8 | 58.0-116.9 |
+| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -41.1 to 2.7 | -21.5 to 20.2 | -53.1 to 7.2 |
+| cold start to LOCK at N = 31, band search included (bound at slow) | model | us | at most 3 | 2.41 | 2.45 | 2.93 |
+| ratios that lock from cold | model | ratios | at least 16 | 16 | 16 | 16 |
+| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 19, 1, 0 | | |
 
 The phase figures of the loop bench come from steps well under a picosecond at the
-reference buffer's edges; halving that step moved spe_ps by 0.002 ps at tt and 0.009 ps at
-fast and locked_cycles by none (doc/notes/loop-step-halving.md). The linearised loop crosses
-over far above the specification's 25 MHz because the sampled edge is about six times
-steeper than the plan assumed (doc/notes/loop-bandwidth-measured.md). The first redesign of
-the filter met the row in the linearised loop but was rejected, because the transistor loop
-no longer settled within its run and no cold start locked in the model
-(doc/notes/loop-bandwidth-redesign.md). The logic bench's miss is a good loop with 2 ps rms
-of sampled phase noise that never reaches LOCK with the plan's VSOK window
+reference buffer's edges. Halving that step at tt moved spe_ps by 0.034 ps and
+locked_cycles by none (doc/notes/loop-step-halving.md). The model's block runs and the
+cold starts now finish at every corner (doc/model.md). The linearised loop crosses over far
+above the specification's 25 MHz because the sampled edge is about six times steeper than
+the plan assumed (doc/notes/loop-bandwidth-measured.md). Three redesigns of the loop's gain
+are recorded and were rejected, because each lost the transistor loop's pull-in at one
+corner or more (doc/notes/loop-bandwidth-redesign.md). The logic bench's miss is a good loop
+with 2 ps rms of sampled phase noise that never reaches LOCK with the plan's VSOK window
 (doc/notes/logic-vsok-window-slope.md).
 
 ## Commands
