@@ -331,11 +331,9 @@ def _place(t, w, vdd, f_open):
     if len(t_edge) == 0 or len(div) == 0:
         raise SimError("open-loop pass: no oscillator crossing or divider edge to place "
                        "the reference on")
-    k = np.clip(np.searchsorted(div, t_edge + d_refd), 1, len(div) - 1)
-    skew = np.where(np.abs(t_edge + d_refd - div[k - 1]) <= np.abs(t_edge + d_refd - div[k]),
-                    t_edge + d_refd - div[k - 1], t_edge + d_refd - div[k])
-    if len(div) == 1:
-        skew = t_edge + d_refd - div[0]
+    # each candidate's REFD edge against its nearest divider edge
+    gap = t_edge[:, None] + d_refd - div[None, :]
+    skew = gap[np.arange(len(t_edge)), np.argmin(np.abs(gap), axis=1)]
     j = int(np.argmin(np.abs(skew)))
     return float(t_edge[j]), float(skew[j])
 

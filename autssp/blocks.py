@@ -14,7 +14,7 @@ import numpy as np
 from autssp import linear
 from autssp import measure as readers
 from autssp.loop import Params
-from autssp.bench_osc import F_FLOOR, LOAD_CELLS, SETTINGS as OSC_SETTINGS
+from autssp.bench_osc import F_FLOOR, LOAD_CELLS, SETTINGS as OSC_SETTINGS, level_period
 from autssp.bench_pump import NB_RANGE
 from autssp.sim import (ROOT, Corner, SimError, deck_head, emit, kit_cells, run, wrdata,
                         write_spiceinit)
@@ -280,17 +280,10 @@ def _osc_schedule(periods):
 
 
 def step_frequency(t, v, half, lo, hi):
-    """Frequency from the first whole period within [lo, hi], between two rising or two
-    falling crossings, whichever pair ends first; None without one."""
-    ends = []
-    for edge in ("rise", "fall"):
-        x = readers.crossings(t, v, half, edge)
-        x = x[(x >= lo) & (x <= hi)]
-        if x.size >= 2:
-            ends.append((x[1], x[1] - x[0]))
-    if not ends:
-        return None
-    return 1 / min(ends)[1]
+    """Frequency from the osc bench's reading of one whole period within [lo, hi]; None
+    without one."""
+    period = level_period(t, v, half, lo, hi)
+    return None if period is None else 1 / period
 
 
 def _osc_band(c, folder, kit, band, periods, ends_only=False, shortest=None, hint=None):
