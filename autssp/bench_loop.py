@@ -38,14 +38,17 @@ N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
 # Closed-loop reference periods: the settling, then 32 locked. The loop settles its step in
-# 4 to 7 periods; 48 leave 32 locked cycles for a loop twice as slow.
-LOOP_CYCLES = 48
+# 4 to 7 periods; 44 leave 32 locked cycles for a loop nearly twice as slow.
+LOOP_CYCLES = 44
 T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
-T_FIRST = 6e-9           # first reference edge of the open-loop passes
+# First reference edge of the open-loop passes. At 3 ns the closed loop's first phase error
+# came out 15 ps for the 20 ps placed (doc/notes/loop-bench-cost.md).
+T_FIRST = 6e-9
 PASS_STOP = T_FIRST + 1.5 * T_REF
 # The first pass knows no edges yet and takes breakpoints from each source edge to
-# FIRST_SPAN after it, which holds every group of the buffer's edges.
-FIRST_SPAN = T_REF / 4
+# FIRST_SPAN after it, which holds every group of the buffer's edges (the last, DLB rising,
+# comes 513 ps after its source edge at slow).
+FIRST_SPAN = 0.7e-9
 LOCK_TOL = 1e-12
 MIN_WINDOW = 32
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")

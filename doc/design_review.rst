@@ -110,7 +110,7 @@ First review
      - one transient whose preset offset is the step: the model comparison over its first
        40 cycles, the locked window from the rest, about 300 ns; at most 400 instances
      - rows lock_typical, lock_every_corner, model_agreement (bench loop); CI's time
-     - 48 reference cycles a corner, breakpoints at the buffer's edges; model_agreement
+     - 44 reference cycles a corner, breakpoints at the buffer's edges; model_agreement
        met at every corner
 
 Second review

@@ -111,6 +111,6 @@ it is what this landing gives.
 
 signoff/pending lists it, row by row: the logic's flow and its place in the transistor loop,
 the noise estimate (jitter), the window comparators and the start-up bench, the corrector's
-own bench, the wire-load doubling study, the datasheet and two of the four planted faults.
+own bench, the wire-load doubling study, the datasheet and the fourth planted fault.
 The loop's bandwidth and phase margin are measured and unmet: three redesigns are recorded
 and were rejected (doc/notes/loop-bandwidth-redesign.md).

@@ -57,3 +57,21 @@ CPU-minutes at tt, slow and fast in CI (`bash .ci/run` on a clean clone of commi
 closed loops of 25.2, 24.4 and 26.6 minutes), and the whole CI run 157 CPU-minutes against
 its 150. The locked windows held 49 to 52 of the 56 cycles, so 48 still leave at least 41.
 The budget of 20 CPU-minutes a corner is still not met.
+
+Two of the smaller savings were then tried, with the closed loop cut from 48 to 44 cycles, in
+one run a corner (`signoff sim signoff/autssp.toml loop --corner X`, the three corners at
+once on two cores each, working tree of commit 4505c43). The first pass's windows end 0.7 ns
+after each edge, and the reference started at 3 ns in place of 6 ns:
+
+| corner | open-loop passes | closed loop (44 cycles) | whole bench | locked_cycles | spe_ps | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 2.7 | 15.9 | 22.0 | 41 | 2.09 | 24.2 |
+| slow | 2.8 | 14.7 | 20.4 | 41 | 3.28 | 16.5 |
+| fast | 2.9 | 17.7 | 24.5 | 40 | 1.65 | 13.7 |
+
+The open-loop passes took half their time, but at tt the closed loop's first phase error
+came out 15.4 ps where the placement asked for 20 ps, and the step error rose from 17.5% to
+24.2%, over the specification's 20%: the model rings by about 1.5 ps from cycle to cycle
+where the transistors settle, and a smaller step makes that a larger share. The reference
+is back at 6 ns. The 0.7 ns windows and the 44 cycles stay; the locked windows held 40 to 41
+of the 44 cycles.
