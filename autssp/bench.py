@@ -5,6 +5,7 @@ simulations in the corner's folder and prints its figures as `name = value`. Any
 of a simulation or of a reading exits non-zero, so signoff counts the bench as failed.
 """
 import importlib
+import resource
 import sys
 
 from autssp.sim import Corner, SimError, write_spiceinit
@@ -23,7 +24,17 @@ def main(argv):
     except (SimError, ValueError) as e:
         print(f"bench {argv[0]} failed at {getattr(e, 'corner', '')}: {e}", file=sys.stderr)
         return 1
+    finally:
+        print(f"bench {argv[0]}: {cpu_minutes():.1f} CPU-minutes (user + sys, with its "
+              "simulations)", flush=True)
     return 0
+
+
+def cpu_minutes():
+    """CPU time of this process and of every simulation it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 if __name__ == "__main__":

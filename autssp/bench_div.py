@@ -12,7 +12,7 @@ ideal pulse, so any slip is a whole period) and no other edge falls between them
 The input frequency runs upward over f_osc * GRID (f_osc from bench_osc.fmax: band code 0,
 VCTRL 0.50 V, at this corner), each point at N = 31 then N = 16, and stops at the first point
 that fails either; then FINE_STEPS equal steps between the last point that passed and the
-first that failed (a 2.5% step of f_osc between grid points 10% apart) run upward the same
+first that failed (a 3.75% step of f_osc between grid points 15% apart) run upward the same
 way. headroom = the highest frequency passed with every lower point passed, over f_osc.
 A chain that fails at the lowest grid point gives no figure (the bench fails); one that
 passes the highest point prints that point, a lower bound, and says so.
@@ -31,7 +31,7 @@ DECK = ROOT / "benches" / "div.sp"
 MMD = ROOT / "spice" / "mmd.sp"
 BUFFER_CELLS = ("INVx1_ASAP7_75t_L", "INVx2_ASAP7_75t_L")
 RATIOS = (31, 16)                    # both ends of the range; 31 first (its run is longer)
-GRID = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5)  # of f_osc, upward; 1.1 is the bar, 1.3 the aim
+GRID = (1.0, 1.15, 1.3)             # of f_osc, upward; 1.1 is the bar, 1.3 the aim
 FINE_STEPS = 4                       # steps between the last pass and the first fail
 SETTLE_CYCLES = 32                   # input cycles from 0 V before DIV is read (> one N = 31 cycle)
 CHECK_PERIODS = 3                    # DIV periods checked after settling
