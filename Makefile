@@ -22,10 +22,10 @@ check: test signoff pending
 test:
 	$(PYTHON) -m pytest -q tests benches/behav
 
-# Four benches at once: the benches run pools of their own, and more at once oversubscribes
+# Three benches at once: the benches run pools of their own, and more at once oversubscribes
 # the cores and costs CPU time (the loop runs, listed first, still start at once).
 signoff:
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j 4 $$c; done
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run -j 3 $$c; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -9,10 +9,13 @@ Prints, from the model:
    lock_us    cold start at N = 31, from reset to LOCK, band search included
    locked_n   ratios whose cold start reaches LOCK and holds it, no calibration failure, with
               VCTRL settled within 0.20-0.50 V
+   jitter_ps  rms jitter at N = 31, 1 to 125 MHz, estimated from the ring's ISF (charge kicks),
+              .noise at the bias points and the sampled linear loop (autssp/noise.py); left
+              out when that loop is unstable
 """
 from pathlib import Path
 
-from autssp import blocks, cosim, linear
+from autssp import blocks, cosim, linear, noise
 from autssp.sim import SimError, emit
 
 RATIOS = tuple(range(16, 32))
@@ -58,6 +61,7 @@ def main(c):
     # Linearised loop at each ratio's band
     failures = []
     results = []
+    loop_gains = {}
     for n in RATIOS:
         f_out = n * params.f_ref
         band = starts[n].band
@@ -67,6 +71,7 @@ def main(c):
             failures.append(f"N {n}: {e}")
             continue
         results.append((n, band, f_c, margin))
+        loop_gains[n] = g
         log(f"N {n}, band {band} (search), VCTRL {g.vctrl:.3f} V: K_sam {g.k_sam:.3f} V/rad, "
             f"K_cp {g.k_cp * 1e6:.2f} uA/V, K_pd {g.k_pd * 1e6:.2f} uA/rad, "
             f"K_vco {g.k_vco / 1e9:.2f} GHz/V, f_c {f_c / 1e6:.2f} MHz, "
@@ -86,5 +91,14 @@ def main(c):
     else:
         emit("lock_us", starts[LOCK_RATIO].lock_time * 1e6)
     emit("locked_n", len(locked))
+
+    # Jitter by source at N = 31
+    if LOCK_RATIO in loop_gains:
+        jitter = noise.jitter(c, folder, params, starts[LOCK_RATIO].band,
+                              loop_gains[LOCK_RATIO], log)
+        if jitter is not None:
+            emit("jitter_ps", jitter * 1e12)
+    else:
+        log(f"N {LOCK_RATIO}: no linearised loop, so there is no jitter estimate")
     if failures:
         raise SimError("; ".join(failures))

@@ -12,19 +12,42 @@ folder); a last run takes the cells as they are.
 
 Prints, for each seed, mismatch_pct and mismatch_nocomp_pct = 100 max |Iup - Idn| / mean,
 then systematic_pct and systematic_nocomp_pct (no mismatch).
+
+A last run (benches/pump_pulse.sp, no mismatch) pulses each path alone with VSAM tied to
+VREF, as the loop enables it, and reads the charge that one pulse pushes into VCTRL. The
+loop cancels an up/down difference in that charge by moving the held VSAM off VREF, and the
+sampler turns that into a static phase error. It prints pulse_up_fc and pulse_dn_fc at
+VCTRL 0.35 V and their difference over their mean, pulse_mismatch_pct.
 """
 from pathlib import Path
 
 import numpy as np
 
-from autssp.measure import mismatch_pct, with_mismatch
+from autssp.measure import crossings, mismatch_pct, with_mismatch
 from autssp.sim import ROOT, SimError, emit, measures, need, run, wrdata
 
 DECK = ROOT / "benches" / "pump.sp"
+PULSE_DECK = ROOT / "benches" / "pump_pulse.sp"
 V_LOW, V_HIGH, V_STEP = 0.20, 0.50, 0.01
 UP_WINDOW = (1.0e-6, 11.0e-6)        # up ramp, VCTRL rising (deck timing)
 DN_WINDOW = (12.0e-6, 22.0e-6)        # down ramp, VCTRL falling
 NB_RANGE = (0.25, 0.50)             # a running bias (NB, vdd - PB) at every corner
+
+# Pulsed run: twenty enables every 4 ns from 1.0 us. The pulses kick the compensator's
+# servo, which settles within about fifteen of them (up 9.32 fC at the first, 8.47 fC at the
+# eighteenth, tt), so the charge is the mean of the last PULSE_READ. Each is read from the
+# enable's rise to PULSE_AFTER past it, against the mean current over PULSE_BEFORE ahead.
+PULSE_COUNT = 20
+PULSE_READ = 5
+PULSE_BEFORE = 1.0e-9
+PULSE_AFTER = 1.5e-9
+PULSE_T_MAX = 1e-9
+PULSE_START, PULSE_PERIOD, PULSE_EDGE, PULSE_WIDTH = 1.0e-6, 4e-9, 20e-12, 300e-12
+# Breakpoints every 2 ps over each edge of the enables: with only the source's own corners
+# the kit's model met a NaN iterate at the third enable (tt, "timestep too small"). With
+# 1 ps the charges moved by 0.001 fC.
+BREAK_STEP = 2e-12
+BREAK_SPAN = (-4e-12, 40e-12)
 
 
 def _on_grid(t, vc, i, window, grid):
@@ -60,6 +83,72 @@ def _session(c, name, cells):
     return (up[0], dn[0]), (up[1], dn[1])
 
 
+def pulse_charges(t, i, rises, before, after):
+    """Charge of `i` from each rise to `after` past it, less the mean of `i` over the
+    `before` ahead of the rise times `after`: one value a rise, in the unit of i times s."""
+    t, i, rises = (_numbers(x, name) for x, name in ((t, "t"), (i, "i"), (rises, "rises")))
+    if t.size != i.size or t.size < 2 or np.any(np.diff(t) < 0):
+        raise ValueError("t and i must be of one length, with t increasing")
+    out = []
+    for r in rises:
+        if r - before < t[0] or r + after > t[-1]:
+            raise ValueError(f"the pulse at {r:.4g} s lies outside the run")
+        base = _integral(t, i, r - before, r) / before
+        out.append(_integral(t, i, r, r + after) - base * after)
+    return np.array(out)
+
+
+def _numbers(x, name):
+    a = np.asarray(x)
+    if a.dtype.kind not in "iuf" or a.ndim != 1 or a.size == 0 or not np.all(np.isfinite(a)):
+        raise ValueError(f"{name}: not a list of finite numbers")
+    return a.astype(float)
+
+
+def _integral(t, y, a, b):
+    inner = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[inner], [b]))
+    ys = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
+    return float(np.sum(np.diff(ts) * (ys[1:] + ys[:-1]) / 2))
+
+
+def _breakpoints():
+    """A dummy PWL source on its own node whose corners are ngspice breakpoints."""
+    starts = PULSE_START + PULSE_PERIOD * np.arange(PULSE_COUNT)
+    edges = np.concatenate((starts, starts + PULSE_EDGE + PULSE_WIDTH))
+    offsets = np.arange(BREAK_SPAN[0], BREAK_SPAN[1] + BREAK_STEP / 2, BREAK_STEP)
+    points = np.sort((edges[:, None] + offsets[None, :]).ravel())
+    items = [f"{x:.7e} 0" for x in points]
+    lines = ["Vbrk BRK 0 PWL("] + ["+ " + " ".join(items[k:k + 6])
+                                   for k in range(0, len(items), 6)]
+    return "\n".join(lines + ["+ )", "Rbrk BRK 0 1G"]) + "\n"
+
+
+def _pulsed(c, name, cells, t_max=PULSE_T_MAX):
+    """The pulsed run: the up and the down path's charge per pulse, magnitudes (C)."""
+    out = c.dir / f"{name}.txt"
+    if out.exists():
+        out.unlink()
+    body = (PULSE_DECK.read_text().replace("@VDD@", f"{c.vdd:.6g}")
+            .replace("@OUT@", out.name).replace("@TMAX@", f"{t_max:.3g}")
+            .replace("@BREAKPOINTS@", _breakpoints()))
+    deck = f"* {name}\n.include {c.header}\n.include {Path(cells).resolve()}\n" + body
+    log = run(c.dir, name, deck)
+    nb, pb, vref = need(measures(log), "nb_run", "pb_run", "vref_run")
+    if not (NB_RANGE[0] < nb < NB_RANGE[1] and NB_RANGE[0] < c.vdd - pb < NB_RANGE[1]
+            and abs(vref - c.vdd / 2) < 0.02):
+        raise SimError(f"{name}: the bias did not start (NB {nb:.3f}, PB {pb:.3f}, "
+                       f"VREF {vref:.3f} V)")
+    t, (enable, i_up, i_down) = wrdata(out, 3)
+    rises = crossings(t, enable, c.vdd / 2, "rise")
+    if rises.size != PULSE_COUNT:
+        raise SimError(f"{name}: {rises.size} enables for {PULSE_COUNT}")
+    rises = rises[-PULSE_READ:]
+    up = pulse_charges(t, i_up, rises, PULSE_BEFORE, PULSE_AFTER)
+    down = -pulse_charges(t, i_down, rises, PULSE_BEFORE, PULSE_AFTER)
+    return float(np.mean(up)), float(np.mean(down))
+
+
 def main(c):
     for seed in range(1, c.mmseeds + 1):
         cells = c.dir / f"pump_cells_s{seed}.sp"
@@ -70,3 +159,8 @@ def main(c):
     comp, nocomp = _session(c, "pump_nom", c.netlist)
     emit("systematic_pct", mismatch_pct(*comp))
     emit("systematic_nocomp_pct", mismatch_pct(*nocomp))
+
+    up, down = _pulsed(c, "pump_pulse", c.netlist)
+    emit("pulse_up_fc", up * 1e15)
+    emit("pulse_dn_fc", down * 1e15)
+    emit("pulse_mismatch_pct", mismatch_pct(up, down))

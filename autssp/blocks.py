@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from autssp import linear
+from autssp import bench_det, linear
 from autssp import measure as readers
 from autssp.loop import Params
 from autssp.bench_osc import F_FLOOR, LOAD_CELLS, SETTINGS as OSC_SETTINGS, level_period
@@ -80,11 +80,10 @@ REF_RAMP = 37.5e-12                 # 30 ps 10-90 %
 T_CAP = 4e-12                       # largest step in runs with the reference buffer
 CHGTOL = 1e-14
 
-# The plan's values until a start-up bench and the window comparators exist: precharge to
-# 1% within 100 ns at slow, and the bias and precharge waits, each twice its time, within
-# 0.3 us, which leaves the bias 50 ns
-PLAN = {"t_bias": 50e-9, "t_precharge": 100e-9, "vlo": 0.25, "vhi": 0.45,
-        "vsok_window": 0.25}
+# The plan's values until a start-up bench exists: precharge to 1% within 100 ns at slow,
+# and the bias and precharge waits, each twice its time, within 0.3 us, which leaves the
+# bias 50 ns
+PLAN = {"t_bias": 50e-9, "t_precharge": 100e-9}
 
 FIELDS = ("corner", "source", "vdd", "f_ref", "osc_vctrl", "osc_f", "sam_f", "sam_dt",
           "sam_v", "cp_vsam", "cp_vctrl", "cp_q", "tau_p", "i_leak", "r1", "c1", "c2",
@@ -1007,8 +1006,9 @@ def measure(corner, folder, bands=None):
       dc       leakage into VCTRL with every pump off, and VMID
       sampler  near 7.75 GHz and near 4 GHz: held VSAM against the sampling offset
       div      the ring at the lock band with the whole divider chain: d_div
-    t_bias, t_precharge and the window thresholds are the plan's values; the field
-    thresholds_source says so."""
+      det      vwin and lockdet as drawn (autssp.bench_det.thresholds): vlo and vhi on
+               VCTRL, and lockdet's threshold on the held VSAM as vsok_window below vdd/2
+    t_bias and t_precharge are the plan's values; the field thresholds_source says so."""
     c = corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1025,6 +1025,7 @@ def measure(corner, folder, bands=None):
         pump_vctrl = PUMP_VCTRL
         pumps = pool.submit(pump_table, c, folder) if full else None
         fll = pool.submit(_fll_run, c, folder / "fll")
+        det = pool.submit(bench_det.thresholds, c, folder / "det")
         osc = oscillator(c, folder / "osc", bands, pool)
         band_lock, v_lock = pick_band(osc, F_LOCK)
         dc = pool.submit(_dc_run, c, folder / "dc", v_lock)
@@ -1061,6 +1062,7 @@ def measure(corner, folder, bands=None):
         curves = list(pool.map(curve, targets))
         d_div = d_div.result()
         fll = fll.result()
+        vlo, vhi, vsok_low = det.result()
 
     # one offset axis for every curve: the points of all curves within the narrowest span,
     # so that no curve is extrapolated
@@ -1087,9 +1089,9 @@ def measure(corner, folder, bands=None):
         "t_bias": PLAN["t_bias"], "t_precharge": PLAN["t_precharge"],
         **fll,
         "d_sample": lock_curve[3], "d_refd": lock_curve[4], "d_div": d_div,
-        "vlo": PLAN["vlo"], "vhi": PLAN["vhi"], "vsok_window": PLAN["vsok_window"],
-        "thresholds_source": "plan (t_bias, t_precharge, vlo, vhi, vsok_window: "
-                             "no start-up or detector bench yet)",
+        "vlo": vlo, "vhi": vhi, "vsok_window": c.vdd / 2 - vsok_low,
+        "thresholds_source": f"vlo, vhi, vsok_window: vwin and lockdet as drawn at corner "
+                             f"{c.name}; t_bias, t_precharge: plan (no start-up bench yet)",
     }
     missing = set(FIELDS) - set(fields)
     if missing:

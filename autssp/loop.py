@@ -428,7 +428,7 @@ class Loop:
             vctrl=self.vctrl, vsam=vsam, phase_error=phase_error,
             f_out=(self.phase - phase0) / self.t_ref,
             vlo=self.vctrl < p.vlo, vhi=self.vctrl > p.vhi,
-            vsok=abs(vsam - half) < p.vsok_window)
+            vsok=vsam > half - p.vsok_window)
 
     def _sample(self):
         """Held VSAM and the phase error at this sampling edge.

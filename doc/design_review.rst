@@ -134,8 +134,9 @@ Second review
        logic steps the band towards mid-range and retries at most twice, then CAL_FAIL
      - det bench (thresholds, offsets, leakage) at every corner; the logic's band-step rule
        in the logic bench; row lock_every_n
-     - logic rule built; vwin not built (pending vctrl_window), the model takes the plan's
-       thresholds
+     - logic rule built; vwin built and measured by the det bench, the model takes its
+       thresholds; no WINEN output in the logic, leakage over 10 pA at slow (pending
+       vctrl_window)
    * - S2
      - LOCK rests on the count and FLLACT, which a 1 ns dead zone lets pass while the
        sampler loop slips (0.1% off drifts 4 ps a cycle)
@@ -143,7 +144,8 @@ Second review
      - lockdet: VSAM within a window around VREF each cycle (VSOK); LOCK needs it in 60 of 64
        cycles, VSOK low in 16 of 32 sets LOL
      - det bench; the logic bench's slipping-loop case
-     - logic rule built; lockdet not built (pending lock_vsam_window)
+     - lockdet built with a one-sided window (doc/notes/lockdet-early-edge.md); the LOL
+       rule of 16 low in 32 misses a slip with it (pending lock_vsam_window)
    * - S3
      - no bench ramps the supply: bias start-up and precharge are assumed (VMID's 1 kOhm plus
        R1 into 57.5 pF takes 0.68 us to 1% at slow)
@@ -205,8 +207,9 @@ Review of the changes for S1-S5
        sigma at most 10 mV
      - det bench; the logic bench's cases with phase noise (about 2 ps rms, seeded) and with
        a slipping loop
-     - logic rule built; the phase-noise case misses with the plan's window on the measured
-       held curve (pending logic_failures); lockdet not built (pending lock_vsam_window)
+     - logic rule built; the model reads VSOK one-sided as lockdet does, and the
+       phase-noise case passes; the LOL rule for a one-sided window is open (pending
+       lock_vsam_window)
    * - R13
      - with DIV early by more than the dead zone, the PFD pulse spans REFD's rising edge
        where FLLACT was sampled: every read after the first is 1 and ends an FLLCLR pulse,

@@ -114,8 +114,9 @@ class FakeCorner:
 
 
 def run_bench(monkeypatch, tmp_path, capsys, starts):
-    from autssp import bench_model, blocks, cosim
+    from autssp import bench_model, blocks, cosim, noise
     monkeypatch.setattr(blocks, "measure", lambda c, folder, bands=None: PARAMS)
+    monkeypatch.setattr(noise, "jitter", lambda c, folder, params, band, gains, log: 1e-12)
     monkeypatch.setattr(cosim, "cold_starts", lambda path, folder, ratios, seed=1: starts)
     error = None
     try:

@@ -1,0 +1,521 @@
+"""Bench det: the window comparators vwin and lockdet at one corner, with and without
+mismatch. `python3 -m autssp.bench_det`, run by signoff in the corner's folder.
+
+vwin is read from DC sweeps: the drawn cell alone for its thresholds and its leakage
+into VCTRL, then every seed's copy on one sweep for the offsets. lockdet is read in
+three short transients: the drawn cell on a wide and then a narrow VSAM ramp inside its
+compare window (the narrow one with every seed's copy), and two reference cycles with
+the refbuf, samplers and pumps of the loop, which take the threshold back to the held
+value and give the kick and the window's margins.
+
+Prints
+   vlo_v, vhi_v                 vwin's thresholds on VCTRL (as drawn)
+   vlo_offset_mv, vhi_offset_mv each seed's threshold less the drawn one, and their
+   vlo_sigma_mv, vhi_sigma_mv   sample sigma
+   vctrl_leak_pa                largest current into VCTRL, enabled
+   vctrl_leak_off_pa            the same with WINEN low
+   vsok_low_v                   lockdet's threshold on the held VSAM (as drawn)
+   vsok_window_v                vdd/2 less that threshold
+   vsok_offset_mv, vsok_sigma_mv  each seed's threshold less the drawn one, and sigma
+   vsam_load_ff                 capacitance that lockdet adds on VSAM
+   vsam_kick_mv                 largest held-value difference between the samplers
+   strobe_after_pulse_ps        the input switch closing, after PULSE has fallen
+   strobe_before_track_ps       the decision (latch closing), before CKS rises again
+"""
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from autssp import measure as readers
+from autssp.measure import with_mismatch
+from autssp.sim import (Corner, SimError, deck_head, emit, kit_cells, run, wrdata,
+                        write_spiceinit)
+
+KIT = ("INVx1_ASAP7_75t_L", "INVx3_ASAP7_75t_L")
+T_REF = 4e-9
+REF_RAMP = 37.5e-12                 # 30 ps 10-90 %
+
+# vwin sweeps: around the ladder's taps (shares of vdd), either side
+VLO_SWEEP = 0.25 / 0.70
+VHI_SWEEP = 0.45 / 0.70
+SWEEP_SPAN = 0.03
+SWEEP_STEP = 1e-3
+SEED_SPAN = 0.016                   # the seeds' sweep: either side of each tap, and step
+SEED_STEP = 4e-3
+LOGIC_INPUT = 0.6e-15               # a kit INVx1 input, on the seeds' copies
+LEAK_SWEEP = (0.2, 0.5, 0.05)       # disabled: from, to, step (V)
+# The latches' stack nodes float while their clocked side is off, and the operating point
+# fails without a path to ground (at 1e12 Ohm it took gmin stepping, or failed at fast).
+# At fast the drawn cell alone needed 1e8 Ohm (7 nA at most on a node). The shunt's own
+# current at VCTRL is taken off the leakage.
+DC_OPTIONS = ((1e9, ""), (1e8, ""))
+
+# lockdet: VSAM ramps (centre, span either side) crossed in RAMP_TIME, first wide, then
+# narrow around the first read with the seeds' copies
+PROBE_RAMP = (0.15, 0.15)
+OFFSET_SPAN = 0.06
+RAMP_TIME = 200e-12
+LOAD_RAMP = (0.1, 0.6, 0.25e-9)     # from, to, time (V, V, s): 2 V/ns
+HOLD_STANDIN = 10e-15
+
+# held: sampler input either side of the probe's threshold less the pedestal
+HELD_SPAN = 0.03
+PEDESTAL_GUESS = 0.035
+# The held value needs steps of 1 ps at the sampling edge: at 5 ps it read 24 mV high, at
+# 2 ps within 2 mV of 1 ps (tt). Windows after each reference edge: from, to, step (s).
+HELD_FINE = ((0.03e-9, 0.11e-9, 1e-12),)
+READ_AFTER = 0.25e-9                # VSOK read this long after the latch closes
+VIN_SOURCE = 200.0                  # the oscillator buffer's output resistance, about
+
+WIRE = "{1f*wireload*cscale}"
+# Largest steps tried in turn. The kit's model returns a NaN iterate when a whole gate edge
+# falls in one step (10 ps at tt, 5 ps at fast), and the run stops with "timestep too small".
+T_MAX = (5e-12, 2e-12, 1e-12)
+
+
+# ---- cells ------------------------------------------------------------------------------
+
+def subckt(text, name):
+    """The lines of `.subckt name ... .ends` in a netlist; ValueError if absent or twice."""
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*$",
+                         re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise ValueError(f"netlist holds {len(found)} definitions of {name}")
+    return found[0]
+
+
+def renamed(block, name, new):
+    lines = block.splitlines()
+    lines[0] = re.sub(rf"^(\.subckt\s+){re.escape(name)}\b", rf"\g<1>{new}", lines[0],
+                      flags=re.IGNORECASE)
+    lines[-1] = f".ends {new}"
+    return "\n".join(lines) + "\n"
+
+
+def seed_cells(netlist, names, seeds, sigvt, out):
+    """One copy of each named cell for each seed, renamed NAME_sSEED, with the delvtrand
+    that the pump bench draws for that seed over the whole netlist."""
+    parts = []
+    for seed in seeds:
+        drawn = with_mismatch(netlist, seed, sigvt)
+        parts += [renamed(subckt(drawn, n), n, f"{n}_s{seed}") for n in names]
+    Path(out).write_text("\n".join(parts))
+    return Path(out)
+
+
+def _transient(folder, name, deck, caps=None):
+    """Run a deck whose step cap is @TMAX@ at each cap of `caps` (T_MAX) until one
+    finishes."""
+    errors = []
+    for cap in caps or T_MAX:
+        try:
+            return run(folder, name, deck.replace("@TMAX@", f"{cap:.0e}"))
+        except SimError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            errors.append(f"{cap:.0e}: {e}")
+    raise SimError(f"{folder}/{name}: stopped at every step cap: " + " | ".join(errors))
+
+
+def _operating(folder, name, deck):
+    """Run a DC deck under each (shunt, options) of DC_OPTIONS (@OPTIONS@) until one finds
+    its operating point; returns the shunt that it ran with."""
+    errors = []
+    for shunt, extra in DC_OPTIONS:
+        options = f"rshunt={shunt:g} {extra}"
+        try:
+            run(folder, name, deck.replace("@OPTIONS@", options))
+            return shunt
+        except SimError as e:
+            if "operating point" not in str(e).lower() and "timestep too small" not in str(e).lower():
+                raise
+            errors.append(f"{options}: {e}")
+    raise SimError(f"{folder}/{name}: no operating point under any options: " + " | ".join(errors))
+
+
+def _control(lines):
+    return ".control\n" + "\n".join(lines) + "\necho autssp_run_complete\n.endc\n.end\n"
+
+
+def _reference(first):
+    high = T_REF / 2 - REF_RAMP
+    return (f"Vrefsrc REFSRC 0 PULSE(0 {{vdd}} {first:.4e} {REF_RAMP:.4e} "
+            f"{REF_RAMP:.4e} {high:.4e} {T_REF:.4e})\n"
+            "Rsrc REFSRC REF_IN 1k\nCroute REF_IN 0 {5f*cscale}\n")
+
+
+# ---- vwin ---------------------------------------------------------------------------------
+
+def vwin_run(c, folder, kit):
+    """Thresholds of vwin as drawn, and the largest current into its VCTRL, enabled and
+    disabled. A threshold is read where the comparator's own output (OL or OH, ahead of
+    the latch) crosses vdd/2; VLO and VHI themselves must be high and low at the two ends
+    of each sweep. Returns {"vlo", "vhi", "leak", "leak_off"}."""
+    body = ["Vdd VDD 0 {vdd}", "Vrefd REFD 0 {vdd}", "Ven WINEN 0 {vdd}",
+            "Xb VDD 0 NB PB VREF VMID bias", "Vct VCT 0 0.3", "Vsense VCT VC0 0",
+            "X0 VDD 0 VC0 REFD WINEN NB LO HI vwin",
+            f"Cwlo LO 0 {WIRE}", f"Cwhi HI 0 {WIRE}",
+            "Xlo 0 VDD LO LOL INVx1_ASAP7_75t_L", "Xhi 0 VDD HI HIL INVx1_ASAP7_75t_L"]
+    sweeps = {"vlo": VLO_SWEEP * c.vdd, "vhi": VHI_SWEEP * c.vdd}
+    control = []
+    for name, centre in sweeps.items():
+        control += [f"dc Vct {centre - SWEEP_SPAN:.4f} {centre + SWEEP_SPAN:.4f} {SWEEP_STEP}",
+                    f"wrdata {name}.dat i(vsense) v(nb) v(lo) v(hi) v(x0.ol) v(x0.oh)"]
+    control += [f"dc Vct {LEAK_SWEEP[0]} {LEAK_SWEEP[1]} {LEAK_SWEEP[2]}",
+                "wrdata on.dat i(vsense)",
+                "alter @ven[dc] = 0", f"dc Vct {LEAK_SWEEP[0]} {LEAK_SWEEP[1]} {LEAK_SWEEP[2]}",
+                "wrdata off.dat i(vsense) v(lo) v(hi)"]
+    deck = (deck_head(c, f"autssp det bench, vwin, corner {c.name}", [kit])
+            + "\n".join(body) + "\n.options @OPTIONS@\n" + _control(control))
+    shunt = _operating(folder, "vwin", deck)
+
+    out = {}
+    x, (i_on,) = wrdata(folder / "on.dat", 1)
+    leak = [float(np.max(np.abs(i_on - x / shunt)))]
+    x, (i_off, lo_off, hi_off) = wrdata(folder / "off.dat", 3)
+    if x.size < 2 or np.any(lo_off > c.vdd / 2) or np.any(hi_off > c.vdd / 2):
+        raise SimError("vwin disabled: an output is high or the sweep is missing")
+    out["leak_off"] = float(np.max(np.abs(i_off - x / shunt)))
+    half = c.vdd / 2
+    for name, col, edge, pin in (("vlo", 4, "rise", 2), ("vhi", 5, "fall", 3)):
+        x, ys = wrdata(folder / f"{name}.dat", 6)
+        if x.size < 2 * SWEEP_SPAN / SWEEP_STEP:
+            raise SimError(f"{folder}/{name}.dat: the sweep is short")
+        if np.any(ys[1] < 0.2) or np.any(ys[1] > 0.5):
+            raise SimError(f"vwin deck: the bias is not running (NB {ys[1].min():.3f} V)")
+        leak.append(float(np.max(np.abs(ys[0] - x / shunt))))
+        y = ys[pin]
+        # VLO high below its threshold, VHI high above its own
+        if not ((y[0] > half > y[-1]) if name == "vlo" else (y[0] < half < y[-1])):
+            raise SimError(f"vwin: {name.upper()} does not switch within the sweep")
+        try:
+            cross = readers.crossings(x, ys[col], half, edge)
+        except ValueError:
+            raise SimError(f"vwin: the comparator of {name.upper()} does not switch")
+        if cross.size != 1:
+            raise SimError(f"vwin: the comparator of {name.upper()} switches {cross.size} times")
+        out[name] = float(cross[0])
+    out["leak"] = max(leak)
+    return out
+
+
+def vwin_offsets(c, folder, kit, seeds):
+    """Each seed's thresholds less the drawn cell's, from one DC sweep of one VCTRL under
+    every copy, read where each comparator's own output (OL or OH) crosses vdd/2. REFD is
+    held low so that the latches stay shut: copies whose latches follow flip one after
+    another along the sweep, and the operating point is lost at each flip. Returns
+    (vlo offsets, vhi offsets)."""
+    copies = [("vwin", "0")] + [(f"vwin_s{s}", str(s)) for s in seeds]
+    half = c.vdd / 2
+    lo, hi = VLO_SWEEP * c.vdd - SEED_SPAN, VHI_SWEEP * c.vdd + SEED_SPAN
+    load = f"{{{(LOGIC_INPUT + 1e-15) * 1e15:g}f*cscale}}"
+    body = ["Vdd VDD 0 {vdd}", "Vrefd REFD 0 0", "Ven WINEN 0 {vdd}",
+            "Xb VDD 0 NB PB VREF VMID bias", f"Vct VCT 0 {lo:.4f}"]
+    for cell, k in copies:
+        body += [f"X{k} VDD 0 VCT REFD WINEN NB LO{k} HI{k} {cell}",
+                 f"Clo{k} LO{k} 0 {load}", f"Chi{k} HI{k} 0 {load}"]
+    # one sweep across both taps: each sweep starts from an operating point, which costs
+    # more than the points between the taps
+    deck = (deck_head(c, f"autssp det bench, vwin offsets, corner {c.name}",
+                      [kit, folder / "det_seed_cells.sp"])
+            + "\n".join(body) + "\n.options @OPTIONS@\n"
+            + _control([f"dc Vct {lo:.4f} {hi:.4f} {SEED_STEP}",
+                        "wrdata vwin_seeds.dat "
+                        + " ".join(f"v(x{k}.ol) v(x{k}.oh)" for _, k in copies)]))
+    _operating(folder, "vwin_seeds", deck)
+    x, ys = wrdata(folder / "vwin_seeds.dat", 2 * len(copies))
+    result = []
+    for name, share, col, edge in (("vlo", VLO_SWEEP, 0, "rise"), ("vhi", VHI_SWEEP, 1, "fall")):
+        sel = np.abs(x - share * c.vdd) <= SEED_SPAN + 1e-6
+        reads = []
+        for j, (_, k) in enumerate(copies):
+            try:
+                cross = readers.crossings(x[sel], ys[2 * j + col][sel], half, edge)
+            except ValueError:
+                raise SimError(f"vwin copy {k}: the comparator of {name.upper()} does not "
+                               f"switch within +-{SEED_SPAN} V of the tap")
+            if cross.size != 1:
+                raise SimError(f"vwin copy {k}: the comparator of {name.upper()} switches "
+                               f"{cross.size} times")
+            reads.append(float(cross[0]))
+        result.append([r - reads[0] for r in reads[1:]])
+    return tuple(result)
+
+
+# ---- lockdet ------------------------------------------------------------------------------
+
+REFD_DRIVER = ("Xr1 0 VDD REF_IN RB0 INVx1_ASAP7_75t_L\n"
+               "Xr2 0 VDD RB0 REFD INVx3_ASAP7_75t_L\n"
+               f"Cwrb RB0 0 {{0.15f*wireload*cscale}}\nCwrefd REFD 0 {WIRE}\n")
+
+
+def _window(t, w, vdd, starts):
+    """For each reference edge in `starts`: (switch closes, latch closes) as delays after
+    the edge, from the drawn copy's WL and W."""
+    half = vdd / 2
+    closes = readers.crossings(t, w["v(x0.wl)"], half, "rise")
+    opens = readers.crossings(t, w["v(x0.w)"], half, "fall")
+    rows = []
+    for e in starts:
+        a = closes[(closes > e) & (closes < e + T_REF / 2)]
+        b = opens[(opens > e) & (opens < e + T_REF / 2)]
+        if a.size != 1 or b.size != 1 or b[0] <= a[0]:
+            raise SimError(f"lockdet: no compare window after the edge at {e:.4g} s")
+        rows.append((a[0] - e, b[0] - e))
+    return np.array(rows)
+
+
+def ramp_run(c, folder, kit, name, centre, span, seeds=(), window=None):
+    """lockdet copies on VSAM ramps that start as each copy's input switch closes and
+    cross `centre` +- `span` in RAMP_TIME: the drawn cell once rising and once falling, and
+    each seed's copy rising. While its switch is closed the comparator follows VSAM, so the
+    last flip of its third stage marks the threshold, late by the comparator's lag. The two
+    directions' mean cancels the lag for the drawn cell; the seeds' copies are read against
+    the drawn cell's rising read, which has the same lag.
+
+    Every copy's VSAM is driven through 1 kOhm onto HOLD_STANDIN, about the sampler's node
+    with its pump. Before the edge VSAM of the drawn rising copy is ramped up and down with
+    the switch open, for the load that the cell adds on VSAM. Returns
+    {"threshold", "offsets" (one a seed), "load", "closes", "decides"}."""
+    lo, hi, span_t = LOAD_RAMP
+    t0 = 0.1e-9
+    t_down = t0 + span_t + 0.2e-9
+    first = t_down + span_t + 0.3e-9 if window is None else 0.05e-9
+    load = (f"PWL(0 {lo} {t0:.4e} {lo} {t0 + span_t:.4e} {hi} {t_down:.4e} {hi} "
+            f"{t_down + span_t:.4e} {lo})")
+    rate = 2 * span / RAMP_TIME
+    copies = [("0", "lockdet", "VSU"), ("d", "lockdet", "VSD")]
+    copies += [(str(s), f"lockdet_s{s}", "VSU") for s in seeds]
+    body = ["Vdd VDD 0 {vdd}", "Xb VDD 0 NB PB VREF VMID bias",
+            _reference(first) + REFD_DRIVER,
+            f"Vload LOAD 0 {load}", "Vsense VSU0 VSS0 0"]
+    for k, cell, sense in copies:
+        # each copy's ramp integrates while its own WL is high: mismatch moves the window
+        start, sign = (centre + span, "-") if sense == "VSD" else (centre - span, "+")
+        source = f"VS{k}"
+        body += [f"Bramp{k} 0 RAMP{k} I = {rate * 1e-12:.6e} * "
+                 f"(1 + tanh((v(x{k}.wl) - {c.vdd / 2:.4f}) / 0.02)) / 2",
+                 f"Cramp{k} RAMP{k} 0 1p", f"Rramp{k} RAMP{k} 0 1e12",
+                 f"Bvs{k} {source} 0 V = {start:.6f} {sign} min(v(ramp{k}), {2 * span:.6f})"]
+        if k == "0":
+            body.append(f"Bvl0 VSU0 0 V = time < {first - 0.1e-9:.4e} ? v(load) : v(vs0)")
+            source = "VSS0"
+        body += [f"Rs{k} {source} VSAM{k} 1k",
+                 f"Cs{k} VSAM{k} 0 {{{HOLD_STANDIN * 1e15:g}f*cscale}}",
+                 f"X{k} VDD 0 VSAM{k} VREF REFD NB VSOK{k} {cell}",
+                 f"Cw{k} VSOK{k} 0 {WIRE}",
+                 f"Xld{k} 0 VDD VSOK{k} VSOKL{k} INVx1_ASAP7_75t_L" if k == "0" else
+                 f"Cl{k} VSOK{k} 0 {{{LOGIC_INPUT * 1e15:g}f*cscale}}"]
+    vectors = ["i(vsense)"]
+    for k, _, _ in copies:
+        vectors += [f"v(vsam{k})", f"v(x{k}.o3)", f"v(x{k}.w)", f"v(x{k}.wl)"]
+    tstop = first + (T_REF / 2 if window is None else window + 0.3e-9)
+    includes = [kit] + ([folder / "det_seed_cells.sp"] if seeds else [])
+    deck = (deck_head(c, f"autssp det bench, lockdet {name}, corner {c.name}", includes)
+            + "\n".join(body) + "\n.options method=trap chgtol=1e-14 rshunt=1e10\n"
+            + _control([f"tran 0.1p {tstop:.4e} 0 @TMAX@",
+                        f"wrdata {name}.dat {' '.join(vectors)}"]))
+    _transient(folder, name, deck)
+    t, ys = wrdata(folder / f"{name}.dat", len(vectors))
+    w = dict(zip(vectors, ys))
+
+    added = None
+    if window is None:
+        slope = (hi - lo) / span_t
+        up = (t > t0 + 0.3 * span_t) & (t < t0 + 0.9 * span_t)
+        down = (t > t_down + 0.3 * span_t) & (t < t_down + 0.9 * span_t)
+        if up.sum() < 3 or down.sum() < 3:
+            raise SimError(f"lockdet {name}: too few points on the load ramps")
+        added = ((np.mean(w["i(vsense)"][up]) - np.mean(w["i(vsense)"][down])) / (2 * slope)
+                 - HOLD_STANDIN * c.cscale)
+
+    closes, decides = _window(t, w, c.vdd, [first])[0]
+    half = c.vdd / 2
+    reads = {}
+    for k, _, _ in copies:
+        own = _window(t, {"v(x0.w)": w[f"v(x{k}.w)"], "v(x0.wl)": w[f"v(x{k}.wl)"]},
+                      c.vdd, [first])[0]
+        sel = (t > first + own[0]) & (t < first + own[1])
+        edge = "rise" if k == "d" else "fall"
+        try:
+            x = readers.crossings(t[sel], w[f"v(x{k}.o3)"][sel], half, edge)[-1]
+        except ValueError:
+            reads[k] = None
+            continue
+        reads[k] = float(np.interp(x, t, w[f"v(vsam{k})"]))
+    missed = [k for k, v in reads.items() if v is None]
+    if missed:
+        raise SimError(f"lockdet {name}, copies {missed}: no decision within "
+                       f"{centre - span:.3f}-{centre + span:.3f} V; the others: "
+                       + " ".join(f"{k}:{v:.4f}" for k, v in reads.items() if v is not None))
+    return {"threshold": (reads["0"] + reads["d"]) / 2,
+            "offsets": [reads[str(s)] - reads["0"] for s in seeds],
+            "load": added, "closes": float(closes), "decides": float(decides)}
+
+
+def probe_run(c, folder, kit, seeds=()):
+    """The drawn cell's threshold with VSAM from a source, first on a wide ramp, then on a
+    narrow one around it with each seed's copy."""
+    wide = ramp_run(c, folder, kit, "probe", *PROBE_RAMP)
+    narrow = ramp_run(c, folder, kit, "offsets", wide["threshold"], OFFSET_SPAN, seeds,
+                      wide["decides"])
+    return {**narrow, "load": wide["load"]}
+
+
+def held_run(c, folder, kit, probe):
+    """The threshold on the held value. Two reference cycles with the sampler and pump of
+    the loop, the sampler's input on either side of the threshold: the held value (the
+    mean of VSAM while PULSE is high) and VSAM as the comparator sees it (at the latch's
+    closing) give a straight line, through which the probe's threshold is taken back to
+    the held value. A second sampler and pump without lockdet give the kick, and the
+    window is timed against PULSE and the next track phase."""
+    levels = [probe["threshold"] - PEDESTAL_GUESS - HELD_SPAN,
+              probe["threshold"] - PEDESTAL_GUESS + HELD_SPAN]
+    first = 0.5e-9
+    starts = [first, first + T_REF]
+    vin = (f"PWL(0 {levels[0]:.5f} {first + 3e-9:.4e} {levels[0]:.5f} "
+           f"{first + 3.05e-9:.4e} {levels[1]:.5f})")
+    body = ("Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n" + _reference(first)
+            + "Xref VDD 0 REF_IN SSEN CKS CKSB PULSE REFD refbuf\n"
+            + "Xb VDD 0 NB PB VREF VMID bias\n"
+            + f"Vin VINS 0 {vin}\nRin VINS VIN {VIN_SOURCE:g}\n"
+            + "Vct VCTRL 0 0.35\n")
+    for side in ("A", "B"):
+        body += (f"Xs{side} VDD 0 VIN CKS CKSB VSAM{side} sampler\n"
+                 f"Xp{side} VDD 0 VSAM{side} VREF PULSE PULSE VCTRL NB PB UPX{side} DNX{side} sscp\n"
+                 f"Cwv{side} VSAM{side} 0 {WIRE}\nCwu{side} UPX{side} 0 {WIRE}\n"
+                 f"Cwd{side} DNX{side} 0 {WIRE}\n")
+    body += ("X0 VDD 0 VSAMA VREF REFD NB VSOK lockdet\n"
+             "Xld 0 VDD VSOK VSOKL INVx1_ASAP7_75t_L\n"
+             + "".join(f"Cw{n} {n} 0 {WIRE}\n" for n in ("CKS", "CKSB", "PULSE", "REFD", "VSOK",
+                                                        "VREF", "NB", "PB", "VIN")))
+    body += _breakpoints([(e + a, e + b, step) for e in starts for a, b, step in HELD_FINE])
+    vectors = ["v(cks)", "v(pulse)", "v(vsama)", "v(vsamb)", "v(vsok)", "v(x0.w)", "v(x0.wl)"]
+    read_at = [e + probe["decides"] + READ_AFTER for e in starts]
+    tstop = read_at[1] + 0.05e-9
+    deck = (deck_head(c, f"autssp det bench, lockdet on the held value, corner {c.name}", [kit])
+            + body + ".options method=trap chgtol=1e-14 rshunt=1e10\n"
+            + _control([f"tran 0.1p {tstop:.4e} 0 @TMAX@",
+                        f"wrdata held.dat {' '.join(vectors)}"]))
+    _transient(folder, "held", deck)
+    t, ys = wrdata(folder / "held.dat", len(vectors))
+    w = dict(zip(vectors, ys))
+
+    half = c.vdd / 2
+    rises = readers.crossings(t, w["v(pulse)"], half, "rise")
+    falls = readers.crossings(t, w["v(pulse)"], half, "fall")
+    tracks = readers.crossings(t, w["v(cks)"], half, "rise")
+    window = _window(t, w, c.vdd, starts)
+    held = {"A": [], "B": []}
+    seen, after, before = [], [], []
+    for k, e in enumerate(starts):
+        r = rises[(rises > e) & (rises < e + T_REF / 2)]
+        if r.size != 1:
+            raise SimError(f"held deck: {r.size} PULSE edges after {e:.4g} s")
+        f = falls[falls > r[0]][:1]
+        if f.size != 1:
+            raise SimError(f"held deck: PULSE does not end after {e:.4g} s")
+        sel = (t >= r[0]) & (t <= f[0])
+        for side in held:
+            held[side].append(_mean(t[sel], w[f"v(vsam{side.lower()})"][sel]))
+        seen.append(float(np.interp(e + window[k, 1], t, w["v(vsama)"])))
+        after.append(e + window[k, 0] - f[0])
+    # the first cycle's track phase: the run stops before the second's
+    tr = tracks[(tracks > starts[0]) & (tracks < starts[0] + T_REF)]
+    if tr.size != 1:
+        raise SimError("held deck: the track phase after the first edge is missing")
+    before.append(tr[0] - (starts[0] + window[0, 1]))
+    ok = np.interp(read_at, t, w["v(vsok)"]) > half
+    if ok.tolist() != [False, True]:
+        raise SimError(f"held deck: VSOK read {ok.astype(int).tolist()} for held values "
+                       f"{held['A'][0]:.4f} and {held['A'][1]:.4f} V, expected 0 then 1")
+    a, b = np.array(held["A"]), np.array(held["B"])
+    gain = (seen[1] - seen[0]) / (a[1] - a[0])
+    if not 0.5 < gain < 1.5:
+        raise SimError(f"held deck: VSAM seen by lockdet moves {gain:.3f} of the held value")
+    return {"threshold": float(a[0] + (probe["threshold"] - seen[0]) / gain),
+            "kick": float(np.max(np.abs(a - b))), "after": float(min(after)),
+            "before": float(min(before)), "levels": levels, "held": a.tolist()}
+
+
+def _breakpoints(windows):
+    """A dummy PWL source on its own node whose corners hold the steps to `step` within
+    each (start, stop, step) window."""
+    times = sorted({round(a + k * step, 15) for a, b, step in windows
+                    for k in range(int(round((b - a) / step)) + 1)} - {0.0})
+    pts = ["0 0"] + [f"{x:.6e} {1e-3 * (k % 2):g}" for k, x in enumerate(times, 1)]
+    lines = [" ".join(pts[k:k + 8]) for k in range(0, len(pts), 8)]
+    return "Vbrk BRK 0 PWL(" + "\n+ ".join(lines) + ")\nRbrk BRK 0 1g\n"
+
+
+def _mean(t, y):
+    if t.size < 2:
+        raise SimError("held deck: too few points while PULSE is high")
+    return float(np.sum(np.diff(t) * (y[1:] + y[:-1]) / 2) / (t[-1] - t[0]))
+
+
+# ---- the whole set ------------------------------------------------------------------------
+
+def thresholds(c, folder):
+    """The drawn cells' thresholds at this corner (no mismatch), for the model:
+    (vlo, vhi, vsok_low) in volts, vsok_low on the held VSAM."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder, c.pdk_root)
+    kit = kit_cells(KIT, c.pdk_root, folder / "kitcells_det.sp")
+    win = vwin_run(c, folder, kit)
+    probe = probe_run(c, folder, kit)
+    return win["vlo"], win["vhi"], held_run(c, folder, kit, probe)["threshold"]
+
+
+def sigma_mv(values):
+    return float(np.std(np.asarray(values) * 1e3, ddof=1))
+
+
+def main(c):
+    folder = c.dir
+    kit = kit_cells(KIT, c.pdk_root, folder / "kitcells_det.sp")
+    seeds = list(range(1, c.mmseeds + 1))
+    seed_cells(c.netlist_text, ("vwin", "lockdet"), seeds, c.sigvt,
+               folder / "det_seed_cells.sp")
+
+    win = vwin_run(c, folder, kit)
+    emit("vlo_v", win["vlo"])
+    emit("vhi_v", win["vhi"])
+    offsets = dict(zip(("vlo", "vhi"), vwin_offsets(c, folder, kit, seeds)))
+    for name, values in offsets.items():
+        for x in values:
+            emit(f"{name}_offset_mv", 1e3 * x)
+        emit(f"{name}_sigma_mv", sigma_mv(values))
+    emit("vctrl_leak_pa", 1e12 * win["leak"])
+    emit("vctrl_leak_off_pa", 1e12 * win["leak_off"])
+
+    probe = probe_run(c, folder, kit, seeds)
+    held = held_run(c, folder, kit, probe)
+    emit("vsok_low_v", held["threshold"])
+    emit("vsok_window_v", c.vdd / 2 - held["threshold"])
+    offsets = probe["offsets"]
+    for x in offsets:
+        emit("vsok_offset_mv", 1e3 * x)
+    emit("vsok_sigma_mv", sigma_mv(offsets))
+    emit("vsam_load_ff", 1e15 * probe["load"])
+    emit("vsam_kick_mv", 1e3 * held["kick"])
+    emit("strobe_after_pulse_ps", 1e12 * held["after"])
+    emit("strobe_before_track_ps", 1e12 * held["before"])
+
+
+if __name__ == "__main__":
+    from autssp.bench import cpu_minutes
+    try:
+        corner = Corner()
+        write_spiceinit(corner.dir, corner.pdk_root)
+        main(corner)
+    except (SimError, ValueError) as e:
+        print(f"bench det failed: {e}", file=sys.stderr)
+        sys.exit(1)
+    finally:
+        print(f"bench det: {cpu_minutes():.2f} CPU-minutes (user + sys, with its simulations)",
+              flush=True)
