@@ -32,8 +32,8 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit b63d304; verdict SIGNOFF OPEN, 33 minutes on
-8 cores and 144 CPU-minutes), read from each bench's log. The transistor figures are from the **schematic**
+with an empty HOME on a clean clone of commit ba93a43; verdict SIGNOFF OPEN, 48 minutes on 8 cores and 172 CPU-minutes, over the 150 that CI may take),
+read from each bench's log. The transistor figures are from the **schematic**
 (pre-layout; ideal R and C with the corner's spread, estimated wire loads). The model
 figures are from the **model** fitted to that run's block runs on the schematic at the same
 corner. No figure comes from an extracted layout. signoff's own table judges the rows;
@@ -44,21 +44,23 @@ signoff/pending lists what is open.
 | lowest frequency, any band, VCTRL 0.2-0.5 V | schematic | GHz | at most 4 | 2.183 | 1.313 | 3.765 |
 | highest frequency, any band | schematic | GHz | at least 7.75 | 12.25 | 7.915 | 18.62 |
 | least band overlap | schematic | band | at least 0.25 | 0.591 | 0.505 | 0.646 |
-| divider headroom (1.5: the sweep's top point still divides) | schematic | x | at least 1.1 | 1.5 | 1.5 | 1.5 |
+| divider headroom (1.3: the sweep's top point still divides) | schematic | x | at least 1.1 | 1.3 | 1.3 | 1.3 |
 | pump mismatch, worst of 16 seeds, compensated | schematic | % | at most 3 | 1.708 | 2.545 | 1.761 |
 | same pump without its compensator (stretch, shown against it) | schematic | % | - | 7.549 | 19.01 | 6.998 |
 | compensated, no mismatch (stretch) | schematic | % | - | 0.559 | 1.619 | 0.288 |
-| locked reference cycles of 48 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 41 | 44 | 44 |
-| static phase error | schematic | ps | at most 2 | 2.077 | 3.259 | 1.586 |
-| reference spur (bound at slow) | schematic | dBc | at most -35 | -63.43 | -63.69 | -59.13 |
-| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.509 | 0.421 | 0.655 |
-| control voltage at lock (band code 13, 0, 35) | schematic | V | - | 0.349 | 0.393 | 0.360 |
-| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 17.5 | 10.95 | 14.04 |
+| pulsed up against down charge, one path at a time (a row of our own) | schematic | % | at most 25 | 14.62 | 17.64 | 7.82 |
+| locked reference cycles of 44 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 40 | 40 | 40 |
+| static phase error | schematic | ps | at most 2 | 2.064 | 3.263 | 1.618 |
+| reference spur (bound at slow) | schematic | dBc | at most -35 | -62.29 | -62.99 | -60.87 |
+| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.509 | 0.420 | 0.655 |
+| control voltage at lock (band code 13, 0, 35) | schematic | V | - | 0.349 | 0.393 | 0.359 |
+| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 18.96 | 10.27 | 14.03 |
 | unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 53.6-94.7 | 34.0-67.8 | 58.0-116.9 |
 | phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -41.1 to 2.7 | -21.5 to 20.2 | -53.1 to 7.2 |
-| cold start to LOCK at N = 31, band search included (bound at slow) | model | us | at most 3 | 2.41 | 2.45 | 2.93 |
+| cold start to LOCK at N = 31, band search included (bound at slow) | model | us | at most 3 | 2.37 | 2.42 | 2.92 |
 | ratios that lock from cold | model | ratios | at least 16 | 16 | 16 | 16 |
-| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 19, 1, 0 | | |
+| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | none: linear loop unstable | 0.904 | none: linear loop unstable |
+| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 19, 0, 0 | | |
 
 The phase figures of the loop bench come from steps well under a picosecond at the
 reference buffer's edges. Halving that step at tt moved spe_ps by 0.034 ps and
@@ -67,9 +69,10 @@ cold starts now finish at every corner (doc/model.md). The linearised loop cross
 above the specification's 25 MHz because the sampled edge is about six times steeper than
 the plan assumed (doc/notes/loop-bandwidth-measured.md). Three redesigns of the loop's gain
 are recorded and were rejected, because each lost the transistor loop's pull-in at one
-corner or more (doc/notes/loop-bandwidth-redesign.md). The logic bench's miss is a good loop
-with 2 ps rms of sampled phase noise that never reaches LOCK with the plan's VSOK window
-(doc/notes/logic-vsok-window-slope.md).
+corner or more (doc/notes/loop-bandwidth-redesign.md). The logic bench's case of a good loop
+with 2 ps rms of sampled phase noise now reaches LOCK, since the model reads VSOK one-sided
+as lockdet does (doc/notes/lockdet-early-edge.md). The jitter estimate is described in
+doc/noise.md.
 
 ## Commands
 
@@ -110,7 +113,9 @@ it is what this landing gives.
 ## What is not built yet
 
 signoff/pending lists it, row by row: the logic's flow and its place in the transistor loop,
-the noise estimate (jitter), the window comparators and the start-up bench, the corrector's
-own bench, the wire-load doubling study, the datasheet and the fourth planted fault.
+the start-up bench and the precharge, the corrector's own bench, the wire-load doubling
+study, the datasheet and the fourth planted fault. Work that ran outside CI but is not in
+the design yet (the sampler of static-phase attempt 2, the VMID buffer and start-up bench,
+a ring with headroom at slow, the logic in the transistor loop) is kept on the branch next.
 The loop's bandwidth and phase margin are measured and unmet: three redesigns are recorded
 and were rejected (doc/notes/loop-bandwidth-redesign.md).
