@@ -23,7 +23,7 @@ from pathlib import Path
 
 import numpy as np
 
-from autssp.measure import crossings, mismatch_pct, with_mismatch
+from autssp.measure import crossings, mismatch_pct, pulse_charges, with_mismatch
 from autssp.sim import ROOT, SimError, emit, measures, need, run, wrdata
 
 DECK = ROOT / "benches" / "pump.sp"
@@ -63,12 +63,8 @@ def _on_grid(t, vc, i, window, grid):
     return np.interp(grid, v, y)
 
 
-def _session(c, name, cells):
-    """Run the deck once on `cells`; returns ((iup, idn) compensated, (iup, idn) not)."""
-    out = c.dir / f"{name}.txt"
-    if out.exists():
-        out.unlink()
-    body = DECK.read_text().replace("@VDD@", f"{c.vdd:.6g}").replace("@OUT@", out.name)
+def _run_biased(c, name, cells, body):
+    """Run one deck body on `cells`; fails unless the bias started (NB, PB and VREF)."""
     deck = f"* {name}\n.include {c.header}\n.include {Path(cells).resolve()}\n" + body
     log = run(c.dir, name, deck)
     nb, pb, vref = need(measures(log), "nb_run", "pb_run", "vref_run")
@@ -76,40 +72,20 @@ def _session(c, name, cells):
             and abs(vref - c.vdd / 2) < 0.02):
         raise SimError(f"{name}: the bias did not start (NB {nb:.3f}, PB {pb:.3f}, "
                        f"VREF {vref:.3f} V)")
+
+
+def _session(c, name, cells):
+    """Run the deck once on `cells`; returns ((iup, idn) compensated, (iup, idn) not)."""
+    out = c.dir / f"{name}.txt"
+    if out.exists():
+        out.unlink()
+    body = DECK.read_text().replace("@VDD@", f"{c.vdd:.6g}").replace("@OUT@", out.name)
+    _run_biased(c, name, cells, body)
     t, (vc, ip1, ip2) = wrdata(out, 3)
     grid = np.round(np.arange(V_LOW, V_HIGH + V_STEP / 2, V_STEP), 6)
     up = [_on_grid(t, vc, i, UP_WINDOW, grid) for i in (ip1, ip2)]
     dn = [-_on_grid(t, vc, i, DN_WINDOW, grid) for i in (ip1, ip2)]
     return (up[0], dn[0]), (up[1], dn[1])
-
-
-def pulse_charges(t, i, rises, before, after):
-    """Charge of `i` from each rise to `after` past it, less the mean of `i` over the
-    `before` ahead of the rise times `after`: one value a rise, in the unit of i times s."""
-    t, i, rises = (_numbers(x, name) for x, name in ((t, "t"), (i, "i"), (rises, "rises")))
-    if t.size != i.size or t.size < 2 or np.any(np.diff(t) < 0):
-        raise ValueError("t and i must be of one length, with t increasing")
-    out = []
-    for r in rises:
-        if r - before < t[0] or r + after > t[-1]:
-            raise ValueError(f"the pulse at {r:.4g} s lies outside the run")
-        base = _integral(t, i, r - before, r) / before
-        out.append(_integral(t, i, r, r + after) - base * after)
-    return np.array(out)
-
-
-def _numbers(x, name):
-    a = np.asarray(x)
-    if a.dtype.kind not in "iuf" or a.ndim != 1 or a.size == 0 or not np.all(np.isfinite(a)):
-        raise ValueError(f"{name}: not a list of finite numbers")
-    return a.astype(float)
-
-
-def _integral(t, y, a, b):
-    inner = (t > a) & (t < b)
-    ts = np.concatenate(([a], t[inner], [b]))
-    ys = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
-    return float(np.sum(np.diff(ts) * (ys[1:] + ys[:-1]) / 2))
 
 
 def _breakpoints():
@@ -132,13 +108,7 @@ def _pulsed(c, name, cells, t_max=PULSE_T_MAX):
     body = (PULSE_DECK.read_text().replace("@VDD@", f"{c.vdd:.6g}")
             .replace("@OUT@", out.name).replace("@TMAX@", f"{t_max:.3g}")
             .replace("@BREAKPOINTS@", _breakpoints()))
-    deck = f"* {name}\n.include {c.header}\n.include {Path(cells).resolve()}\n" + body
-    log = run(c.dir, name, deck)
-    nb, pb, vref = need(measures(log), "nb_run", "pb_run", "vref_run")
-    if not (NB_RANGE[0] < nb < NB_RANGE[1] and NB_RANGE[0] < c.vdd - pb < NB_RANGE[1]
-            and abs(vref - c.vdd / 2) < 0.02):
-        raise SimError(f"{name}: the bias did not start (NB {nb:.3f}, PB {pb:.3f}, "
-                       f"VREF {vref:.3f} V)")
+    _run_biased(c, name, cells, body)
     t, (enable, i_up, i_down) = wrdata(out, 3)
     rises = crossings(t, enable, c.vdd / 2, "rise")
     if rises.size != PULSE_COUNT:

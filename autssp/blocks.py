@@ -445,7 +445,7 @@ def _pump_run(c, folder, vctrl, hint=None):
             and abs(vref - c.vdd / 2) < 0.02):
         raise SimError(f"pump run at {vctrl} V: the bias is not running "
                        f"(NB {nb:.3f}, PB {pb:.3f}, VREF {vref:.3f} V)")
-    q = pulse_charges(t, w["i(vct)"], edges, 0.2e-9, PUMP_PERIOD - 0.3e-9)
+    q = readers.pulse_charges(t, w["i(vct)"], edges, 0.2e-9, PUMP_PERIOD - 0.3e-9)
     rises = readers.crossings(t, w["v(pulse)"], c.vdd / 2, "rise")
     falls = readers.crossings(t, w["v(pulse)"], c.vdd / 2, "fall")
     widths = pulse_widths(rises, falls)
@@ -478,28 +478,6 @@ def pulse_widths(rises, falls):
     if np.any(k >= falls.size):
         raise ValueError("a pulse that does not end")
     return falls[k] - rises
-
-
-def pulse_charges(t, i, edges, before, after):
-    """Charge of `i` in [edge, edge + after] for each edge, less the mean current over
-    [edge - before, edge] times `after` (the baseline between pulses)."""
-    t = np.asarray(t, float)
-    i = np.asarray(i, float)
-    out = []
-    for e in edges:
-        if e - before < t[0] or e + after > t[-1]:
-            raise ValueError(f"pulse window at {e:.4g} s lies outside the run")
-        q_base = _integral(t, i, e - before, e) / before
-        out.append(_integral(t, i, e, e + after) - q_base * after)
-    return np.array(out)
-
-
-def _integral(t, y, a, b):
-    """Integral of the piecewise-linear y(t) over [a, b]."""
-    inner = (t > a) & (t < b)
-    ts = np.concatenate(([a], t[inner], [b]))
-    ys = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
-    return float(np.sum(np.diff(ts) * (ys[1:] + ys[:-1]) / 2))
 
 
 # ---- frequency-locked helper --------------------------------------------------------------
@@ -732,7 +710,7 @@ def held_values(t, w, vdd, edges):
         if f.size == 0:
             raise ValueError(f"edge at {e:.4g} s: PULSE does not end")
         dt = float(s[0] - undisturbed_crossing(smp, s[0]))
-        rows.append((float(s[0]), dt, _integral(t, w["v(vsam)"], r[0], f[0]) / (f[0] - r[0])))
+        rows.append((float(s[0]), dt, readers.integral(t, w["v(vsam)"], r[0], f[0]) / (f[0] - r[0])))
     return rows
 
 

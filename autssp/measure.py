@@ -305,6 +305,28 @@ def mismatch_pct(iup, idn):
     return float(100.0 * np.max(np.abs(a - b) / mean))
 
 
+def integral(t, y, a, b):
+    """Integral of the piecewise-linear y(t) over [a, b]."""
+    inner = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[inner], [b]))
+    ys = np.concatenate(([np.interp(a, t, y)], y[inner], [np.interp(b, t, y)]))
+    return float(np.sum(np.diff(ts) * (ys[1:] + ys[:-1]) / 2))
+
+
+def pulse_charges(t, i, rises, before, after):
+    """Charge of `i` from each rise to `after` past it, less the mean of `i` over the
+    `before` ahead of the rise times `after`: one value a rise, in the unit of i times s."""
+    t, i = _waveform(t, i)
+    rises = _series(_one_or_more(rises), "rises", min_len=1)
+    out = []
+    for r in rises:
+        if r - before < t[0] or r + after > t[-1]:
+            raise ValueError(f"the pulse at {r:.4g} s lies outside the run")
+        base = integral(t, i, r - before, r) / before
+        out.append(integral(t, i, r, r + after) - base * after)
+    return np.array(out)
+
+
 def worst(values, sense):
     """The worst of several values of one figure: sense "max" (the figure has a maximum
     limit: the largest is worst) or "min" (a minimum limit: the smallest is worst)."""

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from autssp import blocks
+from autssp import blocks, measure
 
 PS = 1e-12
 NS = 1e-9
@@ -86,14 +86,14 @@ def test_pulse_charges_known_and_sign():
     base = 1e-9                                     # leakage between pulses
     i = base + 10e-6 * (squares(t, [(1 * NS, 1.3 * NS)], 1.0)
                         - squares(t, [(2.5 * NS, 2.7 * NS)], 1.0))
-    q = blocks.pulse_charges(t, i, [0.9 * NS, 2.4 * NS], 0.2 * NS, 0.9 * NS)
+    q = measure.pulse_charges(t, i, [0.9 * NS, 2.4 * NS], 0.2 * NS, 0.9 * NS)
     assert q == pytest.approx([3e-15, -2e-15], rel=2e-3)
 
 
 def test_pulse_charges_window_outside_raises():
     t = np.linspace(0, 1 * NS, 101)
     with pytest.raises(ValueError):
-        blocks.pulse_charges(t, np.zeros_like(t), [0.5 * NS], 0.2 * NS, 0.9 * NS)
+        measure.pulse_charges(t, np.zeros_like(t), [0.5 * NS], 0.2 * NS, 0.9 * NS)
 
 
 # ---- sampler ------------------------------------------------------------------------------
