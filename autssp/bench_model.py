@@ -6,17 +6,19 @@ Prints, from the model:
    bw_mhz     unity-gain frequency of the linearised open loop, one for each N of 16..31 at
               the band that the search picked for it
    pm_deg     its phase margin, sampling delay included, one for each N
-   lock_us    cold start at N = 31, from reset to LOCK, band search included
+   lock_us    cold start of each ratio, from reset to LOCK, band search included; left out
+              wholly when a ratio never locks
    locked_n   ratios whose cold start reaches LOCK and holds it, no calibration failure, with
               VCTRL settled within 0.20-0.50 V
    jitter_ps  rms jitter at N = 31, 1 to 125 MHz, estimated from the ring's ISF (charge kicks),
               .noise at the bias points and the sampled linear loop (autssp/noise.py); left
               out when that loop is unstable
 """
+import resource
 from pathlib import Path
 
 from autssp import blocks, cosim, linear, noise
-from autssp.sim import SimError, emit
+from autssp.sim import RUN_CPU, SimError, emit
 
 RATIOS = tuple(range(16, 32))
 LOCK_RATIO = 31
@@ -26,6 +28,13 @@ SEED = 1
 
 def log(text):
     print(f"model: {text}", flush=True)
+
+
+def _cpu_minutes():
+    """CPU time (user + sys) of this process and its children so far, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
 def main(c):
@@ -40,6 +49,10 @@ def main(c):
     if params.thresholds_source.startswith("plan"):
         log(f"VLO, VHI and VSOK take the plan's thresholds ({params.vlo} V, {params.vhi} V, "
             f"+-{params.vsok_window} V): vwin and lockdet are not measured")
+
+    cpu_blocks = _cpu_minutes()
+    log("block runs' CPU time (min) by folder: " + ", ".join(
+        f"{name} {minutes:.2f}" for name, minutes in sorted(RUN_CPU.items())))
 
     # Cold starts
     cosim_folder = folder / "cosim"
@@ -58,6 +71,8 @@ def main(c):
         log(f"cold start N {n}: band {s.band}, VCTRL {s.vctrl:.3f} V, lock {lock}"
             + (", calibration failed" if s.cal_fail else "")
             + ("" if settled else ", VCTRL outside 0.20-0.50 V"))
+
+    cpu_starts = _cpu_minutes() - cpu_blocks
 
     # Linearised loop at each ratio's band
     failures = []
@@ -85,15 +100,22 @@ def main(c):
         log(f"smallest bandwidth {low[2] / 1e6:.2f} MHz at N {low[0]}, band {low[1]}; "
             f"largest {high[2] / 1e6:.2f} MHz at N {high[0]}, band {high[1]}")
 
-    # A cold start that never locks has no lock time: lock_us is left out, so its row
-    # reads as not measured and fails, while the other figures of the run still count.
-    if starts[LOCK_RATIO].lock_time is None:
-        log(f"N {LOCK_RATIO}: the cold start never locked, so lock_us has no value")
+    # A cold start that never locks has no lock time, and the worst over the ratios is
+    # then unknown: lock_us is left out, so its row reads as not measured and fails, while
+    # the other figures of the run still count.
+    never = [n for n in RATIOS if starts[n].lock_time is None]
+    if never:
+        log(f"N {', '.join(map(str, never))}: the cold start never locked, so lock_us has "
+            "no value")
     else:
-        emit("lock_us", starts[LOCK_RATIO].lock_time * 1e6)
+        slowest = max(RATIOS, key=lambda n: starts[n].lock_time)
+        log(f"slowest cold start: N {slowest}, {starts[slowest].lock_time * 1e6:.3f} us")
+        for n in RATIOS:
+            emit("lock_us", starts[n].lock_time * 1e6)
     emit("locked_n", len(locked))
 
     # Jitter by source at N = 31
+    cpu_before_noise = _cpu_minutes()
     if LOCK_RATIO in loop_gains:
         jitter = noise.jitter(c, folder, params, starts[LOCK_RATIO].band,
                               loop_gains[LOCK_RATIO], log)
@@ -101,5 +123,8 @@ def main(c):
             emit("jitter_ps", jitter * 1e12)
     else:
         log(f"N {LOCK_RATIO}: no linearised loop, so there is no jitter estimate")
+    log(f"CPU time (min, user + sys): block runs {cpu_blocks:.1f}, cold starts "
+        f"{cpu_starts:.1f}, jitter estimate {_cpu_minutes() - cpu_before_noise:.1f}, whole "
+        f"bench {_cpu_minutes():.1f}")
     if failures:
         raise SimError("; ".join(failures))

@@ -9,6 +9,9 @@ abort or a singular matrix in the log, or a missing end marker all raise SimErro
 import os
 import re
 import subprocess
+import tempfile
+import threading
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -113,6 +116,10 @@ def deck_head(c, title, includes=()):
     return "\n".join(lines) + "\n"
 
 
+RUN_CPU = Counter()      # CPU-minutes of the ngspice runs so far, by run folder's name
+_CPU_LOCK = threading.Lock()
+
+
 def run(folder, name, deck):
     """Write `deck` as NAME.sp in `folder`, run ngspice there and return the log's text.
 
@@ -120,10 +127,18 @@ def run(folder, name, deck):
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
-    proc = subprocess.run(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    # wait4 gives this run's own CPU time, which a pool's shared RUSAGE_CHILDREN can't
+    with tempfile.TemporaryFile() as out:
+        proc = subprocess.Popen(["ngspice", "-b", f"{name}.sp", "-o", log.name], cwd=folder,
+                                stdin=subprocess.DEVNULL, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(proc.pid, 0)
+        proc.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        printed = out.read().decode(errors="replace")
+    with _CPU_LOCK:
+        RUN_CPU[folder.name] += (usage.ru_utime + usage.ru_stime) / 60
     text = log.read_text(errors="replace") if log.exists() else ""
-    text += proc.stdout + proc.stderr
+    text += printed
     check_log(text, f"{folder / name}.log", proc.returncode)
     return text
 

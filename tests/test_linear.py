@@ -146,7 +146,7 @@ def test_bench_prints_every_ratio(monkeypatch, tmp_path, capsys):
     assert error is None
     assert len(figures["bw_mhz"]) == 16 and len(figures["pm_deg"]) == 16
     assert figures["bw_mhz"][-1] == pytest.approx(9.96, abs=0.05)     # N = 31
-    assert figures["lock_us"] == [2.5] and figures["locked_n"] == [16]
+    assert figures["lock_us"] == [2.5] * 16 and figures["locked_n"] == [16]
     assert (tmp_path / "params.json").is_file()
 
 
@@ -159,9 +159,19 @@ def test_bench_counts_only_settled_locks(monkeypatch, tmp_path, capsys):
     assert error is None and figures["locked_n"] == [13]
 
 
-def test_bench_leaves_out_lock_us_without_a_lock_at_31(monkeypatch, tmp_path, capsys):
+def test_bench_prints_the_lock_time_of_every_ratio(monkeypatch, tmp_path, capsys):
     starts = cold_starts()
-    starts[31].lock_time = None
+    starts[23].lock_time = 3.3e-6
+    figures, error = run_bench(monkeypatch, tmp_path, capsys, starts)
+    assert error is None and max(figures["lock_us"]) == pytest.approx(3.3)
+    assert len(figures["lock_us"]) == 16
+
+
+@pytest.mark.parametrize("ratio", [16, 27, 31])
+def test_bench_leaves_out_lock_us_when_a_ratio_never_locks(monkeypatch, tmp_path, capsys,
+                                                           ratio):
+    starts = cold_starts()
+    starts[ratio].lock_time = None
     figures, error = run_bench(monkeypatch, tmp_path, capsys, starts)
     assert error is None and "lock_us" not in figures
     assert figures["locked_n"] == [15] and len(figures["pm_deg"]) == 16

@@ -190,14 +190,14 @@ that the search picked. It prints:
 |---|---|
 | bw_mhz | unity-gain frequency of G, one for each N of 16..31 |
 | pm_deg | phase margin of G, one for each N |
-| lock_us | cold start at N = 31, from reset to LOCK |
+| lock_us | cold start of each ratio, from reset to LOCK, one for each N |
 | locked_n | ratios whose cold start reaches LOCK and holds it, with no calibration failure and VCTRL within 0.20-0.50 V at the end |
 
 The log names every ratio with its band, VCTRL, gains and figures, and the ratios with the
 smallest and largest bandwidth. A failed block run or cold start, and a ratio whose band
 gives no lock point, make the bench exit non-zero, because a ratio left out of bw_mhz or
-pm_deg would go unjudged. A cold start at N = 31 that never locks leaves lock_us out, and
-its row then fails as not measured.
+pm_deg would go unjudged. A cold start that never locks, at any ratio, leaves lock_us out
+wholly, and its row then fails as not measured, because the worst lock time is unknown.
 
 ## Step error
 
