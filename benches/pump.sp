@@ -34,7 +34,9 @@ Xp2 VDD 0 VSAM VREF2 UPEN DNEN VC2 NB2 PB2 UPX2 DNX2 sscp
 .options method=gear reltol=1e-4 chgtol=1e-16
 .control
 save v(vct) i(vs1) i(vs2) v(nb1) v(pb1) v(vref1) v(nb2) v(pb2)
-tran 5n 22u 0 5n uic
+* Steps of up to 20 ns: the sweeps are quasi-static, and 5 ns moved no seed's mismatch by
+* more than 0.0005 points at tt (signoff sim pump, commit 9853de7) for twice the CPU time.
+tran 5n 22u 0 20n uic
 * current that each pump pushes into its VCTRL (up: positive; down: negative)
 let ip1 = -i(vs1)
 let ip2 = -i(vs2)
