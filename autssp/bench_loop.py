@@ -61,8 +61,7 @@ OFFSET = 20e-12          # the reference's preset phase error
 # settles its step in 3 to 6 periods (CI on commit 5535839), so 41 leave 32 locked cycles
 # for a loop half as fast again.
 LOOP_CYCLES = 41
-T_MAX = 5e-12            # largest time step (26 a cycle at 7.75 GHz)
-T_MAX_SAFE = 4e-12       # the retry's: 6 ps stopped at a NaN iterate, 4 ps never has
+T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
 # First reference edge of the open-loop passes. At 3 ns the closed loop's first phase error
 # came out 15 ps for the 20 ps placed (doc/notes/loop-bench-cost.md).
 T_FIRST = 6e-9
@@ -106,9 +105,9 @@ GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("refd", "
           "fall": (1, (("xcore.cksb", "fall"), ("xcore.cks", "rise"), ("refd", "fall"))),
           "end": (0, (("xcore.xref.dlb", "fall"),)),
           "back": (1, (("xcore.xref.dlb", "rise"),))}
-# Settings in the order tried (breakpoint spacing, margins scaled by, step cap): a run that
-# stops or ends without its end mark is run again with finer steps over wider windows.
-SETTINGS = ((BREAK_STEP, 1.0, T_MAX), (BREAK_STEP / 2, 2.0, T_MAX_SAFE))
+# Settings in the order tried (breakpoint spacing, margins scaled by): a run that stops or
+# ends without its end mark is run again with finer steps over wider windows.
+SETTINGS = ((BREAK_STEP, 1.0), (BREAK_STEP / 2, 2.0))
 # Integration: trap (no numerical damping of the phase), the default charge tolerance.
 METHOD = "trap"
 CHGTOL = 1e-14
@@ -199,11 +198,11 @@ def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, edges, op, tper
     """One pass under the first setting that runs it: time, the probes, its operating
     point and the name of the run that made them."""
     errors = []
-    for k, (step, scale, cap) in enumerate(settings):
+    for k, (step, scale) in enumerate(settings):
         spans = _windows(edges, tref0, tstop, tper, scale)
         try:
             return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
-                              tstop, tper, spans, step, cap, op, logic)
+                              tstop, tper, spans, step, op, logic)
         except SimError as e:
             text = str(e).lower()
             if ("timestep too small" not in text and "did not reach its end" not in text
@@ -236,7 +235,7 @@ def _compile_logic(folder, name, band):
 
 
 def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, spans, step,
-               cap, op, logic=False):
+               op, logic=False):
     body = (ROOT / "benches/loop.sp").read_text()
     if logic:
         body += (ROOT / "benches/loop_logic.sp").read_text() + _compile_logic(folder, name,
@@ -246,7 +245,7 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
     control = (
         ".control\n"
-        f"tran 1p {tstop:.4e} 0 {cap:.3e}\n"
+        f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
         "rusage time\n"
         f"wrdata {name}.dat {vecs}\n"
         "echo autssp_run_complete\n"
@@ -257,13 +256,13 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tper) + body
             + _breakpoints(spans, step) + _ic(vc0, c.vdd, logic)
             + (_nodeset(op) if op else "")
-            + f".options method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
+            + f".options klu method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
     text = run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     cpu = _analysis_minutes(text)
     CPU_PASSES[name] = cpu
-    print(f"run {name}: {len(t)} time points, steps of {cap * 1e12:g} ps at most, "
-          f"breakpoints every {step * 1e12:g} ps over {sum(b - a for a, b in spans) * 1e9:.3f} ns, "
+    print(f"run {name}: {len(t)} time points, breakpoints every {step * 1e12:g} ps "
+          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns, "
           + ("logic in d_cosim, " if logic else "controls as bench levels, ")
           + (f"{cpu:.1f} CPU-min" if cpu is not None else "CPU time not logged"), flush=True)
     return t, dict(zip(PROBES + ("i(vdd)",), ys)), _operating_point(text), name
@@ -516,28 +515,35 @@ def _step_error(params, band, pe, pe_lock):
 def _transistors(c, folder, band, v_guess, kvco, logic):
     """The open-loop passes and the closed loop: their printed figures, and the closed
     loop's phase errors and figures."""
-    # Open loop at the oscillator bench's value, then the lock value by the bench's local
-    # gain: the second pass gives the placement and the core's own secant gain.
+    # Open loop at the oscillator bench's value, then one step by the bench's local gain,
+    # then the lock value by the secant of the two passes (the whole core's own gain).
     _, _, op, f0, edges = _open_pass(c, folder, "open0", band, v_guess, None, None)
     if kvco <= 0:
         raise SimError(f"the oscillator's gain is not positive: {kvco:.3g} Hz/V")
-    v_lock = v_guess + (F_OUT - f0) / kvco
-    if abs(v_lock - v_guess) < 1e-3:
-        v_lock = v_guess + 1e-3
+    v1 = v_guess + (F_OUT - f0) / kvco
+    if abs(v1 - v_guess) < 1e-3:
+        v1 = v_guess + 1e-3
+    _, _, op, f1, edges = _open_pass(c, folder, "open1", band, v1, edges, op)
+    kvco = (f1 - f0) / (v1 - v_guess)
+    if kvco <= 0:
+        raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
+    v_lock = v1 + (F_OUT - f1) / kvco
 
     # Open loop at the lock value: where the oscillator crosses, where the sampler samples
     t, w, op, f_open, edges = _open_pass(c, folder, "open2", band, v_lock, edges, op)
     tref0, pfd_skew = _place(t, w, c.vdd, f_open)
 
-    # The preset: one secant step from this pass's frequency. The closed loop's slow tail
-    # (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
-    kvco = (f_open - f0) / (v_lock - v_guess)
-    if kvco <= 0:
-        raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
+    # The preset: one more secant step from this pass's frequency. The closed loop's slow
+    # tail (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
+    secant = (("open0", v_guess, f0), ("open1", v1, f1))
+    if abs(v_lock - v1) > 1e-4 and (f_open - f1) / (v_lock - v1) > 0:
+        kvco = (f_open - f1) / (v_lock - v1)
+        secant = (("open1", v1, f1), ("open2", v_lock, f_open))
     v_preset = v_lock + (F_OUT - f_open) / kvco
-    print(f"the core's gain: secant of passes open0 ({v_guess:.4f} V, {f0 / 1e9:.4f} GHz) and "
-          f"open2 ({v_lock:.4f} V, {f_open / 1e9:.4f} GHz), each frequency read on CLK_OUT "
-          f"over {T_FIRST * 1e9:g} ns to the pass's end", flush=True)
+    print("the core's gain: secant of passes " + " and ".join(
+        f"{n} ({v:.4f} V, {f / 1e9:.4f} GHz)" for n, v, f in secant)
+        + ", each frequency read on CLK_OUT from the first reference edge to the pass's end "
+        f"(at least {(T_REF * 1.125) * F_OUT:.0f} cycles)", flush=True)
     printed = {"band_code": band, "vctrl_preset_v": v_preset,
                "kvco_secant_ghz_per_v": kvco / 1e9, "open_loop_ghz": f_open / 1e9,
                "pfd_skew_ps": pfd_skew * 1e12}
@@ -551,7 +557,7 @@ def _transistors(c, folder, band, v_guess, kvco, logic):
         raise SimError("AUTSSP_LOOP_STUDY=plain compares against the logic's run: set "
                        "AUTSSP_LOOP_LOGIC=on")
     if study == "steps":
-        halved = tuple((step / 2, scale, cap) for step, scale, cap in SETTINGS)
+        halved = tuple((step / 2, scale) for step, scale in SETTINGS)
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = [pool.submit(_closed_loop, c, folder, name, band, v_preset, tref0, edges,
                                 op, s, logic)
