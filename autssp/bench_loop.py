@@ -633,6 +633,14 @@ def main(c, logic=None):
                 emit(name + "_plain", plain[name])
         params, cpu_blocks = fit.result()
 
+    # the model's oscillator gain at the preset, against the core's secant above
+    v_curve, f_curve = np.asarray(params.osc_vctrl), np.asarray(params.osc_f[band])
+    k = int(np.clip(np.searchsorted(v_curve, figures["vctrl_lock_v"]) - 1, 0, len(v_curve) - 2))
+    slope = (f_curve[k + 1] - f_curve[k]) / (v_curve[k + 1] - v_curve[k])
+    print(f"the model's oscillator curve at band {band}: {slope / 1e9:.2f} GHz/V between "
+          f"{v_curve[k]:.2f} and {v_curve[k + 1]:.2f} V, the segment that holds the lock value",
+          flush=True)
+
     if figures["locked_cycles"] < MIN_WINDOW:
         print(f"pass loop kept {figures['locked_cycles']} locked cycles, under {MIN_WINDOW}: "
               "its mean over the last 32 cycles is not a locked value, so the step and the "
