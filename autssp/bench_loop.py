@@ -256,7 +256,7 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tper) + body
             + _breakpoints(spans, step) + _ic(vc0, c.vdd, logic)
             + (_nodeset(op) if op else "")
-            + f".options klu method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
+            + f".options method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
     text = run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     cpu = _analysis_minutes(text)
