@@ -4,6 +4,7 @@
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make model   the model bench at the typical corner (block runs, bandwidth, phase margin, cold starts)
 #   make logic   the logic's testbench (cocotb in Icarus around the model) and its reset test
+#   make false-lol   the false loss-of-lock rate of the VSOK rule, from long model runs (about 20 CPU-minutes)
 #   make loop-steps C=tt   the loop bench twice, the second with half the time step at the buffer's edges
 #   make loop-logic C=tt   the loop bench with the logic (rtl/) in its closed loop through d_cosim
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
@@ -18,7 +19,7 @@ C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: run check test signoff pending bench model logic loop-steps loop-logic behav crossings crossings-doc
+.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -51,6 +52,9 @@ model:
 
 logic:
 	signoff sim signoff/autssp.toml logic --corner tt
+
+false-lol:
+	$(PYTHON) -m autssp.false_lol --noise-ps 2 3 4.5
 
 loop-steps:
 	AUTSSP_LOOP_STUDY=steps signoff sim signoff/autssp.toml loop --corner $(C) --out build/loop-steps-$(C)
