@@ -1,11 +1,12 @@
 """Bench logic: the logic's own cases around the model at the typical corner, and its reset
-test, both in Icarus under cocotb (benches/logic). `python3 -m autssp.bench_logic`.
+tests, both in Icarus under cocotb (benches/logic). `python3 -m autssp.bench_logic`.
 
 The model's parameters come from benches/logic/model_tt.json. Prints
-   failures        cases of benches/logic/cases.py that failed, each also named on a
-                   '# miss:' line with its message
+   failures        cases of benches/logic/cases.py and reset.py that failed, each also
+                   named on a '# miss:' line with its message
    cases           cases run
-   reset_unknowns  outputs left x or z after reset with every input unknown
+   reset_unknowns  outputs left x or z after reset with every input unknown, or after a
+                   release of RST_N near a clock edge
 and exits non-zero when Icarus or cocotb cannot run or leaves no result.
 
 `--require A,B` also exits non-zero when any of the named cases misses: the planted logic
@@ -23,11 +24,13 @@ from autssp.sim import ROOT, SimError
 PARAMS = ROOT / "benches" / "logic" / "model_tt.json"
 
 
-def reset_unknowns(folder, build_dir):
-    cosim.run_module(folder, build_dir, "reset", {})
+def reset_tests(folder, build_dir):
+    """The reset module's cases and the count of outputs it saw unknown."""
     report = Path(folder) / "reset.json"
+    report.unlink(missing_ok=True)
+    cases = cosim.run_module(folder, build_dir, "reset", {})
     try:
-        return len(json.loads(report.read_text())["unknown_outputs"])
+        return cases, len(json.loads(report.read_text())["unknown_outputs"])
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as e:
         raise cosim.CosimError(f"the reset test left no readable report: {e}") from e
 
@@ -40,9 +43,9 @@ def main(folder, params=PARAMS, required=()):
     folder.mkdir(parents=True, exist_ok=True)
     build_dir = cosim.build(folder)
 
-    unknowns = reset_unknowns(folder, build_dir)
-    cases = cosim.run_module(folder, build_dir, "cases",
-                             {"AUTSSP_PARAMS": str(Path(params).resolve())})
+    cases, unknowns = reset_tests(folder, build_dir)
+    cases += cosim.run_module(folder, build_dir, "cases",
+                              {"AUTSSP_PARAMS": str(Path(params).resolve())})
     misses = [c for c in cases if not c.passed]
     for case in misses:
         print(f"# miss: {case.name}: {case.message}", flush=True)

@@ -79,10 +79,11 @@ module autssp_loop_logic #(
   assign DCCEN_FLIP  = !dccen;
   assign WINEN_FLIP  = winen;
 
-  // Reset, then preset at time 0. The reset's flops queue their values first, so the
-  // preset's nonblocking assignments, queued after them, win. FLLEN keeps its reset value:
-  // the bench's reference starts at the first REFD edge, before which the PFD would see
-  // divider edges alone, and that edge raises FLLEN as it would one cycle after the state.
+  // Reset at time 0, then preset 1 ps later, the reset synchronisers released with it so
+  // that no clock edge is needed. Presetting in the same time step would let the
+  // synchronisers' own reset reach the other flops after the preset. FLLEN keeps its reset
+  // value: the bench's reference starts at the first REFD edge, before which the PFD would
+  // see divider edges alone, and that edge raises FLLEN as it would one cycle after the state.
   integer trace;
 
   initial begin
@@ -92,7 +93,11 @@ module autssp_loop_logic #(
     $fdisplay(trace, "edge time_ps state band lock lol delta vsok vlo vhi read_valid",
               " read_value fllclr winen filled one_run quiet_run vsok_high");
     reset_n = 1'b0;
-    #0;
+    #1;
+    dut.refd_reset.stage <= 1'b1;
+    dut.refd_reset.rst_n <= 1'b1;
+    dut.div_reset.stage  <= 1'b1;
+    dut.div_reset.rst_n  <= 1'b1;
     dut.seq.state      <= dut.seq.LOCK_WAIT;
     dut.seq.bias_ready <= 1'b1;
     dut.seq.done       <= 1'b1;

@@ -4,7 +4,8 @@
 module autssp_divcount #(
   parameter int WIDTH = 10
 ) (
-  input  logic             RST_N,
+  input  logic             rst_ref_n,
+  input  logic             rst_div_n,
   input  logic             REFD,
   input  logic             DIV,
   output logic [WIDTH-1:0] delta
@@ -18,8 +19,8 @@ module autssp_divcount #(
   logic [WIDTH-1:0] count_last;
 
   // free-running count, DIV domain
-  always_ff @(posedge DIV or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge DIV or negedge rst_div_n) begin
+    if (!rst_div_n) begin
       binary_div <= '0;
       gray_div   <= '0;
     end else begin
@@ -31,8 +32,8 @@ module autssp_divcount #(
   // The count is read on REFD's falling edge, which sits about 2 ns from every DIV edge in
   // lock. Only one Gray bit moves per DIV edge, so a sample caught mid-change is off by one
   // count at most.
-  always_ff @(negedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(negedge REFD or negedge rst_ref_n) begin
+    if (!rst_ref_n) begin
       gray_sync1 <= '0;
       gray_sync2 <= '0;
     end else begin
@@ -52,8 +53,8 @@ module autssp_divcount #(
   assign count_now = to_binary(gray_sync2);
 
   // edges since the last REFD cycle
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) count_last <= '0;
+  always_ff @(posedge REFD or negedge rst_ref_n) begin
+    if (!rst_ref_n) count_last <= '0;
     else        count_last <= count_now;
   end
 

@@ -10,7 +10,7 @@
 module autssp_fllmon #(
   parameter int MASK_SAMPLES = 3
 ) (
-  input  logic RST_N,
+  input  logic rst_n,
   input  logic REFD,
   input  logic FLLACT,
   output logic FLLCLR,
@@ -25,8 +25,8 @@ module autssp_fllmon #(
   // A read of 1 taken as valid now schedules FLLCLR for the cycle that follows and masks
   // the next MASK_SAMPLES reads: the two samples already in the flops and the one taken
   // as the pulse ends.
-  always_ff @(negedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(negedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       sample1    <= 1'b0;
       sample2    <= 1'b0;
       mask       <= '0;

@@ -3,18 +3,19 @@
 // While enabled it looks back over a sliding window of WINDOW REFD cycles. LOCK may rise
 // once every cycle of the window held exactly one DIV edge, no valid FLLACT read saw 1,
 // and VSOK was high in at least VSOK_MIN of them. Once locked, loss of lock is flagged by
-// VSOK low in at least VSOK_LOW_MAX of the last BLOCK cycles, by a DIV count off by one or
-// more in a WINDOW-cycle window, or by two successive valid FLLACT reads of 1.
+// VSOK low in at least VSOK_LOW_MAX of the last LOW_WINDOW cycles (a sliding count, so a
+// slip's run of low cycles is never split in two), by a DIV count off by one or more in a
+// WINDOW-cycle window, or by two successive valid FLLACT reads of 1.
 `timescale 1ps/1ps
 
 module autssp_lockdet #(
   parameter int WINDOW       = 64,
   parameter int VSOK_MIN     = 60,
-  parameter int BLOCK        = 32,
-  parameter int VSOK_LOW_MAX = 16,
+  parameter int LOW_WINDOW   = 32,
+  parameter int VSOK_LOW_MAX = 8,
   parameter int COUNT_WIDTH  = 10
 ) (
-  input  logic                   RST_N,
+  input  logic                   rst_n,
   input  logic                   REFD,
   input  logic                   enable,
   input  logic                   locked,
@@ -27,11 +28,11 @@ module autssp_lockdet #(
 );
 
   localparam int RUN_BITS   = $clog2(WINDOW + 1);
-  localparam int BLOCK_BITS = $clog2(BLOCK + 1);
+  localparam int LOW_BITS   = $clog2(LOW_WINDOW + 1);
 
   logic [WINDOW-1:0]      history;
   logic [RUN_BITS-1:0]    vsok_high;
-  logic [BLOCK_BITS-1:0]  vsok_low;
+  logic [LOW_BITS-1:0]    vsok_low;
   logic [RUN_BITS-1:0]    filled;
   logic [RUN_BITS-1:0]    one_run;
   logic [RUN_BITS-1:0]    quiet_run;
@@ -50,8 +51,8 @@ module autssp_lockdet #(
                        (quiet_run == RUN_BITS'(WINDOW)) &&
                        (vsok_high >= RUN_BITS'(VSOK_MIN));
 
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       history       <= '0;
       vsok_high     <= '0;
       vsok_low      <= '0;
@@ -79,7 +80,8 @@ module autssp_lockdet #(
       // sliding VSOK counts; cycles before the window fills count as low
       history   <= {history[WINDOW-2:0], VSOK};
       vsok_high <= vsok_high + VSOK - history[WINDOW-1];
-      vsok_low  <= vsok_low + !VSOK - (filled >= RUN_BITS'(BLOCK) && !history[BLOCK-1]);
+      vsok_low  <= vsok_low + !VSOK -
+                   (filled >= RUN_BITS'(LOW_WINDOW) && !history[LOW_WINDOW-1]);
       if (filled != RUN_BITS'(WINDOW)) filled <= filled + 1'b1;
 
       // runs of one DIV edge a cycle and of quiet FLLACT reads
@@ -99,8 +101,8 @@ module autssp_lockdet #(
       if (locked && window_full && count_next != COUNT_WIDTH'(WINDOW)) loss <= 1'b1;
 
       // VSOK low too often
-      if (locked && filled >= RUN_BITS'(BLOCK) &&
-          vsok_low + !VSOK - !history[BLOCK-1] >= BLOCK_BITS'(VSOK_LOW_MAX))
+      if (locked && filled >= RUN_BITS'(LOW_WINDOW) &&
+          vsok_low + !VSOK - !history[LOW_WINDOW-1] >= LOW_BITS'(VSOK_LOW_MAX))
         loss <= 1'b1;
 
       // FLLACT reads; an invalid read leaves the last valid one in place

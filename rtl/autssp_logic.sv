@@ -1,7 +1,9 @@
 // autssp control logic: sequencer, band search, lock detection and registers.
 //
 // Everything runs on REFD except the DIV counter, whose Gray count is read on REFD's
-// falling edge. N = 16 + P. The timing parameters are in REFD cycles (4 ns).
+// falling edge, and the reference watchdog. RST_N asserts at once and is released through
+// a synchroniser in each clock domain. N = 16 + P. The timing parameters are in REFD
+// cycles (4 ns).
 `timescale 1ps/1ps
 
 module autssp_logic #(
@@ -40,6 +42,8 @@ module autssp_logic #(
 
   localparam int COUNT_WIDTH = 10;
 
+  logic                   rst_ref_n;
+  logic                   rst_div_n;
   logic [COUNT_WIDTH-1:0] delta;
   logic                   read_valid;
   logic                   read_value;
@@ -54,20 +58,40 @@ module autssp_logic #(
   logic                   locked;
   logic                   lock_ready;
   logic                   loss;
+  logic                   lock_flop;
+  logic                   lol_flop;
+  logic                   reflost_div;
+  logic                   reflost;
+  logic                   lost;
+  logic                   clear_reflost;
+  logic                   any_loss;
+
+  autssp_resetsync refd_reset (
+    .CLK   (REFD),
+    .RST_N (RST_N),
+    .rst_n (rst_ref_n)
+  );
+
+  autssp_resetsync div_reset (
+    .CLK   (DIV),
+    .RST_N (RST_N),
+    .rst_n (rst_div_n)
+  );
 
   autssp_divcount #(
     .WIDTH(COUNT_WIDTH)
   ) divcount (
-    .RST_N (RST_N),
-    .REFD  (REFD),
-    .DIV   (DIV),
-    .delta (delta)
+    .rst_ref_n (rst_ref_n),
+    .rst_div_n (rst_div_n),
+    .REFD      (REFD),
+    .DIV       (DIV),
+    .delta     (delta)
   );
 
   autssp_fllmon #(
     .MASK_SAMPLES(3)
   ) fllmon (
-    .RST_N      (RST_N),
+    .rst_n      (rst_ref_n),
     .REFD       (REFD),
     .FLLACT     (FLLACT),
     .FLLCLR     (FLLCLR),
@@ -85,7 +109,7 @@ module autssp_logic #(
     .LOCK_TIMEOUT     (LOCK_TIMEOUT),
     .COUNT_WIDTH      (COUNT_WIDTH)
   ) seq (
-    .RST_N          (RST_N),
+    .rst_n          (rst_ref_n),
     .REFD           (REFD),
     .enable         (enable),
     .restart        (restart),
@@ -98,14 +122,14 @@ module autssp_logic #(
     .read_valid     (read_valid),
     .read_value     (read_value),
     .lock_ready     (lock_ready),
-    .loss           (loss),
+    .loss           (any_loss),
     .BAND           (BAND),
     .HOLD           (HOLD),
     .FLLEN          (FLLEN),
     .DZW            (DZW),
     .SSEN           (SSEN),
     .WINEN          (WINEN),
-    .LOCK           (LOCK),
+    .LOCK           (lock_flop),
     .done           (done),
     .fail           (fail),
     .lockdet_enable (lockdet_enable),
@@ -115,7 +139,7 @@ module autssp_logic #(
   autssp_lockdet #(
     .COUNT_WIDTH(COUNT_WIDTH)
   ) lockdet (
-    .RST_N       (RST_N),
+    .rst_n       (rst_ref_n),
     .REFD        (REFD),
     .enable      (lockdet_enable),
     .locked      (locked),
@@ -127,27 +151,47 @@ module autssp_logic #(
     .loss        (loss)
   );
 
-  autssp_regs regs (
-    .RST_N       (RST_N),
+  autssp_refwatch refwatch (
     .REFD        (REFD),
-    .REG_ADDR    (REG_ADDR),
-    .REG_WDATA   (REG_WDATA),
-    .REG_WE      (REG_WE),
-    .band_in_use (BAND),
-    .lock        (LOCK),
-    .loss        (loss),
-    .done        (done),
-    .fail        (fail),
-    .fllact      (read_value),
-    .enable      (enable),
-    .auto_relock (auto_relock),
-    .dccen       (DCCEN),
-    .band_force  (band_force),
-    .forced_band (forced_band),
-    .p           (P),
-    .restart     (restart),
-    .lol         (LOL),
-    .REG_RDATA   (REG_RDATA)
+    .DIV         (DIV),
+    .rst_ref_n   (rst_ref_n),
+    .rst_div_n   (rst_div_n),
+    .lock        (lock_flop),
+    .clear       (clear_reflost),
+    .reflost_div (reflost_div),
+    .reflost     (reflost),
+    .lost        (lost)
   );
+
+  assign any_loss = loss || lost;
+
+  autssp_regs regs (
+    .rst_n         (rst_ref_n),
+    .REFD          (REFD),
+    .REG_ADDR      (REG_ADDR),
+    .REG_WDATA     (REG_WDATA),
+    .REG_WE        (REG_WE),
+    .band_in_use   (BAND),
+    .lock          (lock_flop && !reflost),
+    .loss          (any_loss),
+    .done          (done),
+    .fail          (fail),
+    .fllact        (read_value),
+    .reflost       (reflost),
+    .enable        (enable),
+    .auto_relock   (auto_relock),
+    .dccen         (DCCEN),
+    .band_force    (band_force),
+    .forced_band   (forced_band),
+    .p             (P),
+    .restart       (restart),
+    .lol           (lol_flop),
+    .clear_reflost (clear_reflost),
+    .REG_RDATA     (REG_RDATA)
+  );
+
+  // REFLOST drives the pins itself: with REFD stopped their own flops cannot move
+  assign LOCK = lock_flop && !reflost_div;
+  assign LOL  = lol_flop || reflost_div;
 
 endmodule

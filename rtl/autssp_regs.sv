@@ -2,7 +2,7 @@
 `timescale 1ps/1ps
 
 module autssp_regs (
-  input  logic       RST_N,
+  input  logic       rst_n,
   input  logic       REFD,
   input  logic [2:0] REG_ADDR,
   input  logic [7:0] REG_WDATA,
@@ -13,6 +13,7 @@ module autssp_regs (
   input  logic       done,
   input  logic       fail,
   input  logic       fllact,
+  input  logic       reflost,
   output logic       enable,
   output logic       auto_relock,
   output logic       dccen,
@@ -21,6 +22,7 @@ module autssp_regs (
   output logic [3:0] p,
   output logic       restart,
   output logic       lol,
+  output logic       clear_reflost,
   output logic [7:0] REG_RDATA
 );
 
@@ -37,6 +39,7 @@ module autssp_regs (
   localparam int BIT_CAL_FAIL = 3;
   localparam int BIT_ERR      = 4;
   localparam int BIT_FLLACT   = 5;
+  localparam int BIT_REFLOST  = 6;
 
   logic       cal_fail;
   logic       err;
@@ -61,11 +64,15 @@ module autssp_regs (
     status[BIT_CAL_FAIL] = cal_fail;
     status[BIT_ERR]      = err;
     status[BIT_FLLACT]   = fllact;
+    status[BIT_REFLOST]  = reflost;
   end
 
+  // REFLOST is held in the DIV domain, which takes the clear
+  assign clear_reflost = write_clear && REG_WDATA[BIT_REFLOST];
+
   // After reset the loop starts by itself at N = 31 with relock and duty correction on.
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       enable      <= 1'b1;
       auto_relock <= 1'b1;
       dccen       <= 1'b1;
@@ -94,8 +101,8 @@ module autssp_regs (
   end
 
   // sticky flags; a new event wins over a clear in the same cycle
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       lol      <= 1'b0;
       cal_fail <= 1'b0;
       err      <= 1'b0;
@@ -112,8 +119,8 @@ module autssp_regs (
   end
 
   // read port, one cycle after the address
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       REG_RDATA <= '0;
     end else begin
       case (REG_ADDR)

@@ -21,7 +21,7 @@ module autssp_seq #(
   parameter int LOCK_TIMEOUT       = 500,
   parameter int COUNT_WIDTH        = 10
 ) (
-  input  logic                   RST_N,
+  input  logic                   rst_n,
   input  logic                   REFD,
   input  logic                   enable,
   input  logic                   restart,
@@ -128,8 +128,8 @@ module autssp_seq #(
   assign fll_settled = (fll_one_run == (FLL_K_BITS+1)'(2 * FLL_WINDOW)) &&
                        (fll_quiet_run == FLL_K_BITS'(FLL_WINDOW));
 
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       state        <= BIAS;
       timer        <= '0;
       bias_ready   <= 1'b0;
@@ -309,8 +309,8 @@ module autssp_seq #(
     end
   end
 
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       fll_one_run   <= '0;
       fll_quiet_run <= '0;
     end else if (state != FLL) begin
@@ -341,8 +341,8 @@ module autssp_seq #(
   assign lockdet_enable = sampler_state;
   assign locked         = (state == LOCKED);
 
-  always_ff @(posedge REFD or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge REFD or negedge rst_n) begin
+    if (!rst_n) begin
       HOLD  <= 1'b0;
       FLLEN <= 1'b0;
       DZW   <= 1'b0;

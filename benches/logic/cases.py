@@ -4,8 +4,8 @@ import os
 import cocotb
 
 from harness import (ADDR_BAND, ADDR_CLEAR, ADDR_CTRL, ADDR_NDIV, ADDR_STATUS, BIT_ERR,
-                     BIT_LOL, CTRL_AUTO_RELOCK, CTRL_DCCEN, CTRL_EN, Harness, load_params,
-                     new_loop, pfd_sets)
+                     BIT_LOCK, BIT_LOL, BIT_REFLOST, CTRL_AUTO_RELOCK, CTRL_DCCEN, CTRL_EN,
+                     Harness, SteadyLoop, load_params, new_loop, pfd_sets)
 
 SEED = 1
 # A bound on the sequence, not the cold-lock figure, which the model bench prints
@@ -15,14 +15,27 @@ FAIL_LIMIT = 2000          # a calibration that cannot succeed must end within t
 DETECT_LIMIT = 64          # a held DIV offset must set LOL within this
 READ_LIMIT = 16            # two valid FLLACT reads of 1, a clear and its masked reads apart
 SLIP_LIMIT = 1000
+SLIP_DETECT = 96           # three beats of the slip; the count rule needs about 500 cycles
 RELOCK_LIMIT = 1500
 NOISE_HOLD = 2000
 PHASE_NOISE = 2e-12        # rms, on the sampled phase
-SLIP = 1.001               # 0.1% frequency error: 4 ps a reference cycle
+# 0.1% fast, so that the sampled phase beats at f_ref / 32: a fixed 32-cycle block would
+# split each run of low VSOK cycles at the same place every time
+SLIP = 1 + 1 / (32 * 31)
 FREQUENCY_STEP = 1.08
 SEARCH_RATIOS = (16, 23, 31)
 SEARCH_RESOLUTION = 0.01
 UNREACHABLE = 0.5          # N = 31 needs 7.75 GHz: every band falls short at this scale
+# DIV less REFD at the logic's pins in lock. The loop bench printed pfd_skew_ps (REFD less
+# DIV) of -39.1, -10.0 and +8.0 ps at slow, tt and fast (CI on commit 5535839); both signs
+# are run, each edge whole picoseconds away from REFD's.
+SKEWS = (-40e-12, -11e-12, 7e-12, 40e-12, 11e-12, -7e-12)
+LOCKED_CYCLES = 10_000
+STOP_SKEW = -11e-12
+STOP_SHORT = 4
+STOP_LONG = 2048           # twice the 10-bit count's wrap, after which it reads normal again
+WATCHDOG_LIMIT = 20        # periods from the stop to REFLOST: 16 DIV cycles and the synchroniser
+CROSSING = 4               # periods for a clear to reach the DIV domain and the pins
 
 PARAMS = load_params(os.environ["AUTSSP_PARAMS"])
 
@@ -328,12 +341,13 @@ async def slip_at_handover(dut):
 
 @cocotb.test()
 async def slip_in_lock(dut):
-    """The sampler loop starts to slip in lock, FLLACT quiet: LOL sets."""
+    """The sampler loop starts to slip in lock, FLLACT quiet: the VSOK rule sets LOL within
+    three beats, long before the DIV count could move."""
     harness = await start(dut)
     await cold_lock(harness)
     slipping(harness)
-    lost = await harness.run(SLIP_LIMIT, until=lambda r: r.lol)
-    assert lost, f"LOL not set within {SLIP_LIMIT} cycles of a 0.1% slip"
+    lost = await harness.run(SLIP_DETECT, until=lambda r: r.lol)
+    assert lost, f"LOL not set within {SLIP_DETECT} cycles of a 0.1% slip"
 
 
 @cocotb.test()
@@ -343,3 +357,182 @@ async def phase_noise_holds_lock(dut):
     await cold_lock(harness)
     lost = await harness.run(NOISE_HOLD, until=lambda r: r.lol or not r.lock)
     assert not lost, f"LOL or LOCK low within {NOISE_HOLD} cycles of noisy lock"
+
+
+async def steady_lock(dut, skew):
+    """Reset, then LOCK with a loop held at its target, DIV `skew` after REFD."""
+    harness = Harness(dut, PARAMS, SteadyLoop(PARAMS, skew))
+    await harness.reset()
+    locked = await harness.run(COLD_LIMIT, until=lambda r: r.lock)
+    assert locked, f"no LOCK within {COLD_LIMIT} cycles with DIV {skew * 1e12:+.0f} ps from REFD"
+    return harness
+
+
+async def skew_holds_lock(dut, skew):
+    harness = await steady_lock(dut, skew)
+    lost = await harness.run(LOCKED_CYCLES, until=lambda r: r.reflost or r.lol or not r.lock)
+    last = harness.records[-1]
+    assert not lost, (f"DIV {skew * 1e12:+.0f} ps from REFD: after {len(harness.records)} "
+                      f"cycles REFLOST {last.reflost}, LOL {last.lol}, LOCK {last.lock}")
+
+
+@cocotb.test()
+async def skew_minus_40ps(dut):
+    """DIV 40 ps before REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[0])
+
+
+@cocotb.test()
+async def skew_minus_11ps(dut):
+    """DIV 11 ps before REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[1])
+
+
+@cocotb.test()
+async def skew_plus_7ps(dut):
+    """DIV 7 ps after REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[2])
+
+
+@cocotb.test()
+async def skew_plus_40ps(dut):
+    """DIV 40 ps after REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[3])
+
+
+@cocotb.test()
+async def skew_plus_11ps(dut):
+    """DIV 11 ps after REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[4])
+
+
+@cocotb.test()
+async def skew_minus_7ps(dut):
+    """DIV 7 ps before REFD for 10^4 locked cycles: no REFLOST, LOCK held."""
+    await skew_holds_lock(dut, SKEWS[5])
+
+
+async def stop_reference(harness, level, cycles):
+    """Hold REFD at `level` for `cycles` periods (high: after one last rising edge), while
+    DIV runs on. Returns the records of the stop."""
+    first = harness.k
+    harness.refd_hold = level
+    await harness.run(cycles)
+    harness.refd_hold = None
+    return harness.records[first:]
+
+
+async def short_stop(dut, level):
+    harness = await steady_lock(dut, STOP_SKEW)
+    stop = await stop_reference(harness, level, STOP_SHORT)
+    assert all(r.lock and not r.lol and not r.reflost for r in stop), \
+        "a stop shorter than the watchdog moved LOCK, LOL or REFLOST"
+    lost = await harness.run(2 * DETECT_LIMIT, until=lambda r: r.lol)
+    assert lost, f"the DIV edges counted over the stop did not set LOL within {2 * DETECT_LIMIT}"
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda r: r.lock)
+    assert relocked, f"no LOCK within {RELOCK_LIMIT} cycles after the stop"
+    assert not any(r.reflost for r in harness.records), "REFLOST set by a short stop"
+    status = await harness.read(ADDR_STATUS)
+    assert not status >> BIT_REFLOST & 1, "STATUS.REFLOST set by a short stop"
+
+
+async def long_stop(dut, level):
+    harness = await steady_lock(dut, STOP_SKEW)
+    stop = await stop_reference(harness, level, STOP_LONG)
+    first = next((i for i, r in enumerate(stop) if r.reflost), None)
+    assert first is not None and first < WATCHDOG_LIMIT, \
+        f"REFLOST not set within {WATCHDOG_LIMIT} periods of the stop (at {first})"
+    dut._log.info("REFLOST %d periods into the stop", first + 1)
+    held = stop[first:]
+    assert all(r.reflost and not r.lock and r.lol for r in held), \
+        "LOCK high or LOL low after REFLOST during the stop"
+    assert all(r.lock and not r.lol for r in stop[:first]), "LOCK or LOL moved before REFLOST"
+
+    # back: STATUS has REFLOST and LOL, the sequencer recalibrates, the pins stay held
+    await harness.run(CROSSING)
+    status = await harness.read(ADDR_STATUS)
+    assert status >> BIT_REFLOST & 1 and status >> BIT_LOL & 1 and not status >> BIT_LOCK & 1, \
+        f"STATUS 0x{status:02x} after the stop"
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda r: bool(int(dut.lock_flop.value)))
+    assert relocked, f"the sequencer did not lock again within {RELOCK_LIMIT} cycles"
+    assert not harness.records[-1].lock and harness.records[-1].lol, \
+        "LOCK or LOL left REFLOST's hold before the clear"
+    await harness.write(ADDR_CLEAR, 1 << BIT_REFLOST | 1 << BIT_LOL)
+    await harness.run(CROSSING)
+    last = harness.records[-1]
+    assert last.lock and not last.lol and not last.reflost, "the clear did not release the pins"
+    status = await harness.read(ADDR_STATUS)
+    assert status & (1 << BIT_REFLOST | 1 << BIT_LOL | 1 << BIT_LOCK) == 1 << BIT_LOCK, \
+        f"STATUS 0x{status:02x} after the clear"
+    lost = await harness.run(HOLD_CYCLES, until=lambda r: r.reflost or r.lol or not r.lock)
+    assert not lost, "LOCK, LOL or REFLOST moved after the clear"
+
+
+@cocotb.test()
+async def reference_stopped_high_short(dut):
+    """REFD held high for 4 periods in lock: nothing moves during the stop; after it the DIV
+    count sets LOL and the loop locks again, with no REFLOST."""
+    await short_stop(dut, 1)
+
+
+@cocotb.test()
+async def reference_stopped_low_short(dut):
+    """REFD held low for 4 periods in lock: as when held high."""
+    await short_stop(dut, 0)
+
+
+@cocotb.test()
+async def reference_stopped_high_long(dut):
+    """REFD held high for 2048 periods in lock: REFLOST within 20 periods, with LOCK low and
+    LOL high from then on; after the stop the loop locks again, the pins stay held until
+    REFLOST is cleared, and LOCK then holds."""
+    await long_stop(dut, 1)
+
+
+@cocotb.test()
+async def reference_stopped_low_long(dut):
+    """REFD held low for 2048 periods in lock: as when held high."""
+    await long_stop(dut, 0)
+
+
+def vsok_pattern(first, lows):
+    def hook(k, period):
+        if k - first in lows:
+            period.vsok = False
+        return period
+    return hook
+
+
+@cocotb.test()
+async def vsok_rule_sliding_window(dut):
+    """In lock with AUTO_RELOCK clear, VSOK is forced low in patterns. Eight lows within 32
+    cycles set LOL wherever they fall against the lock, eight spread over 33 cycles or
+    seven within 32 do not."""
+    harness = await steady_lock(dut, STOP_SKEW)
+    await harness.write(ADDR_CTRL, CTRL_EN | CTRL_DCCEN)
+    span_32 = set(range(4)) | set(range(28, 32))
+    patterns = (
+        ("8 in a row", set(range(8)), True, 3),
+        ("4 + 4 over 32 cycles", span_32, True, 5),
+        ("4 + 4 over 32 cycles", span_32, True, 21),
+        ("4 + 4 over 32 cycles", span_32, True, 40),
+        ("4 + 4 over 33 cycles", set(range(4)) | set(range(29, 33)), False, 7),
+        ("7 within 32 cycles", {0, 5, 10, 15, 20, 25, 31}, False, 11),
+    )
+    for name, lows, sets_lol, delay in patterns:
+        locked = await harness.run(RELOCK_LIMIT, until=lambda r: r.lock and not r.lol)
+        assert locked, f"no LOCK before the pattern {name}"
+        await harness.run(delay)
+        first = harness.k
+        harness.period_hook = vsok_pattern(first, lows)
+        lost = await harness.run(max(lows) + 40, until=lambda r: r.lol)
+        harness.period_hook = None
+        dut._log.info("%s from %d cycles into lock: %s", name, delay,
+                      f"LOL {harness.k - first} cycles after the first low" if lost else "no LOL")
+        if sets_lol:
+            assert lost, f"{name} (from {delay} cycles into lock) did not set LOL"
+            # the detector flags its last loss as the sequencer leaves LOCKED
+            await harness.run(CROSSING)
+            await harness.write(ADDR_CLEAR, 1 << BIT_LOL)
+        else:
+            assert not lost and harness.records[-1].lock, f"{name} set LOL"

@@ -6,7 +6,8 @@ set-dominant latch like the dzpump's, and the VLO, VHI and VSOK levels. Cases ma
 the controls that the model sees or the period that the logic sees.
 
 The model's fllact_set intervals already carry the latch's delay, so the latch follows them
-at once. FLLCLR reaches it through two kit inverters and the same latch delay.
+at once. FLLCLR reaches it through two kit inverters and the same latch delay. SteadyLoop
+stands in for the model where a case needs a loop held at its target for many cycles.
 """
 import heapq
 from dataclasses import dataclass
@@ -14,7 +15,7 @@ from dataclasses import dataclass
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
-from autssp.loop import Controls, Loop, Params
+from autssp.loop import Controls, Loop, Params, Period
 
 PS = 1e-12
 # Two kit inverters between FLLCLR and the latch, estimated: no bench measures them yet.
@@ -22,9 +23,12 @@ INVERTER_DELAY = 20e-12
 DIV_WIDTH = 200e-12
 LEVEL_DELAY = 1e-9
 RESET_TIME = 20e-9
+# The REFD domain's reset synchroniser releases on the second REFD edge after RST_N, so the
+# register port takes its first write on the third.
+RESET_EDGES = 2
 
 ADDR_CTRL, ADDR_NDIV, ADDR_BAND, ADDR_STATUS, ADDR_CLEAR = range(5)
-BIT_LOCK, BIT_LOL, BIT_DONE, BIT_CAL_FAIL, BIT_ERR, BIT_FLLACT = range(6)
+BIT_LOCK, BIT_LOL, BIT_DONE, BIT_CAL_FAIL, BIT_ERR, BIT_FLLACT, BIT_REFLOST = range(7)
 CTRL_EN, CTRL_AUTO_RELOCK, CTRL_DCCEN, CTRL_BAND_FORCE = (1, 2, 4, 8)
 
 
@@ -40,6 +44,28 @@ class Record:
     lol: bool
     done: bool
     cal_fail: bool
+    reflost: bool
+
+
+class SteadyLoop:
+    """A loop held at its target: one DIV edge a period, `skew` after REFD, VSOK high, VLO,
+    VHI and FLLACT quiet, whatever the controls. Far lighter than the model."""
+
+    osc_scale = 1.0
+
+    def __init__(self, params: Params, skew=0.0):
+        self.params = params
+        self.skew = skew
+        self.t = 0.0
+
+    def period(self, controls: Controls) -> Period:
+        p = self.params
+        t0 = self.t
+        self.t += 1.0 / p.f_ref
+        t_refd = t0 + p.d_refd
+        return Period(t0=t0, t_refd=t_refd, div_edges=[t_refd + self.skew], fllact_set=[],
+                      vctrl=p.vmid, vsam=p.vdd / 2, phase_error=0.0,
+                      f_out=controls.n_div * p.f_ref, vlo=False, vhi=False, vsok=True)
 
 
 def pfd_sets(t_refd, div_edge, dead_zone, delay):
@@ -60,6 +86,7 @@ class Harness:
         self.period_time = 1.0 / params.f_ref
         self.control_hook = None
         self.period_hook = None
+        self.refd_hold = None       # 0 or 1 holds REFD there: the reference stopped
         self.records = []
         self._clear_state()
 
@@ -111,7 +138,7 @@ class Harness:
     def _apply(self, kind, value):
         d = self.dut
         if kind == "refd":
-            d.REFD.value = value
+            d.REFD.value = value if self.refd_hold is None else self.refd_hold
         elif kind == "div":
             d.DIV.value = value
         elif kind == "set":
@@ -174,7 +201,8 @@ class Harness:
             k=self.k, t_refd=period.t_refd, controls=controls, vctrl=period.vctrl,
             phase_error=period.phase_error, f_out=period.f_out, lock=bool(int(d.LOCK.value)),
             lol=bool(int(d.LOL.value)), done=bool(int(d.regs.done.value)),
-            cal_fail=bool(int(d.regs.cal_fail.value))))
+            cal_fail=bool(int(d.regs.cal_fail.value)),
+            reflost=bool(int(d.refwatch.reflost_div.value))))
         self.k += 1
         return self.records[-1]
 
@@ -188,6 +216,8 @@ class Harness:
 
     # register port
     async def write(self, address, data):
+        while self.k < RESET_EDGES:
+            await self.step()
         self.write_op = (address, data)
         await self.step()
 
