@@ -346,8 +346,10 @@ async def slip_in_lock(dut):
     harness = await start(dut)
     await cold_lock(harness)
     slipping(harness)
+    first = harness.k
     lost = await harness.run(SLIP_DETECT, until=lambda r: r.lol)
     assert lost, f"LOL not set within {SLIP_DETECT} cycles of a 0.1% slip"
+    dut._log.info("LOL %d cycles into the slip", harness.k - first)
 
 
 @cocotb.test()

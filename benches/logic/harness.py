@@ -44,7 +44,7 @@ class Record:
     lol: bool
     done: bool
     cal_fail: bool
-    reflost: bool
+    reflost: bool = False
 
 
 class SteadyLoop:

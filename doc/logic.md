@@ -2,13 +2,13 @@
 
 The logic (rtl/, SystemVerilog, top module `autssp_logic`) brings the PLL from reset to
 lock by itself and keeps watching it. It runs on REFD, the buffered 250 MHz reference,
-except for one Gray counter clocked by DIV. After reset it waits for the bias, precharges
-the loop filter to VMID, finds the oscillator band by counting DIV against REFD, lets the
-frequency-locked helper (FLL) acquire alone behind its narrow dead zone, checks that the
-control voltage sits inside its window, and then hands the loop to the sampler with the
-FLL parked behind its wide dead zone. LOCK rises once the last 64 cycles look locked. Every
-wait on the analog loop has a time-out that ends in CAL_FAIL, so no fault can leave the
-sequence hanging.
+except for a Gray counter and a reference watchdog clocked by DIV. After reset it waits
+for the bias, precharges the loop filter to VMID, finds the oscillator band by counting
+DIV against REFD, lets the frequency-locked helper (FLL) acquire alone behind its narrow
+dead zone, checks that the control voltage sits inside its window, and then hands the loop
+to the sampler with the FLL parked behind its wide dead zone. LOCK rises once the last 64
+cycles look locked. Every wait on the analog loop has a time-out that ends in CAL_FAIL, so
+no fault can leave the sequence hanging.
 
 After reset the loop starts on its own at N = 31 (7.75 GHz) with EN, AUTO_RELOCK and DCCEN
 set. A user who wants another ratio writes NDIV, which restarts the calibration.
@@ -20,13 +20,15 @@ set. A user who wants another ratio writes NDIV, which restarts the calibration.
 | autssp_divcount | autssp_divcount.sv | Gray counter on DIV, read on REFD's falling edge |
 | autssp_fllmon | autssp_fllmon.sv | FLLACT reader and FLLCLR pulse (falling edge of REFD) |
 | autssp_lockdet | autssp_lockdet.sv | LOCK condition and the loss-of-lock rules |
+| autssp_refwatch | autssp_refwatch.sv | reference watchdog in the DIV domain, REFLOST |
+| autssp_resetsync | autssp_resetsync.sv | reset synchroniser, one in each clock domain |
 | autssp_regs | autssp_regs.sv | register block, sticky flags |
 
 ## Ports
 
 | port | dir | width | meaning |
 |---|---|---|---|
-| RST_N | in | 1 | asynchronous reset, active low |
+| RST_N | in | 1 | reset, active low: asserts at once, released through a synchroniser in each clock domain |
 | REFD | in | 1 | the logic's clock, from refbuf |
 | DIV | in | 1 | divided oscillator, from mmd; clocks the Gray counter only |
 | FLLACT | in | 1 | dzpump's set-dominant latch: the FLL pumped since the last clear |
@@ -41,11 +43,12 @@ set. A user who wants another ratio writes NDIV, which restarts the calibration.
 | WINEN | out | 1 | vwin's enable: its comparators run, and VLO and VHI can rise, only while it is high |
 | FLLCLR | out | 1 | clears FLLACT, one REFD cycle long |
 | DCCEN | out | 1 | duty-cycle corrector enable (CTRL.DCCEN) |
-| LOCK | out | 1 | locked |
-| LOL | out | 1 | loss of lock seen since the last clear (sticky) |
+| LOCK | out | 1 | locked, and no REFLOST since the last clear |
+| LOL | out | 1 | loss of lock or REFLOST seen since the last clear (sticky) |
 | REG_RDATA | out | 8 | read data, registered: valid one REFD cycle after REG_ADDR |
 
-Every output leaves a flop with an asynchronous reset, so the outputs are defined while
+Every output leaves a flop with an asynchronous reset, except LOCK and LOL, which are each
+gated by the REFLOST flop (see Reference loss). The outputs are therefore defined while
 RST_N is low whatever the other inputs do.
 
 ## Registers
@@ -58,23 +61,26 @@ Registers are 8 bits wide and written on REFD's rising edge while REG_WE is high
 | 1 | NDIV | read/write | 31 | divide ratio, 16 to 31 |
 | 2 | BAND | write: forced code, read: code in use | 63 | bits 5..0 |
 | 3 | STATUS | read only | 0x00 | see below |
-| 4 | CLEAR | write 1 to clear | | same bit positions as STATUS (LOL, CAL_FAIL, ERR) |
+| 4 | CLEAR | write 1 to clear | | same bit positions as STATUS (LOL, CAL_FAIL, ERR, REFLOST) |
 | 5-7 | | unused | | a write sets ERR |
 
 | STATUS bit | name | meaning |
 |---|---|---|
-| 0 | LOCK | the loop is locked now |
+| 0 | LOCK | the loop is locked now and REFLOST is clear (as the LOCK pin) |
 | 1 | LOL | sticky: a loss of lock was seen |
 | 2 | DONE | the calibration (search, FLL, window check) has finished and the lock wait has begun |
 | 3 | CAL_FAIL | sticky: a wait timed out or no band fits |
 | 4 | ERR | sticky: a refused write |
 | 5 | FLLACT | the last FLLACT read |
+| 6 | REFLOST | sticky: REFD stopped while locked (held in the DIV domain, read through two flops) |
 
 A write to NDIV outside 16..31, or to an unused address, sets ERR and changes nothing else.
 A legal NDIV write restarts the calibration, and so does a CTRL write that sets EN while
 it was clear. Clearing EN stops the sequence with every loop control low. With BAND_FORCE
 set the next calibration skips the search and uses the forced code, which the window check
 never steps. Writes to STATUS are ignored. A new event wins over a clear in the same cycle.
+The register port takes its first write on the third REFD edge after RST_N rises, once the
+REFD domain's reset synchroniser has released.
 
 ## Sequence
 
@@ -85,8 +91,11 @@ never steps. Writes to STATUS are ignored. A new event wins over a clear in the 
                       |                               |  no band, time-out, third VLO/VHI     |
                       |                               v                                       |
                       |                           FAILED (CAL_FAIL)                           |
-                      +-------------------- loss of lock with AUTO_RELOCK --------------------+
+                      +------------ loss of lock or REFLOST, with AUTO_RELOCK ----------------+
 ```
+
+REFLOST counts as a loss of lock once REFD runs again. Without AUTO_RELOCK a loss of lock
+sends LOCKED back to LOCK_WAIT.
 
 | state | HOLD | FLLEN | DZW, SSEN | WINEN | leaves when | time-out |
 |---|---|---|---|---|---|---|
@@ -167,14 +176,104 @@ window slides, so LOCK can rise on the first cycle that satisfies it.
 
 While locked, any one of these sets LOL and drops LOCK:
 
-- VSOK low in at least 16 of the last 32 cycles (a 0.1% slip reads low in about 69% of
-  cycles),
+- VSOK low in at least 8 of the last 32 cycles,
 - a DIV count other than 64 in a 64-cycle window,
 - two successive valid FLLACT reads of 1.
 
 With AUTO_RELOCK the calibration then starts again from the precharge. Without it the
 controls stay as they are and the detector returns to its lock wait (with its time-out).
 LOL stays set until CLEAR clears it.
+
+lockdet's window is one-sided (doc/notes/lockdet-early-edge.md). VSOK reads low only where
+the held VSAM falls below VREF - W, and a slipping loop passes through that part of the
+phase in about 31% of each beat. A 0.1% slip beats at about f_ref / 32, so it reads about
+ten low cycles in a row every 32 cycles, and 16 low cycles in 32 would never be reached.
+The count of low cycles slides over the last 32 cycles (a shift register of VSOK), so a
+run of low cycles is counted whole wherever it falls. Counted in fixed blocks of 32, a
+slip beating at exactly f_ref / 32 could split its run across the same block boundary
+every time and never trip.
+
+### False loss of lock
+
+A rule that trips on fewer low cycles has less margin against noise, so the rate of false
+trips is computed from the model (`make false-lol`, autssp/false_lol.py). The edge-by-edge
+model runs locked at N = 31 (band 16, which the search picks there at tt) with
+benches/logic/model_tt.json and seeded Gaussian noise on each sampling instant, and each
+cycle reads VSOK as lockdet does: low where the held VSAM lies below vdd/2 - vsok_window
+(0.0747 V). The measured held curve reaches that threshold 11.77 ps late of the crossing.
+N = 31 is the worst ratio, because at lower frequencies the held curve falls less far (at
+4.0 GHz it never reaches the threshold).
+
+The sampled noise is white, so given the loop's own phase before a sample, a cycle reads
+low with probability Q((11.77 ps - phase) / sigma). The run gives that phase for every
+cycle (the sampled offset less that cycle's noise draw). From these probabilities we
+compute how often the count of a 32-cycle window first reaches 8 at its last cycle. The
+binomial figure takes every cycle at the run's mean probability, as if independent. The
+correlated figure takes each cycle's own probability over every window of the run, which
+keeps the correlation of the loop's phase (its ripple and its wander). It still treats the
+cycles of a window as independent given that phase, and so ignores that a low reading
+pumps the next phases early, which lowers their probability: the figure errs high. A run
+at 4.5 ps rms, where events occur, checks it against a direct count.
+
+| sampled noise, rms | loop phase: mean, rms | lows seen | p_low | p_low from the phase | binomial, a day | correlated, a day | events seen, expected (correlated) |
+|---|---|---|---|---|---|---|---|
+| 2 ps | 2.92 ps, 2.23 ps | 265 | 1.33e-3 | 1.46e-3 | 1.1e-3 | 2.1e-3 | 0, 2e-11 |
+| 3 ps | 2.89 ps, 2.79 ps | 3023 | 1.51e-2 | 1.51e-2 | 1.0e5 | 2.2e6 | 0, 0.02 |
+| 4.5 ps | 2.81 ps, 3.52 ps | 11666 | 5.83e-2 | 5.84e-2 | 1.7e9 | 5.0e9 | 16, 46 |
+
+These are model figures: `python3 -m autssp.false_lol --noise-ps 2 3 4.5` (`make false-lol`)
+on commit 072a4b9, seed 1, 2 x 10^5 cycles at each level after 3000 to settle, with
+benches/logic/model_tt.json (block runs on the schematic at tt, the same values as CI's
+model bench on commit 5535839, K_sam 2.503 V/rad at the lock point), about 19 CPU-minutes
+in all. At 2 ps rms the rule trips falsely about once in 500 days by the higher figure,
+within the limit of one a day. At 3 ps rms it would trip about 10^5 to 2 x 10^6 times a
+day (every 40 ms to 1 s), so the rule holds only while the sampled noise stays near
+2 ps rms. Note that this model's loop spreads 2 ps of sampled noise into 2.2 ps rms of
+phase before the sample, because its gain is too high (loop_bandwidth and phase_margin
+are unmet). At 4.5 ps the run counted 16 events where the binomial figure expects 15.8 and
+the correlated one 46, so the correlated figure errs high by about three, as expected, and
+we take it as the bound.
+
+### Reference loss
+
+While REFD stops, no flop in its domain moves: LOCK would stay high, and a stop of 1024
+cycles would wrap the 10-bit count back to a normal one. A watchdog in the DIV domain
+covers this (autssp_refwatch). A flop toggles on every REFD rising edge, and its level is
+carried into the DIV domain through two flops. The watchdog counts the DIV cycles in which
+that level has not changed, and it is armed only while LOCK, also carried over through two
+flops, is high. After 16 DIV cycles without a change it sets the sticky REFLOST flop in the
+DIV domain. REFLOST holds the LOCK pin low and the LOL pin high at once, because their own
+flops in the REFD domain cannot move while REFD is stopped.
+
+REFLOST reaches the REFD domain through two flops. There it is STATUS bit 6, and its rise
+counts as a loss of lock, so LOL sets and, with AUTO_RELOCK, the calibration starts again
+from the precharge once REFD returns. The pins stay held until REFLOST is cleared through
+CLEAR, whose request reaches the DIV domain as a toggle through two flops. LOCK therefore
+returns only after the clear, even when the loop has locked again, so that a user who
+polls LOCK cannot miss a reference loss.
+
+REFD itself is never sampled with DIV. In lock DIV sits at a fixed skew from REFD, so such
+a sample would be constant (the watchdog would fire after every lock), or random where the
+skew falls inside the flop's window. The toggle changes once a REFD cycle instead. A sample
+caught mid-change either repeats the old level or takes the new one early, and the next
+sample moves on, so two DIV cycles in a row without a change cannot come from a running
+REFD.
+
+REFLOST sets on the 19th DIV edge after REFD's last rising edge: two edges through the
+synchroniser and one to compare, then 16 without a change (76 ns at 250 MHz). A shorter
+stop leaves REFLOST clear, and LOL then sets once REFD returns because the DIV count over
+the stop is off. Note that the watchdog needs DIV: if the oscillator stops as well, it
+cannot fire.
+
+### Reset
+
+RST_N asserts every flop at once and is released through a two-flop synchroniser in each
+clock domain (autssp_resetsync), so that its release never lands inside a flop's recovery
+window and the flow can time it. The REFD domain leaves reset on the second REFD rising
+edge after RST_N rises, the DIV domain on the second DIV rising edge. The DIV domain stays
+in reset until DIV runs. The flops on REFD's falling edge (the FLLACT reader and the read
+of the count) take the REFD domain's reset, which is released half a cycle before their
+first edge.
 
 ### Reading FLLACT
 
@@ -196,7 +295,10 @@ pins: REFD, a 200 ps DIV pulse at each model edge, VLO, VHI and VSOK 1 ns after 
 rises (VLO and VHI held low while WINEN is low, as vwin holds them), and FLLACT from a
 set-dominant latch that the model's set intervals drive and FLLCLR clears through two kit
 inverters (20 ps, an estimate) and the latch's delay. Seeds are fixed and every limit is a
-count of cycles.
+count of cycles. Where a case needs a loop held at its target for many cycles, a light
+stand-in (SteadyLoop) replaces the model: one DIV edge a period at a fixed skew from REFD,
+VSOK high, VLO, VHI and FLLACT quiet. A case can also hold REFD high or low while DIV runs
+on, as when the reference stops.
 
 | case | stimulus | passes when |
 |---|---|---|
@@ -216,9 +318,19 @@ count of cycles.
 | div_early_dead_zone_200ps | in lock: DIV early by the wide dead zone + 200 ps | LOL within 64 cycles |
 | fll_reads_alone_set_lol | in lock: DIV late by the wide dead zone + 100 ps, VSOK held high | LOL within 16 cycles |
 | single_fll_event | in lock: DIV late by the wide dead zone + 100 ps for one cycle | no LOL, LOCK held for 256 cycles |
-| slip_at_handover | from the hand-over: sampler pump off, oscillator 0.1% fast, FLLACT quiet | LOCK never rises (or LOL sets) |
-| slip_in_lock | the same, from lock | LOL within 1000 cycles |
+| slip_at_handover | from the hand-over: sampler pump off, oscillator 1/992 fast (the sampled phase beats at f_ref / 32), FLLACT quiet | LOCK never rises (or LOL sets) |
+| slip_in_lock | the same, from lock | LOL within 96 cycles (the count rule would need about 500) |
 | phase_noise_holds_lock | 2 ps rms of sampled phase noise | lock, then 2000 cycles with no LOL |
+| vsok_rule_sliding_window | SteadyLoop, in lock with AUTO_RELOCK clear, VSOK forced low: 8 in a row; 4 + 4 spanning 32 cycles, at 5, 21 and 40 cycles into lock; 4 + 4 spanning 33 cycles; 7 within 32 | LOL for each of the first four, none for the last two |
+| skew_minus_40ps, skew_minus_11ps, skew_plus_7ps | SteadyLoop from reset, DIV 40 ps before, 11 ps before, 7 ps after REFD | LOCK within 1000 cycles, then 10^4 cycles with no REFLOST, no LOL and LOCK high |
+| skew_plus_40ps, skew_plus_11ps, skew_minus_7ps | the same at the opposite signs | the same |
+| reference_stopped_high_short, reference_stopped_low_short | SteadyLoop in lock, REFD held high (after one last rising edge) or low for 4 periods | LOCK, LOL and REFLOST unmoved during the stop; LOL within 128 cycles after it, then LOCK again; REFLOST never set |
+| reference_stopped_high_long, reference_stopped_low_long | the same for 2048 periods, twice the count's wrap | REFLOST within 20 periods, with LOCK low and LOL high from then to the end of the stop; after it STATUS shows REFLOST and LOL, the sequencer locks again with the pins still held, and after CLEAR LOCK is high and LOL low for 256 cycles |
+
+The skews are the loop bench's pfd_skew_ps at slow, tt and fast (REFD less DIV: -39.1,
+-10.0 and +8.0 ps, CI on commit 5535839, transistors), rounded to whole picoseconds and
+run at both signs, since the simulator orders coincident edges arbitrarily and every edge
+must fall apart from REFD's.
 
 The held-DIV cases show the logic a DIV edge at a fixed offset from REFD together with the
 dzpump events that such an edge makes behind the wide dead zone, while the model keeps
@@ -226,10 +338,17 @@ running underneath. An early edge belongs to the next REFD edge. DIV 1.1 ns late
 the dzpump only while the wide dead zone is shorter than that, whereas the case at the dead
 zone plus 100 ps does whatever the measured zone.
 
-A separate reset test drives every input unknown, asserts RST_N, runs REFD in reset,
-then releases it with the inputs at rest, and counts the outputs that are ever x or z.
-The bench prints `failures`, `cases` and `reset_unknowns`, and names each failed case on a
-`# miss:` line. It exits non-zero when Icarus or cocotb cannot run.
+Separate reset tests (benches/logic/reset.py) count the outputs that are ever x or z:
+
+| case | stimulus | passes when |
+|---|---|---|
+| reset_clears_unknowns | every input unknown, RST_N asserted, REFD running in reset, then released with the inputs at rest | no output unknown |
+| release_near_refd | REFD and DIV running (DIV 1 ns after REFD), RST_N released 2, 1 and 0 ps before and 1 and 2 ps after a REFD rising edge | no output unknown; the DIV count reads 0 until the DIV domain counts, then one edge a cycle, from the sixth REFD edge at the latest |
+| release_near_div | the same near a DIV rising edge | the same |
+
+The bench prints `failures` and `cases` (both modules' cases), and `reset_unknowns`, and
+names each failed case on a `# miss:` line. It exits non-zero when Icarus or cocotb cannot
+run.
 
 autssp.cosim.cold_starts() runs the same harness from reset once a ratio
 (benches/logic/cold_start.py) for the model bench's lock_us and locked_n.
@@ -247,20 +366,28 @@ hook-up and the runs.
 ### Results
 
 With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
-signoff/autssp.toml model --corner tt` on commit 6dc4656), 18 of the 19 cases pass and
-reset_unknowns is 0; the bench takes about 35 s of CPU time. The miss is
-phase_noise_holds_lock: VSOK still takes the plan's 0.25 V window, which does not sit
-around the lock point on the measured held-value curve (doc/notes/logic-vsok-window-slope.md).
-The model bench's cold starts on the same block runs lock every ratio, 2.24 us at N = 31.
+signoff/autssp.toml model --corner tt` on commit e3b942c), 32 of the 33 cases pass and
+reset_unknowns is 0 (`python3 -m autssp.bench_logic` on commit RESULTS_COMMIT, RESULTS_CPU of CPU
+time). The miss is div_late_1100ps. DIV 1.1 ns late lies inside the measured wide dead
+zone at tt (1.17 ns), so the dzpump stays idle and no rule of the logic can see the late
+edge (doc/notes/logic-div-late-dead-zone.md). In the same run slip_in_lock set LOL 12
+cycles into the slip, by the VSOK rule, and the long reference stops set REFLOST 19 DIV
+edges after REFD's last rising edge (20 periods into the stop held high, 19 into the stop
+held low, which begins one edge later). The reset synchroniser delays every start by two
+REFD cycles (8 ns); the model bench's cold-lock figures were not rerun with it.
 
-DIV 1.1 ns late lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump
-stays idle there, yet div_late_1100ps sees LOL set. The held-DIV cases check only that LOL
-sets, not which rule set it, and they also pass with the planted FLLCLR-mask slip
-(tests/faults/logic-fllclr-mask.patch) applied. A trace of the late case under that slip
-showed why: the valid FLLACT reads alternate 0, 1, as the slip intends, and LOL is set
-62 cycles in by the count rule at the end of its 64-cycle window instead. The case
-fll_reads_alone_set_lol therefore holds VSOK high and allows 16 cycles, which two valid
-reads of 1 need at most, so that only the FLLACT rule can pass it. It passes on the clean
-logic and misses under the slip, and signoff plants the slip through `bench_logic --require
-fll_reads_alone_set_lol`. The planted NDIV range slip (tests/faults/logic-ndiv-range.patch)
-fails bad_register_writes and is planted the same way.
+The held-DIV cases check only that LOL sets, not which rule set it. In CI on commit
+5535839 they also passed with the planted FLLCLR-mask slip (tests/faults/logic-fllclr-mask.patch)
+applied, because the count rule set LOL 62 cycles in, on an edge that the case counted
+twice where the held offset begins. The case fll_reads_alone_set_lol therefore holds VSOK
+high and allows 16 cycles, which two valid reads of 1 need at most, so that only the
+FLLACT rule can pass it. It passes on the clean logic and misses under the slip, and
+signoff plants the slip through `bench_logic --require fll_reads_alone_set_lol`. On commit
+f2e8528 the slip made that case miss, with div_late_dead_zone_100ps and both early cases,
+and the command exited with `required cases missed`. The planted NDIV range slip
+(tests/faults/logic-ndiv-range.patch) fails bad_register_writes and is planted the same
+way, which on commit f2e8528 also ended in `required cases missed`.
+
+The cases for the VSOK rule were also run once with the former count of 16 low cycles
+in 32 (a scratch copy, not a bench): slip_in_lock set no LOL within 96 cycles and
+vsok_rule_sliding_window missed its first pattern, eight low cycles in a row.

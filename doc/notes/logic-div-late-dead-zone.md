@@ -11,3 +11,13 @@ current flows, so the logic has nothing to flag. The case assumed the plan's 1 n
 **Fix.** The case stays as it is. div_late_dead_zone_100ps and single_fll_event now place
 DIV relative to the measured zone, and both pass on these parameters. Whether 1.175 ns is
 the intended wide dead zone is the dzpump's question (the plan asks for about 1 ns).
+
+**Later.** The case passed in CI on commit 5535839, but not because the logic saw the late
+DIV. Where the held offset begins, the model's own DIV edge for that REFD edge had landed
+at the end of the period before, and the case adds its late edge in the next period, so
+one count between two REFD falling edges read two edges and the count rule set LOL at the
+end of its 64-cycle window. With the reset synchroniser the REFD domain starts two cycles
+after the model's time zero, the offset begins at another point of the model's lock, and
+no edge is counted twice, so the case misses again (logic bench on the commit that added
+the synchroniser). It stays as it is and is listed as a miss. A held edge inside the wide
+dead zone that leaves the loop undisturbed is not something the logic can flag.
