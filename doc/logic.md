@@ -106,7 +106,7 @@ sends LOCKED back to LOCK_WAIT.
 | FLL | 0 | 1 | 0 | 0 | 32 cycles with one DIV edge each, the last 16 with no valid FLLACT read of 1 | FLL_TIMEOUT |
 | CHECK | 0 | 1 | 0 | 1 | VLO or VHI read after CHECK_CYCLES | at most two retries |
 | LOCK_WAIT | 0 | 1 | 1 | 0 | the lock condition holds | LOCK_TIMEOUT |
-| LOCKED | 0 | 1 | 1 | 0 | loss of lock | |
+| LOCKED | 0 | 1 | 1 | 0 | loss of lock, or REFLOST once REFD runs again | |
 | FAILED, IDLE | 0 | 0 | 0 | 0 | a restart | |
 
 The controls leave through flops one cycle after the state, so a state decode never
@@ -367,8 +367,8 @@ hook-up and the runs.
 
 With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
 signoff/autssp.toml model --corner tt` on commit e3b942c), 32 of the 33 cases pass and
-reset_unknowns is 0 (`python3 -m autssp.bench_logic` on commit RESULTS_COMMIT, RESULTS_CPU of CPU
-time). The miss is div_late_1100ps. DIV 1.1 ns late lies inside the measured wide dead
+reset_unknowns is 0 (`signoff sim signoff/autssp.toml logic --corner tt` on commit
+b8ae7d9, about 1.7 minutes of CPU time). The miss is div_late_1100ps. DIV 1.1 ns late lies inside the measured wide dead
 zone at tt (1.17 ns), so the dzpump stays idle and no rule of the logic can see the late
 edge (doc/notes/logic-div-late-dead-zone.md). In the same run slip_in_lock set LOL 12
 cycles into the slip, by the VSOK rule, and the long reference stops set REFLOST 19 DIV
@@ -377,8 +377,8 @@ held low, which begins one edge later). The reset synchroniser delays every star
 REFD cycles (8 ns); the model bench's cold-lock figures were not rerun with it.
 
 The held-DIV cases check only that LOL sets, not which rule set it. In CI on commit
-5535839 they also passed with the planted FLLCLR-mask slip (tests/faults/logic-fllclr-mask.patch)
-applied, because the count rule set LOL 62 cycles in, on an edge that the case counted
+5535839 they also passed with the planted FLLCLR-mask slip
+(tests/faults/logic-fllclr-mask.patch) applied, because the count rule set LOL 62 cycles in, on an edge that the case counted
 twice where the held offset begins. The case fll_reads_alone_set_lol therefore holds VSOK
 high and allows 16 cycles, which two valid reads of 1 need at most, so that only the
 FLLACT rule can pass it. It passes on the clean logic and misses under the slip, and
