@@ -368,25 +368,29 @@ hook-up and the runs.
 With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
 signoff/autssp.toml model --corner tt` on commit e3b942c), 32 of the 33 cases pass and
 reset_unknowns is 0 (`signoff sim signoff/autssp.toml logic --corner tt` on commit
-b8ae7d9, about 1.7 minutes of CPU time). The miss is div_late_1100ps. DIV 1.1 ns late lies inside the measured wide dead
-zone at tt (1.17 ns), so the dzpump stays idle and no rule of the logic can see the late
-edge (doc/notes/logic-div-late-dead-zone.md). In the same run slip_in_lock set LOL 12
-cycles into the slip, by the VSOK rule, and the long reference stops set REFLOST 19 DIV
-edges after REFD's last rising edge (20 periods into the stop held high, 19 into the stop
-held low, which begins one edge later). The reset synchroniser delays every start by two
-REFD cycles (8 ns); the model bench's cold-lock figures were not rerun with it.
+b8ae7d9, about 1.7 minutes of CPU time). The miss is div_late_1100ps. DIV 1.1 ns late
+lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump stays idle and no
+rule of the logic can see the late edge (doc/notes/logic-div-late-dead-zone.md). In the
+same run slip_in_lock set LOL 12 cycles into the slip, by the VSOK rule, and the long
+reference stops set REFLOST 19 DIV edges after REFD's last rising edge (20 periods into
+the stop held high, 19 into the stop held low, whose last edge comes a period earlier).
+The reset synchroniser delays every start by two REFD cycles (8 ns). The model bench's
+cold-lock figures were not rerun with it.
 
-The held-DIV cases check only that LOL sets, not which rule set it. In CI on commit
-5535839 they also passed with the planted FLLCLR-mask slip
-(tests/faults/logic-fllclr-mask.patch) applied, because the count rule set LOL 62 cycles in, on an edge that the case counted
-twice where the held offset begins. The case fll_reads_alone_set_lol therefore holds VSOK
-high and allows 16 cycles, which two valid reads of 1 need at most, so that only the
-FLLACT rule can pass it. It passes on the clean logic and misses under the slip, and
-signoff plants the slip through `bench_logic --require fll_reads_alone_set_lol`. On commit
-f2e8528 the slip made that case miss, with div_late_dead_zone_100ps and both early cases,
-and the command exited with `required cases missed`. The planted NDIV range slip
-(tests/faults/logic-ndiv-range.patch) fails bad_register_writes and is planted the same
-way, which on commit f2e8528 also ended in `required cases missed`.
+The held-DIV cases check only that LOL sets, not which rule set it. Before the reset
+synchroniser they also passed with the planted FLLCLR-mask slip
+(tests/faults/logic-fllclr-mask.patch) applied: a trace of the late case under that slip
+showed the count rule setting LOL 62 cycles in, at the end of its 64-cycle window. A
+scratch trace of div_late_1100ps on the clean RTL of commit d4de486 showed where that came
+from: where the held offset begins, one count read two DIV edges. The case
+fll_reads_alone_set_lol therefore holds VSOK high and allows 16 cycles, which two valid
+reads of 1 need at most, so that only the FLLACT rule can pass it. It passes on the clean
+logic and misses under the slip, and signoff plants the slip through `bench_logic --require
+fll_reads_alone_set_lol`. On commit f2e8528 the slip made that case miss, together with
+div_late_dead_zone_100ps and both early cases, and the command exited with `required cases
+missed`. The planted NDIV range slip (tests/faults/logic-ndiv-range.patch) fails
+bad_register_writes and is planted the same way, which on commit f2e8528 also ended in
+`required cases missed`.
 
 The cases for the VSOK rule were also run once with the former count of 16 low cycles
 in 32 (a scratch copy, not a bench): slip_in_lock set no LOL within 96 cycles and
