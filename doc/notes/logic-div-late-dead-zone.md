@@ -13,10 +13,10 @@ DIV relative to the measured zone, and both pass on these parameters. Whether 1.
 the intended wide dead zone is the dzpump's question (the plan asks for about 1 ns).
 
 **Later.** The case passed in CI on commit 5535839, but not because the logic saw the late
-DIV. Where the held offset begins, the model's own DIV edge for that REFD edge had landed
-at the end of the period before, and the case adds its late edge in the next period, so
-one count between two REFD falling edges read two edges and the count rule set LOL at the
-end of its 64-cycle window. With the reset synchroniser the REFD domain starts two cycles
+DIV. A scratch trace on commit d4de486 (the same RTL and bench) showed that where the held
+offset begins one count between two REFD falling edges read two DIV edges, the model's own
+edge for that REFD edge having landed at the end of the period before the case's late
+one, and the count rule set LOL at the end of its 64-cycle window, 62 cycles in. With the reset synchroniser the REFD domain starts two cycles
 after the model's time zero, the offset begins at another point of the model's lock, and
 no edge is counted twice, so the case misses again (logic bench on the commit that added
 the synchroniser). It stays as it is and is listed as a miss. A held edge inside the wide
