@@ -201,8 +201,8 @@ model runs locked at N = 31 (band 16, which the search picks there at tt) with
 benches/logic/model_tt.json and seeded Gaussian noise on each sampling instant, and each
 cycle reads VSOK as lockdet does: low where the held VSAM lies below vdd/2 - vsok_window
 (0.0747 V). The measured held curve reaches that threshold 11.77 ps late of the crossing.
-N = 31 is the worst ratio, because at lower frequencies the held curve falls less far (at
-4.0 GHz it never reaches the threshold).
+N = 31 is the worst ratio, because at lower frequencies the held curve falls more slowly
+(at 4.0 GHz it stays above the threshold over the 40 ps that its block run covers).
 
 The sampled noise is white, so given the loop's own phase before a sample, a cycle reads
 low with probability Q((11.77 ps - phase) / sigma). The run gives that phase for every
