@@ -228,6 +228,8 @@ def main(argv=None):
     parser.add_argument("--cycles", type=int, default=CYCLES)
     parser.add_argument("--seed", type=int, default=SEED)
     args = parser.parse_args(argv)
+    if min(args.noise_ps) <= 0 or args.cycles <= WINDOW:
+        parser.error("the noise must be positive and the run longer than one window")
     params = Params.from_json(args.params)
     gains = linear.gains(params, BAND, N_DIV * params.f_ref)
     print(f"# model {Path(args.params).name} ({params.source}); commit {commit()}; "
