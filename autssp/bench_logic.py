@@ -9,8 +9,9 @@ The model's parameters come from benches/logic/model_tt.json. Prints
                    release of RST_N near a clock edge
 and exits non-zero when Icarus or cocotb cannot run or leaves no result.
 
-`--require A,B` also exits non-zero when any of the named cases misses: the planted logic
-fault runs the bench that way, since the clean bench still lists misses of its own.
+`--require A,B` runs the named cases alone and exits non-zero when any of them misses: the
+planted logic faults run the bench that way, since the clean bench lists misses of its own
+and a fault needs only the case that it breaks.
 """
 import json
 import os
@@ -43,15 +44,19 @@ def main(folder, params=PARAMS, required=()):
     folder.mkdir(parents=True, exist_ok=True)
     build_dir = cosim.build(folder)
 
-    cases, unknowns = reset_tests(folder, build_dir)
-    cases += cosim.run_module(folder, build_dir, "cases",
-                              {"AUTSSP_PARAMS": str(Path(params).resolve())})
+    env = {"AUTSSP_PARAMS": str(Path(params).resolve())}
+    if required:
+        cases = cosim.run_module(folder, build_dir, "cases", env, only=required)
+    else:
+        cases, unknowns = reset_tests(folder, build_dir)
+        cases += cosim.run_module(folder, build_dir, "cases", env)
     misses = [c for c in cases if not c.passed]
     for case in misses:
         print(f"# miss: {case.name}: {case.message}", flush=True)
-    print(f"failures = {len(misses)}", flush=True)
-    print(f"cases = {len(cases)}", flush=True)
-    print(f"reset_unknowns = {unknowns}", flush=True)
+    if not required:
+        print(f"failures = {len(misses)}", flush=True)
+        print(f"cases = {len(cases)}", flush=True)
+        print(f"reset_unknowns = {unknowns}", flush=True)
 
     names = {case.name for case in cases}
     unknown = [name for name in required if name not in names]

@@ -94,8 +94,9 @@ def read_results(path):
     return cases
 
 
-def run_module(folder, build_dir, module, env):
-    """Run one cocotb module of benches/logic on a build; returns its cases."""
+def run_module(folder, build_dir, module, env, only=None):
+    """Run one cocotb module of benches/logic on a build (only the named cases, if given);
+    returns its cases."""
     folder = Path(folder)
     _search_path()
     results = folder / f"{module}.xml"
@@ -105,7 +106,8 @@ def run_module(folder, build_dir, module, env):
     try:
         runner.test(test_module=module, hdl_toplevel=TOP, hdl_toplevel_lang="verilog",
                     build_dir=build_dir, test_dir=folder, seed=1, extra_env=environment,
-                    results_xml=str(results), log_file=folder / f"{module}.log")
+                    results_xml=str(results), log_file=folder / f"{module}.log",
+                    testcase=list(only) if only else None)
     except (Exception, SystemExit) as e:
         # Under pytest the runner exits on a failed case, results written.
         if not results.is_file():
