@@ -205,12 +205,15 @@ PUMP_SETTINGS = (("trap", CHGTOL, 2 * T_CAP), ("trap", 1e-16, 2 * T_CAP),
 # fast (doc/notes/blocks-fll-timestep.md)
 FLL_SETTINGS = PUMP_SETTINGS[1:]
 REPAIRS = 4
+# At fast the fll run's trap setting stopped at a new delay after every repair, five times
+# (each up to 25 ns into its 30 ns), before gear ran it: one repair, then gear
+FLL_REPAIRS = 1
 _STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
               settings=(("trap", CHGTOL, None),), windows=(), anchors=(), uic=False,
-              hint=None):
+              hint=None, repairs=REPAIRS):
     """One transient, returning (t, {vector: values}); `windows` get breakpoints.
 
     The kit's BSIM-CMG can return a NaN iterate when a fast edge falls inside one step, and
@@ -240,7 +243,7 @@ def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
     for k, (method, chgtol, cap) in enumerate(settings):
         if k < hint.get("setting", 0):
             continue
-        for repair in range(REPAIRS + 1):
+        for repair in range(repairs + 1):
             guard = [(a + d - 10e-12, a + d + 4e-12, 1e-12) for g, d in delays
                      for a in groups[g]]
             tag = f"{name}_{k}{'abcdefgh'[repair]}"
@@ -538,7 +541,8 @@ def _fll_run(c, folder):
     vectors = ["i(vct)", "v(up)", "v(dn)", "v(xdz.enu)", "v(xdz.endn)", "v(fllact)"]
     t, w = _simulate(c, folder, "fll", "autssp blocks fll", [kit], body,
                      edges[-1] + FLL_PERIOD - 0.75e-9, 20e-12, vectors, FLL_SETTINGS,
-                     anchors=[edges, [e + high for e in edges], div_edges])
+                     anchors=[edges, [e + high for e in edges], div_edges],
+                     repairs=FLL_REPAIRS)
     return fll_figures(t, w, c.vdd, edges[1:])
 
 
