@@ -488,7 +488,7 @@ def _fit(folder, bands):
     that its CPU time is counted apart: the model's parameters and that CPU time (min).
     The child's own output goes to folder/blocks.log."""
     code = ("from autssp.sim import Corner\nfrom autssp import blocks\nc = Corner()\n"
-            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r})\n")
+            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r}, thresholds=False)\n")
     log = Path(folder) / "blocks.log"
     with open(log, "w") as out:
         proc = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT, stdout=out,

@@ -1017,7 +1017,7 @@ def _commit():
 
 
 
-def measure(corner, folder, bands=None):
+def measure(corner, folder, bands=None, thresholds=True):
     """The model's parameters at `corner`, every figure from block runs made here in
     `folder` through signoff's header and netlist, each block loaded by its next stage.
     `bands` limits the oscillator runs to those codes. Writes folder/params.json and
@@ -1034,7 +1034,9 @@ def measure(corner, folder, bands=None):
       det      vwin and lockdet as drawn (autssp.bench_det.thresholds): vlo and vhi on
                VCTRL, and lockdet's threshold on the held VSAM as vsok_window below vdd/2
     t_bias and t_precharge are the start-up bench's times at slow; the field
-    thresholds_source names the run."""
+    thresholds_source names the run. With `thresholds` False the det run is left out and
+    vlo, vhi and vsok_window keep the plan's values, which the loop bench's phase step never
+    reads."""
     c = corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1051,7 +1053,7 @@ def measure(corner, folder, bands=None):
         pump_vctrl = PUMP_VCTRL
         pumps = pool.submit(pump_table, c, folder) if full else None
         fll = pool.submit(_fll_run, c, folder / "fll")
-        det = pool.submit(bench_det.thresholds, c, folder / "det")
+        det = pool.submit(bench_det.thresholds, c, folder / "det") if thresholds else None
         osc = oscillator(c, folder / "osc", bands, pool)
         band_lock, v_lock = pick_band(osc, F_LOCK)
         dc = pool.submit(_dc_run, c, folder / "dc", v_lock)
@@ -1088,7 +1090,8 @@ def measure(corner, folder, bands=None):
         curves = list(pool.map(curve, targets))
         d_div = d_div.result()
         fll = fll.result()
-        vlo, vhi, vsok_low = det.result()
+        if det is not None:
+            vlo, vhi, vsok_low = det.result()
 
     # one offset axis for every curve: the points of all curves within the narrowest span,
     # so that no curve is extrapolated
@@ -1115,10 +1118,17 @@ def measure(corner, folder, bands=None):
         "t_bias": BIAS_START_SLOW, "t_precharge": PRECHARGE_SLOW,
         **fll,
         "d_sample": lock_curve[3], "d_refd": lock_curve[4], "d_div": d_div,
-        "vlo": vlo, "vhi": vhi, "vsok_window": c.vdd / 2 - vsok_low,
         "thresholds_source": f"vlo, vhi, vsok_window: vwin and lockdet as drawn at corner "
                              f"{c.name}; t_bias, t_precharge: {STARTUP_SOURCE}",
     }
+    if det is not None:
+        fields.update(vlo=vlo, vhi=vhi, vsok_window=c.vdd / 2 - vsok_low)
+    else:
+        plan = Params.__dataclass_fields__
+        fields.update(vlo=plan["vlo"].default, vhi=plan["vhi"].default,
+                      vsok_window=plan["vsok_window"].default,
+                      thresholds_source=f"plan: vlo, vhi and vsok_window not measured; "
+                                        f"t_bias, t_precharge: {STARTUP_SOURCE}")
     missing = set(FIELDS) - set(fields)
     if missing:
         raise SimError(f"parameters missing: {sorted(missing)}")
