@@ -61,12 +61,7 @@ OFFSET = 20e-12          # the reference's preset phase error
 # settles its step in 3 to 6 periods (CI on commit 5535839), so 41 leave 32 locked cycles
 # for a loop half as fast again.
 LOOP_CYCLES = 41
-# Largest time step, by process: 4 ps (32 a cycle at 7.75 GHz) at ff, where 5 ps stopped at
-# a NaN iterate in the ring's steady run (0.2 and 1.2 ns into two passes, commit 9853de7);
-# 5 ps at tt, where 6 ps stopped 82 ps into a 12 ns pass; 6 ps at ss, which ran that pass.
-# A run that stops is run again at 4 ps (SETTINGS).
-T_MAX = {"ff": 4e-12, "tt": 5e-12, "ss": 6e-12}
-T_MAX_SAFE = 4e-12
+T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
 # First reference edge of the open-loop passes. At 3 ns the closed loop's first phase error
 # came out 15 ps for the 20 ps placed (doc/notes/loop-bench-cost.md).
 T_FIRST = 6e-9
@@ -110,10 +105,9 @@ GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("refd", "
           "fall": (1, (("xcore.cksb", "fall"), ("xcore.cks", "rise"), ("refd", "fall"))),
           "end": (0, (("xcore.xref.dlb", "fall"),)),
           "back": (1, (("xcore.xref.dlb", "rise"),))}
-# Settings in the order tried (breakpoint spacing, margins scaled by, step cap or None for
-# the process's T_MAX): a run that stops or ends without its end mark is run again with
-# finer steps over wider windows.
-SETTINGS = ((BREAK_STEP, 1.0, None), (BREAK_STEP / 2, 2.0, T_MAX_SAFE))
+# Settings in the order tried (breakpoint spacing, margins scaled by): a run that stops or
+# ends without its end mark is run again with finer steps over wider windows.
+SETTINGS = ((BREAK_STEP, 1.0), (BREAK_STEP / 2, 2.0))
 # Integration: trap (no numerical damping of the phase), the default charge tolerance.
 METHOD = "trap"
 CHGTOL = 1e-14
@@ -204,12 +198,11 @@ def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, edges, op, tper
     """One pass under the first setting that runs it: time, the probes, its operating
     point and the name of the run that made them."""
     errors = []
-    for k, (step, scale, cap) in enumerate(settings):
+    for k, (step, scale) in enumerate(settings):
         spans = _windows(edges, tref0, tstop, tper, scale)
-        cap = cap or T_MAX.get(c.process, T_MAX_SAFE)
         try:
             return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
-                              tstop, tper, spans, step, cap, op, logic)
+                              tstop, tper, spans, step, op, logic)
         except SimError as e:
             text = str(e).lower()
             if ("timestep too small" not in text and "did not reach its end" not in text
@@ -242,7 +235,7 @@ def _compile_logic(folder, name, band):
 
 
 def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, spans, step,
-               cap, op, logic=False):
+               op, logic=False):
     body = (ROOT / "benches/loop.sp").read_text()
     if logic:
         body += (ROOT / "benches/loop_logic.sp").read_text() + _compile_logic(folder, name,
@@ -252,7 +245,7 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     vecs = " ".join(f"v({p})" for p in PROBES) + " i(vdd)"
     control = (
         ".control\n"
-        f"tran 1p {tstop:.4e} 0 {cap:.3e}\n"
+        f"tran 1p {tstop:.4e} 0 {T_MAX:.3e}\n"
         "rusage time\n"
         f"wrdata {name}.dat {vecs}\n"
         "echo autssp_run_complete\n"
@@ -268,9 +261,8 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     cpu = _analysis_minutes(text)
     CPU_PASSES[name] = cpu
-    print(f"run {name}: {len(t)} time points, steps of {cap * 1e12:g} ps at most, "
-          f"breakpoints every {step * 1e12:g} ps over {sum(b - a for a, b in spans) * 1e9:.3f} "
-          "ns, "
+    print(f"run {name}: {len(t)} time points, breakpoints every {step * 1e12:g} ps "
+          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns, "
           + ("logic in d_cosim, " if logic else "controls as bench levels, ")
           + (f"{cpu:.1f} CPU-min" if cpu is not None else "CPU time not logged"), flush=True)
     return t, dict(zip(PROBES + ("i(vdd)",), ys)), _operating_point(text), name
@@ -565,7 +557,7 @@ def _transistors(c, folder, band, v_guess, kvco, logic):
         raise SimError("AUTSSP_LOOP_STUDY=plain compares against the logic's run: set "
                        "AUTSSP_LOOP_LOGIC=on")
     if study == "steps":
-        halved = tuple((step / 2, scale, cap) for step, scale, cap in SETTINGS)
+        halved = tuple((step / 2, scale) for step, scale in SETTINGS)
         with ThreadPoolExecutor(max_workers=2) as pool:
             jobs = [pool.submit(_closed_loop, c, folder, name, band, v_preset, tref0, edges,
                                 op, s, logic)
