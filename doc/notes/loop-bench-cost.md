@@ -75,3 +75,34 @@ came out 15.4 ps where the placement asked for 20 ps, and the step error rose fr
 where the transistors settle, and a smaller step makes that a larger share. The reference
 is back at 6 ns. The 0.7 ns windows and the 44 cycles stay; the locked windows held 40 to 41
 of the 44 cycles.
+
+Later, with CI at 189 CPU-minutes against 150 (commit 5535839), the closed loop went from 44
+to 41 cycles, the least that holds the step error's 40 with a window of 32 locked cycles.
+Each corner then ran once with the tree of commit 0ea3af4 and the closed loop at 4 ps, and
+once with a step cap by process (`signoff sim signoff/autssp.toml loop --corner X`, four runs
+at once beside other jobs, so the CPU times read about a fifth high):
+
+| corner | cap | closed-loop points | spe_ps | locked_cycles | spur_dbc | step_error_pct | vctrl_lock_v |
+|---|---|---|---|---|---|---|---|
+| tt | 4 ps | (41 cycles) | 2.086 | 35 | -61.4 | 17.14 | 0.3196 |
+| tt | 5 ps | 47618 | 2.107 | 35 | -55.1 | 16.77 | 0.3217 |
+| slow | 4 ps, 44 cycles (CI) | 60040 | 3.089 | 41 | -59.3 | 19.25 | 0.3420 |
+| slow | 6 ps | 42545 | 3.165 | 36 | -58.0 | 21.66 | 0.3502 |
+| fast | 4 ps | (41 cycles) | 1.613 | 36 | -58.2 | 20.71 | 0.3608 |
+
+At 4 ps the 41-cycle run repeats the 44-cycle figures (spe_ps 2.087 and 1.614 in CI). The
+larger caps cut the closed loop's points by a fifth (tt) and 29% (slow), but the ring's
+trapezoidal error grows with the step (about 2.8 / n^2 of the period at n steps a period),
+so the simulated ring runs slower and the loop locks 2 mV (tt) and 8 mV (slow) higher. That
+moved the step error at slow by 2.4 points and the spur at tt by 6 dB, more than a change of
+numerics may move a figure. 5 ps stopped at a NaN iterate at fast (0.2 and 1.2 ns into two
+passes), and 6 ps at tt 82 ps into a 12 ns pass. The cap stays at 4 ps. The lines that were
+tried, in autssp/bench_loop.py:
+
+    T_MAX = {"ff": 4e-12, "tt": 5e-12, "ss": 6e-12}
+    T_MAX_SAFE = 4e-12
+    SETTINGS = ((BREAK_STEP, 1.0, None), (BREAK_STEP / 2, 2.0, T_MAX_SAFE))
+    # in _deck: cap = cap or T_MAX.get(c.process, T_MAX_SAFE), passed to the tran line
+
+KLU in the loop decks took 3.4% off a 12 ns pass at fast, but the first pass's operating
+point then stopped on a singular matrix at tt and fast, so the decks keep the default solver.
