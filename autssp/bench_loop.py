@@ -57,9 +57,10 @@ T_REF = 1 / F_REF
 N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
-# Closed-loop reference periods: the settling, then 32 locked. The loop settles its step in
-# 4 to 7 periods; 44 leave 32 locked cycles for a loop nearly twice as slow.
-LOOP_CYCLES = 44
+# Closed-loop reference periods: the step error's 40, and 32 locked at the end. The loop
+# settles its step in 3 to 6 periods (CI on commit 5535839), so 41 leave 32 locked cycles
+# for a loop half as fast again.
+LOOP_CYCLES = 41
 T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
 # First reference edge of the open-loop passes. At 3 ns the closed loop's first phase error
 # came out 15 ps for the 20 ps placed (doc/notes/loop-bench-cost.md).
@@ -487,7 +488,7 @@ def _fit(folder, bands):
     that its CPU time is counted apart: the model's parameters and that CPU time (min).
     The child's own output goes to folder/blocks.log."""
     code = ("from autssp.sim import Corner\nfrom autssp import blocks\nc = Corner()\n"
-            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r})\n")
+            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r}, thresholds=False)\n")
     log = Path(folder) / "blocks.log"
     with open(log, "w") as out:
         proc = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT, stdout=out,
@@ -534,11 +535,18 @@ def _transistors(c, folder, band, v_guess, kvco, logic):
 
     # The preset: one more secant step from this pass's frequency. The closed loop's slow
     # tail (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
+    secant = (("open0", v_guess, f0), ("open1", v1, f1))
     if abs(v_lock - v1) > 1e-4 and (f_open - f1) / (v_lock - v1) > 0:
         kvco = (f_open - f1) / (v_lock - v1)
+        secant = (("open1", v1, f1), ("open2", v_lock, f_open))
     v_preset = v_lock + (F_OUT - f_open) / kvco
-    printed = {"band_code": band, "vctrl_preset_v": v_preset, "kvco_ghz_per_v": kvco / 1e9,
-               "open_loop_ghz": f_open / 1e9, "pfd_skew_ps": pfd_skew * 1e12}
+    print("the core's gain: secant of passes " + " and ".join(
+        f"{n} ({v:.4f} V, {f / 1e9:.4f} GHz)" for n, v, f in secant)
+        + ", each frequency read on CLK_OUT from the first reference edge to the pass's end "
+        f"(at least {(T_REF * 1.125) * F_OUT:.0f} cycles)", flush=True)
+    printed = {"band_code": band, "vctrl_preset_v": v_preset,
+               "kvco_secant_ghz_per_v": kvco / 1e9, "open_loop_ghz": f_open / 1e9,
+               "pfd_skew_ps": pfd_skew * 1e12}
     for name, value in printed.items():
         emit(name, value)
 
@@ -624,6 +632,14 @@ def main(c, logic=None):
                          "vctrl_lock_v"):
                 emit(name + "_plain", plain[name])
         params, cpu_blocks = fit.result()
+
+    # the model's oscillator gain at the preset, against the core's secant above
+    v_curve, f_curve = np.asarray(params.osc_vctrl), np.asarray(params.osc_f[band])
+    k = int(np.clip(np.searchsorted(v_curve, figures["vctrl_lock_v"]) - 1, 0, len(v_curve) - 2))
+    slope = (f_curve[k + 1] - f_curve[k]) / (v_curve[k + 1] - v_curve[k])
+    print(f"the model's oscillator curve at band {band}: {slope / 1e9:.2f} GHz/V between "
+          f"{v_curve[k]:.2f} and {v_curve[k + 1]:.2f} V, the segment that holds the lock value",
+          flush=True)
 
     if figures["locked_cycles"] < MIN_WINDOW:
         print(f"pass loop kept {figures['locked_cycles']} locked cycles, under {MIN_WINDOW}: "

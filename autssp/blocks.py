@@ -205,12 +205,15 @@ PUMP_SETTINGS = (("trap", CHGTOL, 2 * T_CAP), ("trap", 1e-16, 2 * T_CAP),
 # fast (doc/notes/blocks-fll-timestep.md)
 FLL_SETTINGS = PUMP_SETTINGS[1:]
 REPAIRS = 4
+# At fast the fll run's trap setting stopped at a new delay after every repair, five times
+# (each up to 25 ns into its 30 ns), before gear ran it: one repair, then gear
+FLL_REPAIRS = 1
 _STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
 
 def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
               settings=(("trap", CHGTOL, None),), windows=(), anchors=(), uic=False,
-              hint=None):
+              hint=None, repairs=REPAIRS):
     """One transient, returning (t, {vector: values}); `windows` get breakpoints.
 
     The kit's BSIM-CMG can return a NaN iterate when a fast edge falls inside one step, and
@@ -240,7 +243,7 @@ def _simulate(c, folder, name, title, includes, body, tstop, t_max, vectors,
     for k, (method, chgtol, cap) in enumerate(settings):
         if k < hint.get("setting", 0):
             continue
-        for repair in range(REPAIRS + 1):
+        for repair in range(repairs + 1):
             guard = [(a + d - 10e-12, a + d + 4e-12, 1e-12) for g, d in delays
                      for a in groups[g]]
             tag = f"{name}_{k}{'abcdefgh'[repair]}"
@@ -538,7 +541,8 @@ def _fll_run(c, folder):
     vectors = ["i(vct)", "v(up)", "v(dn)", "v(xdz.enu)", "v(xdz.endn)", "v(fllact)"]
     t, w = _simulate(c, folder, "fll", "autssp blocks fll", [kit], body,
                      edges[-1] + FLL_PERIOD - 0.75e-9, 20e-12, vectors, FLL_SETTINGS,
-                     anchors=[edges, [e + high for e in edges], div_edges])
+                     anchors=[edges, [e + high for e in edges], div_edges],
+                     repairs=FLL_REPAIRS)
     return fll_figures(t, w, c.vdd, edges[1:])
 
 
@@ -1013,7 +1017,7 @@ def _commit():
 
 
 
-def measure(corner, folder, bands=None):
+def measure(corner, folder, bands=None, thresholds=True):
     """The model's parameters at `corner`, every figure from block runs made here in
     `folder` through signoff's header and netlist, each block loaded by its next stage.
     `bands` limits the oscillator runs to those codes. Writes folder/params.json and
@@ -1030,7 +1034,9 @@ def measure(corner, folder, bands=None):
       det      vwin and lockdet as drawn (autssp.bench_det.thresholds): vlo and vhi on
                VCTRL, and lockdet's threshold on the held VSAM as vsok_window below vdd/2
     t_bias and t_precharge are the start-up bench's times at slow; the field
-    thresholds_source names the run."""
+    thresholds_source names the run. With `thresholds` False the det run is left out and
+    vlo, vhi and vsok_window keep the plan's values, which the loop bench's phase step never
+    reads."""
     c = corner
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -1047,7 +1053,7 @@ def measure(corner, folder, bands=None):
         pump_vctrl = PUMP_VCTRL
         pumps = pool.submit(pump_table, c, folder) if full else None
         fll = pool.submit(_fll_run, c, folder / "fll")
-        det = pool.submit(bench_det.thresholds, c, folder / "det")
+        det = pool.submit(bench_det.thresholds, c, folder / "det") if thresholds else None
         osc = oscillator(c, folder / "osc", bands, pool)
         band_lock, v_lock = pick_band(osc, F_LOCK)
         dc = pool.submit(_dc_run, c, folder / "dc", v_lock)
@@ -1084,7 +1090,8 @@ def measure(corner, folder, bands=None):
         curves = list(pool.map(curve, targets))
         d_div = d_div.result()
         fll = fll.result()
-        vlo, vhi, vsok_low = det.result()
+        if det is not None:
+            vlo, vhi, vsok_low = det.result()
 
     # one offset axis for every curve: the points of all curves within the narrowest span,
     # so that no curve is extrapolated
@@ -1111,10 +1118,17 @@ def measure(corner, folder, bands=None):
         "t_bias": BIAS_START_SLOW, "t_precharge": PRECHARGE_SLOW,
         **fll,
         "d_sample": lock_curve[3], "d_refd": lock_curve[4], "d_div": d_div,
-        "vlo": vlo, "vhi": vhi, "vsok_window": c.vdd / 2 - vsok_low,
         "thresholds_source": f"vlo, vhi, vsok_window: vwin and lockdet as drawn at corner "
                              f"{c.name}; t_bias, t_precharge: {STARTUP_SOURCE}",
     }
+    if det is not None:
+        fields.update(vlo=vlo, vhi=vhi, vsok_window=c.vdd / 2 - vsok_low)
+    else:
+        plan = Params.__dataclass_fields__
+        fields.update(vlo=plan["vlo"].default, vhi=plan["vhi"].default,
+                      vsok_window=plan["vsok_window"].default,
+                      thresholds_source=f"plan: vlo, vhi and vsok_window not measured; "
+                                        f"t_bias, t_precharge: {STARTUP_SOURCE}")
     missing = set(FIELDS) - set(fields)
     if missing:
         raise SimError(f"parameters missing: {sorted(missing)}")
