@@ -13,6 +13,7 @@ against the oscillator's crossing, and runs until that step has settled. The mod
 | power_mw | mean supply power over that window (core, buffer, corrector and load) |
 | vctrl_lock_v | mean control voltage at the sampling edges of that window |
 | step_error_pct | largest difference over the first 40 cycles between the model's and the transistors' phase error, in percent of the step (the first error less the locked mean) |
+| tail_error_pct | largest difference over cycles 6-39 between the model's and the transistors' phase error, each less its own mean over cycles 24-39, in percent of the transistors' largest excursion from that mean there |
 
 With AUTSSP_LOOP_LOGIC=on (or as bench loop_logic) the closed loop's controls come from the
 logic (rtl/) in Icarus through d_cosim, preset to the lock wait that follows the band search
@@ -643,6 +644,7 @@ def main(c, logic=None):
     print("figures below: the model against pass loop", flush=True)
     emit("step_ps", step * 1e12)
     emit("step_error_pct", error)
+    emit("tail_error_pct", measure.tail_error_pct(pe_model, pe))
     if plain is not None:
         _, step_plain, error_plain = _step_error(params, band, plain["pe"],
                                                  plain["pe_lock_ps"] * 1e-12)

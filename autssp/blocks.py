@@ -46,10 +46,20 @@ OSC_FAR_SETTINGS = (("trap", 10e-12, 1e-14),) + OSC_RUN_SETTINGS
 # Sampler pump
 PUMP_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
 PUMP_DVSAM = (-0.35, -0.15, -0.07, -0.03, -0.01, 0.0, 0.01, 0.03, 0.07, 0.15, 0.35)
-# The pump and sampler runs clock the reference faster than 250 MHz, with the stated edges,
-# source impedance and route: the held value and the pump's charge depend on the edges
-# alone, provided PULSE, the hold and the track all end within the period.
-PUMP_PERIOD = 1.2e-9
+# The pump runs at the loop's own reference period, and VSAM swings as the held node does in
+# the loop: it follows SMP while the sampler tracks (half a period), falls through its level
+# at the sampling instant and holds it. The pump's summing nodes ride on that swing through
+# its dummy-side devices, and a run with VSAM steady before each pulse gave a third more
+# charge than the closed loop (doc/notes/model-loop-gain.md).
+PUMP_PERIOD = 1 / F_REF
+PUMP_EDGE = 22e-12                  # SMP's full swing at 7.75 GHz (10-90% in 17-19 ps, tt)
+PUMP_HOLD = 60e-12                  # first guess of the sampling instant after the edge
+PUMP_HOLD_TOL = 0.5e-12             # a run whose sampling instant misses by more is repeated
+PUMP_WINDOW = 1.5e-9                # charge read from PULSE's rise, within the hold
+PUMP_LEAD = 10e-12                  # and from this much before it
+# The sampler and refbuf runs clock the reference faster than 250 MHz, with the stated
+# edges, source impedance and route: the held value depends on the edges alone, provided
+# PULSE, the hold and the track all end within the period.
 
 # Frequency-locked helper
 FLL_VCTRL = 0.35
@@ -78,6 +88,11 @@ SAM_LOCK_SPAN = linear.SLOPE_SPAN   # the slope fit's span around the lock offse
 SAM_LOCK_POINTS = 4                 # 7.75 GHz, stretched with the period, and the points
                                     # that the fit needs within it
 SAM_PRIOR = 3                       # crossings that place the one the edge samples
+# Each offset is read with a scatter of about 0.7 ps, so a line fitted within 1 ps of the
+# lock crossing can take anything from zero to several times the curve's slope; within
+# 2.5 ps (eight to ten points) its slope is good to about a fifth. The model's curve is that
+# line there (doc/notes/model-loop-gain.md).
+SAM_FIT_SPAN = 2.5e-12              # at 7.75 GHz, stretched with the period
 PILOT_SETTLED = 0.01                # share of the median period
 PILOT_FROM = 0.4e-9                 # the ring's crossings from here on are fitted
 PILOT_CYCLES = 8                    # undisturbed crossings that the fit needs
@@ -436,34 +451,77 @@ def pick_band(osc, f_target):
 
 # ---- sampler pump -------------------------------------------------------------------------
 
+def tracking_vsam(edges, levels, period, hold, vdd, f_osc=F_LOCK, edge=PUMP_EDGE):
+    """PWL points of VSAM as the loop drives it: for the half period before each sample it
+    follows SMP (a 50% trapezoid at f_osc, `edge` for the full swing), its last falling
+    edge reaches the level at the sample, `hold` after each time in `edges`, and the level
+    is held until the next track."""
+    t_osc = 1 / f_osc
+    pts = [(0.0, levels[0])]
+    for e, v in zip(edges, levels):
+        sample = e + hold
+        track = sample - period / 2
+        # the falling crossing of vdd/2 that passes through v at the sample
+        cross = sample - (vdd / 2 - v) * edge / vdd
+        swing = []
+        for k in range(int((cross - track) / t_osc), 0, -1):
+            fall = cross - k * t_osc
+            rise = fall + t_osc / 2
+            swing += [(fall - edge / 2, vdd), (fall + edge / 2, 0.0),
+                      (rise - edge / 2, 0.0), (rise + edge / 2, vdd)]
+        swing = [(t, y) for t, y in swing + [(cross - edge / 2, vdd)] if track < t < sample]
+        pts += [(track, pts[-1][1])] + swing + [(sample, v)]
+    for (a, _), (b, _) in zip(pts, pts[1:]):
+        if b <= a:
+            raise SimError("VSAM's track overlaps its hold")
+    return pts
+
+
 def _pump_run(c, folder, vctrl, hint=None):
-    """Charge (C) into VCTRL per pulse at each PUMP_DVSAM, and PULSE's width (s)."""
+    """Charge (C) into VCTRL per pulse at each PUMP_DVSAM, and PULSE's width (s). The
+    sampling instant comes from the run's own CKS (the sampler's switch loads it, its input
+    on VSAM as SMP's would be); a run that misses it is repeated at the instant found."""
+    hint = {} if hint is None else hint
     edges = [PUMP_PERIOD * (k + 0.5) for k in range(len(PUMP_DVSAM))]
     high = PUMP_PERIOD / 2
-    pts = [(0.0, c.vdd / 2 + PUMP_DVSAM[0])]
-    for t, dv in zip(edges[1:], PUMP_DVSAM[1:]):
-        pts += [(t - 0.25e-9 - 20e-12, pts[-1][1]),
-                (t - 0.25e-9, min(max(c.vdd / 2 + dv, 0), c.vdd))]
-    body = ("Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n"
-            + f"Vrefsrc REFSRC 0 {reference_pwl(edges, high)}\n" + REFERENCE
-            + f"Vsam VSAM 0 {_pwl(pts)}\n" + f"Vct VCTRL 0 {vctrl:.6g}\n" + PUMP
-            + bench_det.bias_nodeset(c, folder))
-    vectors = ["i(vct)", "v(pulse)", "v(nb)", "v(pb)", "v(vref)"]
-    t, w = _simulate(c, folder, f"pump_v{vctrl:.2f}", f"autssp blocks pump, VCTRL {vctrl} V",
-                     [], body, edges[-1] + PUMP_PERIOD * 0.8, 20e-12, vectors,
-                     PUMP_SETTINGS, anchors=[edges, [e + high for e in edges]], hint=hint)
+    levels = [min(max(c.vdd / 2 + dv, 0.0), c.vdd) for dv in PUMP_DVSAM]
+    vectors = ["i(vct)", "v(pulse)", "v(nb)", "v(pb)", "v(vref)", "v(cks)"]
+    hold = hint.get("hold", PUMP_HOLD)
+    for attempt in range(2):
+        body = ("Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n"
+                + f"Vrefsrc REFSRC 0 {reference_pwl(edges, high)}\n" + REFERENCE
+                + f"Vsam VSAM 0 {_pwl(tracking_vsam(edges, levels, PUMP_PERIOD, hold, c.vdd))}\n"
+                + "Xsam VDD 0 VSAM CKS CKSB VHX sampler\n"
+                + f"Vct VCTRL 0 {vctrl:.6g}\n" + PUMP
+                + bench_det.bias_nodeset(c, folder))
+        t, w = _simulate(c, folder, f"pump_v{vctrl:.2f}",
+                         f"autssp blocks pump, VCTRL {vctrl} V", [], body,
+                         edges[-1] + high, 20e-12, vectors, PUMP_SETTINGS,
+                         anchors=[edges, [e + high for e in edges]], hint=hint)
+        samp = readers.crossings(t, w["v(cks)"], c.vdd / 2, "fall")
+        found = float(np.median([samp[samp > e][0] - e for e in edges]))
+        if abs(found - hold) <= PUMP_HOLD_TOL:
+            break
+        hold = found
+    else:
+        raise SimError(f"pump run at {vctrl} V: the sampling instant moved from "
+                       f"{hint.get('hold', PUMP_HOLD) * 1e12:.1f} ps to {found * 1e12:.1f} ps")
+    hint["hold"] = hold
     nb, pb, vref = (float(np.interp(edges[0] - 0.1e-9, t, w[k]))
                     for k in ("v(nb)", "v(pb)", "v(vref)"))
     if not (NB_RANGE[0] < nb < NB_RANGE[1] and NB_RANGE[0] < c.vdd - pb < NB_RANGE[1]
             and abs(vref - c.vdd / 2) < 0.02):
         raise SimError(f"pump run at {vctrl} V: the bias is not running "
                        f"(NB {nb:.3f}, PB {pb:.3f}, VREF {vref:.3f} V)")
-    q = readers.pulse_charges(t, w["i(vct)"], edges, 0.2e-9, PUMP_PERIOD - 0.3e-9)
     rises = readers.crossings(t, w["v(pulse)"], c.vdd / 2, "rise")
     falls = readers.crossings(t, w["v(pulse)"], c.vdd / 2, "fall")
     widths = pulse_widths(rises, falls)
     if widths.size != len(edges):
         raise SimError(f"pump run at {vctrl} V: {widths.size} pulses for {len(edges)} edges")
+    # No baseline is taken off: before the pulse VSAM's swing couples into VCTRL, and that
+    # current is not the pump's.
+    q = np.array([readers.integral(t, w["i(vct)"], r - PUMP_LEAD, r + PUMP_WINDOW)
+                  for r in rises])
     return q, float(np.mean(widths))
 
 
@@ -800,8 +858,9 @@ def sampler_curve(c, folder, kit, band, vctrl, f_osc, tau_p, level, hint=None):
     runs near `f_osc`, resolved around its crossing of `level` (the lock point's VSAM):
     returns (f_osc, dt array, v array, d_sample, d_refd). The values are the
     measured ones, made monotone (falling) by pooling neighbours that the kick puts out
-    of order (see monotone_falling). `hint` carries the repairs of the runs (see _simulate)
-    from one curve to the other."""
+    of order (see monotone_falling), and within SAM_FIT_SPAN of the lock crossing the
+    straight line through them (see straight_near_lock). `hint` carries the repairs of the
+    runs (see _simulate) from one curve to the other."""
     period = max(1.0e-9, 2.5 * (tau_p + 100e-12))
     high = period / 2
     first = max(SAM_FIRST, SAM_FIRST_CYCLES / f_osc)
@@ -886,7 +945,10 @@ def sampler_curve(c, folder, kit, band, vctrl, f_osc, tau_p, level, hint=None):
                        f"resolved after {SAM_PASSES} passes")
     if not curve_resolved(dts, vs, level, c.vdd, SAM_LOCK_SPAN * stretch):
         raise SimError(f"sampler, band {band}: the held value never crosses {level:.3f} V")
-    dt, v = monotone_falling(dts, vs)
+    try:
+        dt, v = straight_near_lock(dts, vs, level, SAM_FIT_SPAN * stretch)
+    except ValueError as e:
+        raise SimError(f"sampler, band {band}: {e}") from e
     return 1 / t_osc, dt, v, d_sample, d_refd
 
 
@@ -913,6 +975,34 @@ def monotone_falling(dt, v):
             pools[-1][2] += k
     values = np.concatenate([np.full(k, total / n) for total, n, k in pools])
     return keys, values
+
+
+def straight_near_lock(dt, v, level, span):
+    """The monotone held values (monotone_falling) with those within `span` of the lock
+    crossing replaced by the least-squares line through the measured points there, held
+    between the pooled values either side so that the curve still falls. Returns
+    (offsets, values); raises ValueError if the line does not fall or rests on fewer than
+    three points."""
+    dt = np.asarray(dt, float)
+    v = np.asarray(v, float)
+    x, y = monotone_falling(dt, v)
+    at = held_crossing(dt, v, level)
+    if at is None:
+        raise ValueError(f"the held value does not cross {level:.3f} V")
+    near = np.abs(dt - at) <= span
+    if np.unique(dt[near]).size < 3:
+        raise ValueError(f"fewer than three held values within {span * 1e12:.2f} ps of "
+                         f"the lock crossing")
+    slope, offset = np.polyfit(dt[near], v[near], 1)
+    if not slope < 0:
+        raise ValueError("the held values near the lock crossing do not fall")
+    inside = np.abs(x - at) <= span
+    before, after = y[~inside & (x < at)], y[~inside & (x > at)]
+    top = before.min() if before.size else np.inf
+    bottom = after.max() if after.size else -np.inf
+    y = y.copy()
+    y[inside] = np.clip(offset + slope * x[inside], bottom, top)
+    return x, y
 
 
 def held_crossing(dt, v, level):
@@ -1022,7 +1112,8 @@ def measure(corner, folder, bands=None):
     Runs (at most POOL ngspice processes at once):
       osc      a band each: VCTRL steps through OSC_VCTRL, the period of SMP on each step
       pump     a control voltage each: the buffer's PULSE enables sscp with sscpcomp and
-               bias while VSAM steps through PUMP_DVSAM; charge into VCTRL per pulse
+               bias every reference period, VSAM tracking a ring-like swing and held at
+               each PUMP_DVSAM in turn; charge into VCTRL per pulse
       fll      pfd and dzpump behind REFD and a divider edge in phase, late and early
       dc       leakage into VCTRL with every pump off, and VMID
       sampler  near 7.75 GHz and near 4 GHz: held VSAM against the sampling offset

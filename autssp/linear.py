@@ -31,7 +31,7 @@ def lock_vctrl(params, band, f_out):
     f = params.frequency(band, v)
     if not f[0] <= f_out <= f[-1] or np.any(np.diff(f) <= 0):
         return None
-    return float(np.interp(f_out, f, v))
+    return float(brentq(lambda x: params.frequency(band, x) - f_out, v[0], v[-1], xtol=1e-9))
 
 
 def mid_range_band(params, f_out):

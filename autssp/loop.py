@@ -6,6 +6,7 @@ import math
 from dataclasses import asdict, dataclass, fields, replace
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 from autssp.linear import lock_vctrl
 
@@ -147,11 +148,17 @@ class Params:
                 if len(row) and not np.isnan(np.asarray(row, dtype=float)[0])]
 
     def frequency(self, band, vctrl):
-        """Oscillator frequency of `band` at `vctrl`; the table's end values outside it."""
-        row = np.asarray(self.osc_f[band], dtype=float)
-        if row.size == 0 or np.isnan(row[0]):
-            raise ValueError(f"band {band} was not measured at this corner")
-        return np.interp(vctrl, self.osc_vctrl, row)
+        """Oscillator frequency of `band` at `vctrl`: a monotone cubic through the measured
+        points, the table's end values outside it."""
+        curves = self.__dict__.setdefault("_curves", {})
+        if band not in curves:
+            row = np.asarray(self.osc_f[band], dtype=float)
+            if row.size == 0 or np.isnan(row[0]):
+                raise ValueError(f"band {band} was not measured at this corner")
+            curves[band] = PchipInterpolator(np.asarray(self.osc_vctrl, dtype=float), row)
+        curve = curves[band]
+        v = np.clip(vctrl, self.osc_vctrl[0], self.osc_vctrl[-1])
+        return curve(v) if np.ndim(v) else float(curve(v))
 
     def held(self, dt, f_osc):
         """Held VSAM for a sampling edge dt after the oscillator's falling crossing.

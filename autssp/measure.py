@@ -353,6 +353,25 @@ def step_error_pct(pe_model, pe_transistor, step):
     return float(100.0 * np.max(np.abs(a[:STEP_CYCLES] - b[:STEP_CYCLES])) / size)
 
 
+TAIL_FIRST = 6           # the tail: cycles TAIL_FIRST to STEP_CYCLES - 1
+TAIL_MEAN = 16           # each tail is taken from its mean over its last TAIL_MEAN cycles
+
+
+def tail_error_pct(pe_model, pe_transistor):
+    """Largest difference over cycles 6-39 between two phase-error trajectories after the
+    same step, each taken from its own mean over cycles 24-39, in percent of the second's
+    (the transistors') largest excursion from its mean there. Both must hold at least 40
+    cycles; a transistor tail with no excursion raises."""
+    a = _series(pe_model, "pe_model", min_len=STEP_CYCLES)[:STEP_CYCLES]
+    b = _series(pe_transistor, "pe_transistor", min_len=STEP_CYCLES)[:STEP_CYCLES]
+    a = a[TAIL_FIRST:] - np.mean(a[-TAIL_MEAN:])
+    b = b[TAIL_FIRST:] - np.mean(b[-TAIL_MEAN:])
+    excursion = np.max(np.abs(b))
+    if excursion == 0:
+        raise ValueError("pe_transistor: no excursion in the tail, no share to take")
+    return float(100.0 * np.max(np.abs(a - b)) / excursion)
+
+
 # ---- mismatch sampler -------------------------------------------------------------------
 
 _UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
