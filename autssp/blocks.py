@@ -89,9 +89,9 @@ SAM_LOCK_POINTS = 4                 # 7.75 GHz, stretched with the period, and t
                                     # that the fit needs within it
 SAM_PRIOR = 3                       # crossings that place the one the edge samples
 # Each offset is read with a scatter of about 0.7 ps, so a line fitted within 1 ps of the
-# lock crossing can take anything from zero to several times the curve's slope; within
-# 2.5 ps (eight to ten points) its slope is good to about a fifth. The model's curve is that
-# line there (doc/notes/model-loop-gain.md).
+# lock crossing can take anything from zero to several times the curve's slope. Within
+# 2.5 ps (eight or nine points) it came within a fifth of the closed loop's slope at every
+# corner, and the model's curve is that line there (doc/notes/model-loop-gain.md).
 SAM_FIT_SPAN = 2.5e-12              # at 7.75 GHz, stretched with the period
 PILOT_SETTLED = 0.01                # share of the median period
 PILOT_FROM = 0.4e-9                 # the ring's crossings from here on are fitted

@@ -205,6 +205,67 @@ def test_monotone_falling_known_pools():
         blocks.monotone_falling([1, 2], [0.3])
 
 
+def test_straight_near_lock_fits_the_scatter():
+    # a 100 mV/ps slope through LEVEL at 2 ps, offsets read with 0.3 ps of scatter: the
+    # curve near the crossing takes the line through the points, which falls near 100 mV/ps
+    rng = np.random.default_rng(5)
+    true = np.concatenate([[-6, -2, 1, 4, 10, 20, 40], 2 + 0.35 * np.arange(-3, 4),
+                           2 + 0.35 * np.arange(-3, 4)]) * PS
+    held = np.clip(LEVEL - 100e-3 / PS * (true - 2 * PS), 0.03, 0.82)
+    read = true + rng.normal(0, 0.3 * PS, true.size)
+    x, y = blocks.straight_near_lock(read, held, LEVEL, 2.5 * PS)
+    assert np.all(np.diff(x) > 0) and np.all(np.diff(y) <= 0)
+    at = blocks.held_crossing(read, held, LEVEL)
+    inside = np.abs(x - at) <= 2.5 * PS
+    slope = np.polyfit(x[inside], y[inside], 1)[0]
+    assert -slope * PS == pytest.approx(0.1, rel=0.25)
+    # outside the span the pooled values stand
+    px, py = blocks.monotone_falling(read, held)
+    assert np.array_equal(px, x)
+    assert np.allclose(py[~inside], y[~inside])
+
+
+def test_straight_near_lock_known_line():
+    dts = np.array([-6, -2, 0, 0.5, 1, 1.5, 2, 2.5, 3, 4, 10]) * PS
+    v = 0.35 - 0.08 / PS * (dts - 1 * PS)
+    v = np.clip(v, 0.05, 0.8)
+    x, y = blocks.straight_near_lock(dts, v, 0.35, 1.2 * PS)
+    inside = np.abs(x - 1 * PS) <= 1.2 * PS
+    assert y[inside] == pytest.approx(0.35 - 0.08 / PS * (x[inside] - 1 * PS))
+
+
+def test_straight_near_lock_refuses():
+    dts = np.array([-6, -2, 1, 4, 10]) * PS
+    with pytest.raises(ValueError):          # one point within the span
+        blocks.straight_near_lock(dts, [0.8, 0.7, 0.4, 0.1, 0.05], 0.35, 0.5 * PS)
+    with pytest.raises(ValueError):          # no crossing
+        blocks.straight_near_lock(dts, [0.8, 0.7, 0.6, 0.5, 0.45], 0.35, 3 * PS)
+
+
+def test_tracking_vsam_holds_each_level_at_the_sample():
+    period, hold = 4 * NS, 60 * PS
+    edges = [period * (k + 0.5) for k in range(4)]
+    levels = [0.0, 0.35, 0.5, VDD]
+    pts = blocks.tracking_vsam(edges, levels, period, hold, VDD)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    assert np.all(np.diff(t) > 0)
+    for e, level in zip(edges, levels):
+        # held from the sample to the next track
+        assert np.interp(e + hold, t, v) == pytest.approx(level)
+        assert np.interp(e + hold + period / 2 - 1 * PS, t, v) == pytest.approx(level)
+        # falling at SMP's slope into it, and swinging rail to rail before
+        if 0 < level < VDD:
+            slope = (np.interp(e + hold, t, v) - np.interp(e + hold - 2 * PS, t, v)) / (2 * PS)
+            assert slope == pytest.approx(-VDD / blocks.PUMP_EDGE)
+        window = (t > e + hold - period / 2 + 0.2 * NS) & (t < e + hold - 0.2 * NS)
+        assert v[window].min() == 0.0 and v[window].max() == VDD
+    # the swing runs at the lock frequency
+    mid = (t > edges[1] + hold - 1.5 * NS) & (t < edges[1] + hold - 0.3 * NS)
+    falls = measure.crossings(t[mid], v[mid], VDD / 2, "fall")
+    assert np.median(np.diff(falls)) == pytest.approx(1 / blocks.F_LOCK, rel=1e-6)
+
+
 def test_held_crossing():
     dts = np.array([-20, -6, -2, 2, 6, 20]) * PS
     at = blocks.held_crossing(dts, _curve(dts - 1 * PS), VDD / 2)

@@ -31,8 +31,10 @@ nodes. Before t_bias every pump is off.
 
 **Oscillator.** The phase phi counts cycles and is an integer where SMP falls through
 vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, where f_band is
-the measured tuning of the band, interpolated linearly in VCTRL and held at the table's end
-values outside it. Since VCTRL(t) is known in closed form between events, the phase is
+the measured tuning of the band, a monotone cubic (PCHIP) through its five points in VCTRL,
+held at the table's end values outside it. Straight lines between points 0.1 V apart read
+2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
+measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). Since VCTRL(t) is known in closed form between events, the phase is
 integrated by Simpson's rule on steps of 20 ps or less (the frequency moves by well under
 0.1% in a step).
 
@@ -71,7 +73,7 @@ the run's folder as params.json. A few have no bench yet and take the plan's val
 |---|---|
 | osc_vctrl, osc_f | vco loaded as in the oscillator bench, every band over VCTRL 0.15-0.55 V (bands beyond the output range at the two ends only) |
 | sam_f, sam_dt, sam_v | sampler on the ring's own waveform, driven by refbuf from the stated source, at the bands for 7.75 GHz and 4 GHz |
-| cp_vsam, cp_vctrl, cp_q, tau_p | sscp, sscpcomp and bias with refbuf's real pulse |
+| cp_vsam, cp_vctrl, cp_q, tau_p | sscp, sscpcomp and bias with refbuf's real pulse, VSAM swinging as the sampler tracks SMP before each hold |
 | i_leak | VCTRL with every pump off |
 | r1, c1, c2 | spice/lpf.sp with the corner's rscale and cscale |
 | vmid, d_sample, d_refd, d_div | bias with vmidbuf on (vmid), refbuf and the divider chain |
@@ -131,12 +133,25 @@ ring's phase between two samples moved by 0.3-2 ps at one offset). The held valu
 themselves follow the true offset closely, so near the crossing the measured points fall
 out of order by a few tens of millivolts. The model's curve is those measured values made
 monotone by pooling: each run of points out of order is replaced by its mean, which is the
-least-squares falling curve through them (`blocks.monotone_falling`). The held value in
-the model thus comes from the waveform, every lock level has one lock offset, and the
-slope fit of the linearised loop cannot turn positive.
+least-squares falling curve through them (`blocks.monotone_falling`). Within 2.5 ps of the
+lock crossing (stretched with the period) the curve is instead the least-squares straight
+line through the measured points there, because pooled runs of four to seven scattered
+points turn into steps whose slope at the lock point read twice the closed loop's at tt
+(doc/notes/model-loop-gain.md). The held value in the model thus comes from the waveform,
+every lock level has one lock offset, and the slope fit of the linearised loop cannot turn
+positive.
 
 **Pump.** One run for each level of cp_vctrl steps VSAM through the eleven levels of
-cp_vsam, one reference pulse each, and integrates the current into VCTRL. A call over a
+cp_vsam, one reference pulse each at the loop's own 4 ns period, and integrates the current
+into VCTRL over 1.5 ns from PULSE's rise. VSAM is driven as the sampler drives it in the
+loop. For the half period before each sample it swings rail to rail like SMP (a 50%
+trapezoid at 7.75 GHz with 22 ps edges), its last falling edge reaches the level at the
+sampling instant, and the level is then held. The sampler's switch hangs on CKS and CKSB
+with its input on VSAM, and a run whose CKS falls more than 0.5 ps from the instant it
+assumed is repeated at the instant found. The swing matters because the pump's dummy-side
+devices drag its summing nodes UPX and DNX along with VSAM, so that each pulse starts with
+them off their rest levels. With VSAM steady before each pulse the run gave a third more
+charge per pulse than the closed loop (doc/notes/model-loop-gain.md). A call over a
 few bands (the loop bench's, over the lock band and its neighbours) runs the pump only at
 the two levels either side of the lock VCTRL, which are all that the model reads near the
 lock point, and it measures no 4 GHz curve.
@@ -219,6 +234,14 @@ taken over the first 40 reference cycles (`measure.step_error_pct`). A 20 ps ste
 two trajectories differ by at most 3 ps reads 15%. A difference in the static phase
 error counts in full, because it shows in every cycle. The bench prints both trajectories
 in its log, with the held VSAM of the same cycles, and step_ps with the figure.
+
+The step error is dominated by the large early cycles, so the bench also judges the tail,
+where the loop is small-signal and its gain and damping show:
+
+    tail_error_pct = 100 max over k = 6..39 of |(pe_model[k] - m_model) - (pe_transistor[k] - m_transistor)| / max over k = 6..39 of |pe_transistor[k] - m_transistor|
+
+where each m is that trajectory's own mean over cycles 24-39 (`measure.tail_error_pct`).
+A model that settles at once reads 100%, and one that rings in opposite phase 200%.
 
 Note that the transistors' preset is exact only for the open-loop ring. In the closed loop
 the ring has run up to a few MHz off that tuning at the same VCTRL

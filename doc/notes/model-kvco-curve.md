@@ -1,4 +1,4 @@
-# Model: a smooth oscillator curve raised the step error at tt to 28%
+# Model: a smooth oscillator curve raised the step error at tt to 28% (taken later)
 
 **Failure.** At slow the loop locks in band 2 at 0.342 V, 8 mV below the 0.35 V point of
 the model's oscillator table, and the model reads the band's frequency by straight lines
@@ -37,3 +37,7 @@ return curve(v) if np.ndim(v) else float(curve(v))
 
 and the last line of `linear.lock_vctrl` with
 `brentq(lambda x: params.frequency(band, x) - f_out, v[0], v[-1], xtol=1e-9)`.
+
+**Taken.** With the pump's table and the sampler curve corrected
+(doc/notes/model-loop-gain.md), `Params.frequency` is now the cubic and `linear.lock_vctrl`
+inverts it by brentq.
