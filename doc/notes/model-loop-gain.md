@@ -95,3 +95,61 @@ points and the cubic curve gave a model that settles (step_error_pct 6.8% agains
 with sampled-loop poles of magnitude 0.75, 0.46 and 0.94.
 
 ## Runs
+
+Model bench on the schematic (`signoff sim signoff/autssp.toml model --corner X`, commit
+35dd56b, whose code is that of dd32fbd; the three corners ran at once on three cores),
+against CI on commit 5535839 before the fix:
+
+| corner | bw_mhz | pm_deg | jitter_ps | lock_us | sampled-loop poles at N = 31, \|z\| | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 48.5-74.4 (63.0-95.0) | -20.8 to 8.9 (-41.4 to -8.3) | 0.573 (1.417) | 3.088 (2.680) | 0.938, 0.562, 0.562 | 13.5 min (11.2) |
+| slow | 36.3-50.9 (15.7-57.7) | -2.4 to 16.8 (-10.5 to 49.4) | 0.934 (0.930) | 2.392 (2.368) | 0.955, 0.662, 0.662 | 11.9 min (9.8) |
+| fast | 31.7-59.1 (53.6-114.7) | 5.9 to 37.9 (-51.0 to 12.2) | 0.374 (none: a pole at 3.36) | 2.964 (2.948) | 0.910, 0.422, 0.422 | 16.2 min (12.3) |
+
+At the loop bench's band and N = 31 the new block runs give (charge per ps of phase error,
+from K_sam and the pump's slope at the lock point, against the closed loop's of the table
+above):
+
+| corner | held value's slope | pump's charge slope | charge per ps | K_vco, model / core's open-loop passes |
+|---|---|---|---|---|
+| tt | 82 mV/ps (76) | 44 fC/V (46) | 3.6 fC/ps (3.5) | 5.72 / 5.36 GHz/V |
+| slow | 53 mV/ps (45) | 44 fC/V (52) | 2.4 fC/ps (2.4) | 3.14 / 3.10 GHz/V |
+| fast | 100 mV/ps (105) | 30 fC/V (33) | 3.0 fC/ps (3.4) | 4.64 / 5.77 GHz/V |
+
+The cold start at tt now takes 3.088 us, over cold_lock's 3 us. The oscillator curve sets
+that, not the pump or the sampler: with the straight lines and the new block runs the same
+cold start locks at 2.740 us, and with the cubic and the old block runs at 3.084 us. The
+FLL phase (FLLEN high, DZW low) lasts 364 reference cycles with the cubic and 267 with the
+straight lines, in band 16 from 0.32 to 0.42 V (scratch cocotb runs of the cold start at
+N = 31, tt).
+
+Loop bench on the schematic (`signoff sim signoff/autssp.toml loop --corner X`, commit
+dd32fbd, the three corners at once on three cores). The transistor trajectories are those
+of the CI run on 5535839 to the last digit, since no circuit changed:
+
+| corner | step_error_pct | tail_error_pct | model at cycles 6-13 (ps) | transistors at cycles 6-13 (ps) | block runs, CPU time |
+|---|---|---|---|---|---|
+| tt | 5.64 (17.14) | 98.1 (379) | 2.16 2.52 2.72 2.38 2.76 2.43 2.74 2.49 | 2.07 1.81 2.73 2.01 1.93 2.23 1.97 2.08 | 4.6 min (3.1) |
+| slow | 8.92 (19.25) | 27.2 (136) | 5.13 5.10 4.39 4.01 4.18 4.43 4.47 4.38 | 3.98 3.61 3.00 2.84 2.96 3.14 3.18 3.14 | 4.8 min (3.4) |
+| fast | 6.12 (20.71) | 454 (546) | 0.60 1.13 2.14 2.00 2.02 2.10 2.08 2.13 | 1.39 1.96 1.48 1.79 1.51 1.69 1.51 1.70 | 7.5 min (5.2) |
+
+In parentheses are the figures of CI on 5535839, and for tail_error_pct the same reader on
+that run's printed trajectories. The model now settles at every corner, and model_agreement
+holds with room at all three. model_tail holds at slow only.
+
+At tt the model's tail rings with period 2 and decays by about 0.85 a cycle, so it rings
+on to cycle 25 where the transistors settle by cycle 13, and it does not show their largest
+excursion (0.64 ps at cycle 8). Its loop gain there is about a tenth above the transistors' (3.6 against
+3.5 fC/ps, K_vco 5.72 against 5.36 GHz/V).
+
+At fast the model overshoots to 0.60 ps at cycle 6 and then creeps up by 0.4 ps over 30
+cycles without ringing, where the transistors ring at period 2 around 1.6 ps. Its loop gain
+there is about 0.7 of the transistors': the charge per ps is 0.88 of theirs, and the
+oscillator's block run reads 4.64 GHz/V at the lock point where the core's open-loop
+passes read 5.77 GHz/V. That difference lies in the oscillator's block run against the
+core and is open.
+
+The tail figure has not been checked against half the time step at the buffer's edges.
+The step-halving study of doc/notes/loop-step-halving.md moved single cycles by 0.02 ps
+within the first 16 cycles, which is 2 to 6% of the transistors' tail excursions here
+(0.35 ps at fast to 0.87 ps at slow).
