@@ -172,7 +172,8 @@ value equals it. Then:
 | K_vco | slope of the band's tuning at the lock VCTRL (Hz/V) |
 
 The held value's slope is a straight line fitted to the curve's points within 1 ps of the
-lock offset. The curve pools the measured points that fall out of order into flat runs, so
+lock offset. Near the block runs' own lock crossing the curve is already the straight line
+through their points within 2.5 ps, so the fit returns that line's slope. The curve pools the measured points that fall out of order into flat runs, so
 the slope of a single segment ranges from zero to several times the fit's, and a fit that
 does not fall by 1 mV/ps is refused. Before the curve was made monotone, the tt block run
 gave K_sam from 0.8 to 2.5 V/rad over the ratios (model bench on commit 6dc4656), and one
