@@ -530,6 +530,56 @@ def test_pump_table_order_and_folders(monkeypatch):
         blocks.pump_table(None, "pumps", (0.3, 0.4))
 
 
+class _Corner:
+    name = "tt"
+    vdd = VDD
+
+
+def _pump_waves(delay, charge=5e-15):
+    """What a pump run gives: CKS falling `delay` after each edge, PULSE 300 ps wide 10 ps
+    later, and `charge` into VCTRL over 200 ps of each pulse."""
+    edges = [blocks.PUMP_PERIOD * (k + 0.5) for k in range(len(blocks.PUMP_DVSAM))]
+    t = np.arange(0, edges[-1] + blocks.PUMP_PERIOD / 2, 0.5 * PS)
+    cks = VDD - squares(t, [(e + delay, e + delay + blocks.PUMP_PERIOD / 2) for e in edges])
+    pulse = squares(t, [(e + delay + 10 * PS, e + delay + 310 * PS) for e in edges])
+    current = squares(t, [(e + delay + 50 * PS, e + delay + 250 * PS) for e in edges],
+                      charge / (200 * PS))
+    flat = np.ones_like(t)
+    return t, {"i(vct)": current, "v(pulse)": pulse, "v(nb)": 0.36 * flat,
+               "v(pb)": (VDD - 0.36) * flat, "v(vref)": VDD / 2 * flat, "v(cks)": cks}
+
+
+def test_pump_run_finds_the_sampling_instant(monkeypatch):
+    runs = []
+
+    def fake_simulate(c, folder, name, title, includes, body, *args, **kw):
+        runs.append(body)
+        return _pump_waves(63 * PS)
+
+    monkeypatch.setattr(blocks, "_simulate", fake_simulate)
+    monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
+    hint = {}
+    q, width = blocks._pump_run(_Corner(), "pump2", 0.35, hint)
+    # the first guess missed by 3 ps: one more run at the instant found, which later
+    # levels start from
+    assert len(runs) == 2 and hint["hold"] == pytest.approx(63 * PS, abs=0.05 * PS)
+    assert "Xsam VDD 0 VSAM CKS CKSB VHX sampler" in runs[0]
+    assert q == pytest.approx(np.full(len(blocks.PUMP_DVSAM), 5e-15), rel=1e-3)
+    assert width == pytest.approx(300 * PS, abs=1 * PS)
+    runs.clear()
+    blocks._pump_run(_Corner(), "pump3", 0.45, hint)
+    assert len(runs) == 1
+
+
+def test_pump_run_whose_instant_keeps_moving_raises(monkeypatch):
+    delays = iter([70 * PS, 80 * PS])
+    monkeypatch.setattr(blocks, "_simulate",
+                        lambda *a, **kw: _pump_waves(next(delays)))
+    monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
+    with pytest.raises(blocks.SimError):
+        blocks._pump_run(_Corner(), "pump2", 0.35, {})
+
+
 def test_fll_run_starts_at_the_tight_tolerance():
     assert blocks.FLL_SETTINGS[0] == ("trap", 1e-16, 2 * blocks.T_CAP)
     assert blocks.FLL_SETTINGS == blocks.PUMP_SETTINGS[1:]
