@@ -149,7 +149,11 @@ oscillator's block run reads 4.64 GHz/V at the lock point where the core's open-
 passes read 5.77 GHz/V. That difference lies in the oscillator's block run against the
 core and is open.
 
-The tail figure has not been checked against half the time step at the buffer's edges.
-The step-halving study of doc/notes/loop-step-halving.md moved single cycles by 0.02 ps
-within the first 16 cycles, which is 2 to 6% of the transistors' tail excursions here
-(0.35 ps at fast to 0.87 ps at slow).
+The step-halving study at fast (`AUTSSP_LOOP_STUDY=steps signoff sim signoff/autssp.toml
+loop --corner fast`, commit 3832fcf, closed loops 25.1 and 29.4 CPU-minutes) moved spe_ps by
+0.010 ps and locked_cycles by 0. The transistors' phase error moved by at most 0.056 ps in
+any of cycles 0-39 (1.96 against 1.90 ps at cycle 7), and tail_error_pct, read on the
+half-step run with the same model trajectory, came out 510% against 454%. At fast that shift
+is a sixth of the transistors' excursion (0.35 ps), so near its limit the figure there would
+move by up to about 25 points with the step. The tail's excursion is larger at tt (0.64 ps)
+and slow (0.87 ps), where the study was not run.
