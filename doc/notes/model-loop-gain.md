@@ -43,10 +43,11 @@ Each of the three candidates was measured.
   series with sscp's output (12 cycles, otherwise unchanged) gave -7.44 fC at a held VSAM of
   30 mV and +5.85 fC at 587 mV, where the block run's table gives -9.67 and +8.37 fC. The
   bias, VREF and the compensator's servo sat where the block run has them. The summing
-  nodes did not. 50 ps before PULSE rose UPX was at 440-470 mV and DNX at 325-365 mV, and at
-  its rise at 498 and 287 mV (cycles 8 and 9), against 550 and 142 mV in the block run. While the sampler tracks, VSAM swings rail to rail
-  with SMP for half a reference period, and the pump's dummy-side devices (Nupd and Ndnd,
-  gates on VSAM) drag UPX down while VSAM is low and DNX up while it is high. Each pulse then
+  nodes did not. 50 ps before PULSE rose UPX was at 440-470 mV and DNX at 325-365 mV,
+  and at its rise at 498 and 287 mV (cycles 8 and 9), against 550 and 142 mV in the block
+  run. While the sampler tracks, VSAM swings rail to rail with SMP for half a reference
+  period, and the pump's dummy-side devices (Nupd and Ndnd, gates on VSAM) drag UPX down
+  while VSAM is low and DNX up while it is high. Each pulse then
   spends part of its charge on bringing the summing node back, the failure of
   doc/notes/pump-pulsed-charge.md by another route.
 
@@ -63,15 +64,16 @@ tt, 1 ps breakpoints at the buffer's edges) separate the causes:
 | closed loop (above) | 4 ns | -7.44 / +5.85 fC (at 30 / 587 mV) | 380 mV | 46 fC/V (cycles 10-39) |
 
 The period and lockdet change little. The swing before the hold accounts for nearly the
-whole difference, and the last picoseconds before the hold matter, so the run must sample where
-the loop does.
+whole difference, and the last picoseconds before the hold matter, so the run must sample
+where the loop does.
 
 ## Cause
 
 Two of the model's inputs were wrong. The pump's table was measured with VSAM steady
 before each pulse, which overstated the charge per pulse by a third, and its slope by a
-third at tt and a factor of two at fast. The sampler curve's slope at the lock point came from a step
-of the pooled curve and overstated K_sam by a factor of 1.5 to 2 at tt and fast. Together
+third at tt and a factor of two at fast. The sampler curve's slope at the lock point came
+from a step of the pooled curve and overstated K_sam by a factor of 1.5 to 2 at tt and
+fast. Together
 the model's K_pd was 2.6 (tt) and 3.1 (fast) times the loop's. At slow both errors were
 within about a tenth.
 
