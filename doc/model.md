@@ -34,7 +34,8 @@ vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, wher
 the measured tuning of the band, a monotone cubic (PCHIP) through its five points in VCTRL,
 held at the table's end values outside it. Straight lines between points 0.1 V apart read
 2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
-measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). Since VCTRL(t) is known in closed form between events, the phase is
+measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). Since VCTRL(t) is known in closed form
+between events, the phase is
 integrated by Simpson's rule on steps of 20 ps or less (the frequency moves by well under
 0.1% in a step).
 
@@ -173,7 +174,8 @@ value equals it. Then:
 
 The held value's slope is a straight line fitted to the curve's points within 1 ps of the
 lock offset. Near the block runs' own lock crossing the curve is already the straight line
-through their points within 2.5 ps, so the fit returns that line's slope. The curve pools the measured points that fall out of order into flat runs, so
+through their points within 2.5 ps, so the fit returns that line's slope. The curve pools
+the measured points that fall out of order into flat runs, so
 the slope of a single segment ranges from zero to several times the fit's, and a fit that
 does not fall by 1 mV/ps is refused. Before the curve was made monotone, the tt block run
 gave K_sam from 0.8 to 2.5 V/rad over the ratios (model bench on commit 6dc4656), and one
