@@ -35,9 +35,8 @@ the measured tuning of the band, a monotone cubic (PCHIP) through its five point
 held at the table's end values outside it. Straight lines between points 0.1 V apart read
 2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
 measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). Since VCTRL(t) is known in closed form
-between events, the phase is
-integrated by Simpson's rule on steps of 20 ps or less (the frequency moves by well under
-0.1% in a step).
+between events, the phase is integrated by Simpson's rule on steps of 20 ps or less (the
+frequency moves by well under 0.1% in a step).
 
 **Divider.** Every n_div-th oscillator edge clocks DIV, d_div later. The edge that DVI
 passes to the divider is taken at the same instant as SMP's falling crossing, and d_div

@@ -142,8 +142,7 @@ holds with room at all three. model_tail holds at slow only.
 At tt the model's tail rings with period 2 and decays by about 0.85 a cycle, so it rings
 on to cycle 25 where the transistors settle by cycle 13, and it does not show their largest
 excursion (0.64 ps at cycle 8). Its loop gain there is about a tenth above the
-transistors' (3.6 against
-3.5 fC/ps, K_vco 5.72 against 5.36 GHz/V).
+transistors' (3.6 against 3.5 fC/ps, K_vco 5.72 against 5.36 GHz/V).
 
 At fast the model overshoots to 0.60 ps at cycle 6 and then creeps up by 0.4 ps over 30
 cycles without ringing, where the transistors ring at period 2 around 1.6 ps. Its loop gain
