@@ -174,9 +174,9 @@ value equals it. Then:
 The held value's slope is a straight line fitted to the curve's points within 1 ps of the
 lock offset. Near the block runs' own lock crossing the curve is already the straight line
 through their points within 2.5 ps, so the fit returns that line's slope. The curve pools
-the measured points that fall out of order into flat runs, so
-the slope of a single segment ranges from zero to several times the fit's, and a fit that
-does not fall by 1 mV/ps is refused. Before the curve was made monotone, the tt block run
+the measured points that fall out of order into flat runs, so the slope of a single segment
+ranges from zero to several times the fit's, and a fit that does not fall by 1 mV/ps is
+refused. Before the curve was made monotone, the tt block run
 gave K_sam from 0.8 to 2.5 V/rad over the ratios (model bench on commit 6dc4656), and one
 slow run read a negative K_pd at N = 28.
 The fit rests on five to ten points, and at tt its slope moved between 101 and 151 mV/ps
