@@ -205,6 +205,67 @@ def test_monotone_falling_known_pools():
         blocks.monotone_falling([1, 2], [0.3])
 
 
+def test_straight_near_lock_fits_the_scatter():
+    # a 100 mV/ps slope through LEVEL at 2 ps, offsets read with 0.3 ps of scatter: the
+    # curve near the crossing takes the line through the points, which falls near 100 mV/ps
+    rng = np.random.default_rng(5)
+    true = np.concatenate([[-6, -2, 1, 4, 10, 20, 40], 2 + 0.35 * np.arange(-3, 4),
+                           2 + 0.35 * np.arange(-3, 4)]) * PS
+    held = np.clip(LEVEL - 100e-3 / PS * (true - 2 * PS), 0.03, 0.82)
+    read = true + rng.normal(0, 0.3 * PS, true.size)
+    x, y = blocks.straight_near_lock(read, held, LEVEL, 2.5 * PS)
+    assert np.all(np.diff(x) > 0) and np.all(np.diff(y) <= 0)
+    at = blocks.held_crossing(read, held, LEVEL)
+    inside = np.abs(x - at) <= 2.5 * PS
+    slope = np.polyfit(x[inside], y[inside], 1)[0]
+    assert -slope * PS == pytest.approx(0.1, rel=0.25)
+    # outside the span the pooled values stand
+    px, py = blocks.monotone_falling(read, held)
+    assert np.array_equal(px, x)
+    assert np.allclose(py[~inside], y[~inside])
+
+
+def test_straight_near_lock_known_line():
+    dts = np.array([-6, -2, 0, 0.5, 1, 1.5, 2, 2.5, 3, 4, 10]) * PS
+    v = 0.35 - 0.08 / PS * (dts - 1 * PS)
+    v = np.clip(v, 0.05, 0.8)
+    x, y = blocks.straight_near_lock(dts, v, 0.35, 1.2 * PS)
+    inside = np.abs(x - 1 * PS) <= 1.2 * PS
+    assert y[inside] == pytest.approx(0.35 - 0.08 / PS * (x[inside] - 1 * PS))
+
+
+def test_straight_near_lock_refuses():
+    dts = np.array([-6, -2, 1, 4, 10]) * PS
+    with pytest.raises(ValueError):          # one point within the span
+        blocks.straight_near_lock(dts, [0.8, 0.7, 0.4, 0.1, 0.05], 0.35, 0.5 * PS)
+    with pytest.raises(ValueError):          # no crossing
+        blocks.straight_near_lock(dts, [0.8, 0.7, 0.6, 0.5, 0.45], 0.35, 3 * PS)
+
+
+def test_tracking_vsam_holds_each_level_at_the_sample():
+    period, hold = 4 * NS, 60 * PS
+    edges = [period * (k + 0.5) for k in range(4)]
+    levels = [0.0, 0.35, 0.5, VDD]
+    pts = blocks.tracking_vsam(edges, levels, period, hold, VDD)
+    t = np.array([p[0] for p in pts])
+    v = np.array([p[1] for p in pts])
+    assert np.all(np.diff(t) > 0)
+    for e, level in zip(edges, levels):
+        # held from the sample to the next track
+        assert np.interp(e + hold, t, v) == pytest.approx(level)
+        assert np.interp(e + hold + period / 2 - 1 * PS, t, v) == pytest.approx(level)
+        # falling at SMP's slope into it, and swinging rail to rail before
+        if 0 < level < VDD:
+            slope = (np.interp(e + hold, t, v) - np.interp(e + hold - 2 * PS, t, v)) / (2 * PS)
+            assert slope == pytest.approx(-VDD / blocks.PUMP_EDGE)
+        window = (t > e + hold - period / 2 + 0.2 * NS) & (t < e + hold - 0.2 * NS)
+        assert v[window].min() == 0.0 and v[window].max() == VDD
+    # the swing runs at the lock frequency
+    mid = (t > edges[1] + hold - 1.5 * NS) & (t < edges[1] + hold - 0.3 * NS)
+    falls = measure.crossings(t[mid], v[mid], VDD / 2, "fall")
+    assert np.median(np.diff(falls)) == pytest.approx(1 / blocks.F_LOCK, rel=1e-6)
+
+
 def test_held_crossing():
     dts = np.array([-20, -6, -2, 2, 6, 20]) * PS
     at = blocks.held_crossing(dts, _curve(dts - 1 * PS), VDD / 2)
@@ -467,6 +528,56 @@ def test_pump_table_order_and_folders(monkeypatch):
     # a level off the table has no folder
     with pytest.raises(ValueError):
         blocks.pump_table(None, "pumps", (0.3, 0.4))
+
+
+class _Corner:
+    name = "tt"
+    vdd = VDD
+
+
+def _pump_waves(delay, charge=5e-15):
+    """What a pump run gives: CKS falling `delay` after each edge, PULSE 300 ps wide 10 ps
+    later, and `charge` into VCTRL over 200 ps of each pulse."""
+    edges = [blocks.PUMP_PERIOD * (k + 0.5) for k in range(len(blocks.PUMP_DVSAM))]
+    t = np.arange(0, edges[-1] + blocks.PUMP_PERIOD / 2, 0.5 * PS)
+    cks = VDD - squares(t, [(e + delay, e + delay + blocks.PUMP_PERIOD / 2) for e in edges])
+    pulse = squares(t, [(e + delay + 10 * PS, e + delay + 310 * PS) for e in edges])
+    current = squares(t, [(e + delay + 50 * PS, e + delay + 250 * PS) for e in edges],
+                      charge / (200 * PS))
+    flat = np.ones_like(t)
+    return t, {"i(vct)": current, "v(pulse)": pulse, "v(nb)": 0.36 * flat,
+               "v(pb)": (VDD - 0.36) * flat, "v(vref)": VDD / 2 * flat, "v(cks)": cks}
+
+
+def test_pump_run_finds_the_sampling_instant(monkeypatch):
+    runs = []
+
+    def fake_simulate(c, folder, name, title, includes, body, *args, **kw):
+        runs.append(body)
+        return _pump_waves(63 * PS)
+
+    monkeypatch.setattr(blocks, "_simulate", fake_simulate)
+    monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
+    hint = {}
+    q, width = blocks._pump_run(_Corner(), "pump2", 0.35, hint)
+    # the first guess missed by 3 ps: one more run at the instant found, which later
+    # levels start from
+    assert len(runs) == 2 and hint["hold"] == pytest.approx(63 * PS, abs=0.05 * PS)
+    assert "Xsam VDD 0 VSAM CKS CKSB VHX sampler" in runs[0]
+    assert q == pytest.approx(np.full(len(blocks.PUMP_DVSAM), 5e-15), rel=1e-3)
+    assert width == pytest.approx(300 * PS, abs=1 * PS)
+    runs.clear()
+    blocks._pump_run(_Corner(), "pump3", 0.45, hint)
+    assert len(runs) == 1
+
+
+def test_pump_run_whose_instant_keeps_moving_raises(monkeypatch):
+    delays = iter([70 * PS, 80 * PS])
+    monkeypatch.setattr(blocks, "_simulate",
+                        lambda *a, **kw: _pump_waves(next(delays)))
+    monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
+    with pytest.raises(blocks.SimError):
+        blocks._pump_run(_Corner(), "pump2", 0.35, {})
 
 
 def test_fll_run_starts_at_the_tight_tolerance():
