@@ -278,8 +278,12 @@ the changes for R14-R18.
      - high
      - find where the model's K_pd departs from the loop's; a figure of the project's own
        comparing the two tails after the step
-     - loop bench at every corner
-     - open (pending model_tail)
+     - loop bench at every corner: row model_tail (tail_error_pct)
+     - cause found and fixed in part: the pump's table was measured with VSAM steady before
+       each pulse (a third too much charge) and the sampler curve's slope came from a step of
+       the pooled points (1.5 to 2 times too steep), doc/notes/model-loop-gain.md; the model
+       now settles at every corner (step_error_pct 5.6 / 8.9 / 6.1%), but model_tail is met
+       at slow only (pending)
    * - R18
      - vwin's leakage aim of 10 pA into VCTRL was never derived; the plan allows 5 nA for the
        filter's switches, and 1 nA moves the lock point by about 0.01 ps
