@@ -19,7 +19,6 @@ import argparse
 import math
 import subprocess
 import sys
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -27,7 +26,7 @@ from scipy.optimize import brentq
 from scipy.special import ndtr
 
 from autssp import linear
-from autssp.loop import Controls, Loop, Params, _Pulse
+from autssp.loop import Controls, Params, preset_loop
 from autssp.sim import ROOT
 
 PARAMS = ROOT / "benches" / "logic" / "model_tt.json"
@@ -60,25 +59,10 @@ class _RecordingRng:
 def locked_loop(params, band, n_div, phase_noise, seed):
     """The sampler loop closed at its lock value, bias up, DIV nearest REFD, as
     autssp.loop.phase_step presets it, with seeded sampled noise."""
-    p = replace(params, t_bias=0.0)
-    vctrl = linear.lock_vctrl(p, band, n_div * p.f_ref)
+    vctrl = linear.lock_vctrl(params, band, n_div * params.f_ref)
     if vctrl is None:
         raise ValueError(f"band {band} does not reach {n_div} x f_ref")
-    loop = Loop(p, seed=seed, phase_noise=phase_noise, vctrl=vctrl)
-    loop.band = band
-    f_osc = float(loop._f(vctrl))
-
-    loop.phase = -p.d_sample * f_osc
-    edge = round(loop.phase + (p.d_refd - p.d_div) * f_osc)
-    if edge < loop.phase:
-        t_div = (edge - loop.phase) / f_osc + p.d_div
-        if t_div >= 0:
-            loop._schedule(t_div, "div")
-        else:
-            loop.dn = _Pulse(t_div)
-        edge += n_div
-    loop.next_div = edge
-    loop.n_div = n_div
+    loop = preset_loop(params, band, n_div, vctrl, 0.0, seed=seed, phase_noise=phase_noise)
     loop.rng = _RecordingRng(loop.rng)
     return loop
 

@@ -455,22 +455,12 @@ class Loop:
         return p.held(dt, f_osc), dt
 
 
-def phase_step(params, band, n_div, vctrl, phase_error, cycles):
-    """Phase error at each reference edge of the closed sampler loop (SSEN and DZW high, FLL
-    on), from VCTRL and VC1 preset to `vctrl` and the oscillator placed `phase_error` from
-    the first sampling edge (positive: the edge late). The bias is up from the start, and
-    the divider is aligned so that DIV lands nearest REFD.
-
-    vctrl None presets the model's own lock value, where the band runs at n_div f_ref: a
-    preset taken from another run starts the model with a frequency error as well."""
-    if cycles < 1:
-        raise ValueError("phase_step needs at least one cycle")
-    if vctrl is None:
-        vctrl = lock_vctrl(params, band, n_div * params.f_ref)
-        if vctrl is None:
-            raise ValueError(f"band {band} does not reach {n_div} x f_ref")
+def preset_loop(params, band, n_div, vctrl, phase_error, **options):
+    """A Loop with VCTRL and VC1 at `vctrl`, the oscillator placed `phase_error` from the
+    first sampling edge (positive: the edge late), the bias up from the start and the
+    divider aligned so that DIV lands nearest REFD. `options` go to Loop (seed, noise)."""
     p = replace(params, t_bias=0.0)
-    loop = Loop(p, vctrl=vctrl)
+    loop = Loop(p, vctrl=vctrl, **options)
     loop.band = band
     f_osc = float(loop._f(vctrl))
     if f_osc <= 0:
@@ -490,6 +480,22 @@ def phase_step(params, band, n_div, vctrl, phase_error, cycles):
         edge += n_div
     loop.next_div = edge
     loop.n_div = n_div
+    return loop
+
+
+def phase_step(params, band, n_div, vctrl, phase_error, cycles):
+    """Phase error at each reference edge of the closed sampler loop (SSEN and DZW high, FLL
+    on), preset as preset_loop does.
+
+    vctrl None presets the model's own lock value, where the band runs at n_div f_ref: a
+    preset taken from another run starts the model with a frequency error as well."""
+    if cycles < 1:
+        raise ValueError("phase_step needs at least one cycle")
+    if vctrl is None:
+        vctrl = lock_vctrl(params, band, n_div * params.f_ref)
+        if vctrl is None:
+            raise ValueError(f"band {band} does not reach {n_div} x f_ref")
+    loop = preset_loop(params, band, n_div, vctrl, phase_error)
 
     controls = Controls(band=band, n_div=n_div, hold=False, fllen=True, dzw=True, ssen=True)
     return np.array([loop.period(controls).phase_error for _ in range(cycles)])
