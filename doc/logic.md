@@ -365,10 +365,14 @@ hook-up and the runs.
 
 ### Results
 
-With benches/logic/model_tt.json (block runs on the schematic from `signoff sim
-signoff/autssp.toml model --corner tt` on commit e3b942c), 32 of the 33 cases pass and
-reset_unknowns is 0 (`signoff sim signoff/autssp.toml logic --corner tt` on commit
-b8ae7d9, about 1.7 minutes of CPU time). The miss is div_late_1100ps. DIV 1.1 ns late
+With benches/logic/model_tt.json (block runs on the schematic from the model bench at tt
+in CI on commit 32adef7), 31 of the 33 cases pass and reset_unknowns is 0 (`python3 -m
+autssp.bench_logic` on commit 4b7ef85, about 1.7 minutes of CPU time). The misses are
+search_picks_nearest_band and div_late_1100ps. At N = 16 the search picks band 43, 1.76%
+off at VMID, where the best band is 0.72% off. The case passed on the same parameters
+with the model's oscillator curve drawn as straight lines, and misses since the curve is
+the monotone cubic (doc/notes/logic-search-pick-cubic.md). The second miss is
+div_late_1100ps. DIV 1.1 ns late
 lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump stays idle and no
 rule of the logic can see the late edge (doc/notes/logic-div-late-dead-zone.md). In the
 same run slip_in_lock set LOL 12 cycles into the slip, by the VSOK rule, and the long
