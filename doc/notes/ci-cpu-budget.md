@@ -31,8 +31,8 @@ at each corner, in the model bench and again in the loop bench, take 40-50 more.
 - cold_lock holds the worst cold-start lock time over the 16 ratios (a tighter row), and
   the FLL-pump fault is judged on it, at slow alone, in place of lock_every_n at every
   corner: one model bench run for the fault where three were due (about 22 CPU-minutes).
-  With the fault four ratios never lock at slow and two lock after 3 us (model bench on the
-  merged tree of commit 46de4e7), where the clean run's slowest ratio locks in 2.69 us.
+  With the fault four ratios never lock at slow and three lock after 3 us (the fault's model
+  bench in CI on commit 32adef7), where the clean run's slowest ratio locks in 2.69 us.
 - The pump bench's quasi-static sweeps take steps of up to 20 ns (half its time, and its
   fault's; every seed's mismatch within 0.0005 points of 5 ns steps at tt).
 - The closed loop runs 41 cycles in place of 44, with the same figures at tt and fast
