@@ -32,8 +32,9 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit 5535839; 43 minutes on 8 cores and 189 CPU-minutes, over the 150 that CI may take; the spec checks read OPEN, and the model-row fault was not caught by cold_lock, so the verdict was SIGNOFF FAIL and the fault is now judged on lock_every_n, which it moves),
-read from each bench's log. The transistor figures are from the **schematic**
+with an empty HOME on a clean clone of commit 32adef7: 41 minutes on 8 cores and 193
+CPU-minutes, over the 150 that CI may take (doc/notes/ci-cpu-budget.md); SIGNOFF OPEN, 28 of
+37 spec items met, four faults caught), read from each bench's log. The transistor figures are from the **schematic**
 (pre-layout; ideal R and C with the corner's spread, estimated wire loads). The model
 figures are from the **model** fitted to that run's block runs on the schematic at the same
 corner. No figure comes from an extracted layout. signoff's own table judges the rows;
@@ -45,21 +46,23 @@ signoff/pending lists what is open.
 | highest frequency, any band | schematic | GHz | at least 7.75 (8.14 at slow, a row of our own) | 13.43 | 8.688 | 20.30 |
 | least band overlap | schematic | band | at least 0.25 | 0.566 | 0.479 | 0.622 |
 | divider headroom (1.3: the sweep's top point still divides) | schematic | x | at least 1.1 | 1.3 | 1.3 | 1.3 |
-| pump mismatch, worst of 16 seeds, compensated | schematic | % | at most 3 | 1.708 | 2.545 | 1.761 |
+| pump mismatch, worst of 16 seeds, compensated | schematic | % | at most 3 | 1.707 | 2.544 | 1.760 |
 | same pump without its compensator (stretch, shown against it) | schematic | % | - | 7.549 | 19.01 | 6.998 |
-| compensated, no mismatch (stretch) | schematic | % | - | 0.559 | 1.620 | 0.288 |
+| compensated, no mismatch (stretch) | schematic | % | - | 0.559 | 1.619 | 0.287 |
 | pulsed up against down charge, one path at a time (a row of our own) | schematic | % | at most 25 | 14.62 | 17.64 | 7.68 |
-| locked reference cycles of 44 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 38 | 41 | 39 |
-| static phase error | schematic | ps | at most 2 | 2.087 | 3.089 | 1.614 |
-| reference spur (bound at slow) | schematic | dBc | at most -35 | -61.74 | -59.34 | -57.28 |
-| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.519 | 0.429 | 0.670 |
+| locked reference cycles of 41 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 35 | 38 | 36 |
+| static phase error | schematic | ps | at most 2 | 2.086 | 3.088 | 1.613 |
+| reference spur (bound at slow) | schematic | dBc | at most -35 | -61.35 | -59.30 | -58.16 |
+| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.518 | 0.429 | 0.670 |
 | control voltage at lock (band code 15, 2, 37) | schematic | V | - | 0.320 | 0.342 | 0.361 |
-| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 17.14 | 19.25 | 20.71 |
-| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 63.0-95.0 | 15.7-57.7 | 53.6-114.7 |
-| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -41.4 to -8.3 | -10.5 to 49.4 | -51.0 to 12.2 |
-| cold start to LOCK at N = 31, band search included (bound at slow) | model | us | at most 3 | 2.68 | 2.37 | 2.95 |
+| the core's secant gain, open-loop passes (printed, no row) | schematic | GHz/V | - | 5.36 | 3.10 | 5.77 |
+| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 5.64 | 8.92 | 6.12 |
+| model's tail against the transistors', cycles 6-39 (a row of our own) | model and schematic | % | at most 50 | 98.1 | 27.2 | 454 |
+| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 48.5-74.4 | 36.3-50.9 | 31.7-59.1 |
+| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -20.8 to 8.9 | -2.4 to 16.8 | 5.9 to 37.9 |
+| cold start to LOCK, slowest of the 16 ratios, band search included (bound at slow) | model | us | at most 3 | 2.95 | 2.69 | 3.20 |
 | ratios that lock from cold | model | ratios | at least 16 | 16 | 16 | 16 |
-| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | 1.417 | 0.930 | none: linear loop unstable |
+| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | 0.573 | 0.934 | 0.374 |
 | start-up: bias settled plus filter precharged (a row of our own) | schematic | ns | at most 300 | 191.9 | 212.8 | 197.8 |
 | precharge of VCTRL and VC1 to 1% of VMID (a row of our own) | schematic | ns | at most 100 | 24.7 | 40.7 | 14.2 |
 | vmidbuf's output resistance (a row of our own) | schematic | Ohm | at most 300 | 89 | 100 | 130 |
@@ -69,7 +72,7 @@ signoff/pending lists what is open.
 | vwin's leakage into VCTRL, WINEN high / low (a row of our own, bound at slow) | schematic | pA | at most 1000 | 24 / 51 | 51 / 97 | 12 / 29 |
 | lockdet's kick on the held VSAM (a row of our own) | schematic | mV | at most 1 | 0.112 | 0.095 | 0.165 |
 | vwin misreads two cycles after WINEN rises (a row of our own) | schematic | reads | at most 0 | 0 | 0 | 0 |
-| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 19, 0, 0 | | |
+| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 33, 2, 0 | | |
 
 The phase figures of the loop bench come from steps well under a picosecond at the
 reference buffer's edges (doc/notes/loop-step-halving.md). CI runs the closed loop with the
@@ -123,8 +126,8 @@ it is what this landing gives.
 ## What is not built yet
 
 signoff/pending lists it, row by row: the logic's flow, the corrector's own bench, the
-wire-load doubling study, the datasheet, the fourth planted fault, and the logic's
-reference-loss watchdog, reset synchronisers and sliding LOL rule. The logic runs in the
+wire-load doubling study, the datasheet and the fourth planted fault. CI takes more CPU time
+than its budget (doc/notes/ci-cpu-budget.md). The logic runs in the
 transistor loop only outside CI (`make loop-logic`), for CI's CPU budget. The loop's
 bandwidth and phase margin are measured and unmet: three redesigns are recorded and were
 rejected (doc/notes/loop-bandwidth-redesign.md). The crossed corners found four misses that
