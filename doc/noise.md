@@ -108,7 +108,21 @@ crossing. Whether they settle or hold a small limit cycle was not examined here,
 neither would give a random jitter. The jitter row stays unmet at those corners until the
 loop's gain comes down (the pending rows loop_bandwidth and phase_margin).
 
-The run at slow splits as follows (its spectra are in doc/plots/phase_noise.png, made by
+Since the model's gain was corrected (doc/notes/model-loop-gain.md), the sampled loop at
+N = 31 is stable at every corner, and the model bench prints a jitter estimate at each. In
+CI on commit 32adef7 (model bench on the schematic's block runs):
+
+| corner | loop at N = 31 (linear.py) | closed-loop poles, |z| | peak of the sampled transfer | jitter_ps |
+|---|---|---|---|---|
+| tt | 48.5 MHz, 8.9 deg | 0.938, 0.562, 0.562 | 3.9 dB at 55 MHz | 0.573 |
+| slow | 39.0 MHz, 13.1 deg | 0.955, 0.662, 0.662 | 4.0 dB at 41 MHz | 0.934 |
+| fast | 51.3 MHz, 14.9 deg | 0.910, 0.422, 0.422 | 2.7 dB at 63 MHz | 0.374 |
+
+The ring's thermal noise is nearly the whole figure at every corner (0.565, 0.924 and 0.365
+ps). The loop still crosses over far above 25 MHz, so these estimates will move with the
+loop's redesign.
+
+The earlier run at slow (commit 425e8ac) splits as follows (its spectra are in doc/plots/phase_noise.png, made by
 doc/plots/phase_noise.py from that run's noise.json):
 
 | source | jitter, 1 to 125 MHz |
