@@ -12,9 +12,14 @@ that CI's model bench at tt) both read it, beside the known miss div_late_1100ps
 straight lines between the levels (autssp/loop.py, `Params.frequency` as
 `np.interp(vctrl, self.osc_vctrl, row)`), passes. N = 23 and 31 pass under both curves.
 
-**Cause.** Not found. Between 0.35 and 0.45 V the cubic reads each band's frequency at
-VMID differently from the straight line, and the search's last fast and slow trials are
-judged on how soon each count leaves its quantisation (two counts off), so at N = 16,
-where a cycle holds the fewest DIV edges, the pick between two bands rests on few cycles.
-Whether the pick or the case's 1% allowance is at fault has not been traced. The case
-stays in as a listed miss.
+**Cause.** Not traced in a run. The search's trials end when the count is two off the
+cycles elapsed, and the pick compares the last fast and slow trials by that distance over
+the cycles each took (df/kf against ds/ks in autssp_seq). The count's start phase is worth
+up to one count, so a trial's distance over its cycles is known only to about one count in
+k. At N = 16 a band 0.72% off gains 0.115 counts a cycle and decides after 9 to 26 cycles,
+and one 1.76% off gains 0.28 and decides after 4 to 11, so depending on the two start
+phases either can read nearer. Between 0.35 and 0.45 V the cubic reads each band's
+frequency at VMID differently from the straight line, which moves those phases. If that is
+the cause, a pick on three or four counts, or on the count over a fixed window for the two
+last trials, would narrow it at the cost of search time, which the cold starts at slow
+(2.69 us at worst against 3 us) would have to absorb. The case stays in as a listed miss.
