@@ -634,13 +634,11 @@ def main(c, logic=None):
                 emit(name + "_plain", plain[name])
         params, cpu_blocks = fit.result()
 
-    # the model's oscillator gain at the preset, against the core's secant above
-    v_curve, f_curve = np.asarray(params.osc_vctrl), np.asarray(params.osc_f[band])
-    k = int(np.clip(np.searchsorted(v_curve, figures["vctrl_lock_v"]) - 1, 0, len(v_curve) - 2))
-    slope = (f_curve[k + 1] - f_curve[k]) / (v_curve[k + 1] - v_curve[k])
-    print(f"the model's oscillator curve at band {band}: {slope / 1e9:.2f} GHz/V between "
-          f"{v_curve[k]:.2f} and {v_curve[k + 1]:.2f} V, the segment that holds the lock value",
-          flush=True)
+    # the model's oscillator gain at the lock value, against the core's secant above
+    v = figures["vctrl_lock_v"]
+    slope = (params.frequency(band, v + 1e-3) - params.frequency(band, v - 1e-3)) / 2e-3
+    print(f"the model's oscillator curve at band {band}: {slope / 1e9:.2f} GHz/V at the "
+          f"transistors' lock value {v:.4f} V", flush=True)
 
     if figures["locked_cycles"] < MIN_WINDOW:
         print(f"pass loop kept {figures['locked_cycles']} locked cycles, under {MIN_WINDOW}: "
