@@ -18,8 +18,10 @@ simulations), and the loop and model benches print their split. On commit 32adef
 | startup | 1.2 | 1.4 | 1.0 | |
 
 The faults added 14.1: the model bench at slow (10.6) and the pump bench at every corner
-(3.5). The same benches vary by about a tenth from run to run with the machine's state:
-the osc bench, unchanged between the two commits, took 12.9 and 14.7 in all.
+(3.5). The same benches vary by a tenth or more from run to run with the machine's state.
+A second CI on commit 5ea188d, whose benches compute the same figures, took 197.9
+CPU-minutes in 42.5 minutes, and its osc bench, unchanged across the three runs, took 12.9,
+14.7 and 16.4 CPU-minutes in all.
 
 **Cause.** The closed loop on transistors costs about 22 ms a time point (four Newton
 iterations of 480 instances, nearly all of it in BSIM-CMG's evaluation) and needs some
