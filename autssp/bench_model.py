@@ -14,10 +14,10 @@ Prints, from the model:
               .noise at the bias points and the sampled linear loop (autssp/noise.py); left
               out when that loop is unstable
 """
-import resource
 from pathlib import Path
 
 from autssp import blocks, cosim, linear, noise
+from autssp.bench import cpu_minutes
 from autssp.sim import RUN_CPU, SimError, emit
 
 RATIOS = tuple(range(16, 32))
@@ -28,13 +28,6 @@ SEED = 1
 
 def log(text):
     print(f"model: {text}", flush=True)
-
-
-def _cpu_minutes():
-    """CPU time (user + sys) of this process and its children so far, in minutes."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime) / 60
 
 
 def main(c):
@@ -50,7 +43,7 @@ def main(c):
         log(f"VLO, VHI and VSOK take the plan's thresholds ({params.vlo} V, {params.vhi} V, "
             f"+-{params.vsok_window} V): vwin and lockdet are not measured")
 
-    cpu_blocks = _cpu_minutes()
+    cpu_blocks = cpu_minutes()
     log("block runs' CPU time (min) by folder: " + ", ".join(
         f"{name} {minutes:.2f}" for name, minutes in sorted(RUN_CPU.items())))
 
@@ -72,7 +65,7 @@ def main(c):
             + (", calibration failed" if s.cal_fail else "")
             + ("" if settled else ", VCTRL outside 0.20-0.50 V"))
 
-    cpu_starts = _cpu_minutes() - cpu_blocks
+    cpu_starts = cpu_minutes() - cpu_blocks
 
     # Linearised loop at each ratio's band
     failures = []
@@ -115,7 +108,7 @@ def main(c):
     emit("locked_n", len(locked))
 
     # Jitter by source at N = 31
-    cpu_before_noise = _cpu_minutes()
+    cpu_before_noise = cpu_minutes()
     if LOCK_RATIO in loop_gains:
         jitter = noise.jitter(c, folder, params, starts[LOCK_RATIO].band,
                               loop_gains[LOCK_RATIO], log)
@@ -124,7 +117,7 @@ def main(c):
     else:
         log(f"N {LOCK_RATIO}: no linearised loop, so there is no jitter estimate")
     log(f"CPU time (min, user + sys): block runs {cpu_blocks:.1f}, cold starts "
-        f"{cpu_starts:.1f}, jitter estimate {_cpu_minutes() - cpu_before_noise:.1f}, whole "
-        f"bench {_cpu_minutes():.1f}")
+        f"{cpu_starts:.1f}, jitter estimate {cpu_minutes() - cpu_before_noise:.1f}, whole "
+        f"bench {cpu_minutes():.1f}")
     if failures:
         raise SimError("; ".join(failures))
