@@ -55,6 +55,7 @@ PUMP_PERIOD = 1 / F_REF
 PUMP_EDGE = 22e-12                  # SMP's full swing at 7.75 GHz (10-90% in 17-19 ps, tt)
 PUMP_HOLD = 60e-12                  # first guess of the sampling instant after the edge
 PUMP_HOLD_TOL = 0.5e-12             # a run whose sampling instant misses by more is repeated
+PUMP_PILOT = 0.3e-9                 # the pilot runs this long after the first edge
 PUMP_WINDOW = 1.5e-9                # charge read from PULSE's rise, within the hold
 PUMP_LEAD = 10e-12                  # and from this much before it
 # The sampler and refbuf runs clock the reference faster than 250 MHz, with the stated
@@ -489,20 +490,33 @@ def _pump_run(c, folder, vctrl, hint=None):
     high = PUMP_PERIOD / 2
     levels = [min(max(c.vdd / 2 + dv, 0.0), c.vdd) for dv in PUMP_DVSAM]
     vectors = ["i(vct)", "v(pulse)", "v(nb)", "v(pb)", "v(vref)", "v(cks)"]
-    hold = hint.get("hold", PUMP_HOLD)
-    for attempt in range(2):
-        body = ("Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n"
+
+    def body(hold):
+        return ("Vdd VDD 0 {vdd}\nVssen SSEN 0 {vdd}\n"
                 + f"Vrefsrc REFSRC 0 {reference_pwl(edges, high)}\n" + REFERENCE
                 + f"Vsam VSAM 0 {_pwl(tracking_vsam(edges, levels, PUMP_PERIOD, hold, c.vdd))}\n"
                 + "Xsam VDD 0 VSAM CKS CKSB VHX sampler\n"
                 + f"Vct VCTRL 0 {vctrl:.6g}\n" + PUMP
                 + bench_det.bias_nodeset(c, folder))
+
+    def instant(t, w, edges):
+        samp = readers.crossings(t, w["v(cks)"], c.vdd / 2, "fall")
+        return float(np.median([samp[samp > e][0] - e for e in edges]))
+
+    # the first run of a table finds the sampling instant on the first edge alone
+    if "hold" not in hint:
+        t, w = _simulate(c, folder, f"pump_v{vctrl:.2f}_pilot",
+                         f"autssp blocks pump pilot, VCTRL {vctrl} V", [], body(PUMP_HOLD),
+                         edges[0] + PUMP_PILOT, 20e-12, vectors, PUMP_SETTINGS,
+                         anchors=[edges, [e + high for e in edges]], hint=hint)
+        hint["hold"] = instant(t, w, edges[:1])
+    hold = hint["hold"]
+    for attempt in range(2):
         t, w = _simulate(c, folder, f"pump_v{vctrl:.2f}",
-                         f"autssp blocks pump, VCTRL {vctrl} V", [], body,
+                         f"autssp blocks pump, VCTRL {vctrl} V", [], body(hold),
                          edges[-1] + high, 20e-12, vectors, PUMP_SETTINGS,
                          anchors=[edges, [e + high for e in edges]], hint=hint)
-        samp = readers.crossings(t, w["v(cks)"], c.vdd / 2, "fall")
-        found = float(np.median([samp[samp > e][0] - e for e in edges]))
+        found = instant(t, w, edges)
         if abs(found - hold) <= PUMP_HOLD_TOL:
             break
         hold = found

@@ -552,18 +552,18 @@ def _pump_waves(delay, charge=5e-15):
 def test_pump_run_finds_the_sampling_instant(monkeypatch):
     runs = []
 
-    def fake_simulate(c, folder, name, title, includes, body, *args, **kw):
-        runs.append(body)
+    def fake_simulate(c, folder, name, title, includes, body, tstop, *args, **kw):
+        runs.append((name, body, tstop))
         return _pump_waves(63 * PS)
 
     monkeypatch.setattr(blocks, "_simulate", fake_simulate)
     monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
     hint = {}
     q, width = blocks._pump_run(_Corner(), "pump2", 0.35, hint)
-    # the first guess missed by 3 ps: one more run at the instant found, which later
-    # levels start from
+    # a short pilot finds the instant, then one run there, which later levels start from
     assert len(runs) == 2 and hint["hold"] == pytest.approx(63 * PS, abs=0.05 * PS)
-    assert "Xsam VDD 0 VSAM CKS CKSB VHX sampler" in runs[0]
+    assert runs[0][0].endswith("_pilot") and runs[0][2] < runs[1][2] / 10
+    assert "Xsam VDD 0 VSAM CKS CKSB VHX sampler" in runs[1][1]
     assert q == pytest.approx(np.full(len(blocks.PUMP_DVSAM), 5e-15), rel=1e-3)
     assert width == pytest.approx(300 * PS, abs=1 * PS)
     runs.clear()
@@ -572,7 +572,7 @@ def test_pump_run_finds_the_sampling_instant(monkeypatch):
 
 
 def test_pump_run_whose_instant_keeps_moving_raises(monkeypatch):
-    delays = iter([70 * PS, 80 * PS])
+    delays = iter([70 * PS, 80 * PS, 90 * PS])
     monkeypatch.setattr(blocks, "_simulate",
                         lambda *a, **kw: _pump_waves(next(delays)))
     monkeypatch.setattr(blocks.bench_det, "bias_nodeset", lambda c, folder: "")
