@@ -97,20 +97,24 @@ LOGIC_SOURCES = (sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/loop_log
 # 0.1 s to 0.4 s, about two points a picosecond at 2 ps and 1.3 at 3 ps. The groups, each
 # timed from its source edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE),
 # the same on the falling edge, and the delay line's output DLB falling (the pulse's end)
-# and rising. The sampling instant and the pulse's end set the phase figures and keep 2 ps
-# with the margins that the step-halving study ran (doc/notes/loop-step-halving.md). The
-# other two groups only need their edges resolved (CKS rises in 2.3 ps 10-90% at fast, DLB
-# in 5 ps), so they take 3 ps over narrower margins (doc/notes/loop-bench-cost.md).
+# and rising. In the closed loop the sampling instant and the pulse's end set the phase
+# figures and keep 2 ps with the margins that the step-halving study ran
+# (doc/notes/loop-step-halving.md), while the other two groups only need their edges
+# resolved (CKS rises in 2.3 ps 10-90% at fast, DLB in 5 ps) and take 3 ps over narrower
+# margins. The open-loop passes keep 2 ps and the wide margins at every group: the preset
+# follows their frequencies to a tenth of a millivolt, and at fast the first cycles of the
+# step follow the preset (doc/notes/loop-bench-cost.md).
 GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("refd", "rise"))),
           "fall": (1, (("xcore.cksb", "fall"), ("xcore.cks", "rise"), ("refd", "fall"))),
           "end": (0, (("xcore.xref.dlb", "fall"),)),
           "back": (1, (("xcore.xref.dlb", "rise"),))}
 # breakpoint spacing, lead and trail of each group (s)
-WINDOWS = {"rise": (2e-12, 15e-12, 20e-12),      # PULSE and the held node settle after CKS
-           "fall": (3e-12, 10e-12, 10e-12),
-           "end": (2e-12, 10e-12, 20e-12),       # PULSE falls and the pump's switches open
-           "back": (3e-12, 10e-12, 10e-12)}
-FIRST_STEP = 3e-12       # the first pass reads edges and frequency, not phase
+OPEN_WINDOWS = dict.fromkeys(GROUPS, (2e-12, 15e-12, 20e-12))
+LOOP_WINDOWS = {"rise": (2e-12, 15e-12, 20e-12),     # PULSE and the held node settle after CKS
+                "fall": (3e-12, 10e-12, 10e-12),
+                "end": (2e-12, 10e-12, 20e-12),      # PULSE falls and the pump's switches open
+                "back": (3e-12, 10e-12, 10e-12)}
+FIRST_STEP = 2e-12
 # Settings in the order tried (spacing and margins scaled by): a run that stops or ends
 # without its end mark is run again with finer steps over wider windows.
 SETTINGS = ((1.0, 1.0), (0.5, 2.0))
@@ -147,18 +151,19 @@ def _source_edges(tref0, tstop, tper):
     return rises, rises + T_REF / 2
 
 
-def _windows(edges, tref0, tstop, tper, step, scale):
+def _windows(edges, tref0, tstop, tper, step, scale, groups=OPEN_WINDOWS):
     """Spans to hold breakpoints in, each (start, end, spacing). `edges` gives each group's
     first and last edge after its source edge (s); None, for the first pass, which knows
     no edges yet and takes FIRST_SPAN after each edge of its single reference pulse.
-    Spacings are multiplied by `step` and margins by `scale`."""
+    `groups` gives each group's spacing, lead and trail; spacings are multiplied by `step`
+    and margins by `scale`."""
     if edges is None:
         return [(x - 2e-12, min(x + FIRST_SPAN, tstop), FIRST_STEP * step)
                 for x in (tref0, tref0 + T_REF / 2) if x < tstop]
     sources = _source_edges(tref0, tstop, tper)
     spans = []
     for name, (kind, _) in GROUPS.items():
-        spacing, lead, trail = WINDOWS[name]
+        spacing, lead, trail = groups[name]
         lo, hi = edges[name]
         spans += [(x + lo - lead * scale, min(x + hi + trail * scale, tstop), spacing * step)
                   for x in sources[kind] if x + lo - lead * scale < tstop]
@@ -204,12 +209,12 @@ def _nodeset(op):
 
 
 def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, edges, op, tper=T_REF,
-          settings=SETTINGS, logic=False):
+          settings=SETTINGS, logic=False, groups=OPEN_WINDOWS):
     """One pass under the first setting that runs it: time, the probes, its operating
     point and the name of the run that made them."""
     errors = []
     for k, (step, scale) in enumerate(settings):
-        spans = _windows(edges, tref0, tstop, tper, step, scale)
+        spans = _windows(edges, tref0, tstop, tper, step, scale, groups)
         try:
             return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
                               tstop, tper, spans, step, op, logic)
@@ -360,7 +365,7 @@ def _closed_loop(c, folder, name, band, v_preset, tref0, edges, op, settings, lo
     """The closed-loop figures of one run; with the logic, its figures from the trace too."""
     t_stop = tref0 + LOOP_CYCLES * T_REF + T_REF / 8
     t, w, _, run_name = _deck(c, folder, name, band, v_preset, tref0, 1, 1, t_stop, edges,
-                              op, settings=settings, logic=logic)
+                              op, settings=settings, logic=logic, groups=LOOP_WINDOWS)
     samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
     smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
     out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")

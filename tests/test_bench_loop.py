@@ -40,9 +40,9 @@ def test_analysis_time_in_minutes():
 
 def test_windows_cover_every_group_of_every_period():
     tref0, tstop = 6e-9, 6e-9 + 3 * bl.T_REF
-    spans = bl._windows(EDGES, tref0, tstop, bl.T_REF, 1.0, 1.0)
+    spans = bl._windows(EDGES, tref0, tstop, bl.T_REF, 1.0, 1.0, bl.LOOP_WINDOWS)
     assert len(spans) == 3 * 4
-    spacing, lead, trail = bl.WINDOWS["rise"]
+    spacing, lead, trail = bl.LOOP_WINDOWS["rise"]
     for k in range(3):
         rise = tref0 + k * bl.T_REF
         want = (rise + 50e-12 - lead, rise + 54e-12 + trail, spacing)
@@ -52,11 +52,17 @@ def test_windows_cover_every_group_of_every_period():
 
 
 def test_sampling_edges_keep_the_finest_spacing():
-    spans = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0)
+    spans = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0, bl.LOOP_WINDOWS)
     rise = next(s for a, b, s in spans if a < 6e-9 + 52e-12 < b)
     assert rise == min(s for _, _, s in spans) == 2e-12
-    assert {s for _, _, s in bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 0.5, 2.0)} \
-        == {s / 2 for _, _, s in spans}
+    finer = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 0.5, 2.0, bl.LOOP_WINDOWS)
+    assert {s for _, _, s in finer} == {s / 2 for _, _, s in spans}
+
+
+def test_open_passes_keep_two_picoseconds_at_every_group():
+    spans = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0)
+    assert {s for _, _, s in spans} == {2e-12}
+    assert all(b - a > 34.9e-12 for a, b, _ in spans)
 
 
 def test_windows_widen_with_the_scale():
