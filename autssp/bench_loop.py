@@ -90,34 +90,25 @@ LOGIC_TOP = "autssp_loop_logic"
 LOGIC_SOURCES = (sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/loop_logic_top.sv"])
 
 # Time steps at the reference buffer's edges. The kit's BSIM-CMG returns a NaN iterate when
-# a whole driver edge falls inside one step, and ngspice retries at that same iterate until
-# the step collapses. Breakpoints from a lead before each group of the buffer's edges to a
-# trail after it keep every such edge resolved. ngspice cuts the step to a tenth of the gap
-# after each breakpoint and lets it double from there, so breakpoints s apart give steps of
-# 0.1 s to 0.4 s, about two points a picosecond at 2 ps and 1.3 at 3 ps. The groups, each
-# timed from its source edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE),
-# the same on the falling edge, and the delay line's output DLB falling (the pulse's end)
-# and rising. In the closed loop the sampling instant and the pulse's end set the phase
-# figures and keep 2 ps with the margins that the step-halving study ran
-# (doc/notes/loop-step-halving.md), while the other two groups only need their edges
-# resolved (CKS rises in 2.3 ps 10-90% at fast, DLB in 5 ps) and take 3 ps over narrower
-# margins. The open-loop passes keep 2 ps and the wide margins at every group: the preset
-# follows their frequencies to a tenth of a millivolt, and at fast the first cycles of the
-# step follow the preset (doc/notes/loop-bench-cost.md).
+# a whole driver edge (CKS switches in 1.3 ps at fast) falls inside one step, and ngspice
+# retries at that same iterate until the step collapses. Breakpoints every BREAK_STEP from
+# EDGE_LEAD before each group of the buffer's edges to EDGE_TRAIL after it keep every such
+# edge resolved, and the sampling instant with it. ngspice cuts the step to a tenth of the
+# gap after each breakpoint and lets it double from there, so 2 ps breakpoints give steps
+# of 0.2-0.8 ps at the edges; 1 ps breakpoints took a quarter more time points for the
+# same figures (doc/notes/loop-step-halving.md). The groups, each timed from its source
+# edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE), the same on the
+# falling edge, and the delay line's output DLB falling (the pulse's end) and rising.
+BREAK_STEP = 2e-12
+EDGE_LEAD = 15e-12       # the pre-drivers switch a few ps ahead of the outputs
+EDGE_TRAIL = 20e-12      # PULSE, the dummy's clock and the held node settle after CKS
 GROUPS = {"rise": (0, (("xcore.cksb", "rise"), ("xcore.cks", "fall"), ("refd", "rise"))),
           "fall": (1, (("xcore.cksb", "fall"), ("xcore.cks", "rise"), ("refd", "fall"))),
           "end": (0, (("xcore.xref.dlb", "fall"),)),
           "back": (1, (("xcore.xref.dlb", "rise"),))}
-# breakpoint spacing, lead and trail of each group (s)
-OPEN_WINDOWS = dict.fromkeys(GROUPS, (2e-12, 15e-12, 20e-12))
-LOOP_WINDOWS = {"rise": (2e-12, 15e-12, 20e-12),     # PULSE and the held node settle after CKS
-                "fall": (3e-12, 10e-12, 10e-12),
-                "end": (2e-12, 10e-12, 20e-12),      # PULSE falls and the pump's switches open
-                "back": (3e-12, 10e-12, 10e-12)}
-FIRST_STEP = 2e-12
-# Settings in the order tried (spacing and margins scaled by): a run that stops or ends
-# without its end mark is run again with finer steps over wider windows.
-SETTINGS = ((1.0, 1.0), (0.5, 2.0))
+# Settings in the order tried (breakpoint spacing, margins scaled by): a run that stops or
+# ends without its end mark is run again with finer steps over wider windows.
+SETTINGS = ((BREAK_STEP, 1.0), (BREAK_STEP / 2, 2.0))
 # Integration: trap (no numerical damping of the phase), the default charge tolerance.
 METHOD = "trap"
 CHGTOL = 1e-14
@@ -151,30 +142,25 @@ def _source_edges(tref0, tstop, tper):
     return rises, rises + T_REF / 2
 
 
-def _windows(edges, tref0, tstop, tper, step, scale, groups=OPEN_WINDOWS):
-    """Spans to hold breakpoints in, each (start, end, spacing). `edges` gives each group's
-    first and last edge after its source edge (s); None, for the first pass, which knows
-    no edges yet and takes FIRST_SPAN after each edge of its single reference pulse.
-    `groups` gives each group's spacing, lead and trail; spacings are multiplied by `step`
-    and margins by `scale`."""
+def _windows(edges, tref0, tstop, tper, scale):
+    """Spans to hold breakpoints in. `edges` gives each group's first and last edge after
+    its source edge (s); None, for the first pass, which knows no edges yet and takes
+    FIRST_SPAN after each edge of its single reference pulse."""
     if edges is None:
-        return [(x - 2e-12, min(x + FIRST_SPAN, tstop), FIRST_STEP * step)
-                for x in (tref0, tref0 + T_REF / 2) if x < tstop]
+        return [(x - 2e-12, min(x + FIRST_SPAN, tstop)) for x in (tref0, tref0 + T_REF / 2)
+                if x < tstop]
+    lead, trail = EDGE_LEAD * scale, EDGE_TRAIL * scale
     sources = _source_edges(tref0, tstop, tper)
-    spans = []
-    for name, (kind, _) in GROUPS.items():
-        spacing, lead, trail = groups[name]
-        lo, hi = edges[name]
-        spans += [(x + lo - lead * scale, min(x + hi + trail * scale, tstop), spacing * step)
-                  for x in sources[kind] if x + lo - lead * scale < tstop]
-    return sorted(spans)
+    spans = [(x + lo - lead, x + hi + trail)
+             for name, (kind, _) in GROUPS.items() for lo, hi in [edges[name]]
+             for x in sources[kind]]
+    return sorted((a, min(b, tstop)) for a, b in spans if a < tstop)
 
 
-def _breakpoints(spans):
-    """A dummy PWL source on its own node whose corners are ngspice breakpoints: every
-    spacing from the start of each (start, end, spacing) span to its end."""
+def _breakpoints(spans, step):
+    """A dummy PWL source on its own node whose corners are ngspice breakpoints."""
     points = np.unique(np.concatenate(
-        [a + s * np.arange(int(np.floor((b - a) / s + 1e-6)) + 1) for a, b, s in spans]))
+        [a + step * np.arange(int(np.floor((b - a) / step + 1e-6)) + 1) for a, b in spans]))
     points = points[points > 0]
     items = [f"{x:.7e} 0" for x in points]
     lines = ["Vbrk BRK 0 PWL("]
@@ -209,12 +195,12 @@ def _nodeset(op):
 
 
 def _deck(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, edges, op, tper=T_REF,
-          settings=SETTINGS, logic=False, groups=OPEN_WINDOWS):
+          settings=SETTINGS, logic=False):
     """One pass under the first setting that runs it: time, the probes, its operating
     point and the name of the run that made them."""
     errors = []
     for k, (step, scale) in enumerate(settings):
-        spans = _windows(edges, tref0, tstop, tper, step, scale, groups)
+        spans = _windows(edges, tref0, tstop, tper, scale)
         try:
             return _deck_once(c, folder, f"{name}_{k}", band, vc0, tref0, ssen, fllen,
                               tstop, tper, spans, step, op, logic)
@@ -269,19 +255,15 @@ def _deck_once(c, folder, name, band, vc0, tref0, ssen, fllen, tstop, tper, span
                      [ROOT / "spice/mmd.sp", ROOT / "spice/autssp_core.sp",
                       folder / "kitcells.sp"])
     deck = (head + _params(c, band, vc0, tref0, ssen, fllen, tper) + body
-            + _breakpoints(spans) + _ic(vc0, c.vdd, logic)
+            + _breakpoints(spans, step) + _ic(vc0, c.vdd, logic)
             + (_nodeset(op) if op else "")
             + f".options method={METHOD} chgtol={CHGTOL:.1e}\n" + control)
     text = run(folder, name, deck)
     t, ys = wrdata(folder / f"{name}.dat", len(PROBES) + 1)
     cpu = _analysis_minutes(text)
     CPU_PASSES[name] = cpu
-    spacing = {}
-    for a, b, s in spans:
-        spacing[s] = spacing.get(s, 0.0) + b - a
-    print(f"run {name}: {len(t)} time points, breakpoints "
-          + ", ".join(f"every {s * 1e12:g} ps over {span * 1e9:.3f} ns"
-                      for s, span in sorted(spacing.items())) + ", "
+    print(f"run {name}: {len(t)} time points, breakpoints every {step * 1e12:g} ps "
+          f"over {sum(b - a for a, b in spans) * 1e9:.3f} ns, "
           + ("logic in d_cosim, " if logic else "controls as bench levels, ")
           + (f"{cpu:.1f} CPU-min" if cpu is not None else "CPU time not logged"), flush=True)
     return t, dict(zip(PROBES + ("i(vdd)",), ys)), _operating_point(text), name
@@ -365,7 +347,7 @@ def _closed_loop(c, folder, name, band, v_preset, tref0, edges, op, settings, lo
     """The closed-loop figures of one run; with the logic, its figures from the trace too."""
     t_stop = tref0 + LOOP_CYCLES * T_REF + T_REF / 8
     t, w, _, run_name = _deck(c, folder, name, band, v_preset, tref0, 1, 1, t_stop, edges,
-                              op, settings=settings, logic=logic, groups=LOOP_WINDOWS)
+                              op, settings=settings, logic=logic)
     samp = measure.crossings(t, w["xcore.cks"], c.vdd / 2, "fall")
     smp = measure.crossings(t, w["xcore.smp"], c.vdd / 2, LOCK_EDGE)
     out = measure.crossings(t, w["clk_out"], c.vdd / 2, "rise")

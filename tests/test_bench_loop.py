@@ -40,49 +40,33 @@ def test_analysis_time_in_minutes():
 
 def test_windows_cover_every_group_of_every_period():
     tref0, tstop = 6e-9, 6e-9 + 3 * bl.T_REF
-    spans = bl._windows(EDGES, tref0, tstop, bl.T_REF, 1.0, 1.0, bl.LOOP_WINDOWS)
+    spans = bl._windows(EDGES, tref0, tstop, bl.T_REF, 1.0)
     assert len(spans) == 3 * 4
-    spacing, lead, trail = bl.LOOP_WINDOWS["rise"]
     for k in range(3):
         rise = tref0 + k * bl.T_REF
-        want = (rise + 50e-12 - lead, rise + 54e-12 + trail, spacing)
+        want = (rise + 50e-12 - bl.EDGE_LEAD, rise + 54e-12 + bl.EDGE_TRAIL)
         assert any(np.allclose(s, want, rtol=0, atol=1e-18) for s in spans)
         back = rise + bl.T_REF / 2 + 278e-12
-        assert any(a < back < b for a, b, _ in spans)
-
-
-def test_sampling_edges_keep_the_finest_spacing():
-    spans = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0, bl.LOOP_WINDOWS)
-    rise = next(s for a, b, s in spans if a < 6e-9 + 52e-12 < b)
-    assert rise == min(s for _, _, s in spans) == 2e-12
-    finer = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 0.5, 2.0, bl.LOOP_WINDOWS)
-    assert {s for _, _, s in finer} == {s / 2 for _, _, s in spans}
-
-
-def test_open_passes_keep_two_picoseconds_at_every_group():
-    spans = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0)
-    assert {s for _, _, s in spans} == {2e-12}
-    assert all(b - a > 34.9e-12 for a, b, _ in spans)
+        assert any(a < back < b for a, b in spans)
 
 
 def test_windows_widen_with_the_scale():
-    one = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 1.0)[0]
-    two = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0, 2.0)[0]
+    one = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 1.0)[0]
+    two = bl._windows(EDGES, 6e-9, 10e-9, bl.T_REF, 2.0)[0]
     assert two[0] < one[0] and two[1] > one[1]
 
 
 def test_first_pass_covers_both_edges_of_its_pulse():
-    spans = bl._windows(None, 6e-9, 10.5e-9, 1.0, 1.0, 1.0)
-    want = [(6e-9 - 2e-12, 6e-9 + bl.FIRST_SPAN, bl.FIRST_STEP),
-            (8e-9 - 2e-12, 8e-9 + bl.FIRST_SPAN, bl.FIRST_STEP)]
+    spans = bl._windows(None, 6e-9, 10.5e-9, 1.0, 1.0)
+    want = [(6e-9 - 2e-12, 6e-9 + bl.FIRST_SPAN), (8e-9 - 2e-12, 8e-9 + bl.FIRST_SPAN)]
     assert np.allclose(spans, want, rtol=0, atol=1e-18)
     # every group of the buffer's edges at the slow corner lies within them
     for delay in (66.8e-12, 73.8e-12, 462.1e-12, 512.6e-12):
-        assert any(a < 8e-9 + delay < b for a, b, _ in spans)
+        assert any(a < 8e-9 + delay < b for a, b in spans)
 
 
 def test_breakpoints_every_step_inside_the_spans():
-    text = bl._breakpoints([(1e-9, 1.004e-9, 1e-12), (2e-9, 2.002e-9, 1e-12)])
+    text = bl._breakpoints([(1e-9, 1.004e-9), (2e-9, 2.002e-9)], 1e-12)
     times = [float(x) for x in text.replace("(", " ").replace(")", " ").split()
              if x[0].isdigit() and "e-" in x]
     assert times == pytest.approx([1e-9 + k * 1e-12 for k in range(5)]

@@ -106,3 +106,33 @@ tried, in autssp/bench_loop.py:
 
 KLU in the loop decks took 3.4% off a 12 ns pass at fast, but the first pass's operating
 point then stopped on a singular matrix at tt and fast, so the decks keep the default solver.
+
+## Coarser windows at the edges that set no phase figure (tried, left out)
+
+With CI at 193 CPU-minutes, the groups of edges that set no phase figure were given wider
+breakpoints and narrower margins, in the closed loop alone (the open-loop passes kept theirs,
+so the preset stayed CI's to the last digit). The lines tried, in autssp/bench_loop.py, with
+`_windows` taking the table and returning a spacing with each span and `_breakpoints` using
+it:
+
+    LOOP_WINDOWS = {"rise": (2e-12, 15e-12, 20e-12),   # spacing, lead, trail (s)
+                    "fall": (3e-12, 10e-12, 10e-12),
+                    "end": (2e-12, 10e-12, 20e-12),
+                    "back": (3e-12, 10e-12, 10e-12)}
+
+The closed loop took 51.5k to 51.8k time points in place of 55.7k to 56.0k (8% fewer,
+about 1.8 CPU-minutes a corner). Each corner ran once (`signoff sim signoff/autssp.toml loop
+--corner X`, the three at once, commit dc0903f, schematic), against CI on commit 5ea188d:
+
+| corner | spe_ps | locked_cycles | step_error_pct | tail_error_pct | transistors, cycles 1-8 (ps) |
+|---|---|---|---|---|---|
+| tt | 2.081 (2.086) | 35 (35) | 5.40 (5.64) | 97.2 (98.1) | 15.31 8.52 1.40 1.57 3.69 2.11 1.81 2.66 (15.41 8.73 1.47 1.66 4.54 2.07 1.81 2.73) |
+| slow | 3.070 (3.088) | 38 (38) | 9.51 (8.92) | 24.9 (27.2) | 15.85 9.09 2.33 2.12 3.03 3.95 3.51 2.94 (15.97 9.33 2.38 2.11 3.00 3.98 3.61 3.00) |
+| fast | 1.596 (1.613) | 36 (36) | 7.68 (6.12) | 2725 (454) | 17.53 14.23 10.39 6.45 1.45 1.57 1.55 1.59 (17.65 14.48 10.73 6.86 1.54 1.39 1.96 1.48) |
+
+spe_ps moved by 0.02 ps at most, but the step's first cycles moved by up to 0.85 ps (tt,
+cycle 5), and at fast the period-2 ringing of the tail, which 1 ps breakpoints keep within
+0.06 ps (doc/notes/model-loop-gain.md), all but went. A change of numerics that moves the
+transistors' trajectory by ten times what halving the step does is not taken, so the
+windows stay as they are. A first run that coarsened the open-loop passes as well moved the
+preset by up to 0.28 mV and the fast step error to 27.9% (doc/notes/loop-preset-sensitivity.md).
