@@ -4,9 +4,9 @@
 open-loop passes as well as in its closed loop (`signoff sim signoff/autssp.toml loop
 --corner X`, commit 39e33d9, schematic). At fast its step error rose from 6.12% (CI on
 commit 5ea188d) to 27.9%, over model_agreement's 20%, and tail_error_pct from 454% to
-580%. At tt and slow the step error stayed at 5.73% and 8.80%. No circuit had changed, and
-the closed loop's own windows do not move the trajectory (the step-halving study at fast moved
-no cycle by more than 0.06 ps, doc/notes/model-loop-gain.md).
+580%. At tt and slow the step error stayed at 5.73% and 8.80%. No circuit had changed. A second run with the
+closed loop's coarser windows alone, and so with CI's preset, moved the fast corner's cycles
+1-4 by 0.41 ps at most (doc/notes/loop-bench-cost.md), against 5.2 ps here.
 
 **Cause.** The open-loop passes' frequencies moved by a few hundred kHz with their
 breakpoints, and the preset with them. The closed loop starts with VCTRL and VC1 at the
@@ -36,8 +36,8 @@ Started at its lock value plus the transistors' preset error, the model missed b
 (34.9% on the 39e33d9 run, 32.1% on CI's), because its gain at fast is about 0.7 of the
 core's and it turns the same voltage into a smaller frequency step.
 
-**Fix so far.** The open-loop passes keep their old breakpoints (2 ps over the wide margins)
-so that the preset, and the figures that follow it, stay those of CI. The bench's step
+**Fix so far.** Both window changes were left out, so the preset, and the figures that
+follow it, stay those of CI. The bench's step
 still carries the preset's error, so model_agreement at fast depends on it. A preset from the
 closed loop's own lock value, or a model whose oscillator gain at fast matches the core's,
 would remove the dependence. The second is the open part of model_tail.
