@@ -50,6 +50,31 @@ which took back most of the saving.
 Tried and left out: larger step caps in the closed loop (5 ps at tt, 6 ps at slow) and KLU,
 for the reasons in doc/notes/loop-bench-cost.md.
 
+**Later work.** Three more savings were measured:
+- The pump table's first run now finds the sampling instant from a pilot of 0.3 ns after
+  the first edge, so the full 44 ns run lands on it at once. At tt and slow one full run a
+  table goes (about 0.5 CPU-minutes), and at fast the repairs that the new instant
+  triggers stop early (59 ns simulated in place of 134 ns). There are seven tables in CI
+  (the model bench at three corners and its fault, the loop bench at three), so about
+  4 CPU-minutes. At fast the table's charges moved by up to 0.12 fC (2.4%), because the
+  repairs' breakpoints moved. At tt and slow they moved by 0.03 fC (0.3%).
+- Coarser breakpoints at the loop's edges without a phase figure saved 1.8 CPU-minutes a
+  corner but moved the step's trajectory, and were left out
+  (doc/notes/loop-bench-cost.md).
+- Grouping the osc bench's runs by code saved about 0.3 CPU-minutes a corner, and was left
+  out because the loop's preset follows the band pick's frequencies
+  (doc/notes/osc-bench-cost.md, doc/notes/loop-preset-sensitivity.md).
+
+**The machine's own spread.** The same 2.5 ns piece of an open-loop pass (635 time points and
+2693 Newton iterations in every run) was run every five minutes for an hour and a half
+beside the work of this note. It took 17.9 to 23.3 CPU-seconds in most runs, 10.8 to 12.9
+s in three runs one after another, and 30.3 s once. Eleven copies run at once took 18.4
+to 18.9 s each on average, against 18.1 to 18.7 s for three, so the benches' own
+concurrency does not inflate their CPU time. The spread comes from the host, and the
+same bench can read a quarter more or less from one run to the next, as the osc bench did
+(12.9 to 16.4 CPU-minutes in three CI runs of the same code, and 3.0 to 5.0 at tt in
+back-to-back runs).
+
 **Left.** A budget of 150 needs about 45 CPU-minutes less. The closed loop is the one large
 item, and two ways remain, neither built: the specification's two-run form of the closed
 loop (the settling run with behavioural oscillator and dividers fitted to their benches at
