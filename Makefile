@@ -4,7 +4,7 @@
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make model   the model bench at the typical corner (block runs, bandwidth, phase margin, cold starts)
 #   make logic   the logic's testbench (cocotb in Icarus around the model) and its reset test
-#   make false-lol   the false loss-of-lock rate of the VSOK rule, from long model runs (about 20 CPU-minutes)
+#   make false-lol   the false loss-of-lock rate of the VSOK rule, from long model runs (about 30 CPU-minutes)
 #   make loop-steps C=tt   the loop bench twice, the second with half the time step at the buffer's edges
 #   make loop-logic C=tt   the loop bench with the logic (rtl/) in its closed loop through d_cosim
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes

@@ -248,9 +248,10 @@ the changes for R14-R18.
      - LOL on VSOK low in at least 8 of 32 while locked, over a sliding history; no false LOL
        with 2 ps rms of sampled phase noise in the model
      - logic bench: the slipping loop and the noisy good loop
-     - met: 8 low in the last 32 cycles over a sliding history; false LOL about 2e-3 a day
-       at 2 ps rms and 1e5 to 2e6 a day at 3 ps (model, make false-lol on commit 072a4b9,
-       doc/logic.md); slip and window cases pass (logic bench on commit b8ae7d9)
+     - met: 8 low in the last 32 cycles over a sliding history; false LOL about 1e-7 a day
+       at 2 ps rms and 54 to 6400 a day at 3 ps (model with its corrected gain, make
+       false-lol on commit 92d30b2, doc/logic.md); slip and window cases pass (logic bench
+       on commit b8ae7d9)
    * - R15
      - the loop's small-signal gain is 4-5 times too high at tt, and cutting the pump current
        or R1 cut the hold range Q_sat R1 K_vco f_ref below the 1-3.5 MHz that the sampler

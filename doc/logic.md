@@ -213,26 +213,29 @@ correlated figure takes each cycle's own probability over every window of the ru
 keeps the correlation of the loop's phase (its ripple and its wander). It still treats the
 cycles of a window as independent given that phase, and so ignores that a low reading
 pumps the next phases early, which lowers their probability: the figure errs high. A run
-at 4.5 ps rms, where events occur, checks it against a direct count.
+at 4.5 ps rms checks it against a direct count.
 
 | sampled noise, rms | loop phase: mean, rms | lows seen | p_low | p_low from the phase | binomial, a day | correlated, a day | events seen, expected (correlated) |
 |---|---|---|---|---|---|---|---|
-| 2 ps | 2.92 ps, 2.23 ps | 265 | 1.33e-3 | 1.46e-3 | 1.1e-3 | 2.1e-3 | 0, 2e-11 |
-| 3 ps | 2.89 ps, 2.79 ps | 3023 | 1.51e-2 | 1.51e-2 | 1.0e5 | 2.2e6 | 0, 0.02 |
-| 4.5 ps | 2.81 ps, 3.52 ps | 11666 | 5.83e-2 | 5.84e-2 | 1.7e9 | 5.0e9 | 16, 46 |
+| 2 ps | 2.60 ps, 1.65 ps | 28 | 1.4e-4 | 1.8e-4 | 7.3e-11 | 9.6e-8 | 0, 9e-16 |
+| 3 ps | 2.44 ps, 2.16 ps | 1112 | 5.6e-3 | 5.7e-3 | 54 | 6.4e3 | 0, 6e-5 |
+| 4.5 ps | 2.17 ps, 2.81 ps | 6956 | 3.48e-2 | 3.51e-2 | 5.4e7 | 4.0e8 | 0, 3.7 |
 
 These are model figures: `python3 -m autssp.false_lol --noise-ps 2 3 4.5` (`make false-lol`)
-on commit 072a4b9, seed 1, 2 x 10^5 cycles at each level after 3000 to settle, with
-benches/logic/model_tt.json (block runs on the schematic at tt, the same values as CI's
-model bench on commit 5535839, K_sam 2.503 V/rad at the lock point), about 19 CPU-minutes
-in all. At 2 ps rms the rule trips falsely about once in 500 days by the higher figure,
-within the limit of one a day. At 3 ps rms it would trip about 10^5 to 2 x 10^6 times a
-day (every 40 ms to 1 s), so the rule holds only while the sampled noise stays near
-2 ps rms. Note that this model's loop spreads 2 ps of sampled noise into 2.2 ps rms of
-phase before the sample, because its gain is too high (loop_bandwidth and phase_margin
-are unmet). At 4.5 ps the run counted 16 events where the binomial figure expects 15.8 and
-the correlated one 46, so the correlated figure errs high by about three, as expected, and
-we take it as the bound.
+on commit 92d30b2, seed 1, 2 x 10^5 cycles at each level after 3000 to settle, with
+benches/logic/model_tt.json (block runs on the schematic at tt from CI's model bench on
+commit 32adef7, with the model's corrected gain, K_sam 1.679 V/rad at the lock point), 27
+CPU-minutes in all. At 2 ps rms the rule trips falsely about once in 30,000 years by the
+higher figure, far within the limit of one a day. At 3 ps rms it would trip 54 to 6400
+times a day (every 13 s to 30 min), so the rule holds while the sampled noise stays near
+2 ps rms, with the jitter estimate at 0.57 ps rms at tt (doc/noise.md). The loop spreads
+2 ps of sampled noise into 1.65 ps rms of phase before the sample. At 4.5 ps the run
+counted no event where the binomial figure expects 0.5 and the correlated one 3.7, so the
+correlated figure errs high, as expected, and we take it as the bound.
+
+An earlier run of the same command on commit 072a4b9, with the block runs of CI on commit
+5535839 and the model's gain before its correction (K_sam 2.503 V/rad), gave 2.1e-3 and
+2.2e6 a day at 2 and 3 ps: its loop spread 2 ps of sampled noise into 2.2 ps rms of phase.
 
 ### Reference loss
 
