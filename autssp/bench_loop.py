@@ -50,6 +50,7 @@ import numpy as np
 
 from autssp import measure
 from autssp.bench_osc import frequencies
+from autssp.blocks import undisturbed_crossing
 from autssp.loop import Params, phase_step
 from autssp.sim import ROOT, SimError, deck_head, emit, kit_cells, run, wrdata
 
@@ -370,7 +371,10 @@ def _closed_loop(c, folder, name, band, v_preset, tref0, edges, op, settings, lo
     spur = measure.spur_dbc(t[sel], w["clk_out"][sel], f_car, F_REF)
     vctrl = np.interp(samp[-win - 1:], t, w["xcore.vctrl"])
     held = np.interp(samp[:-1] + HOLD_READ, t, w["xcore.vsam"])
-    figures = {"pe": pe, "vsam_held_v": held, "vctrl_lock_v": float(np.mean(vctrl)),
+    # the model's phase error is the ring's own, against the crossing that no sample kicked
+    undisturbed = np.array([s - undisturbed_crossing(smp, s) for s in samp[:-1]])
+    figures = {"pe": pe, "pe_undisturbed": undisturbed, "vsam_held_v": held,
+               "vctrl_lock_v": float(np.mean(vctrl)),
                "pe_first_ps": pe[0] * 1e12, "locked_cycles": locked,
                "pe_lock_ps": float(np.mean(pe[-win:])) * 1e12,
                "spe_ps": abs(float(np.mean(pe[-win:]))) * 1e12, "spur_dbc": spur,
@@ -652,6 +656,12 @@ def main(c, logic=None):
           f"block runs at corner {c.name} in folder blocks, bands "
           f"{_model_bands(band)}): " + " ".join(f"{x * 1e12:.2f}" for x in pe_model),
           flush=True)
+    undisturbed = figures["pe_undisturbed"]
+    print(f"phase error (ps) at cycles 0-{cycles - 1} against the crossing extrapolated from "
+          "the three before it, pass loop: "
+          + " ".join(f"{x * 1e12:.2f}" for x in undisturbed[:cycles])
+          + f" (the model's tail against these: "
+          f"{measure.tail_error_pct(pe_model, undisturbed):.1f}%)", flush=True)
     print(f"held VSAM (mV) {HOLD_READ * 1e9:g} ns after the sampling edges of cycles "
           f"0-{cycles - 1}, pass loop: "
           + " ".join(f"{x * 1e3:.0f}" for x in figures["vsam_held_v"][:cycles]), flush=True)
