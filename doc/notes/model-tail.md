@@ -1,0 +1,119 @@
+# Model: its tail after the loop bench's phase step (open at tt and fast)
+
+**Failure.** The loop bench's tail_error_pct, which compares the model's phase error with
+the transistors' over cycles 6-39 after the 20 ps step, read 98.1% at tt, 27.2% at slow
+and 454% at fast against a limit of 50% (CI on commit 5ea188d, schematic). At tt the model
+rang with period 2 long after the transistors had settled, at fast it crept up by 0.4 ps
+over 30 cycles where the transistors rang, and at slow it crept from 4.0 to 4.53 ps where
+the transistors stayed flat (doc/notes/model-loop-gain.md).
+
+Everything below was read from that CI run's folders (the closed loop's waveforms in
+loop_0.dat, the model's parameters in blocks/params.json, the block runs' waveforms), and
+from one scratch run of the oscillator that we name where it is used.
+
+## The oscillator's gain at the lock point
+
+The oscillator's block run stepped VCTRL through points 0.1 V apart, and the model's
+monotone cubic took its slope at the point 0.35 V as a weighted harmonic mean of the two
+secants beside it. The tuning bends between those points, so that slope was neither. We
+reran the block run's own decks (bands 15, 2 and 37 of the CI run) with VCTRL stepped by
+10 mV from 0.25 to 0.45 V, steps capped at 1.6 ps, and read the frequency from the falling
+crossings of SMP over three cycles on each level. At the core's lock value:
+
+| corner | band | core's open-loop passes | cubic through points 0.1 V apart | 10 mV run, the secant that holds the lock value | cubic through points 25 mV apart |
+|---|---|---|---|---|---|
+| tt | 15 | 5.36 GHz/V | 5.71 GHz/V | 5.52 GHz/V | 5.50 GHz/V |
+| slow | 2 | 3.10 GHz/V | 3.15 GHz/V | 3.15 GHz/V | 3.24 GHz/V |
+| fast | 37 | 5.77 GHz/V | 4.64 GHz/V | 5.60 GHz/V | 5.84 GHz/V |
+
+At fast the slope peaks at 6.9 GHz/V near 0.32 V and falls to 2.3 GHz/V at 0.44 V, so
+the two 0.1 V secants around 0.35 V (5.34 and 3.94 GHz/V) both lie below the slope at the
+lock. This is the K_vco difference at fast that model-loop-gain.md left open. The block
+run and the core agree, and the grid lost the bend.
+
+## The phase error that the bench reads
+
+The bench reads the transistors' phase error against SMP's falling crossing as it is after
+the sampling edge has kicked it (`measure.phase_errors` in the closed loop), and the
+kick pulls that crossing towards the sampling instant (doc/notes/blocks-sampler-kick.md).
+The model's phase error is the ring's own, the offset from the crossing that no sample
+touched, which is also what the block runs read. We read the closed loop's offsets the
+block runs' way, against the crossing extrapolated from the three before it
+(`blocks.undisturbed_crossing`):
+
+| corner | transistors' locked mean, as read / undisturbed | model's | slope of the read offset against the undisturbed one, cycles 6-39 |
+|---|---|---|---|
+| tt | 2.10 / 3.19 ps | 2.72 ps | 0.50 |
+| slow | 3.10 / 4.68 ps | 4.53 ps | 0.85 |
+| fast | 1.62 / 2.48 ps | 2.38 ps | 0.32 |
+
+Near the lock the reading shrinks the ring's excursions to a half (tt), 0.85 (slow) and a
+third (fast). The model's static error agrees with the undisturbed one at slow and fast,
+and its tail, read against the undisturbed offsets, gives 95.0%, 31.7% and 196% (step
+errors 8.0%, 6.4% and 11.6%). So at fast more than half of the figure was the reading.
+
+The model cannot yet give the read offset. The sampler's block runs hold both readings of
+each sample, but the undisturbed one scatters by about a picosecond there, because each
+sample tracks for only 0.5 ns before the next and the three crossings before it still run
+at a changing period. At slow the CI points give a slope of about 0.4 for the read offset
+against the undisturbed one, where the closed loop gives 0.85.
+
+## The creep at slow and fast
+
+We rebuilt VC1 from the closed loop's VCTRL through R1 and C1, and took the charge-weighted
+mean of the two nodes at each sampling edge, which moves only with the net charge. The
+transistors' mean and the model's agree within 0.1 mV over cycles 0-5 at every corner, so
+the pump's charge during the large cycles is right. After that the model's mean returns to
+its start through the R1 (C1 + C2) mode (17 cycles at tt), and the phase error creeps
+while it does. The transistors' mean stays 0.33-0.39 mV below its start at slow and fast,
+where their lock lies: their lock VCTRL is 0.38 mV (slow) and 0.39 mV (fast) below the
+preset, against 0.09 mV at tt. A straight-line fit of the transistors' frequency (from the
+undisturbed offsets) against their mean VCTRL over cycles 0-4 gives a frequency error at
+the preset of +0.35 MHz (tt), +0.42 MHz (slow) and +3.0 MHz (fast, +1.8 MHz with the slope
+held at 5.9 GHz/V). So the transistors start with a frequency error of a few MHz at fast
+and less at the other corners, and their closed loop locks below the open-loop preset, the
+offset that doc/notes/loop-step-pull-in.md reported.
+
+Starting the model at its own lock plus the transistors' preset less their lock value
+removes the creep at slow, but moves the early cycles (line below; the figures in the
+table of the fix). It is left out.
+
+    pe_model = phase_step(params, band, N_DIV, lock_vctrl(params, band, N_DIV * params.f_ref) + figures["vctrl_preset_v"] - figures["vctrl_lock_v"], float(pe[0]), measure.STEP_CYCLES)
+
+## The damping
+
+The period-2 swing from one cycle to the next decays by these factors a cycle over cycles
+6-20 (a fit to the logarithm of the swings):
+
+| corner | transistors, undisturbed offsets | model, CI on 5ea188d |
+|---|---|---|
+| tt | 0.68 | 0.90 |
+| slow | 0.71 | 0.77 |
+| fast | 0.89 | 0.74 |
+
+At fast the model was damped where the transistors ring, as the low K_vco explains. At tt
+it rings longer than the transistors although its gain is about theirs. Its linearised
+loop (`linear.step_response`) has its oscillating poles at 0.58, and a 0.3 ps step in the
+edge-by-edge model decays by 0.85 a cycle, so the slow ringing at tt is large-signal. The
+pump table's points near the lock held value lie 20 and 40 mV apart (0.36, 0.38, 0.42 V),
+with slopes of 35 and 47 fC/V either side of 0.38 V, and the lock value (0.393 V) sits
+between them, which makes the gain depend on the swing. We did not trace it further.
+
+## Fix
+
+The oscillator's block runs now step VCTRL by 25 mV over 0.25-0.45 V and by 0.1 V beyond
+(`blocks.OSC_VCTRL`, eleven levels, about twice the run time). Before any run we put the
+10 mV scratch curve, taken at the 25 mV points, into the CI run's parameters:
+
+| corner | figure against the reading, 0.1 V points | 25 mV points | 25 mV points and the preset offset | against the undisturbed offsets, 25 mV points |
+|---|---|---|---|---|
+| tt | tail 98.3%, step 5.6% | tail 104%, step 4.3% | tail 86%, step 4.7% | tail 97%, step 8.1% |
+| slow | tail 27.2%, step 8.9% | tail 25.4%, step 8.6% | tail 26.6%, step 16.1% | tail 19.4%, step 3.6% |
+| fast | tail 450%, step 6.2% | tail 347%, step 21.1% | tail 566%, step 11.8% | tail 49.7%, step 20.0% |
+
+With the bend resolved the model rings at fast as the transistors do, in phase with them
+from cycle 7, and against the undisturbed offsets its tail is within the limit at slow and
+fast. Its early cycles at fast now run ahead of the transistors' (7.8 ps against 10.7 ps at
+cycle 3), which is about the transistors' frequency error at the preset.
+
+## Runs
