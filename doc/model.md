@@ -249,6 +249,16 @@ where the loop is small-signal and its gain and damping show:
 where each m is that trajectory's own mean over cycles 24-39 (`measure.tail_error_pct`).
 A model that settles at once reads 100%, and one that rings in opposite phase 200%.
 
+The two trajectories are not quite the same quantity. The bench reads the transistors'
+phase error against SMP's crossing as the sampling edge leaves it, and the edge's kick
+pulls that crossing towards itself (doc/notes/blocks-sampler-kick.md). The model's is the
+ring's own offset, against the crossing that no sample touched, as the block runs read it.
+Near the lock the reading shrinks the ring's excursions to between a third (fast) and 0.85
+(slow) of their size and takes 0.8-1.6 ps off the static error, and the model does not
+model it (doc/notes/model-tail.md). The bench therefore also prints the transistors' offsets
+against the crossing extrapolated from the three before it, with the tail figure of the
+model against those, in its log only.
+
 Note that the transistors' preset is exact only for the open-loop ring. In the closed loop
 the ring has run up to a few MHz off that tuning at the same VCTRL
 (doc/notes/loop-step-pull-in.md), and the figure counts that offset as the loop does. When

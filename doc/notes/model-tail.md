@@ -85,14 +85,15 @@ table of the fix). It is left out.
 The period-2 swing from one cycle to the next decays by these factors a cycle over cycles
 6-20 (a fit to the logarithm of the swings):
 
-| corner | transistors, undisturbed offsets | model, CI on 5ea188d |
-|---|---|---|
-| tt | 0.68 | 0.90 |
-| slow | 0.71 | 0.77 |
-| fast | 0.89 | 0.74 |
+| corner | transistors, undisturbed offsets | model, CI on 5ea188d | model, 25 mV points (loop bench, 7c325ca) |
+|---|---|---|---|
+| tt | 0.68 | 0.90 | 0.85 |
+| slow | 0.71 | 0.77 | 0.70 |
+| fast | 0.89 | 0.74 | 0.92 |
 
-At fast the model was damped where the transistors ring, as the low K_vco explains. At tt
-it rings longer than the transistors although its gain is about theirs. Its linearised
+At fast the model was damped where the transistors ring, as the low K_vco explains, and
+with the bend resolved its damping is theirs at slow and fast. At tt it rings longer than
+the transistors although its gain is about theirs. Its linearised
 loop (`linear.step_response`) has its oscillating poles at 0.58, and a 0.3 ps step in the
 edge-by-edge model decays by 0.85 a cycle, so the slow ringing at tt is large-signal. The
 pump table's points near the lock held value lie 20 and 40 mV apart (0.36, 0.38, 0.42 V),
@@ -111,9 +112,50 @@ The oscillator's block runs now step VCTRL by 25 mV over 0.25-0.45 V and by 0.1 
 | slow | tail 27.2%, step 8.9% | tail 25.4%, step 8.6% | tail 26.6%, step 16.1% | tail 19.4%, step 3.6% |
 | fast | tail 450%, step 6.2% | tail 347%, step 21.1% | tail 566%, step 11.8% | tail 49.7%, step 20.0% |
 
-With the bend resolved the model rings at fast as the transistors do, in phase with them
-from cycle 7, and against the undisturbed offsets its tail is within the limit at slow and
-fast. Its early cycles at fast now run ahead of the transistors' (7.8 ps against 10.7 ps at
-cycle 3), which is about the transistors' frequency error at the preset.
+With the scratch curve the model rang at fast as the transistors do, in phase with them
+from cycle 7, and against the undisturbed offsets its tail came within the limit at slow
+and fast. Its early cycles at fast ran ahead of the transistors' (7.8 ps against 10.7 ps
+at cycle 3), by about what the transistors' frequency error at the preset explains.
 
 ## Runs
+
+Loop bench on the schematic (`signoff sim signoff/autssp.toml loop --corner X`, code of
+commit 7c325ca, the three corners at once on three cores). The transistor trajectories are
+those of CI on 5ea188d to the last digit, since no circuit changed. In parentheses are the
+figures of that CI run, and for the undisturbed column the same reader on its waveforms:
+
+| corner | step_error_pct | tail_error_pct | tail against the undisturbed offsets | model's K_vco at the transistors' lock / core's | whole bench, of it block runs |
+|---|---|---|---|---|---|
+| tt | 5.27 (5.64) | 104.6 (98.1) | 99.7 (95.0) | 5.40 (5.71) / 5.36 GHz/V | 32.2 min, 4.4 min |
+| slow | 8.60 (8.92) | 25.5 (27.2) | 24.6 (31.7) | 3.25 (3.15) / 3.10 GHz/V | 30.8 min, 4.5 min |
+| fast | 18.55 (6.12) | 595 (454) | 154.9 (196) | 5.72 (4.64) / 5.77 GHz/V | 36.5 min, 6.2 min |
+
+The model's trajectories (ps, cycles 5-13):
+
+| corner | model | transistors, as read | transistors, undisturbed |
+|---|---|---|---|
+| tt | 3.59 2.15 2.48 2.62 2.37 2.66 2.42 2.64 2.48 | 4.54 2.07 1.81 2.73 2.01 1.93 2.23 1.97 2.08 | 4.97 3.16 2.27 4.06 2.99 2.76 3.46 2.89 3.15 |
+| slow | 3.78 5.21 5.03 4.30 4.02 4.25 4.48 4.46 4.37 | 3.00 3.98 3.61 3.00 2.84 2.96 3.14 3.18 3.14 | 4.51 5.62 5.25 4.48 4.24 4.46 4.70 4.78 4.72 |
+| fast | -0.47 0.07 1.54 2.69 1.66 2.36 1.90 2.43 1.90 | 1.54 1.39 1.96 1.48 1.79 1.51 1.69 1.51 1.70 | 2.16 1.48 3.16 1.96 2.91 2.09 2.70 2.10 2.73 |
+
+The model's gain now agrees with the core's at every corner, and its damping with the
+transistors' at slow and fast. model_tail holds at slow (25.5%) and not at tt or fast.
+At fast the figure grew, because the model's early cycles run ahead as they did with the
+scratch curve, and with the bench's own block runs they overshoot further (-0.47 ps at
+cycle 5, against 0.12 ps with the scratch curve). Its largest difference in the tail lies
+at cycles 6 and 7 (2.0 ps and 1.1 ps off the transistors' reading, each less its mean), where
+the transistors' excursion is 0.35 ps, so every 0.18 ps there is 50 points. The step error
+at fast rose from 6.1% to 18.6%, within model_agreement's 20%, on the same early cycles.
+The model's own phase step (PHASE_STEP, 20 ps) moves its trajectory by less than 3e-5 ps
+at any corner when it is halved twice.
+
+## Open
+
+- The reading. A model of the kicked crossing needs a curve of the read offset against
+  the undisturbed one near the lock, from sampler runs that track as long as the loop does
+  (2 ns), so that the crossings before each sample run at a settled period.
+- The transistors' frequency error at the preset (up to a few MHz at fast), which the model
+  does not start with. The early cycles at fast, and with them both figures there, rest on
+  it. Its cause lies in the open-loop passes' reading against the closed loop
+  (doc/notes/loop-step-pull-in.md).
+- The long ringing at tt, which is large-signal in the model and not traced to its source.
