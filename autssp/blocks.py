@@ -27,11 +27,7 @@ N_LOCK = 31
 V_CENTRE = 0.35
 
 # Oscillator: cycles counted in the expected period of the band at each level
-# 25 mV steps where the loop locks. The tuning bends within 0.25-0.45 V (at fast its slope
-# peaks near 0.32 V at 6.9 GHz/V and falls to 2.3 GHz/V at 0.44 V), and a cubic through
-# points 0.1 V apart read 4.65 GHz/V at fast's lock where the core gives 5.77 GHz/V
-# (doc/notes/model-tail.md)
-OSC_VCTRL = (0.15, 0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40, 0.425, 0.45, 0.55)
+OSC_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
 OSC_START = 2                       # cycles before the first step
 OSC_SETTLE = 0.5                    # cycles skipped after each step (within 0.05% of 1)
 OSC_WINDOW = 1.55                   # cycles that hold one whole period of rises or of falls

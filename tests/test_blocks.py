@@ -1,16 +1,13 @@
 """Tests of the readers in autssp.blocks on signals with known answers, swapped or scaled
 inputs, and garbled input that must fail."""
 import json
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from autssp import blocks, measure
-from autssp.loop import Params
 
-PARAMS = Params.from_json(Path(__file__).resolve().parent / "cases" / "plan_params.json")
 PS = 1e-12
 NS = 1e-9
 VDD = 0.7
@@ -678,23 +675,3 @@ def test_reference_and_breakpoints():
         blocks.reference_pwl([1 * NS, 1.2 * NS], 0.5 * NS)     # overlapping pulses
     text = blocks.breakpoints([(1 * NS, 1 * NS + 4 * PS, 1 * PS)])
     assert text.count("e-09") == 5 and "Rbrk" in text
-
-
-def test_osc_grid_follows_a_bent_tuning():
-    # the fast corner's bend: 6.9 GHz/V at 0.32 V, a third of that 0.12 V either side
-    width, span = 0.1047, 0.722e9
-
-    def tuning(v):
-        return 7.6e9 + span * np.tanh((v - 0.32) / width)
-
-    def slope(v):
-        return span / width / np.cosh((v - 0.32) / width) ** 2
-
-    def model_slope(grid, v):
-        p = replace(PARAMS, osc_vctrl=list(grid), osc_f=[list(tuning(np.array(grid)))] * 64)
-        return (p.frequency(0, v + 1e-4) - p.frequency(0, v - 1e-4)) / 2e-4
-
-    for v in (0.30, 0.33, 0.36, 0.40, 0.44):
-        assert model_slope(blocks.OSC_VCTRL, v) == pytest.approx(slope(v), rel=0.04)
-    # points 0.1 V apart miss the slope at 0.36 V by 15%
-    assert model_slope((0.15, 0.25, 0.35, 0.45, 0.55), 0.36) < 0.86 * slope(0.36)

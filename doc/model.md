@@ -31,16 +31,15 @@ nodes. Before t_bias every pump is off.
 
 **Oscillator.** The phase phi counts cycles and is an integer where SMP falls through
 vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, where f_band is
-the measured tuning of the band, a monotone cubic (PCHIP) through its points in VCTRL,
-held at the table's end values outside it. The points lie 25 mV apart over 0.25-0.45 V,
-where the loops lock, and 0.1 V apart beyond. The tuning bends there: at fast its slope
-peaks at 6.9 GHz/V near 0.32 V and falls to 2.3 GHz/V at 0.44 V. Straight lines between
-points 0.1 V apart read 2.16 or 3.57 GHz/V on either side of slow's lock VCTRL, where the
-core measures 3.12 GHz/V (doc/notes/model-kvco-curve.md), and the cubic through them read
-4.65 GHz/V at fast's lock, where the core measures 5.77 GHz/V (doc/notes/model-tail.md).
-Since VCTRL(t) is known in closed form
-between events, the phase is integrated by Simpson's rule on steps of 20 ps or less (the
-frequency moves by well under 0.1% in a step).
+the measured tuning of the band, a monotone cubic (PCHIP) through its five points in VCTRL,
+held at the table's end values outside it. Straight lines between points 0.1 V apart read
+2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
+measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). The tuning bends between the points,
+and at fast's lock the cubic reads 4.64 GHz/V where the core measures 5.77 GHz/V. Points
+25 mV apart would follow the bend, but they tip the band search at N = 17 at fast into a
+band that its window cannot lock (doc/notes/model-tail.md). Since VCTRL(t) is known in
+closed form between events, the phase is integrated by Simpson's rule on steps of 20 ps or
+less (the frequency moves by well under 0.1% in a step).
 
 **Divider.** Every n_div-th oscillator edge clocks DIV, d_div later. The edge that DVI
 passes to the divider is taken at the same instant as SMP's falling crossing, and d_div
@@ -101,7 +100,7 @@ the step cap. Every deck that holds the bias starts it from a nodeset of NB and 
 bias cell's own operating point at the corner, solved first from a deck of the bias alone
 (doc/notes/det-vwin-singular.md).
 
-**Oscillator.** One run a band steps VCTRL through the eleven levels of osc_vctrl and reads
+**Oscillator.** One run a band steps VCTRL through the five levels of osc_vctrl and reads
 one whole period of SMP (rising or falling crossings) half a cycle after each step. The
 ring starts from 0 V with a kick on n1 and with its band's inverted bits already at their
 levels (doc/notes/blocks-osc-bank-start.md), and settles within two cycles. Each worker

@@ -1,4 +1,4 @@
-# Model: its tail after the loop bench's phase step (open at tt and fast)
+# Model: its tail after the loop bench's phase step (open at tt and fast, attempt left out)
 
 **Failure.** The loop bench's tail_error_pct, which compares the model's phase error with
 the transistors' over cycles 6-39 after the 20 ps step, read 98.1% at tt, 27.2% at slow
@@ -76,7 +76,7 @@ offset that doc/notes/loop-step-pull-in.md reported.
 
 Starting the model at its own lock plus the transistors' preset less their lock value
 removes the creep at slow, but moves the early cycles (line below; the figures in the
-table of the fix). It is left out.
+table of the attempt). It is left out.
 
     pe_model = phase_step(params, band, N_DIV, lock_vctrl(params, band, N_DIV * params.f_ref) + figures["vctrl_preset_v"] - figures["vctrl_lock_v"], float(pe[0]), measure.STEP_CYCLES)
 
@@ -100,11 +100,16 @@ pump table's points near the lock held value lie 20 and 40 mV apart (0.36, 0.38,
 with slopes of 35 and 47 fC/V either side of 0.38 V, and the lock value (0.393 V) sits
 between them, which makes the gain depend on the swing. We did not trace it further.
 
-## Fix
+## Attempt: oscillator points 25 mV apart (left out)
 
-The oscillator's block runs now step VCTRL by 25 mV over 0.25-0.45 V and by 0.1 V beyond
-(`blocks.OSC_VCTRL`, eleven levels, about twice the run time). Before any run we put the
-10 mV scratch curve, taken at the 25 mV points, into the CI run's parameters:
+The oscillator's block runs stepped VCTRL by 25 mV over 0.25-0.45 V and by 0.1 V beyond,
+eleven levels in place of five (commit 7c325ca, reverted in the commit that adds this
+section). It is rebuilt by one line of autssp/blocks.py:
+
+    OSC_VCTRL = (0.15, 0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40, 0.425, 0.45, 0.55)
+
+Before any run we put the 10 mV scratch curve, taken at those points, into the CI run's
+parameters:
 
 | corner | figure against the reading, 0.1 V points | 25 mV points | 25 mV points and the preset offset | against the undisturbed offsets, 25 mV points |
 |---|---|---|---|---|
@@ -138,19 +143,49 @@ The model's trajectories (ps, cycles 5-13):
 | slow | 3.78 5.21 5.03 4.30 4.02 4.25 4.48 4.46 4.37 | 3.00 3.98 3.61 3.00 2.84 2.96 3.14 3.18 3.14 | 4.51 5.62 5.25 4.48 4.24 4.46 4.70 4.78 4.72 |
 | fast | -0.47 0.07 1.54 2.69 1.66 2.36 1.90 2.43 1.90 | 1.54 1.39 1.96 1.48 1.79 1.51 1.69 1.51 1.70 | 2.16 1.48 3.16 1.96 2.91 2.09 2.70 2.10 2.73 |
 
-The model's gain now agrees with the core's at every corner, and its damping with the
-transistors' at slow and fast. model_tail holds at slow (25.5%) and not at tt or fast.
+With the 25 mV points the model's gain agrees with the core's at every corner, and its
+damping with the transistors' at slow and fast. model_tail holds at slow (25.5%) and not
+at tt or fast.
 At fast the figure grew, because the model's early cycles run ahead as they did with the
 scratch curve, and with the bench's own block runs they overshoot further (-0.47 ps at
 cycle 5, against 0.12 ps with the scratch curve). Its largest difference in the tail lies
-at cycles 6 and 7 (2.0 ps and 1.1 ps off the transistors' reading, each less its mean), where
-the transistors' excursion is 0.35 ps, so every 0.18 ps there is 50 points. The step error
+at cycles 6 and 7 (2.0 ps and 1.1 ps off the transistors' reading, each less its mean),
+where the transistors' excursion is 0.35 ps, so every 0.18 ps there is 50 points. The step error
 at fast rose from 6.1% to 18.6%, within model_agreement's 20%, on the same early cycles.
 The model's own phase step (PHASE_STEP, 20 ps) moves its trajectory by less than 3e-5 ps
 at any corner when it is halved twice.
 
+Model bench on the schematic (`signoff sim signoff/autssp.toml model --corner X`, the same
+code, one corner at a time on three cores), against CI on 5ea188d:
+
+| corner | bw_mhz | pm_deg | jitter_ps | lock_us, worst | locked_n | whole bench, of it oscillator runs |
+|---|---|---|---|---|---|---|
+| tt | 46.9-67.9 (48.5-74.4) | -13.8 to 10.8 (-20.8 to 8.9) | 0.573 (0.573) | 3.132 (2.948) | 16 (16) | 12.7 min, 4.7 min (12.6, 3.7) |
+| slow | 34.7-45.3 (36.3-50.9) | 4.5 to 19.1 (-2.4 to 16.8) | 0.931 (0.934) | 2.652 (2.688) | 16 (16) | 15.0 min, 5.4 min (11.2, 3.0) |
+| fast | 12.1-57.3 (31.7-59.1) | 8.0 to 55.6 (5.9 to 37.9) | 0.374 (0.374) | none (3.204) | 15 (16) | 15.8 min, 5.3 min (15.7, 3.4) |
+
+cold_lock holds at slow (2.652 us). At fast the cold start at N = 17 never locks, so
+lock_every_n fails (15 ratios) and lock_us is not printed there. The search hands the FLL
+band 63, whose tuning flattens near the top of the window (4.235 GHz at 0.45 V), and the
+FLL drives VCTRL to 0.481 V, beyond vhi (0.473 V), where the calibration fails. With
+0.1 V points the search took band 62 and locked at 0.349 V. Both curves read band 63 the
+nearer at VMID (0.399 V at fast). With 0.1 V points it lies 1.75% below 4.25 GHz and band
+62 2.14% above, with 25 mV points 1.50% below and 2.43% above. The search's pick between
+two bands at similar distances depends on the count's start phases
+(doc/notes/logic-search-pick-cubic.md), and the finer curve moved them. We reran that
+cold start alone on the fast run's parameters with the rows cut back to the five 0.1 V
+points (`cosim.cold_starts`, seed 1), and it took
+band 62 and locked at 2.684 us, so the curve's points alone decide it. In the failing cold
+start the logic flagged the calibration failure and did not try the other band. At N = 17
+at fast the band nearer at VMID cannot lock inside the window, so a search that picks it
+fails, whichever curve the model uses. Mending that is the logic's part, and the attempt
+stays out because lock_every_n must hold.
+
 ## Open
 
+- The band search at fast, N = 17 (above). With points 25 mV apart the model's K_vco is
+  the core's at every corner, and the attempt can come back once the logic can recover from
+  a band that its window cannot lock.
 - The reading. A model of the kicked crossing needs a curve of the read offset against
   the undisturbed one near the lock, from sampler runs that track as long as the loop does
   (2 ns), so that the crossings before each sample run at a settled period.
