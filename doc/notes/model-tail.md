@@ -7,7 +7,7 @@ rang with period 2 long after the transistors had settled, at fast it crept up b
 over 30 cycles where the transistors rang, and at slow it crept from 4.0 to 4.53 ps where
 the transistors stayed flat (doc/notes/model-loop-gain.md).
 
-Everything below was read from that CI run's folders (the closed loop's waveforms in
+The next four sections were read from that CI run's folders (the closed loop's waveforms in
 loop_0.dat, the model's parameters in blocks/params.json, the block runs' waveforms), and
 from one scratch run of the oscillator that we name where it is used.
 
@@ -92,13 +92,20 @@ The period-2 swing from one cycle to the next decays by these factors a cycle ov
 | fast | 0.89 | 0.74 | 0.92 |
 
 At fast the model was damped where the transistors ring, as the low K_vco explains, and
-with the bend resolved its damping is theirs at slow and fast. At tt it rings longer than
-the transistors although its gain is about theirs. Its linearised
-loop (`linear.step_response`) has its oscillating poles at 0.58, and a 0.3 ps step in the
-edge-by-edge model decays by 0.85 a cycle, so the slow ringing at tt is large-signal. The
-pump table's points near the lock held value lie 20 and 40 mV apart (0.36, 0.38, 0.42 V),
-with slopes of 35 and 47 fC/V either side of 0.38 V, and the lock value (0.393 V) sits
-between them, which makes the gain depend on the swing. We did not trace it further.
+with the bend resolved its damping is theirs at slow and fast.
+
+At tt the model rings at small signal too. After a 0.03 ps step from its lock point it
+swings by -1.58, 1.59, -1.29 times the step and decays by 0.85 a cycle, where its
+linearised loop (`linear.step_response` on `linear.gains`) has its oscillating poles at
+0.58 and swings by -1.44, 1.22, -0.90. The edge-by-edge model's own gain at the lock point
+is 6% above the linear gains. The pump's charge slope there is 46.5 fC/V, where
+`linear.gains` takes 44.2 fC/V over 5 mV either side of the lock held value (0.383 V),
+which reaches across the table's point at 0.38 V (35 fC/V below it), and the cubic's slope
+is 5.76 GHz/V against the 10 mV secant's 5.72 GHz/V. At tt the sampled loop sits where its
+complex pair turns into two real poles. With the linear gains scaled by 1.05 the poles lie
+at -0.81 and -0.42, by 1.06 at -0.86 and -0.40, and by 1.1 one reaches -1.0. So a few
+percent of gain decide between the transistors' quick settling (0.68) and the model's
+ringing (0.85), and the model's gains would have to be right within a few percent there.
 
 ## Attempt: oscillator points 25 mV apart (left out)
 
@@ -193,4 +200,5 @@ stays out because lock_every_n must hold.
   does not start with. The early cycles at fast, and with them both figures there, rest on
   it. Its cause lies in the open-loop passes' reading against the closed loop
   (doc/notes/loop-step-pull-in.md).
-- The long ringing at tt, which is large-signal in the model and not traced to its source.
+- The ringing at tt, where the loop sits a few percent of gain from a sampled pole at -1 and
+  the model's gain is about 6% above its linearisation's.
