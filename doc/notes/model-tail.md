@@ -131,8 +131,9 @@ at cycle 3), by about what the transistors' frequency error at the preset explai
 
 ## Runs
 
-Loop bench on the schematic (`signoff sim signoff/autssp.toml loop --corner X`, code of
-commit 7c325ca, the three corners at once on three cores). The transistor trajectories are
+Loop bench on the schematic with the 25 mV points (`signoff sim signoff/autssp.toml loop
+--corner X`, code of commit 7c325ca, the three corners at once on three cores, so that
+their CPU times run above CI's). The transistor trajectories are
 those of CI on 5ea188d to the last digit, since no circuit changed. In parentheses are the
 figures of that CI run, and for the undisturbed column the same reader on its waveforms:
 
