@@ -189,6 +189,11 @@ at fast the band nearer at VMID cannot lock inside the window, so a search that 
 fails, whichever curve the model uses. Mending that is the logic's part, and the attempt
 stays out because lock_every_n must hold.
 
+With the grid back at 0.1 V points, the loop bench at tt (commit f09cfa7, alone on three
+cores, 33.8 CPU-minutes) read step_error_pct 5.6351% and tail_error_pct 98.1359%, those of
+CI on 5ea188d, and printed the transistors' undisturbed offsets above with the model's tail
+against them at 95.1%.
+
 ## Open
 
 - The band search at fast, N = 17 (above). With points 25 mV apart the model's K_vco is
