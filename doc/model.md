@@ -34,9 +34,12 @@ vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, wher
 the measured tuning of the band, a monotone cubic (PCHIP) through its five points in VCTRL,
 held at the table's end values outside it. Straight lines between points 0.1 V apart read
 2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
-measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). Since VCTRL(t) is known in closed form
-between events, the phase is integrated by Simpson's rule on steps of 20 ps or less (the
-frequency moves by well under 0.1% in a step).
+measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). The tuning bends between the points,
+and at fast's lock the cubic reads 4.64 GHz/V where the core measures 5.77 GHz/V. Points
+25 mV apart would follow the bend, but they tip the band search at N = 17 at fast into a
+band that its window cannot lock (doc/notes/model-tail.md). Since VCTRL(t) is known in
+closed form between events, the phase is integrated by Simpson's rule on steps of 20 ps or
+less (the frequency moves by well under 0.1% in a step).
 
 **Divider.** Every n_div-th oscillator edge clocks DIV, d_div later. The edge that DVI
 passes to the divider is taken at the same instant as SMP's falling crossing, and d_div
@@ -244,6 +247,16 @@ where the loop is small-signal and its gain and damping show:
 
 where each m is that trajectory's own mean over cycles 24-39 (`measure.tail_error_pct`).
 A model that settles at once reads 100%, and one that rings in opposite phase 200%.
+
+The two trajectories are not quite the same quantity. The bench reads the transistors'
+phase error against SMP's crossing as the sampling edge leaves it, and the edge's kick
+pulls that crossing towards itself (doc/notes/blocks-sampler-kick.md). The model's is the
+ring's own offset, against the crossing that no sample touched, as the block runs read it.
+Near the lock the reading shrinks the ring's excursions to between a third (fast) and 0.85
+(slow) of their size and takes 0.8-1.6 ps off the static error, and the model does not
+model it (doc/notes/model-tail.md). The bench therefore also prints the transistors' offsets
+against the crossing extrapolated from the three before it, with the tail figure of the
+model against those, in its log only.
 
 Note that the transistors' preset is exact only for the open-loop ring. In the closed loop
 the ring has run up to a few MHz off that tuning at the same VCTRL
