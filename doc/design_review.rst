@@ -283,8 +283,10 @@ the changes for R14-R18.
      - cause found and fixed in part: the pump's table was measured with VSAM steady before
        each pulse (a third too much charge) and the sampler curve's slope came from a step of
        the pooled points (1.5 to 2 times too steep), doc/notes/model-loop-gain.md; the model
-       now settles at every corner (step_error_pct 5.6 / 8.9 / 6.1%), but model_tail is met
-       at slow only (pending)
+       now settles at every corner (step_error_pct 5.8 / 9.0 / 7.2% in CI on commit
+       071358b), but model_tail is met at slow only (pending). The rest is traced in
+       doc/notes/model-tail.md: the bench reads the kicked crossing, the 0.1 V oscillator
+       grid misses the bend at fast, and a 25 mV grid broke a cold start at fast
    * - R18
      - vwin's leakage aim of 10 pA into VCTRL was never derived; the plan allows 5 nA for the
        filter's switches, and 1 nA moves the lock point by about 0.01 ps

@@ -32,7 +32,7 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit 32adef7: 41 minutes on 8 cores and 193
+with an empty HOME on a clean clone of commit 071358b: 42 minutes on 8 cores and 195
 CPU-minutes, over the 150 that CI may take (doc/notes/ci-cpu-budget.md); SIGNOFF OPEN, 28 of
 37 spec items met, four faults caught), read from each bench's log. The transistor figures are from the **schematic**
 (pre-layout; ideal R and C with the corner's spread, estimated wire loads). The model
@@ -56,13 +56,13 @@ signoff/pending lists what is open.
 | supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.518 | 0.429 | 0.670 |
 | control voltage at lock (band code 15, 2, 37) | schematic | V | - | 0.320 | 0.342 | 0.361 |
 | the core's secant gain, open-loop passes (printed, no row) | schematic | GHz/V | - | 5.36 | 3.10 | 5.77 |
-| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 5.64 | 8.92 | 6.12 |
-| model's tail against the transistors', cycles 6-39 (a row of our own) | model and schematic | % | at most 50 | 98.1 | 27.2 | 454 |
-| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 48.5-74.4 | 36.3-50.9 | 31.7-59.1 |
-| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -20.8 to 8.9 | -2.4 to 16.8 | 5.9 to 37.9 |
+| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 5.77 | 8.95 | 7.17 |
+| model's tail against the transistors', cycles 6-39 (a row of our own) | model and schematic | % | at most 50 | 97.5 | 26.3 | 491 |
+| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 48.5-74.4 | 36.4-50.9 | 30.9-58.7 |
+| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -20.8 to 8.8 | -2.5 to 16.6 | 6.4 to 38.9 |
 | cold start to LOCK, slowest of the 16 ratios, band search included (bound at slow) | model | us | at most 3 | 2.95 | 2.69 | 3.20 |
 | ratios that lock from cold | model | ratios | at least 16 | 16 | 16 | 16 |
-| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | 0.573 | 0.934 | 0.374 |
+| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | 0.573 | 0.933 | 0.374 |
 | start-up: bias settled plus filter precharged (a row of our own) | schematic | ns | at most 300 | 191.9 | 212.8 | 197.8 |
 | precharge of VCTRL and VC1 to 1% of VMID (a row of our own) | schematic | ns | at most 100 | 24.7 | 40.7 | 14.2 |
 | vmidbuf's output resistance (a row of our own) | schematic | Ohm | at most 300 | 89 | 100 | 130 |

@@ -65,6 +65,13 @@ for the reasons in doc/notes/loop-bench-cost.md.
   out because the loop's preset follows the band pick's frequencies
   (doc/notes/osc-bench-cost.md, doc/notes/loop-preset-sensitivity.md).
 
+**CI on commit 071358b**, with the pump's pilot, took 195.2 CPU-minutes (user 194.1 + sys
+1.1) in 41 min 36 s. By bench, at tt / slow / fast: loop 31.4 / 29.7 / 35.0, model 14.1 /
+12.1 / 13.2, osc 5.5 / 5.7 / 6.5, div 3.3 / 3.5 / 3.4, pump 1.5 / 1.3 / 2.0, det 0.8 / 0.6 /
+1.9 and startup 1.4 / 1.3 / 1.3, and the faults 11.5 (model at slow) and 4.6 (pump). The osc
+and div benches, whose code did not change, took a fifth more than on 32adef7, while the
+loop and model benches took about the same, so the pilot's saving was spent on a slower host.
+
 **The machine's own spread.** The same 2.5 ns piece of an open-loop pass (635 time points and
 2693 Newton iterations in every run) was run every five minutes for an hour and a half
 beside the work of this note. It took 17.9 to 23.3 CPU-seconds in most runs, 10.8 to 12.9
