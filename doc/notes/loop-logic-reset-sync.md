@@ -11,5 +11,10 @@ the domain in reset, so the preset is undone before the first edge.
 
 **Fix.** The testbench resets at time 0 and presets 1 ps later, setting both synchronisers
 released with the rest, so that no clock edge is needed. The same scratch run then kept
-LOCK_WAIT and reached LOCKED. The closed loop with the logic (`make loop-logic`) was not
-rerun.
+LOCK_WAIT and reached LOCKED. The closed loop with the logic then ran at tt
+(`AUTSSP_LOOP_LOGIC=on signoff sim signoff/autssp.toml loop --corner tt`, commit d5ef42d,
+schematic, 24.9 CPU-minutes for the closed loop): the logic held LOCK_WAIT with the preset
+band, counted 39 cycles towards LOCK at 42 REFD edges, read VSOK high at 40 of them with no
+difference from the waveform, and read no FLLACT, no count error and no LOL. The loop kept
+35 locked cycles with spe_ps 2.090 ps, against 35 and 2.086 ps with bench levels in CI on
+commit 071358b. Slow and fast were not rerun.
