@@ -12,8 +12,9 @@
 #   make crossings BENCHES="osc startup"   those benches again; the others' records stay
 SHELL := /bin/bash
 PYTHON ?= python3
-# signoff/crossings.toml is run one bench and corner at a time by `make crossings` alone
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml,$(wildcard signoff/*.toml))
+# signoff/crossings.toml and signoff/wireload.toml are run one bench and corner at a time by
+# `make crossings` and `make wireload` alone
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/wireload.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 BENCHES ?=
