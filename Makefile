@@ -10,6 +10,8 @@
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
 #   make crossings   each block's shortest bench at the crossed corners, then doc/crossings.md
 #   make crossings BENCHES="osc startup"   those benches again; the others' records stay
+#   make wireload   every bench at tt, slow and fast with the wire loads doubled, then doc/wireload.md
+#   make wireload-1x COMMIT=C   the 1x figures of doc/wireload.md from CI's report (build/signoff/autssp) on commit C
 SHELL := /bin/bash
 PYTHON ?= python3
 # signoff/crossings.toml and signoff/wireload.toml are run one bench and corner at a time by
@@ -20,7 +22,7 @@ C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc
+.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -65,6 +67,13 @@ crossings:
 
 crossings-doc:
 	$(PYTHON) -m autssp.crossings --doc
+
+wireload:
+	$(PYTHON) -m autssp.wireload --jobs $(JOBS) $(BENCHES)
+
+REPORT ?= build/signoff/autssp
+wireload-1x:
+	$(PYTHON) -m autssp.wireload --report $(REPORT) --commit $(COMMIT)
 
 loop-logic:
 	AUTSSP_LOOP_LOGIC=on signoff sim signoff/autssp.toml loop --corner $(C) --out build/loop-logic-$(C)
