@@ -298,7 +298,9 @@ def render(study=STUDY):
                         and (text2.startswith("**") or (m2 is not None and m2 < 0))):
                     misses.append(f"{name} at {base}: {text2.strip('*')}"
                                   + (f", margin {signed(m2)} {spec.get('unit', '')}"
-                                     if m2 is not None else ""))
+                                     if m2 is not None else "")
+                                  + (f" (missed at 1x too, margin {signed(m1)})"
+                                     if m1 is not None and m1 < 0 else ""))
         problems = [(n, p) for _, n in pairs for p in (results.get(n) or {}).get("problems", [])]
         if problems:
             sections += ["", "Failures of the run itself:", ""]

@@ -89,13 +89,23 @@ def test_known_records_give_known_table(tmp_path):
     assert table_line(doc, "pump_systematic", "tt")[6:8] == ["0.6", ""]
 
     assert "commit ccccccc" in doc and "on commit aaaaaaa" in doc
-    assert "- slow_headroom at slow: 8.05 missed, margin -0.09 GHz" in doc
+    assert "- slow_headroom at slow: 8.05 missed, margin -0.09 GHz\n" in doc
     assert "slow_headroom at fast" not in doc.split("## Rows missed at 2x")[1].split("## ")[0]
     assert "- fast_2x: the command of bench osc exited with 1: bench osc failed" in doc
     assert "| logic | logic_failures" in doc
     # the benches with no record are failures too
     assert "loop: no record" in bad and "osc: no record" not in bad
     assert any("slow_headroom at slow" in b for b in bad)
+
+
+def test_a_row_missed_at_1x_too_says_so(tmp_path):
+    study = study_at(tmp_path)
+    data = json.loads((study.records / "1x.json").read_text())
+    data["values"]["slow_headroom"]["slow"] = [8.1]
+    (study.records / "1x.json").write_text(json.dumps(data))
+    wireload.render(study)
+    assert ("- slow_headroom at slow: 8.05 missed, margin -0.09 GHz (missed at 1x too, "
+            "margin -0.04)") in study.doc.read_text()
 
 
 def test_without_a_1x_record_the_column_says_so(tmp_path):
