@@ -1,12 +1,14 @@
 # det bench: lockdet's threshold probe fails at slow and fast with the wire loads doubled (open)
 
-**Failure.** With every wire load doubled (`make wireload`, `signoff sim
+**Failure.** With every wire load doubled (`signoff sim
 signoff/wireload.toml det --corner CORNER`, commit fc7a108, schematic) the det bench stops
 at slow_2x and fast_2x before it prints any figure, so none of its seven rows is measured
 there. At tt_2x every row is met. At fast_2x the wide probe fails with "lockdet probe,
 copies ['d']: no decision within 0.000-0.300 V", and at slow_2x the narrow run with the
 seeds' copies fails with "lockdet offsets, copies ['2', '5', '12']: no decision within
-0.043-0.163 V".
+0.043-0.163 V". The model bench takes lockdet's threshold from the same probe in its block
+runs, and at fast_2x it stops there too, so none of the model's rows is measured at
+fast_2x.
 
 **Cause.** The loads that move it are lockdet's own, on the five nets of its comparator
 (G, S1, O1, O2 and O3). We ran the det bench at fast_2x and slow_2x in copies of the tree
