@@ -340,3 +340,133 @@ the changes for R14-R18.
        loop bench presets VCTRL off lock by twice that error
      - loop bench, loop-with-logic run, model bench
      - open, for the loop's redesign
+
+Fourth review
+-------------
+
+The fourth review read CI's run of the landed design on a clean clone of commit 1aa5ea0
+(SIGNOFF OPEN, 28 of 37 items, four faults caught), the closed loop's transients at every
+corner, the netlists of vco, bias, vmidbuf, lpf, dcc and outbuf, the watchdog and the reset
+synchroniser, and a second set of logic cases. Its faults shape the loop's redesign, which
+follows once every part of the specification is built, so every one of them is open here
+and stands in signoff/pending under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R24
+     - at slow_cold the startup bench's run with the filter from vdd stops on "timestep too
+       small" at 400 ns, and the bench drops the figures of its earlier runs (startup_ns
+       313 ns and vmid_rout 321.6 Ohm, each against 300)
+     - medium
+     - a bench whose later run fails still prints what it measured before; the run from
+       vdd mended at slow_cold; the misses listed with their figures
+     - make crossings, startup bench at slow_cold
+     - open (pending review_R24, crossings_startup_cold)
+   * - R25
+     - the startup bench leaves lockdet off NB and VREF, although the core hangs lockdet's
+       tail on NB
+     - medium
+     - every consumer of NB, PB and VREF in the core sits on the startup bench
+     - startup bench at every corner
+     - open (pending review_R25)
+   * - R26
+     - a second reference loss before CLEAR raises no loss, and a stop of exactly 1024
+       cycles wraps the watchdog's count to a normal value
+     - high
+     - every watchdog expiry is a new loss, crossing into the REFD domain as a toggle
+     - logic case: two stops, the second of 1024 cycles, no CLEAR between
+     - open (pending review_R26)
+   * - R27
+     - CI's CPU time is the host's: the same work took 195 CPU-minutes on one host and 72 on
+       another
+     - medium
+     - CI's CPU figure stated with the tt osc bench's CPU time of the same run; the closed
+       loop's two-run form where its settling run would pass 30 minutes a corner
+     - ci_cpu, with the host figure
+     - open (pending review_R27, ci_cpu)
+   * - R28
+     - the loop's per-cycle gain a is 3.0 / 1.4 / 2.2-2.5 at tt / slow / fast where 8-20 MHz
+       needs 0.2-0.5, and near the sampled pole at -1 a few percent of gain decide between
+       settling and ringing
+     - high
+     - the routes to a lower gain costed; the static phase error budget re-derived for the
+       chosen route before transistors change; model_tail judged again on that loop
+     - rows loop_bandwidth, phase_margin, model_tail, static_phase_error
+     - open (pending review_R28 and those rows)
+   * - R34
+     - the model bench's phase margin comes from the continuous loop with a half-period
+       delay, far from the sampled loop near f_ref/3
+     - medium
+     - bw_mhz and pm_deg from the sampled loop in z
+     - model bench pm_deg against a sampled fit of the loop bench's waveforms
+     - open (pending review_R34)
+   * - R35
+     - the tuning slope within a band falls 2-3 times across the lock window, and PULSE is
+       285 / 398 / 213 ps wide at tt / slow / fast, so a gain code from the band cannot see
+       where VCTRL sits
+     - medium
+     - the tuning nearly linear over 0.25-0.45 V (slope within 1.3:1, printed for each band)
+       or the window narrowed; the pump's charge independent of the pulse's width
+     - osc bench slope spread per band; model bench gain spread
+     - open (pending review_R35)
+
+Review of the changes for R24-R28
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 7 25 20 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+     - Status
+   * - R29
+     - a cut sized from a one-cycle fit of the transistor step (a "3-6x" cut) still leaves
+       about 28-33 MHz at tt, and the spread over corners and N exceeds the window's 2.1:1
+     - high
+     - the cut sized from the block gains (6-15x at tt, 5-12x at fast, 3-7x at slow), a
+       window of 8-20 MHz, a gain code from the band unless the spread fits without it
+     - model bench bw_mhz and pm_deg on the chosen route's block runs
+     - open (pending review_R29)
+   * - R30
+     - the two-run form read from ten transistor cycles at the open-loop preset leaves
+       1.7-2.9 ps of drift in spe_ps, and its behavioural run has no sampler kick
+     - high
+     - an oscillator fitted to the ring's in-loop offset, the transistor run started from the
+       settling run's end, spe_ps bracketed and refused above a drift bound, the form chosen
+       by a fixed cycle-count rule
+     - the loop bench at slow, both forms, one host
+     - open (pending review_R30)
+   * - R31
+     - a lower Q' turns every charge offset into more phase, and the sampler's own part
+       leaves almost nothing of 2 ps at slow
+     - high
+     - a signed budget per corner at the route's Q', the sampler's part cut first
+     - the spe split deck at slow and fast; static_phase_error
+     - open (pending review_R31)
+   * - R32
+     - a lower K_vco or R1 divides the hold range but not the disturbances it must take up
+       (about 6 MHz at slow against a hold range of about 7 MHz)
+     - high
+     - at slow the cut comes from the pump's linear range; the model carries the kick
+     - model bench df_hold_mhz; loop bench at slow preset off lock by twice the disturbances
+     - open (pending review_R32)
+   * - R33
+     - a lower R1 weakens the FLL, which shares it, and a larger C1 precharges 4-8 times
+       slower, taking the cold lock at slow to 2.9-3.3 us
+     - medium
+     - the R1 route costed with a stronger FLL pump or a resistor switched by DZW and a
+       stronger precharge, against cold lock
+     - model bench cold_lock and lock_every_n; startup bench precharge_ns
+     - open (pending review_R33)
