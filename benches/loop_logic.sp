@@ -1,16 +1,7 @@
-* autssp loop bench, controls from the logic: rtl/ in Icarus through d_cosim, wrapped by
-* benches/loop_logic_top.sv. Included by autssp/bench_loop.py after benches/loop.sp; the
-* bench adds the d_cosim model card (the compiled testbench of this pass).
-*
-* The wrapper sends each control as its difference from the preset (a 1 means "not the
-* preset level"), because XSPICE holds every d_cosim output at 0 through the operating
-* point: the operating point then sees the preset levels, and nothing switches at t = 0.
-* Each dac_bridge undoes the difference with its levels, and one kit inverter turns the
-* bridge's level the right way up: a control at its preset p leaves the bridge at not p.
+* autssp loop bench: controls from the logic through d_cosim
 
 * ---- inputs: the core's outputs into the logic ----
-* Delays of 1 ps in place of XSPICE's 1 ns: REFD clocks the logic, and VSOK, VLO, VHI and
-* FLLACT are read at REFD's edges, each at least 0.5 ns from its own changes.
+* Delays of 1 ps in place of XSPICE's default 1 ns, because REFD clocks the logic.
 Aread [REFD DIV FLLACT VLO VHI VSOK] [DREFD DDIV DFLLACT DVLO DVHI DVSOK] read_bridge
 .model read_bridge adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 
@@ -20,7 +11,6 @@ Alogic [DREFD DDIV DFLLACT DVLO DVHI DVSOK]
 + logic
 
 * ---- outputs: a bridge, then a kit inverter, for every control ----
-* levels (bridge output at difference 0, at difference 1) = (not p, p)
 Adb5 [FB5] [LB5] drive_b5
 Adb4 [FB4] [LB4] drive_b4
 Adb3 [FB3] [LB3] drive_b3

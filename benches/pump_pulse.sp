@@ -1,18 +1,8 @@
-* autssp pump bench, pulsed: charge per pulse into VCTRL, VSAM tied to VREF
-* autssp/bench_pump.py puts the corner's header and the cells before these lines and fills in
-* the supply, the output file, the step cap and the breakpoints. Two copies of bias + sscp +
-* sscpcomp, each with its own bias, at VCTRL 0.35 V: the up path pulsed alone and the down
-* path pulsed alone. Each copy's VSAM is its own VREF, so the steering pair sits exactly at
-* its null.
-*
-*   0 - 0.1 us     supply ramp from 0 (no operating point: the bias starts by itself)
-*   0 - 1.0 us     settle
-*   1.0 - 1.08 us  twenty enables of 300 ps every 4 ns
+* autssp pump bench, pulsed: charge per pulse into VCTRL
 
 Vdd VDD 0 PWL(0 0 100n @VDD@)
 
-* enable: 20 ps edges, inverted here and squared by one inverter a copy of the size of the
-* buffer's own PULSE driver
+* enable, squared by a copy of refbuf's PULSE driver
 Vpn EN 0 PULSE(@VDD@ 0 1u 20p 20p 300p 4n)
 @BREAKPOINTS@
 Vct VCT 0 0.35
@@ -39,7 +29,7 @@ Xcd VDD 0 VCD NBD PBD UPXD DNXD sscpcomp
 .control
 save i(vsu) i(vsd) v(enu) v(nbu) v(pbu) v(vrefu)
 tran 10p 1.08u 0 @TMAX@ uic
-* charge pushed into each copy's VCTRL (up: positive)
+* pump currents into VCTRL
 let iu = -i(vsu)
 let id = -i(vsd)
 wrdata @OUT@ v(enu) iu id

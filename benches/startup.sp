@@ -1,26 +1,12 @@
-* autssp start-up bench: supply ramp from 0, bias start, then the filter precharged to VMID
-* autssp/bench_startup.py puts the corner's header and the cells (with the kit's inverter) before
-* these lines and fills in @VDD@ and @OUT@.
-*
-* The supply ramps from 0 in 10 ns, about the turn-on of the power switch ahead of the
-* block. A ramp much shorter than the bias's own start keeps almost all of that start after
-* the supply is final, where bias_start_ns counts it (a ramp of a microsecond would hide it).
-* NB and PB carry every consumer of the core (sscp, sscpcomp, dzpump, dcc), idle, since
-* their gates are most of what the start-up must charge; vwin sits on VCTRL with WINEN low.
-*   0 - 10 ns        supply 0 -> vdd, HOLD low
-*   10 - 500 ns      the bias starts by itself (no operating point is solved)
-*   500 ns           HOLD rises: vmidbuf drives VMID, the lpf's switches close
-*   800 ns           HOLD falls: the filter holds, the buffer stops
-*   900 ns           end
+* autssp start-up bench: bias start and filter precharge from a supply ramp
 
 Vdd   VDD  0 PWL(0 0 10n @VDD@)
 Vddb  VDDB 0 PWL(0 0 10n @VDD@)
 Vhold HOLD 0 PWL(0 0 500n 0 500.05n @VDD@ 800n @VDD@ 800.05n 0)
 Vholb HOLDB 0 PWL(0 0 10n @VDD@ 500n @VDD@ 500.05n 0 800n 0 800.05n @VDD@)
 
-* The kit's model meets a NaN iterate when a whole HOLD edge falls in one step, and at fast
-* in the supply ramp (at 3.8 ns with steps of 0.5 ns): corners every 1 ps over each HOLD
-* edge and every 10 ps over the ramp hold the step short there.
+* Breakpoint sources hold the step short over each HOLD edge and the supply ramp, because
+* the kit's model meets a NaN iterate when a whole edge falls in one step.
 Vbr0 BR0 0 PULSE(0 1m 0 1p 1p 8p 20p 600)
 Vbr1 BR1 0 PULSE(0 1m 499.99n 1p 1p 1p 4p 40)
 Vbr2 BR2 0 PULSE(0 1m 799.99n 1p 1p 1p 4p 40)
@@ -40,7 +26,7 @@ Xcomp VDD 0 VCTRL NB PB UPX DNX sscpcomp
 Xdz   VDD 0 0 0 0 0 0 NB PB VCTRL FLLACT dzpump
 Xdcc  VDD 0 0 0 NB VTP VTN dcc
 
-* route between blocks, as in the core
+* route between blocks
 Cw_nb    NB     0 {1f*wireload*cscale}
 Cw_pb    PB     0 {1f*wireload*cscale}
 Cw_vref  VREF   0 {1f*wireload*cscale}

@@ -1,17 +1,4 @@
-* autssp_core: the analog core of the sub-sampling PLL, every block as transistors.
-* A parent file: the bench includes it after the leaf cells (signoff's netlist) and mmd.sp.
-*
-* REF_IN -> refbuf -> CKS/CKSB -> sampler -> VSAM -> sscp (+ sscpcomp) -> VCTRL -> lpf
-*                  -> PULSE (pump enable, gated by SSEN)
-*                  -> REFD -> pfd <- DIV <- mmd <- DVI  (frequency-locked helper)
-*                             pfd -> UP/DN -> dzpump -> VCTRL
-* vco (VCTRL, BAND) -> SMP (sampler), DVI (divider), OBI -> outbuf -> CLK_OUT; dcc trims outbuf.
-* vwin watches VCTRL (VLO, VHI) and lockdet the held VSAM (VSOK), both strobed by REFD.
-*
-* Ports: supply, reference in, clock out, the logic's controls (band, divide ratio, hold,
-* FLL enable, dead-zone width, sampler-loop enable, FLLACT clear, corrector enable, window
-* enable), and what the logic reads (FLLACT, REFD, DIV, VLO, VHI, VSOK). Every net between blocks carries 1 fF of route; CLK_OUT's 3 fF is in the
-* load that the bench hangs on it.
+* autssp_core: analog core of the sub-sampling PLL
 
 .subckt autssp_core VDD VSS REF_IN CLK_OUT B0 B1 B2 B3 B4 B5 P0 P1 P2 P3
 + HOLD HOLDB FLLEN DZW SSEN FLLCLR DCCEN FLLACT WINEN REFD DIV VLO VHI VSOK
@@ -30,7 +17,7 @@ Xob    VDD VSS OBI VTP VTN CLK_OUT outbuf
 Xdcc   VDD VSS CLK_OUT DCCEN NB VTP VTN dcc
 Xwin   VDD VSS VCTRL REFD WINEN NB VLO VHI vwin
 Xlkd   VDD VSS VSAM VREF REFD NB VSOK lockdet
-* route between blocks: 1 fF a net
+* route between blocks
 Cw_cks   CKS   VSS {1f*wireload*cscale}
 Cw_cksb  CKSB  VSS {1f*wireload*cscale}
 Cw_pulse PULSE VSS {1f*wireload*cscale}

@@ -1,26 +1,7 @@
-* div23: TSPC 2/3 cell of the modular divider (Vaucher-style cell on a single-phase clock)
-*
-* Ports: VDD VSS FIN P MODIN FOUT MODOUT (MODIN and MODOUT active high)
-*
-* On each rising edge of FIN:   A <= ~A & ~B    flip-flop FA holds AB = ~A: AB <= ~(AB & BB)
-*                               B <= M & P      flip-flop FB holds BB = ~B: BB <= ~(M & P)
-* M = A & L, with L = MODIN latched while A is low and held from A's rise (latch LA, p-stage
-* MZ). FOUT = A: a rising edge every 2 FIN cycles, or 3 when the cell swallows (M and P).
-* MODOUT = M: high for one FIN cycle once a division cycle, when MODIN was high at A's rise.
-* mmd.sp chains four cells: N = 16 + 8 P3 + 4 P2 + 2 P1 + P0, last cell's MODIN high.
-* FA and FB are Yuan-Svensson TSPC flip-flops with the logic in the first stage: a p-latch
-* (clock PMOS next to X), a precharged n-stage (Y) and a clocked output stage.
-*
-* Sizes: every device has one fin at L = 20 nm. The chain (benches/div.sp, N = 31) divides
-* right up to 22.5 GHz at slow, against 1.3 x 8.5 GHz = 11 GHz needed there, and up to
-* 32 GHz at tt (the highest point tried, as with two fins a device), so one fin, the least
-* there is, serves. The chain draws 11-12 uW at 7.75 GHz, tt (N = 31 and 16); FIN presents
-* about 0.4 fF to its driver.
-* Ordering rule in the dynamic stages: the transistor that isolates a held node sits next
-* to that node (doc/notes/div-latch-charge-sharing.md).
+* div23: TSPC 2/3 cell of the modular divider
 .subckt div23 VDD VSS FIN P MODIN FOUT MODOUT
-* ---- FA: AB <= NAND(AB, BB) on FIN's rise: the /2 loop, the cell's critical path ----
-NA1a fa1 AB VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (AB); 1 fin: loop right to 22.5 GHz at slow
+* ---- FA: AB <= NAND(AB, BB), the critical /2 loop ----
+NA1a fa1 AB VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (AB); 1 fin is fast enough
 NA1b fa1 BB VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (BB); as NA1a
 NA1c XA FIN fa1 VDD pmos_lvt L=20n nfin=1 ; p-latch clock, next to XA; 1 fin: small FIN load
 NA1d XA AB fa2 VSS nmos_lvt L=20n nfin=1 ; NAND pull-down (AB), 1 fin as NA1a
@@ -31,7 +12,7 @@ NA2c fa3 FIN VSS VSS nmos_lvt L=20n nfin=1 ; clock foot; 1 fin as NA2a
 NA3a AB YA VDD VDD pmos_lvt L=20n nfin=1 ; output pull-up; 1 fin drives AB (6 gates, 0.15 fF)
 NA3c AB YA fa4 VSS nmos_lvt L=20n nfin=1 ; output pull-down, next to AB; 1 fin as NA3a
 NA3b fa4 FIN VSS VSS nmos_lvt L=20n nfin=1 ; clock at the rail: fa4 follows AB while FIN is low
-* ---- FB: BB <= NAND(M, P) on FIN's rise: B marks the swallowed FIN cycle ----
+* ---- FB: BB <= NAND(M, P) ----
 NB1a fb1 MODOUT VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (M); 1 fin: M has a whole FIN cycle
 NB1b fb1 P VDD VDD pmos_lvt L=20n nfin=1 ; NAND pull-up (P, static); 1 fin
 NB1c XB FIN fb1 VDD pmos_lvt L=20n nfin=1 ; p-latch clock, next to XB; 1 fin: small FIN load
@@ -43,18 +24,18 @@ NB2c fb3 FIN VSS VSS nmos_lvt L=20n nfin=1 ; clock foot; 1 fin
 NB3a BB YB VDD VDD pmos_lvt L=20n nfin=1 ; output pull-up; BB drives FA's NAND (2 gates)
 NB3c BB YB fb4 VSS nmos_lvt L=20n nfin=1 ; output pull-down, next to BB; 1 fin
 NB3b fb4 FIN VSS VSS nmos_lvt L=20n nfin=1 ; clock at the rail, as NA3b
-* ---- FOUT = ~AB: a static drive for the next cell's clock (or DIV, 1 fF and the pfd) ----
+* ---- FOUT = ~AB, static ----
 NO1 FOUT AB VDD VDD pmos_lvt L=20n nfin=1 ; 1 fin: the next cell's 8 clock gates, or DIV
 NO2 FOUT AB VSS VSS nmos_lvt L=20n nfin=1 ; 1 fin, as NO1
-* ---- LA: n-latch of MODIN, open while A is low (AB high), LB = ~MODIN ----
+* ---- LA: n-latch of MODIN ----
 NL1 LB MODIN VDD VDD pmos_lvt L=20n nfin=1 ; pull-up; may raise LB while closed (MZ holds M)
 NL3 LB AB la1 VSS nmos_lvt L=20n nfin=1 ; latch clock next to LB: closed, LB shares no charge
 NL2 la1 MODIN VSS VSS nmos_lvt L=20n nfin=1 ; data pull-down at the rail; 1 fin
-* ---- MZ: p-stage, MODOUT = A & ~LB, cleared while A is low ----
+* ---- MZ: MODOUT = A & ~LB ----
 NM1 mz1 AB VDD VDD pmos_lvt L=20n nfin=1 ; evaluates while A is high; 1 fin: M has a FIN cycle
 NM2 MODOUT LB mz1 VDD pmos_lvt L=20n nfin=1 ; pull-up when MODIN was high, next to MODOUT
 NM3 MODOUT AB VSS VSS nmos_lvt L=20n nfin=1 ; clears MODOUT while A is low; 1 fin
-* ---- wire load on every local net ----
+* ---- wire load ----
 Cw_fa1 fa1 VSS {0.15f*wireload*cscale}
 Cw_fa2 fa2 VSS {0.15f*wireload*cscale}
 Cw_fa3 fa3 VSS {0.15f*wireload*cscale}

@@ -1,27 +1,4 @@
-* dzpump: autssp frequency-locked helper, dead-zone charge pump with an activity flag
-*
-* Dead zone: each of UP and DN charges a delay node (xu, xd) that is precharged high while
-* the input is low and discharged while it is high; the pump switch is enabled once the node
-* has fallen past an inverter threshold, and released as soon as the input falls (the node
-* precharges in a few ps). A pulse shorter than the discharge time does nothing; a longer one
-* drives the pump for about (width - dead zone).
-*   DZW low : a fast leg (plain switch) discharges the node: short dead zone, FLL acquires.
-*   DZW high: only the slow leg, an NB mirror, discharges it: ~1 ns, FLL idle in lock.
-* Pump: source from NB, sink from PB (each via an L=1u device, 0.25 uA per fin), mirrored
-* through a local diode with gain 8.75: 70 uA a side, 8 uA of static reference current a side.
-* Output switches are two in series on each side; while off, their middle node is clamped to
-* the far rail (pm to VSS, nm to VDD), so the outer switch sits at a reverse gate bias of
-* vdd-VCTRL (source) or VCTRL (sink): the off leakage into VCTRL is cut by decades at 125 C.
-* FLLEN low: the delay nodes are held high and their discharge foot is off: pump off.
-* FLLACT: set-dominant latch, fa = NOR(ENUP, ENDN, fb), fb = NOR(FLLCLR, fa), FLLACT = not fa:
-* set while either pump switch is on, cleared by FLLCLR high unless a set is on at that time.
-* Measured (scratch benches, bias 10 uA into 40-fin L=1u diodes for NB/PB, VCTRL 0.35 V
-* unless said; widths at vdd/2; tt / slow / fast):
-*   dead zone, DZW low   UP 42-52 / 72-82 / 26-36 ps, DN 44-54 / 76-86 / 27-37 ps
-*   dead zone, DZW high  UP 1.07-1.12 / 1.18-1.23 / 0.97-1.02 ns, DN 1.13-1.18 / 1.24-1.29 / 1.02-1.07 ns
-*   pump, VCTRL 0.2..0.5 V  up 70-64 / 69-53 / 71-68 uA, down 66-71 / 63-70 / 67-72 uA
-*   each firing starts with a ~110 uA peak settling in ~100 ps (a few fC extra a firing)
-*   off leakage into VCTRL at slow  +0.17 nA (0.2 V) .. -0.66 nA (0.5 V); |I| < 0.07 nA tt, fast
+* dzpump: dead-zone charge pump of the frequency-locked helper, with FLLACT
 .subckt dzpump VDD VSS UP DN FLLEN DZW FLLCLR NB PB VCTRL FLLACT
 * ---- dead-zone width select
 Ndzp dzb DZW VDD VDD pmos_lvt L=20n nfin=1 ; DZW inverter, static
@@ -30,8 +7,8 @@ Ndzn dzb DZW VSS VSS nmos_lvt L=20n nfin=1 ; DZW inverter, static
 Npu  xu  UP    VDD VDD pmos_lvt L=20n nfin=2 ; precharge: restores xu within ps of UP falling
 Nku  xu  FLLEN VDD VDD pmos_lvt L=20n nfin=1 ; holds xu high while the FLL is disabled
 Nxu  xu  UP    su  VSS nmos_lvt L=20n nfin=2 ; evaluate while UP is high
-Nfu  su  dzb   fo  VSS nmos_lvt L=20n nfin=2 ; fast leg (DZW low): ~50 ps tt, < 100 ps slow, > PFD min pulse at fast
-Nsu  su  NB    fo  VSS nmos_lvt L=1u nfin=4 ; slow leg, 1 uA: 3 fF + parasitics past the inverter threshold in ~1 ns
+Nfu  su  dzb   fo  VSS nmos_lvt L=20n nfin=2 ; fast leg (DZW low): narrow zone, still above the PFD's minimum pulse
+Nsu  su  NB    fo  VSS nmos_lvt L=1u nfin=4 ; slow leg, 1 uA: sets the ~1 ns wide zone with Cxu
 Cxu  xu  VSS {3f*cscale} ; delay capacitance: sets both dead zones with the legs' currents
 * ---- DN delay node (same sizes)
 Npd  xd  DN    VDD VDD pmos_lvt L=20n nfin=2 ; as Npu
@@ -48,8 +25,7 @@ Neu3 enub enu VDD VDD pmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
 Neu4 enub enu VSS VSS nmos_lvt L=20n nfin=2 ; ENUPB drives the PMOS switch gates
 Ned1 endn  xd  VDD VDD pmos_lvt L=20n nfin=2 ; ENDN = not xd, drives the NMOS switch gates
 Ned2 endn  xd  VSS VSS nmos_lvt L=20n nfin=2 ; ENDN = not xd
-* ---- pump: each side mirrors a small bias device into a local diode with gain 8.75, so the
-* switching output devices never kick NB or PB (their channel charge changes with the drain)
+* ---- pump, local mirrors of gain 8.75
 Nrp  gn   PB   VDD VDD pmos_lvt L=1u nfin=32 ; 32 fins x 0.25 uA = 8 uA reference; its drain never moves: no kick on PB
 Nrn  gn   gn   VSS VSS nmos_lvt L=60n nfin=8 ; local sink diode; gain 8.75 and short L keep the gate kick of Nsnk small
 Nsnk ns   gn   VSS VSS nmos_lvt L=60n nfin=70 ; x8.75 of the diode: 70 uA sink
@@ -59,8 +35,8 @@ Ncn  nm   endn VDD VDD pmos_lvt L=20n nfin=1 ; off: lifts nm to vdd, outer switc
 Nqn  gp   NB   VSS VSS nmos_lvt L=1u nfin=32 ; 32 fins x 0.25 uA = 8 uA reference; its drain never moves: no kick on NB
 Nqp  gp   gp   VDD VDD pmos_lvt L=60n nfin=8 ; local source diode, as Nrn
 Nsrc ps   gp   VDD VDD pmos_lvt L=60n nfin=70 ; x8.75 of the diode: 70 uA source
-Nsp1 pm   enub ps  VDD pmos_lvt L=20n nfin=24 ; inner source switch: 24 fins keep >= 50 uA at VCTRL 0.5 V, slow
-Nsp2 VCTRL enub pm VDD pmos_lvt L=40n nfin=32 ; outer switch: L=40n halves its leakage at Vgs = vdd-VCTRL (0.17 V, slow)
+Nsp1 pm   enub ps  VDD pmos_lvt L=20n nfin=24 ; inner source switch: 24 fins hold the current at the top of VCTRL
+Nsp2 VCTRL enub pm VDD pmos_lvt L=40n nfin=32 ; outer switch: L=40n halves its off leakage
 Ncp  pm   enub VSS VSS nmos_lvt L=20n nfin=1 ; off: pulls pm to 0, outer switch Vgs = vdd-VCTRL: leakage cut
 * ---- FLLACT latch (set dominant)
 Nla1 la1  enu  VDD VDD pmos_lvt L=20n nfin=1 ; NOR3 pull-up stack
@@ -75,7 +51,7 @@ Nlb3 fb   FLLCLR VSS VSS nmos_lvt L=20n nfin=1 ; clear
 Nlb4 fb   fa   VSS VSS nmos_lvt L=20n nfin=1 ; latch feedback
 Nlo1 FLLACT fa VDD VDD pmos_lvt L=20n nfin=1 ; output to the logic (kit-cell input)
 Nlo2 FLLACT fa VSS VSS nmos_lvt L=20n nfin=1 ; output to the logic
-* ---- wire load of every local net
+* ---- wire load
 Cw_dzb dzb VSS {0.15f*wireload*cscale}
 Cw_xu xu VSS {0.15f*wireload*cscale}
 Cw_su su VSS {0.15f*wireload*cscale}

@@ -1,18 +1,16 @@
-* lockdet: lock detector of autssp on the held VSAM, an auto-zeroed inverter comparator
-* VSOK is high while the held VSAM lies above VREF - W, the late edge of the lock window.
-* The early edge is left open (doc/notes/lockdet-early-edge.md).
+* lockdet: auto-zeroed lock detector on the held VSAM
 .subckt lockdet VDD VSS VSAM VREF REFD NB VSOK
 
 * strobe timing from REFD
 Nrd_p  RB REFD VDD VDD pmos_lvt L=20n nfin=1 ; drives the first RC only
 Nrd_n  RB REFD VSS VSS nmos_lvt L=20n nfin=1 ; as above
-Rd1    RB DA {60k*rscale} ; switch closes ~0.7 ns after REFD: PULSE has ended at every corner
+Rd1    RB DA {60k*rscale} ; switch closes after PULSE has ended at every corner
 Cd1    DA VSS {12f*cscale} ; as above
 Nd1_p  D1 DA VDD VDD pmos_lvt L=20n nfin=1 ; slow input ramp: one fin keeps the crowbar small
 Nd1_n  D1 DA VSS VSS nmos_lvt L=20n nfin=1 ; as above
 Nd1b_p D1B D1 VDD VDD pmos_lvt L=20n nfin=1 ; minimum
 Nd1b_n D1B D1 VSS VSS nmos_lvt L=20n nfin=1 ; minimum
-Rd2    D1B DB {30k*rscale} ; compare window ~0.35 ns, latched well before the sampler tracks
+Rd2    D1B DB {30k*rscale} ; compare window, latched well before the sampler tracks
 Cd2    DB VSS {12f*cscale} ; as above
 Nd2_p  D2 DB VDD VDD pmos_lvt L=20n nfin=1 ; slow input ramp, as Nd1_p
 Nd2_n  D2 DB VSS VSS nmos_lvt L=20n nfin=1 ; as above
@@ -37,8 +35,7 @@ Nazb_n AZB AZ VSS VSS nmos_lvt L=20n nfin=1 ; minimum
 Nin    VSAM WL LP VSS nmos_lvt L=20n nfin=1 ; only device on VSAM, off until PULSE has ended; an nmos is enough since VSAM above ~0.4 V reads high anyway
 Nrs    LP AZ VSS VSS nmos_lvt L=20n nfin=1 ; left plate to VSS while auto-zeroing
 Cx     LP G {1f*cscale} ; input capacitor
-* The threshold is about VREF*Cq/Cx: QP steps from VREF to 0 as the comparison starts, which
-* moves G down by the charge that VSAM at the threshold moves it up.
+* threshold about VREF Cq / Cx
 Nq_p   QP AZB VREF VDD pmos_lvt L=20n nfin=1 ; Cq's plate at VREF while auto-zeroing
 Nq_n   QP AZB VSS VSS nmos_lvt L=20n nfin=1 ; and at 0 while comparing
 Cq     QP G {0.193f*cscale} ; threshold ratio, trimmed by simulation at tt

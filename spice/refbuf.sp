@@ -1,39 +1,30 @@
-* refbuf: reference buffer of autssp.
-* Sharpens REF_IN (250 MHz, 30 ps edges behind 1 kOhm and 5 fF) into the sampler's clocks,
-* the pump pulse and the PFD's reference.
-*   CKS/CKSB  sampler gates. CKS high = track. On REF_IN's rising edge CKSB rises and CKS
-*             falls 3-4 ps later (hold; the sampler needs its pmos open first). X splits into a pass gate (A) and an inverter (B) of equal
-*             delay; two inverters follow on each side, crossed: CKS from B, CKSB from A.
-*   PULSE     pump enable (UPEN = DNEN): rises two gates after CKSB (just after the hold
-*             begins), falls tau_p later, when the long-channel delay line's output falls;
-*             held low while SSEN is low (the logic keeps the sampler loop off).
-*   REFD      the reference for the PFD (TSPC clock), full swing, rising with REF_IN.
+* refbuf: reference buffer, sampler clocks, pump pulse and REFD
 .subckt refbuf VDD VSS REF_IN SSEN CKS CKSB PULSE REFD
-* --- input: small gates, so that Rsrc (1 kOhm) sees little more than its 5 fF of route
-Nin_p  RB REF_IN VDD VDD pmos_lvt L=20n nfin=3 ; 0.4 fF input: adds 0.4 ps to Rsrc*C
+* --- input: small gates for the 1 kOhm source
+Nin_p  RB REF_IN VDD VDD pmos_lvt L=20n nfin=3 ; small input capacitance behind Rsrc
 Nin_n  RB REF_IN VSS VSS nmos_lvt L=20n nfin=3 ; as above
 Nx_p   X RB VDD VDD pmos_lvt L=20n nfin=14 ; fan-out ~2 into the split and the delay line
 Nx_n   X RB VSS VSS nmos_lvt L=20n nfin=14 ; as above
-* --- complementary split: A = X through an always-on pass gate, B = not X
+* --- split: A = X, B = not X
 Ntg_n  X VDD A VSS nmos_lvt L=20n nfin=12 ; pass gate: same delay into AB as the inverter B
 Ntg_p  X VSS A VDD pmos_lvt L=20n nfin=12 ; as above
 Nb_p   B X VDD VDD pmos_lvt L=20n nfin=12 ; inverter twin of the pass gate
 Nb_n   B X VSS VSS nmos_lvt L=20n nfin=12 ; as above
 * --- pre-drivers: AB = not REF, BB = REF
-Npa_p  AB A VDD VDD pmos_lvt L=20n nfin=4 m=16 ; fan-out ~3 into the CKSB driver (faster did not help: its edge sets CKS's)
+Npa_p  AB A VDD VDD pmos_lvt L=20n nfin=4 m=16 ; fan-out ~3 into the CKSB driver
 Npa_n  AB A VSS VSS nmos_lvt L=20n nfin=4 m=16 ; as above
 Npb_p  BB B VDD VDD pmos_lvt L=20n nfin=4 m=16 ; fan-out ~3 into the CKS driver
 Npb_n  BB B VSS VSS nmos_lvt L=20n nfin=4 m=16 ; as above
-* --- drivers of the sampler gates (about 11 fF each with route): 5 ps edges at slow
-Nds_p  CKS BB VDD VDD pmos_lvt L=20n nfin=4 m=24 ; CKS ~9 fF: 4.8 ps worst edge at slow; CKS falls on REF's rise
+* --- sampler gate drivers
+Nds_p  CKS BB VDD VDD pmos_lvt L=20n nfin=4 m=24 ; sets CKS's edge under 5 ps at slow; CKS falls on REF's rise
 Nds_n  CKS BB VSS VSS nmos_lvt L=20n nfin=4 m=24 ; as above
-Ndb_p  CKSB AB VDD VDD pmos_lvt L=20n nfin=4 m=24 ; CKSB ~8 fF: rises ~3-4 ps before CKS falls (pmos opens first)
+Ndb_p  CKSB AB VDD VDD pmos_lvt L=20n nfin=4 m=24 ; CKSB rises a few ps before CKS falls (pmos opens first)
 Ndb_n  CKSB AB VSS VSS nmos_lvt L=20n nfin=4 m=24 ; as above
-* --- REFD: one small inverter from AB (TSPC clock, a few fins and 1 fF of route)
-Nrd_p  REFD AB VDD VDD pmos_lvt L=20n nfin=4 ; ~2 fF load in a few ps
+* --- REFD from AB
+Nrd_p  REFD AB VDD VDD pmos_lvt L=20n nfin=4 ; TSPC clock and 1 fF of route
 Nrd_n  REFD AB VSS VSS nmos_lvt L=20n nfin=4 ; as above
-* --- pulse width: three long-channel inverters set tau_p, two short ones square the edge
-Nl1_p  D1 X VDD VDD pmos_lvt L=320n nfin=1 ; three 320 nm stages: tau_p 287 ps tt, 401 slow, 215 fast
+* --- pulse-width delay line
+Nl1_p  D1 X VDD VDD pmos_lvt L=320n nfin=1 ; three 320 nm stages set tau_p
 Nl1_n  D1 X VSS VSS nmos_lvt L=320n nfin=1 ; as above
 Nl2_p  D2 D1 VDD VDD pmos_lvt L=320n nfin=1 ; as above
 Nl2_n  D2 D1 VSS VSS nmos_lvt L=320n nfin=1 ; as above
@@ -52,7 +43,7 @@ Nna_n2 NA1 DLB NA2 VSS nmos_lvt L=20n nfin=4 ; as above
 Nna_n3 NA2 SSEN VSS VSS nmos_lvt L=20n nfin=4 ; as above
 Npu_p  PULSE PN VDD VDD pmos_lvt L=20n nfin=4 ; drives UPEN and DNEN (~1 fF + 1 fF route)
 Npu_n  PULSE PN VSS VSS nmos_lvt L=20n nfin=4 ; as above
-* --- wire load on every local net
+* --- wire load
 Cw_rb   RB   VSS {0.15f*wireload*cscale}
 Cw_x    X    VSS {0.15f*wireload*cscale}
 Cw_a    A    VSS {0.15f*wireload*cscale}

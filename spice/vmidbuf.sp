@@ -1,7 +1,7 @@
-* vmidbuf: autssp precharge buffer, VMID follows VIN while HOLD is high
+* vmidbuf: precharge buffer, VMID follows VIN while HOLD is high
 .subckt vmidbuf VDD VSS VIN HOLD HOLDB NB VMID
 
-* error amplifier, nmos pair: VIN near 0.35 V leaves a pmos pair no tail headroom
+* error amplifier, nmos pair for headroom at 0.35 V
 Nten  TE HOLD VSS VSS nmos_lvt L=20n nfin=4 ; enable: no tail current while HOLD is low
 Ntl   TL NB TE VSS nmos_lvt L=1u nfin=32 ; tail ~8 uA from the bias
 Nfb   DA VMID TL VSS nmos_lvt L=100n nfin=16 ; feedback side, weak inversion for gm
@@ -10,14 +10,12 @@ Nld   DA DA VDD VDD pmos_lvt L=100n nfin=8 ; mirror load
 Nlo   G DA VDD VDD pmos_lvt L=100n nfin=8 ; as above
 
 * output stage
-Nout  VMID G VDD VDD pmos_lvt L=20n nfin=64 ; sources 1.5 mA into a filter at 0 V (slow)
+Nout  VMID G VDD VDD pmos_lvt L=20n nfin=64 ; sources the precharge current into a filter at 0 V
 Nsen  SE HOLD VSS VSS nmos_lvt L=20n nfin=8 ; enable of the sink
 Nsnk  VMID NB SE VSS nmos_lvt L=1u nfin=80 ; 20 uA standing current: sets the output stage's gm
 Noff  G HOLD VDD VDD pmos_lvt L=20n nfin=2 ; HOLD low: output device off
 
-* sink amplifier: the same pair, its reference side drawn wider, so that it turns Nsk on
-* only once VMID lies some 15 mV above VIN (a filter precharged from above). Without it the
-* standing 20 uA alone would take some 500 ns to pull 60 pF down by 0.16 V.
+* sink amplifier, offset by its wider reference side
 Ntn   TN NB TE VSS nmos_lvt L=1u nfin=16 ; tail ~4 uA
 Nfn   DN VMID TN VSS nmos_lvt L=100n nfin=16 ; feedback side
 Nrn   GN VIN TN VSS nmos_lvt L=100n nfin=24 ; reference side, 1.5x: offset nUt ln 1.5
@@ -26,7 +24,7 @@ Nlon  GN DN VDD VDD pmos_lvt L=100n nfin=8 ; as above
 Nsk   VMID GN SK VSS nmos_lvt L=20n nfin=32 ; half of Nout's fins for the same pull
 Nske  SK HOLD VSS VSS nmos_lvt L=20n nfin=64 ; enable of the sink device
 
-* HOLD low: VMID rests on VIN, so the lpf's outer switches sit in deep cut-off
+* rest on VIN while HOLD is low
 Nrest VMID HOLDB VIN VSS nmos_lvt L=20n nfin=2 ; passes only the output device's leakage
 
 Cw_te TE  VSS {0.15f*wireload*cscale}

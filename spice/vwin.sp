@@ -1,23 +1,23 @@
-* vwin: control-voltage window comparator of autssp
+* vwin: window comparator on VCTRL
 .subckt vwin VDD VSS VCTRL REFD WINEN NB VLO VHI
 
-* thresholds: VRH = 0.45/0.70 vdd, VRL = 0.25/0.70 vdd
-Rla    VDD VRH {62.5k*rscale} ; 4 uA: the taps recover from WINEN's kick within two REFD cycles at slow
+* thresholds
+Rla    VDD VRH {62.5k*rscale} ; 4 uA: the taps recover from WINEN's kick within two REFD cycles
 Rlb    VRH VRL {50k*rscale} ; as above
 Rlc    VRL VSS {62.5k*rscale} ; as above
 Crh    VRH VSS {20f*cscale} ; holds the tap against the pair's kick when WINEN rises
 Crl    VRL VSS {20f*cscale} ; as above
 
-* VHI: nmos pair, VCTRL against VRH; OH low while VCTRL > VRH
+* VHI comparator, nmos pair
 Nht    TH NB TS VSS nmos_lvt L=1u nfin=8 ; tail ~2 uA from the bias
 Nhe    TS WINEN VSS VSS nmos_lvt L=20n nfin=2 ; enable
-Nha    OH VCTRL TH VSS nmos_lvt L=400n nfin=12 ; 4800 fin-lengths a side: pair sigma 2.7 mV; only gates on VCTRL
+Nha    OH VCTRL TH VSS nmos_lvt L=400n nfin=12 ; 4800 fin-lengths a side for matching; only gates on VCTRL
 Nhb    MH VRH TH VSS nmos_lvt L=400n nfin=12 ; as above
-Nhm    MH MH VDD VDD pmos_lvt L=400n nfin=6 ; mirror load, strong inversion: adds ~1.5 mV
+Nhm    MH MH VDD VDD pmos_lvt L=400n nfin=6 ; mirror load in strong inversion: adds little offset
 Nho    OH MH VDD VDD pmos_lvt L=400n nfin=6 ; as above
 Nhu    OH WINEN VDD VDD pmos_lvt L=20n nfin=1 ; disabled: OH high, VHI low
 
-* VLO: pmos pair, VCTRL against VRL; OL low while VCTRL < VRL
+* VLO comparator, pmos pair
 Nlr    PL NB LS VSS nmos_lvt L=1u nfin=8 ; reference ~2 uA from the bias
 Nle    LS WINEN VSS VSS nmos_lvt L=20n nfin=2 ; enable
 Nld    PL PL VDD VDD pmos_lvt L=1u nfin=8 ; mirrors it into the pmos tail
@@ -29,8 +29,7 @@ Nlm    ML ML VSS VSS nmos_lvt L=400n nfin=6 ; mirror load, as Nhm
 Nlo    OL ML VSS VSS nmos_lvt L=400n nfin=6 ; as above
 Nlq    OL WINEN VDD VDD pmos_lvt L=20n nfin=1 ; disabled: OL high, VLO low
 
-* Latch the outputs while REFD is high, so that they stand still at REFD's rising edge
-* where the logic reads them.
+* Latch the outputs while REFD is high, so that they stand still when the logic reads them.
 Nck_p  RN REFD VDD VDD pmos_lvt L=20n nfin=1 ; latch clock, inverted
 Nck_n  RN REFD VSS VSS nmos_lvt L=20n nfin=1 ; as above
 Nhi_p1 HI1 OH VDD VDD pmos_lvt L=20n nfin=1 ; clocked input inverter, VHI side

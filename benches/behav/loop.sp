@@ -1,11 +1,6 @@
-* autssp behavioural closed loop: the sampler loop at N = 31 (7.75 GHz from 250 MHz) with
-* every block as its behavioural fixture (benches/behav/*_behav.sp), no transistor models.
-* The filter starts at the lock control voltage; the reference is dphi off the lock phase
-* (the sampling edge dphi after SMP's rising crossing of vdd/2); one transient settles it.
-* Run it from a scratch folder: ngspice -b <path>/loop.sp, then python3 <path>/check.py
-* loop.dat (the fixtures are found beside the deck; loop.dat lands in the working folder).
+* autssp behavioural closed loop at N = 31
 
-* ---- corner and loop values (the plan's starting values, tt) ----
+* ---- corner and loop values, tt ----
 .param vdd=0.7 rscale=1 cscale=1 wireload=1
 .param fref=250e6 ndiv=31 fout={ndiv*fref}
 * oscillator: band 15 runs at fc with VCTRL = vc0; K_vco at fc
@@ -20,7 +15,7 @@
 .param vc_lock={vc0 + (fout/fc - 1)*fc/kvco} dphi=20p
 * the sampling edge is the reference's vdd/2 crossing: half a ramp plus the source RC
 .param td_ref={16/fout + dphi - 0.5*tr_ref - rsrc*croute}
-* 0.25 ps maximum step: the per-cycle phase errors agree within 0.005 ps with a 0.5 ps step
+* 0.25 ps maximum step
 .param tstop=300n tmax=0.25p
 
 .include refbuf_behav.sp
@@ -74,15 +69,15 @@ Cw_dvi   DVI   0 {1f*wireload*cscale}
 Cw_vctrl VCTRL 0 {1f*wireload*cscale}
 
 .ic v(VCTRL)={vc_lock} v(xlpf.NZ)={vc_lock}
-* tight tolerances: VCTRL must hold to ~10 uV (20 kHz, 0.01 ps a cycle) and the phase
-* integrator to ~1e-5 cycles
+* Tight tolerances, because VCTRL must hold to about 10 uV and the phase integrator to
+* about 1e-5 cycles.
 .options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-9 chgtol=1e-20
 .tran 0.1p {tstop} 0 {tmax}
 
 .control
 set num_threads=1
 run
-* 12 digits: steps at XSPICE events are shorter than 8 digits of time resolve
+* 12 digits: steps at XSPICE events are shorter than 8 digits resolve
 set numdgt=12
 set wr_singlescale
 set wr_vecnames

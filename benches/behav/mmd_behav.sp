@@ -1,17 +1,4 @@
-* mmd_behav: behavioural stand-in for the modular divider `mmd`, same ports.
-* Ports: VDD VSS FIN P0 P1 P2 P3 DIV. N = 16 + 8 P3 + 4 P2 + 2 P1 + P0.
-*
-* A synchronous 5-bit counter Q of XSPICE flip-flops, clocked by FIN's rising edges:
-*   Q <= Q + 1                    while Q != 30
-*   Q <= 15 - P = {0,~P3,~P2,~P1,~P0}   at Q = 30 (terminal count TC)
-* so Q runs 15-P, ..., 30: 16 + P = N states. DIV = Q4: one rising edge every N input
-* cycles (when Q steps 15 -> 16), high for 15 of the N cycles.
-* At TC the incrementer gives 31 (all ones), so the load is an AND of each next bit with
-* NAND(TC, Pi) (bits 0-3) and with ~TC (bit 4).
-* Every code model has explicit delays (XSPICE defaults to 1 ns; its floor is 1 ps): 1 ps a
-* gate, about 3 ps clock to Q, far inside the 91 ps period of the fastest band. The bridges
-* switch at vdd/2 of the global vdd (not of the VDD port); DIV's levels are 0 and vdd against
-* ground.
+* mmd_behav: behavioural divider, the ports of mmd
 
 .subckt mmd_behav VDD VSS FIN P0 P1 P2 P3 DIV
 .model mmd_in  adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1p fall_delay=1p)
