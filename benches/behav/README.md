@@ -4,8 +4,9 @@ Port-compatible stand-ins for the analog blocks, one subcircuit a file, named
 `<cell>_behav`, with exactly the ports of the transistor blocks. They are bench fixtures:
 B-sources, ideal R and C with the corner's spread, and XSPICE code models with explicit
 delays. None of them stands in the IP; they serve benches that need a block's function
-without its transistors (the settling run, the model's cross-checks). Each file states its
-equations and parameters (`params:` defaults on the `.subckt` line).
+without its transistors (the settling run, the model's cross-checks). Their equations are
+in doc/testbenches.md, and their parameters are the `params:` defaults on each `.subckt`
+line.
 
 | file | ports | function |
 |---|---|---|
@@ -33,7 +34,7 @@ fixtures use the globals `vdd`, `rscale`, `cscale`, `wireload` (loop.sp defines 
 `loop.sp` closes the sampler loop at N = 31 (7.75 GHz from 250 MHz) with these fixtures
 and the plan's starting values (its `.param` lines): VCTRL and C1 preset at the lock value,
 the reference 20 ps late on the lock phase, one 300 ns transient (trap, 0.25 ps maximum
-step). Run it in a scratch folder, never in the repository:
+step). Run it in a temporary folder, never in the repository:
 
     cd /tmp/somewhere && ngspice -b /path/to/benches/behav/loop.sp -o loop.log
     python3 /path/to/benches/behav/check.py loop.dat --table
