@@ -1,13 +1,5 @@
-"""Bench det: the window comparators vwin and lockdet at one corner, with and without
-mismatch. `python3 -m autssp.bench_det`, run by signoff in the corner's folder.
-
-vwin is read from DC sweeps: the drawn cell alone for its thresholds and its leakage
-into VCTRL, then every seed's copy on one sweep for the offsets. One transient then
-enables it at a REFD edge as the logic does, up to the read two edges later. lockdet is
-read in three short transients: the drawn cell on a wide and then a narrow VSAM ramp
-inside its compare window (the narrow one with every seed's copy), and two reference
-cycles with the refbuf, samplers and pumps of the loop, which take the threshold back to
-the held value and give the kick and the window's margins.
+"""Bench det: thresholds, offsets, leakage and timing of the window comparators vwin and
+lockdet at one corner. `python3 -m autssp.bench_det`, run by signoff in the corner's folder.
 
 Prints
    vlo_v, vhi_v                 vwin's thresholds on VCTRL (as drawn)
@@ -27,8 +19,7 @@ Prints
    vsam_load_ff                 capacitance that lockdet adds on VSAM
    vsam_kick_mv                 largest held-value difference between the samplers
    strobe_after_pulse_ps        the input switch closing, after PULSE has fallen
-   strobe_before_track_ps       the decision (latch closing), before CKS rises again
-"""
+   strobe_before_track_ps       the decision (latch closing), before CKS rises again"""
 import re
 from pathlib import Path
 
@@ -55,14 +46,12 @@ LEAK_SWEEP = (0.2, 0.5, 0.05)       # disabled: from, to, step (V)
 WINEN_DELAY = 30e-12                # the logic's flop, after REFD's edge
 WINEN_RAMP = 20e-12
 SETTLE_OVERDRIVE = 5e-3             # either side of each threshold: one offset sigma
-# With kit inverters on VLO and VHI the fast corner stopped at a NaN iterate under the 10
-# and 5 ps caps. Loaded by capacitors it runs under 10 ps, and the tap error moves by
-# 0.04 mV against a 2 ps cap.
+# Step caps tried in turn. VLO and VHI are loaded by capacitors, because kit inverters there
+# stop the fast corner at a NaN iterate under the 10 and 5 ps caps.
 SETTLE_CAPS = (10e-12, 5e-12, 2e-12)
-# The latches' stack nodes float while their clocked side is off, and the operating point
-# fails without a path to ground (at 1e12 Ohm it took gmin stepping, or failed at fast).
-# At fast the drawn cell alone needed 1e8 Ohm (7 nA at most on a node). The shunt's own
-# current at VCTRL is taken off the leakage.
+# Shunts to ground, tried in turn, because the latches' stack nodes float while their
+# clocked side is off and the operating point fails without them. The shunt's own current
+# at VCTRL is taken off the leakage.
 DC_OPTIONS = ((1e9, ""), (1e8, ""))
 
 # lockdet: VSAM ramps (centre, span either side) crossed in RAMP_TIME, first wide, then
@@ -76,8 +65,8 @@ HOLD_STANDIN = 10e-15
 # held: sampler input either side of the probe's threshold less the pedestal
 HELD_SPAN = 0.03
 PEDESTAL_GUESS = 0.035
-# The held value needs steps of 1 ps at the sampling edge: at 5 ps it read 24 mV high, at
-# 2 ps within 2 mV of 1 ps (tt). Windows after each reference edge: from, to, step (s).
+# Steps of 1 ps at the sampling edge, because 5 ps steps read the held value some 24 mV
+# high. Windows after each reference edge: from, to, step (s).
 HELD_FINE = ((0.03e-9, 0.11e-9, 1e-12),)
 READ_AFTER = 0.25e-9                # VSOK read this long after the latch closes
 VIN_SOURCE = 200.0                  # the oscillator buffer's output resistance, about
@@ -151,11 +140,9 @@ def _operating(folder, name, deck):
 
 def bias_nodeset(c, folder, suffixes=("",)):
     """A .nodeset of NB and PB (NB{k}, PB{k} for each suffix) at the bias cell's own
-    operating point at this corner. Every det deck holds the bias, and from its zero-current
-    state the solver's path runs through the start-up circuit: one vwin sweep met a singular
-    matrix on that path at fast, the lockdet transients found no operating point at
-    fast_large_rc, and the model's fll deck met a singular matrix there. The bias alone
-    solves from zero at every corner."""
+    operating point at this corner. From the bias's zero-current state the solver's path
+    runs through the start-up circuit, where it can meet a singular matrix
+    (doc/notes/det-vwin-singular.md), while the bias alone solves from zero at every corner."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     if not (folder / ".spiceinit").exists():
@@ -406,9 +393,8 @@ def ramp_run(c, folder, kit, name, centre, span, seeds=(), window=None):
                  f"Cw{k} VSOK{k} 0 {WIRE}",
                  f"Xld{k} 0 VDD VSOK{k} VSOKL{k} INVx1_ASAP7_75t_L" if k == "0" else
                  f"Cl{k} VSOK{k} 0 {{{LOGIC_INPUT * 1e15:g}f*cscale}}"]
-    # Every ramp starts at 0 V. In DC its integrator has only the 1 TOhm to ground, so an
-    # iterate that opens WL drives the node toward 6e8 V, and the offsets deck's operating
-    # point ended in NaN on every node (fast_large_rc, and slow_cold with half the seeds).
+    # Every ramp starts at 0 V, because in DC its integrator has only the 1 TOhm to ground,
+    # and an iterate that opens WL drives the node far off and leaves NaN on every node.
     body.append(".ic " + " ".join(f"v(ramp{k})=0" for k, _, _ in copies))
     vectors = ["i(vsense)"]
     for k, _, _ in copies:

@@ -1,24 +1,9 @@
 """Divider bench: the highest input frequency that the divider chain divides right, over the
 oscillator's highest frequency at the corner.
 
-The deck is benches/div.sp: spice/mmd.sp (four div23 cells) fed from a pulse with 10 ps
-edges through kit INVx1 and INVx2 (a buffer like the vco's), 1 fF of route on FIN and DIV,
-and DIV loading the pfd (REF held low). Each run starts from 0 V on every node (uic), lets
-the chain settle for SETTLE_CYCLES input cycles and then reads DIV's rising crossings of
-vdd/2: the run divides right when the first CHECK_PERIODS + 1 rising edges after settling
-lie exactly N input periods apart (within a quarter of an input period; the input is an
-ideal pulse, so any slip is a whole period) and no other edge falls between them.
-
-The input frequency runs upward over f_osc * GRID (f_osc from bench_osc.fmax: band code 0,
-VCTRL 0.50 V, at this corner), each point at N = 31 then N = 16, and stops at the first point
-that fails either; then FINE_STEPS equal steps between the last point that passed and the
-first that failed (a 3.75% step of f_osc between grid points 15% apart) run upward the same
-way. headroom = the highest frequency passed with every lower point passed, over f_osc.
-A chain that fails at the lowest grid point gives no figure (the bench fails); one that
-passes the highest point prints that point, a lower bound, and says so.
-
-Prints headroom. Exits non-zero (SimError) if any simulation fails.
-"""
+Prints headroom, the highest input frequency passed at N = 31 and N = 16 with every lower
+point passed, over f_osc (band code 0, VCTRL 0.50 V). A chain that passes the highest point
+prints that point as a lower bound and says so."""
 from pathlib import Path
 
 import numpy as np

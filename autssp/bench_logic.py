@@ -1,18 +1,16 @@
-"""Bench logic: the logic's own cases around the model at the typical corner, and its reset
-tests, both in Icarus under cocotb (benches/logic). `python3 -m autssp.bench_logic`.
+"""Bench logic: the logic's own cases and its reset tests in Icarus under cocotb, around the
+model at the typical corner (benches/logic). `python3 -m autssp.bench_logic`.
 
-The model's parameters come from benches/logic/model_tt.json. Prints
+Prints
    failures        cases of benches/logic/cases.py and reset.py that failed, each also
                    named on a '# miss:' line with its message
    cases           cases run
    reset_unknowns  outputs left x or z after reset with every input unknown, or after a
                    release of RST_N near a clock edge
-and exits non-zero when Icarus or cocotb cannot run or leaves no result.
 
-`--require A,B` runs the named cases alone and exits non-zero when any of them misses: the
-planted logic faults run the bench that way, since the clean bench lists misses of its own
-and a fault needs only the case that it breaks.
-"""
+`--require A,B` runs the named cases alone and exits non-zero when any of them misses. The
+planted logic faults run the bench that way, because a fault needs only the case that it
+breaks."""
 import json
 import os
 import sys

@@ -1,9 +1,5 @@
-"""Bench loop: the closed loop on transistors at N = 31, 7.75 GHz, at the run's corner.
-
-The whole core starts from a preset band and control voltage (found on the oscillator at
-this corner and refined by open-loop passes of the core) with the reference 20 ps late
-against the oscillator's crossing, and runs until that step has settled. The model
-(autssp.loop), fitted to block runs made alongside at this corner, answers the same step.
+"""Bench loop: the closed loop on transistors at N = 31, 7.75 GHz, at the run's corner, and
+the model's answer to the same phase step.
 
 | figure | meaning |
 |---|---|
@@ -15,10 +11,8 @@ against the oscillator's crossing, and runs until that step has settled. The mod
 | step_error_pct | largest difference over the first 40 cycles between the model's and the transistors' phase error, in percent of the step (the first error less the locked mean) |
 | tail_error_pct | largest difference over cycles 6-39 between the model's and the transistors' phase error, each less its own mean over cycles 24-39, in percent of the transistors' largest excursion from that mean there |
 
-With AUTSSP_LOOP_LOGIC=on (or as bench loop_logic) the closed loop's controls come from the
-logic (rtl/) in Icarus through d_cosim, preset to the lock wait that follows the band search
-and the FLL (benches/loop_logic_top.sv), and the bench also prints the logic's own view of
-the run, from the trace that its testbench writes at every REFD rising edge:
+With AUTSSP_LOOP_LOGIC=on (or as bench loop_logic) the controls come from the logic in
+Icarus through d_cosim, and the bench also prints the logic's own view of the run:
 
 | figure | meaning |
 |---|---|
@@ -33,11 +27,9 @@ the run, from the trace that its testbench writes at every REFD rising edge:
 | winen_cycles | REFD edges with WINEN high |
 | vsok_read_mismatches | REFD edges at which the logic's VSOK differs from the waveform's |
 
-With AUTSSP_LOOP_STUDY=steps in the environment it also runs the closed loop with half the
-time step at the buffer's edges and prints how far spe_ps and locked_cycles moved. With
-AUTSSP_LOOP_STUDY=plain and the logic on, it runs the same closed loop again with the
-controls as bench levels and prints its figures with the suffix _plain.
-"""
+AUTSSP_LOOP_STUDY=steps also prints how far spe_ps and locked_cycles move with half the
+time step at the buffer's edges. AUTSSP_LOOP_STUDY=plain, with the logic on, prints the
+figures of the same loop with bench levels as controls, with the suffix _plain."""
 import os
 import re
 import resource
@@ -60,12 +52,12 @@ N_DIV = 31
 F_OUT = N_DIV * F_REF
 OFFSET = 20e-12          # the reference's preset phase error
 # Closed-loop reference periods: the step error's 40, and 32 locked at the end. The loop
-# settles its step in 3 to 6 periods (CI on commit 5535839), so 41 leave 32 locked cycles
-# for a loop half as fast again.
+# settles its step in 3 to 6 periods in CI, so 41 leave 32 locked cycles even for a loop
+# half as fast again.
 LOOP_CYCLES = 41
 T_MAX = 4e-12            # largest time step (32 a cycle at 7.75 GHz)
-# First reference edge of the open-loop passes. At 3 ns the closed loop's first phase error
-# came out 15 ps for the 20 ps placed (doc/notes/loop-bench-cost.md).
+# First reference edge of the open-loop passes, late enough for the closed loop's first
+# phase error to come out as placed (doc/notes/loop-bench-cost.md).
 T_FIRST = 6e-9
 PASS_STOP = T_FIRST + 1.5 * T_REF
 # The first pass knows no edges yet and takes breakpoints from each source edge to
@@ -90,16 +82,12 @@ LATCH = "xcore.xdz.fa"   # the FLLACT latch's inverted node: high while FLLACT i
 LOGIC_TOP = "autssp_loop_logic"
 LOGIC_SOURCES = (sorted((ROOT / "rtl").glob("*.sv")) + [ROOT / "benches/loop_logic_top.sv"])
 
-# Time steps at the reference buffer's edges. The kit's BSIM-CMG returns a NaN iterate when
-# a whole driver edge (CKS switches in 1.3 ps at fast) falls inside one step, and ngspice
-# retries at that same iterate until the step collapses. Breakpoints every BREAK_STEP from
-# EDGE_LEAD before each group of the buffer's edges to EDGE_TRAIL after it keep every such
-# edge resolved, and the sampling instant with it. ngspice cuts the step to a tenth of the
-# gap after each breakpoint and lets it double from there, so 2 ps breakpoints give steps
-# of 0.2-0.8 ps at the edges; 1 ps breakpoints took a quarter more time points for the
-# same figures (doc/notes/loop-step-halving.md). The groups, each timed from its source
-# edge: the outputs on the rising edge (CKSB, CKS, REFD, then PULSE), the same on the
-# falling edge, and the delay line's output DLB falling (the pulse's end) and rising.
+# Breakpoints every BREAK_STEP over each group of the reference buffer's edges, from
+# EDGE_LEAD before it to EDGE_TRAIL after it. The kit's BSIM-CMG returns a NaN iterate when a
+# whole driver edge falls inside one step, and ngspice then retries until the step collapses
+# (doc/notes/loop-step-halving.md). The groups, each timed from its source edge: the outputs
+# on the rising edge (CKSB, CKS, REFD, then PULSE), the same on the falling edge, and the
+# delay line's output DLB falling (the pulse's end) and rising.
 BREAK_STEP = 2e-12
 EDGE_LEAD = 15e-12       # the pre-drivers switch a few ps ahead of the outputs
 EDGE_TRAIL = 20e-12      # PULSE, the dummy's clock and the held node settle after CKS
@@ -467,8 +455,8 @@ def _place(t, w, vdd, f_open):
     d_refd = refd[0] - T_FIRST            # reference source to the PFD's REF input
 
     # The closed loop's ring runs at 7.75 GHz from its preset and this pass's ring at
-    # f_open, so its crossings and divider edges come f_open / F_OUT as late. Shifting
-    # crossings by whole reference periods instead put the first error 10-17 ps off.
+    # f_open, so its crossings and divider edges come f_open / F_OUT as late. A shift by
+    # whole reference periods would put the first error 10-17 ps off.
     scale = f_open / F_OUT
     smp = measure.crossings(t, w["xcore.smp"], vdd / 2, LOCK_EDGE) * scale
     div = measure.crossings(t, w["div"], vdd / 2, "rise") * scale

@@ -1,6 +1,5 @@
-"""Bench loop with the logic (rtl/) in its closed loop, for the configuration's loop bench
-(`python3 -m autssp.bench loop_logic`): autssp.bench_loop with the logic on unless
-AUTSSP_LOOP_LOGIC=off."""
+"""Bench loop with the logic (rtl/) in its closed loop (`python3 -m autssp.bench loop_logic`):
+autssp.bench_loop with the logic on unless AUTSSP_LOOP_LOGIC=off."""
 from autssp import bench_loop
 
 

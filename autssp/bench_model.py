@@ -1,8 +1,6 @@
 """Bench model: the loop model on this corner's block runs.
 
-The blocks are measured at the run's corner (autssp.blocks.measure), and the logic in
-Icarus runs a cold start around the model for every ratio (autssp.cosim.cold_starts).
-Prints, from the model:
+Prints
    bw_mhz     unity-gain frequency of the linearised open loop, one for each N of 16..31 at
               the band that the search picked for it
    pm_deg     its phase margin, sampling delay included, one for each N
@@ -10,10 +8,8 @@ Prints, from the model:
               wholly when a ratio never locks
    locked_n   ratios whose cold start reaches LOCK and holds it, no calibration failure, with
               VCTRL settled within 0.20-0.50 V
-   jitter_ps  rms jitter at N = 31, 1 to 125 MHz, estimated from the ring's ISF (charge kicks),
-              .noise at the bias points and the sampled linear loop (autssp/noise.py); left
-              out when that loop is unstable
-"""
+   jitter_ps  rms jitter at N = 31, 1 to 125 MHz (doc/noise.md); left out when the sampled
+              loop is unstable"""
 from pathlib import Path
 
 from autssp import blocks, cosim, linear, noise

@@ -1,24 +1,11 @@
 """Pump bench: up/down current mismatch of the sub-sampling pump, with and without its
-compensator branches, over control 0.20 to 0.50 V.
-
-The deck is benches/pump.sp: bias + sscp + sscpcomp and, beside it, bias + sscp alone, at
-the same control voltage. One transient a seed: the supply ramps from 0 (the bias starts by
-itself, no operating point is solved), then each path is enabled alone and fully steered
-(up: UPEN high, VSAM at vdd; down: DNEN high, VSAM at 0) while the control voltage ramps
-slowly over 0.20-0.50 V, up going up and down coming down. The currents are read at the
-same control voltages on both ramps. For seeds 1..mmseeds the cells carry a delvtrand on
-every transistor (measure.with_mismatch, written to a file of the seed in the corner's
-folder); a last run takes the cells as they are.
+compensator branches, over control 0.20 to 0.50 V, and its charge per pulse.
 
 Prints, for each seed, mismatch_pct and mismatch_nocomp_pct = 100 max |Iup - Idn| / mean,
-then systematic_pct and systematic_nocomp_pct (no mismatch).
-
-A last run (benches/pump_pulse.sp, no mismatch) pulses each path alone with VSAM tied to
-VREF, as the loop enables it, and reads the charge that one pulse pushes into VCTRL. The
-loop cancels an up/down difference in that charge by moving the held VSAM off VREF, and the
-sampler turns that into a static phase error. It prints pulse_up_fc and pulse_dn_fc at
-VCTRL 0.35 V and their difference over their mean, pulse_mismatch_pct.
-"""
+then systematic_pct and systematic_nocomp_pct (no mismatch). From the pulsed run (no
+mismatch, VSAM at VREF, VCTRL 0.35 V) it prints pulse_up_fc and pulse_dn_fc, the charge
+that one pulse of each path pushes into VCTRL, and their difference over their mean,
+pulse_mismatch_pct."""
 from pathlib import Path
 
 import numpy as np
@@ -34,8 +21,8 @@ DN_WINDOW = (12.0e-6, 22.0e-6)        # down ramp, VCTRL falling
 NB_RANGE = (0.25, 0.50)             # a running bias (NB, vdd - PB) at every corner
 
 # Pulsed run: twenty enables every 4 ns from 1.0 us. The pulses kick the compensator's
-# servo, which settles within about fifteen of them (up 9.32 fC at the first, 8.47 fC at the
-# eighteenth, tt), so the charge is the mean of the last PULSE_READ. Each is read from the
+# servo, which settles within about fifteen of them, so the charge is the mean of the last
+# PULSE_READ. Each is read from the
 # enable's rise to PULSE_AFTER past it, against the mean current over PULSE_BEFORE ahead.
 PULSE_COUNT = 20
 PULSE_READ = 5
@@ -43,9 +30,8 @@ PULSE_BEFORE = 1.0e-9
 PULSE_AFTER = 1.5e-9
 PULSE_T_MAX = 1e-9
 PULSE_START, PULSE_PERIOD, PULSE_EDGE, PULSE_WIDTH = 1.0e-6, 4e-9, 20e-12, 300e-12
-# Breakpoints every 2 ps over each edge of the enables: with only the source's own corners
-# the kit's model met a NaN iterate at the third enable (tt, "timestep too small"). With
-# 1 ps the charges moved by 0.001 fC.
+# Breakpoints every 2 ps over each edge of the enables, because with the source's own
+# corners alone the kit's model meets a NaN iterate.
 BREAK_STEP = 2e-12
 BREAK_SPAN = (-4e-12, 40e-12)
 

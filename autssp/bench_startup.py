@@ -1,10 +1,5 @@
-"""Bench startup: the supply ramped from 0 with the bias, the precharge buffer and the loop
-filter. `python3 -m autssp.bench_startup`, run by signoff in the corner's folder.
-
-One transient of benches/startup.sp (no operating point: the bias starts by itself), a
-second with the filter charged to vdd, and DC sweeps of the buffer and the filter's
-switches. Times are read from the waveforms: the supply is final where VDD first reaches SUPPLY_FINAL of vdd, and HOLD
-rises and falls where it crosses vdd/2.
+"""Bench startup: the bias start and the filter precharge from a supply ramped from 0.
+`python3 -m autssp.bench_startup`, run by signoff in the corner's folder.
 
 Prints
    bias_start_ns      supply final to NB and vdd - PB (the mirrors' gate drives) both
@@ -20,8 +15,7 @@ Prints
                       low, VCTRL swept over 0.20-0.50 V, vmidbuf resting
    release_step_mv    VCTRL's move from just before HOLD falls to the run's end
    precharge_high_ns  as precharge_ns, with VCTRL and VC1 starting at vdd (a restart
-                      after the loop left the filter high), bias, vmidbuf and lpf alone
-"""
+                      after the loop left the filter high), bias, vmidbuf and lpf alone"""
 
 import numpy as np
 
@@ -42,8 +36,8 @@ SETTLE_MARGIN = 50e-9               # each settling must end this long before it
 NB_RANGE = (0.25, 0.50)             # a running bias (NB, vdd - PB) at every corner
 
 # The from-vdd run ramps the supply as the main deck does, with the filter charged to vdd,
-# and raises HOLD once the bias has started (no operating point: at fast the solve from
-# nothing failed with the filter held high).
+# and raises HOLD once the bias has started (no operating point, which fails at fast with
+# the filter held high).
 HIGH_HOLD = 400e-9
 HIGH_STOP = 700e-9
 

@@ -49,8 +49,8 @@ PUMP_DVSAM = (-0.35, -0.15, -0.07, -0.03, -0.01, 0.0, 0.01, 0.03, 0.07, 0.15, 0.
 # The pump runs at the loop's own reference period, and VSAM swings as the held node does in
 # the loop: it follows SMP while the sampler tracks (half a period), falls through its level
 # at the sampling instant and holds it. The pump's summing nodes ride on that swing through
-# its dummy-side devices, and a run with VSAM steady before each pulse gave a third more
-# charge than the closed loop (doc/notes/model-loop-gain.md).
+# its dummy-side devices. With VSAM steady before each pulse the pump gives a third more
+# charge than in the closed loop (doc/notes/model-loop-gain.md).
 PUMP_PERIOD = 1 / F_REF
 PUMP_EDGE = 22e-12                  # SMP's full swing at 7.75 GHz (10-90% in 17-19 ps, tt)
 PUMP_HOLD = 60e-12                  # first guess of the sampling instant after the edge
@@ -91,7 +91,7 @@ SAM_LOCK_POINTS = 4                 # 7.75 GHz, stretched with the period, and t
 SAM_PRIOR = 3                       # crossings that place the one the edge samples
 # Each offset is read with a scatter of about 0.7 ps, so a line fitted within 1 ps of the
 # lock crossing can take anything from zero to several times the curve's slope. Within
-# 2.5 ps (eight or nine points) it came within a fifth of the closed loop's slope at every
+# 2.5 ps (eight or nine points) it lies within a fifth of the closed loop's slope at every
 # corner, and the model's curve is that line there (doc/notes/model-loop-gain.md).
 SAM_FIT_SPAN = 2.5e-12              # at 7.75 GHz, stretched with the period
 PILOT_SETTLED = 0.01                # share of the median period
@@ -99,7 +99,7 @@ PILOT_FROM = 0.4e-9                 # the ring's crossings from here on are fitt
 PILOT_CYCLES = 8                    # undisturbed crossings that the fit needs
 # The pilot runs this many cycles more than the fit needs: the ring starts up to a cycle
 # late from 0 V, its first cycle may be dropped as unsettled, and the sampling edge spoils
-# one crossing. A 2.5 ns pilot gave seven at slow_cold, 4 GHz.
+# one crossing.
 PILOT_SPARE = 4
 
 REF_RAMP = 37.5e-12                 # 30 ps 10-90 %
@@ -107,8 +107,8 @@ T_CAP = 4e-12                       # largest step in runs with the reference bu
 CHGTOL = 1e-14
 
 # Start-up times at slow, the longest of the three corners, taken at every corner: the
-# start-up bench on the schematic, `signoff sim signoff/autssp.toml startup --corner slow`
-# on commit baa3bdd (bias_start_ns 172.0, precharge_ns 40.7). The logic waits twice each.
+# start-up bench on the schematic (`signoff sim signoff/autssp.toml startup --corner slow`,
+# STARTUP_SOURCE). The logic waits twice each.
 BIAS_START_SLOW = 172.0e-9
 PRECHARGE_SLOW = 40.7e-9
 STARTUP_SOURCE = "startup bench at slow, commit baa3bdd"
@@ -217,12 +217,12 @@ EDGE_SETTINGS = (("trap", CHGTOL, T_CAP), ("trap", 1e-16, T_CAP), ("gear", 1e-16
 PUMP_SETTINGS = (("trap", CHGTOL, 2 * T_CAP), ("trap", 1e-16, 2 * T_CAP),
                  ("gear", 1e-16, 2 * T_CAP))
 # The fll run starts at the tighter charge tolerance, which keeps the steps short at its
-# edges without breakpoints: under CHGTOL it stopped at a new delay after each repair at
-# fast (doc/notes/blocks-fll-timestep.md)
+# edges without breakpoints. Under CHGTOL it stops at a new delay after each repair at
+# fast (doc/notes/blocks-fll-timestep.md).
 FLL_SETTINGS = PUMP_SETTINGS[1:]
 REPAIRS = 4
-# At fast the fll run's trap setting stopped at a new delay after every repair, five times
-# (each up to 25 ns into its 30 ns), before gear ran it: one repair, then gear
+# One repair, then gear, because at fast the fll run's trap setting stops at a new delay
+# after every repair.
 FLL_REPAIRS = 1
 _STOP_TIME = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.IGNORECASE)
 
@@ -734,9 +734,8 @@ def operating_point(c, folder, kit, vctrl):
     ring = "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n"
     body = _sampler_body(c, 0, vctrl, [1e-9], 0.5e-9)
     # The divider cell is left out: with its clock held, its outputs and its latch hold only
-    # charge, and gmin stepping met a singular matrix in it at slow_small_rc and slow_cold
-    # (LB, the MODOUT stack and BB's pull-up, by VCTRL). The passes start it from the state
-    # that it holds with its clock low (DIVIDER_HELD).
+    # charge, and gmin stepping meets a singular matrix in it at the slow corners. The
+    # passes start it from the state that it holds with its clock low (DIVIDER_HELD).
     divider = "Xd0 VDD 0 DVI P0 VDD F1 M0 div23\n"
     if ring not in body or divider not in body:
         raise SimError("sampler deck: no ring to hold or no divider cell to leave out")
@@ -899,9 +898,9 @@ def sampler_curve(c, folder, kit, band, vctrl, f_osc, tau_p, level, hint=None):
     # last one before the first edge
     kicked = np.any(np.abs(smp[:, None] - samp[None, :]) < 40e-12, axis=1)
     ring = smp[(smp > PILOT_FROM) & ~kicked]
-    # The ring's first cycle after its start from 0 V can still run short (16% at slow,
-    # band 22 for 4 GHz), and a short period in the fit walks every edge of the passes off
-    # its target. The fit begins at the first period within PILOT_SETTLED of the median.
+    # The ring's first cycle after its start from 0 V can still run short, and a short
+    # period in the fit walks every edge of the passes off its target. The fit begins at
+    # the first period within PILOT_SETTLED of the median.
     if ring.size >= 2:
         periods = np.diff(ring)
         settled = np.abs(periods / np.median(periods) - 1) < PILOT_SETTLED

@@ -1,11 +1,7 @@
 """The logic (rtl/) in Icarus, driven by cocotb around autssp.loop.Loop.
 
-build() compiles the RTL once into a folder; run_module() runs one cocotb test module of
-benches/logic against it and returns its cases from cocotb's results file. cold_starts()
-runs benches/logic/cold_start.py: one cold start from reset a ratio, for the model bench.
-Anything that stops Icarus or cocotb from running, or leaves no result, raises
-CosimError (a SimError), so a bench that uses it fails.
-"""
+Anything that stops Icarus or cocotb from running, or leaves no result, raises CosimError
+(a SimError), so a bench that uses it fails."""
 import json
 import sys
 import xml.etree.ElementTree as ElementTree

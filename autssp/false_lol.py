@@ -1,20 +1,13 @@
 """False loss of lock from VSOK: how often a good loop with sampled phase noise reads VSOK
 low in LOW_MIN of the last WINDOW cycles. `python3 -m autssp.false_lol` (make false-lol).
 
-The edge-by-edge model (autssp.loop.Loop) runs in lock at N = 31 from the lock value, with
-seeded Gaussian noise on each sampling instant. Each cycle reads VSOK low where the held
-VSAM falls below vdd/2 - vsok_window, as lockdet does. From the run we take the per-cycle
-low probability and, since the sampled noise is white, the loop's own phase before each
-sample: given that phase a cycle reads low with probability Q((theta - phase) / sigma),
-theta being the late offset at which the held value crosses the threshold. Printed for
-each noise level:
+Printed for each noise level (the method is in doc/logic.md, False loss of lock):
    p_low              lows seen over cycles run
-   p_low_state        the same from the loop's phase and theta (the mean of Q over the run)
+   p_low_state        the same from the loop's phase and the threshold's offset
    binomial_per_day   8-in-32 events a day from p_low_state, cycles taken as independent
    correlated_per_day the same with each cycle's own probability, over every window of
                       the run, so that the loop's ripple and wander are kept
-   events_seen        windows of the run that reached LOW_MIN
-"""
+   events_seen        windows of the run that reached LOW_MIN"""
 import argparse
 import math
 import subprocess

@@ -1,11 +1,8 @@
 """Readers of autssp's simulated waveforms, and the mismatch sampler.
 
-Each reader takes arrays from a simulation and returns a figure, or raises ValueError when
-the input cannot give one (too short, no crossing, not finite, lengths or shapes that do not
-match, text or other non-numbers): a figure is never made up.
-
-Times are in seconds, frequencies in hertz, voltages and currents in any one unit.
-"""
+A reader raises ValueError when its input cannot give a figure (too short, no crossing, not
+finite, mismatched lengths or shapes, non-numbers), so a figure is never made up. Times are
+in seconds, frequencies in hertz, voltages and currents in any one unit."""
 import re
 
 import numpy as np

@@ -280,8 +280,8 @@ def isf_from_run(t, waves, kicks, charges, vdd, period_guess):
     their own crossings. waves: node -> voltage. Returns Isf."""
     half = vdd / 2
     # The crossings are counted from the elapsed time, so the period must be known to
-    # well under 1/100 of a cycle over the run: a guess from the band's curve 0.8% off
-    # slipped one cycle at fast, which read as a 2 pi step of one kick.
+    # well under 1/100 of a cycle over the run. A guess 0.8% off can slip one cycle, which
+    # reads as a 2 pi step of one kick (doc/notes/noise-isf-cycle-slip.md).
     x = readers.crossings(t, waves["n1"], half, "fall")
     x = x[(x > kicks[0][0] - 4.5 * period_guess) & (x < kicks[0][0] - KICK_WIDTH)]
     if x.size < 3:

@@ -1,11 +1,7 @@
 """ngspice runs for the autssp command benches.
 
-Every bench run by `signoff` gets the corner's header (models, temperature, parameters)
-in $SIGNOFF_HEADER and the leaf cells in $SIGNOFF_NETLIST; it works in $SIGNOFF_DIR.
-This module writes the decks around those two files, runs ngspice in batch mode with one
-thread, and refuses every run that did not finish cleanly: a non-zero exit, an error or
-abort or a singular matrix in the log, or a missing end marker all raise SimError.
-"""
+A run that did not finish cleanly raises SimError: a non-zero exit, an error, an abort or
+a singular matrix in the log, or a missing end marker."""
 import os
 import re
 import subprocess

@@ -27,7 +27,7 @@ SEARCH_RATIOS = (16, 23, 31)
 SEARCH_RESOLUTION = 0.01
 UNREACHABLE = 0.5          # N = 31 needs 7.75 GHz: every band falls short at this scale
 # DIV less REFD at the logic's pins in lock. The loop bench printed pfd_skew_ps (REFD less
-# DIV) of -39.1, -10.0 and +8.0 ps at slow, tt and fast (CI on commit 5535839); both signs
+# DIV) of -39.1, -10.0 and +8.0 ps at slow, tt and fast (loop bench in CI); both signs
 # are run, each edge whole picoseconds away from REFD's.
 SKEWS = (-40e-12, -11e-12, 7e-12, 40e-12, 11e-12, -7e-12)
 LOCKED_CYCLES = 10_000
