@@ -1,8 +1,12 @@
 # Testbenches
 
-The decks in benches/ are fragments. The bench's Python module (autssp/bench_*.py) puts the
-corner's header, the leaf cells and the kit's cells ahead of each deck and fills its
-`@NAME@` fields or `.param` values. Blocks and route are loaded as in the core: 1 fF on every
+Each command bench is a Python module (autssp/bench_NAME.py, run as `python3 -m autssp.bench
+NAME`) that runs its decks at one corner and prints its figures as `name = value`. signoff
+passes the corner's header (models, temperature, parameters) in $SIGNOFF_HEADER and the
+leaf cells in $SIGNOFF_NETLIST, and the bench works in $SIGNOFF_DIR. The decks in benches/
+are fragments. The bench puts the header, the leaf cells and the kit's cells ahead of each
+deck and fills its `@NAME@` fields or `.param` values. ngspice runs in batch mode with one
+thread, and a run that does not finish cleanly fails the bench. Blocks and route are loaded as in the core: 1 fF on every
 net between blocks, and the lane's clock driver on the output (3 fF of route, kit INVx3,
 kit INVx8 and 10 fF). Several benches start without an operating point, because the bias
 must start by itself or because the band bank's operating point is singular
@@ -28,6 +32,15 @@ DIV loaded by the pfd and REF held low. FIN is a 0 to vdd pulse with 10 ps edges
 kit INVx1 and INVx2, so that it has real edges and a drive like the vco's DVI buffer. The
 run has no operating point, and the TSPC nodes start at 0 V.
 
+The chain settles for 32 input cycles, and the run divides right when the next four rising
+crossings of DIV lie exactly N input periods apart, within a quarter of an input period,
+with no other edge between them. The input is an ideal pulse, so any slip is a whole period.
+The input frequency steps upward over 1.0, 1.15 and 1.3 times f_osc (band code 0, VCTRL
+0.50 V, at the corner), each point at N = 31 and then N = 16, until a point fails. Four
+equal steps between the last point that passed and the first that failed then run upward
+the same way. headroom is the highest frequency passed, with every lower point passed, over
+f_osc.
+
 ## Pump (pump.sp, pump_pulse.sp)
 
 pump.sp holds two copies of bias and sscp, the first with sscpcomp and the second without.
@@ -46,14 +59,18 @@ slow enough for sscpcomp's servo to follow.
 | 11-12 us | down path enabled instead (VSAM at 0), settle |
 | 12-22 us | down path alone, VCTRL 0.50 to 0.20 V |
 
-The time step is capped at 20 ns. Steps of 5 ns moved no seed's mismatch by more than
+The currents are read at the same control voltages on both ramps. For seeds 1 to mmseeds
+the cells carry a delvtrand on every transistor (`measure.with_mismatch`), and a last run
+takes the cells as they are. The time step is capped at 20 ns. Steps of 5 ns moved no seed's mismatch by more than
 0.0005 points at tt (`signoff sim pump` on commit 9853de7) for twice the CPU time.
 
 pump_pulse.sp measures the charge per pulse into VCTRL at 0.35 V. Two copies of bias, sscp
 and sscpcomp, each with its own bias, pulse the up path alone and the down path alone.
 Each copy's VSAM is its own VREF, so the steering pair sits exactly at its null. After the
 supply ramp and 1 us of settling, twenty enables of 300 ps arrive every 4 ns. Each enable
-has 20 ps edges and is squared by an inverter of the size of refbuf's PULSE driver.
+has 20 ps edges and is squared by an inverter of the size of refbuf's PULSE driver. The
+loop cancels a difference between the up and down charge by moving the held VSAM off VREF,
+and the sampler turns that into a static phase error.
 
 ## Start-up (startup.sp)
 
@@ -75,10 +92,28 @@ The kit's model meets a NaN iterate when a whole HOLD edge falls in one step, an
 within the supply ramp. Breakpoint sources put corners every 1 ps over each HOLD edge and
 every 10 ps over the ramp, which holds the step short there.
 
+The supply is final where VDD first reaches 99.9% of vdd, and HOLD rises and falls
+where it crosses vdd/2. A second run starts with the filter charged to vdd (a restart after
+the loop left the filter high), and DC sweeps give vmidbuf's output resistance and the
+leakage of the filter's switches.
+
+## Window comparators (det)
+
+vwin is read from DC sweeps: the drawn cell alone for its thresholds and its leakage into
+VCTRL, then every seed's copy on one sweep for the offsets. One transient then enables it
+at a REFD edge as the logic does, up to the read two edges later. lockdet is read in three
+short transients. The drawn cell sees a wide and then a narrow VSAM ramp inside its compare
+window, the narrow one with every seed's copy. Two reference cycles with refbuf, the
+samplers and the pumps of the loop then take the threshold back to the held value and give
+the kick and the window's margins.
+
 ## Closed loop (loop.sp)
 
 The loop bench runs the core on transistors at N = 31 (7.75 GHz) from a preset band and
-control voltage. The reference is 0 to vdd with 30 ps edges (10-90%, so 37.5 ps from 0 to
+control voltage, found on the oscillator at the corner and refined by open-loop passes of
+the core. The reference starts 20 ps late against the oscillator's crossing, and the run
+lasts until that step has settled. doc/model.md (Step error) describes the comparison with
+the model. The reference is 0 to vdd with 30 ps edges (10-90%, so 37.5 ps from 0 to
 100%) behind 1 kOhm and 5 fF of route. Its period `tper` is 4 ns, or longer than the pass
 for the single pulse of the first open-loop pass. The core and its load share one supply,
 so the power includes the output buffer and the load. The integration settings and the
