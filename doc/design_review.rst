@@ -1,11 +1,10 @@
 Design review
 =============
 
-The plan was read three times before and during the design: a first review by three readers
-(R1-R10), a second reading (S1-S5) and a review of the changes that those cases brought
-(R11-R13). A third review followed three landings (R14-R18), with a review of its changes
-(R19-R23). Each fault below was shown with a failing case, the plan was fixed, and the fix
-is covered by a row of signoff/autssp.toml, a bench, a logic case or a recorded run. A
+The plan's faults fall into four groups: R1-R10 from the first review, S1-S5 from the
+second, R11-R13 from the changes for S1-S5, and R14-R18 from the landed design's CI run,
+with R19-R23 from the changes for R14-R18. Each fault is shown with a failing case, and its
+fix is covered by a row of signoff/autssp.toml, a bench, a logic case or a recorded run. A
 "row" is a ``[[spec]]`` row of the locked limits; "pending" means that the item stands in
 signoff/pending with its reason. Status figures come from ``signoff run
 signoff/autssp.toml`` in CI unless another run is named.
@@ -227,9 +226,9 @@ Review of the changes for S1-S5
 Third review
 ------------
 
-Read from CI's run of the landed design (loop bench transients at every corner, the model
-bench) and from cases run on the logic outside the logic bench. R19-R23 came from a review of
-the changes for R14-R18.
+These faults come from CI's run of the landed design (loop bench transients at every
+corner, the model bench) and from cases run on the logic outside the logic bench.
+R19-R23 come from the changes for R14-R18.
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +282,7 @@ the changes for R14-R18.
      - cause found and fixed in part: the pump's table was measured with VSAM steady before
        each pulse (a third too much charge) and the sampler curve's slope came from a step of
        the pooled points (1.5 to 2 times too steep), doc/notes/model-loop-gain.md; the model
-       now settles at every corner (step_error_pct 5.8 / 9.0 / 7.2% in CI on commit
+       settles at every corner (step_error_pct 5.8 / 9.0 / 7.2% in CI on commit
        071358b), but model_tail is met at slow only (pending). The rest is traced in
        doc/notes/model-tail.md: the bench reads the kicked crossing, the 0.1 V oscillator
        grid misses the bend at fast, and a 25 mV grid broke a cold start at fast

@@ -233,10 +233,6 @@ times a day (every 13 s to 30 min), so the rule holds while the sampled noise st
 counted no event where the binomial figure expects 0.5 and the correlated one 3.7, so the
 correlated figure errs high, as expected, and we take it as the bound.
 
-An earlier run of the same command on commit 072a4b9, with the block runs of CI on commit
-5535839 and the model's gain before its correction (K_sam 2.503 V/rad), gave 2.1e-3 and
-2.2e6 a day at 2 and 3 ps: its loop spread 2 ps of sampled noise into 2.2 ps rms of phase.
-
 ### Reference loss
 
 While REFD stops, no flop in its domain moves: LOCK would stay high, and a stop of 1024
@@ -382,23 +378,21 @@ same run slip_in_lock set LOL 12 cycles into the slip, by the VSOK rule, and the
 reference stops set REFLOST 19 DIV edges after REFD's last rising edge (20 periods into
 the stop held high, 19 into the stop held low, whose last edge comes a period earlier).
 The reset synchroniser delays every start by two REFD cycles (8 ns). The model bench's
-cold-lock figures were not rerun with it.
+cold-lock figures quoted in doc/ come from runs without it.
 
-The held-DIV cases check only that LOL sets, not which rule set it. Before the reset
-synchroniser they also passed with the planted FLLCLR-mask slip
-(tests/faults/logic-fllclr-mask.patch) applied: a trace of the late case under that slip
-showed the count rule setting LOL 62 cycles in, at the end of its 64-cycle window. A
-scratch trace of div_late_1100ps on the clean RTL of commit d4de486 showed where that came
-from: where the held offset begins, one count read two DIV edges. The case
-fll_reads_alone_set_lol therefore holds VSOK high and allows 16 cycles, which two valid
-reads of 1 need at most, so that only the FLLACT rule can pass it. It passes on the clean
-logic and misses under the slip, and signoff plants the slip through `bench_logic --require
-fll_reads_alone_set_lol`. On commit f2e8528 the slip made that case miss, together with
-div_late_dead_zone_100ps and both early cases, and the command exited with `required cases
-missed`. The planted NDIV range slip (tests/faults/logic-ndiv-range.patch) fails
-bad_register_writes and is planted the same way, which on commit f2e8528 also ended in
-`required cases missed`.
+The held-DIV cases check only that LOL sets, not which rule set it, and they can pass
+under the planted FLLCLR-mask slip (tests/faults/logic-fllclr-mask.patch) by the count
+rule. Where the held offset begins, one count reads two DIV edges, and the count rule then
+sets LOL at the end of its 64-cycle window (doc/notes/logic-held-div-count-rule.md). The
+case fll_reads_alone_set_lol therefore holds VSOK high and allows 16 cycles, which two
+valid reads of 1 need at most, so that only the FLLACT rule can pass it. It
+passes on the clean logic and misses under the slip, and signoff plants the slip through
+`bench_logic --require fll_reads_alone_set_lol`. On commit f2e8528 the slip made that case
+miss, together with div_late_dead_zone_100ps and both early cases, and the command exited
+with `required cases missed`. The planted NDIV range slip
+(tests/faults/logic-ndiv-range.patch) fails bad_register_writes and is planted the same
+way, which on commit f2e8528 also ended in `required cases missed`.
 
-The cases for the VSOK rule were also run once with the former count of 16 low cycles
-in 32 (a scratch copy, not a bench): slip_in_lock set no LOL within 96 cycles and
+With a rule of 16 low cycles in 32 in place of 8 (a hand run of the same cases with
+VSOK_LOW_MAX = 16), slip_in_lock set no LOL within 96 cycles and
 vsok_rule_sliding_window missed its first pattern, eight low cycles in a row.

@@ -63,14 +63,16 @@ beyond the dead zone (dz_narrow with DZW low, dz_wide with DZW high). Each on-in
 delayed by fllact_delay, is returned as a FLLACT set interval.
 
 **Window comparators.** VLO and VHI compare VCTRL at the end of the period with vlo and
-vhi. VSOK is high while |VSAM - vdd/2| < vsok_window. Until vwin and lockdet are built,
-these three take the plan's values and the model bench says so in its log.
+vhi. VSOK is high while the held VSAM lies above vdd/2 - vsok_window, one-sided as lockdet
+reads it. The three thresholds are lockdet's and vwin's as drawn, and a run that leaves the
+det run out takes the plan's values and says so in thresholds_source.
 
 ## Parameters
 
 Every parameter is measured at the run's corner by `autssp.blocks.measure` and kept in
-the run's folder as params.json. A few have no bench yet and take the plan's values, which
-`Params.source` and `thresholds_source` record.
+the run's folder as params.json. A run that leaves the det run out takes the plan's values
+for the thresholds, and `Params.source` and `thresholds_source` record where every value
+came from.
 
 | parameter | block and run |
 |---|---|
@@ -82,7 +84,7 @@ the run's folder as params.json. A few have no bench yet and take the plan's val
 | vmid, d_sample, d_refd, d_div | bias with vmidbuf on (vmid), refbuf and the divider chain |
 | fll_i_up, fll_i_dn, dz_narrow, dz_wide, pfd_min, fllact_delay | pfd and dzpump |
 | t_bias, t_precharge | the start-up bench at slow (bias_start_ns, precharge_ns), taken at every corner; the run is named in thresholds_source |
-| vlo, vhi, vsok_window | the plan's values until vwin and lockdet exist |
+| vlo, vhi, vsok_window | vwin and lockdet as drawn (autssp.bench_det.thresholds) |
 
 ## Block runs
 
@@ -90,12 +92,11 @@ the run's folder as params.json. A few have no bench yet and take the plan's val
 single-threaded. The kit's BSIM-CMG returns a NaN iterate when a whole switching edge
 falls inside one time step, so every run caps its step (40 steps a cycle and at most 5 ps
 in the oscillator and divider runs, 4 ps with the reference buffer in the sampler runs,
-8 ps in the pump and helper runs) and any run that still stops is repeated with
+8 ps in the pump and FLL runs) and any run that still stops is repeated with
 breakpoints at the stop's delay after every reference edge. Runs of one kind (the two
 sampler curves included) share those breakpoints, so that only the first pays for the
-repair. The helper run starts at the
-tighter charge tolerance, which shortens its steps at every edge without breakpoints
-(doc/notes/blocks-fll-timestep.md). The cost of a run is set by its simulated time over
+repair. The FLL run starts at the tighter charge tolerance, which shortens its steps at
+every edge without breakpoints (doc/notes/blocks-fll-timestep.md). The cost of a run is set by its simulated time over
 the step cap. Every deck that holds the bias starts it from a nodeset of NB and PB at the
 bias cell's own operating point at the corner, solved first from a deck of the bias alone
 (doc/notes/det-vwin-singular.md).
@@ -115,8 +116,9 @@ frequency within 0.15% of 1.25 ps steps (doc/notes/blocks-osc-step.md).
 **Sampler.** The held value is measured at the band and VCTRL whose frequency is nearest
 7.75 GHz and 4 GHz. A pilot edge gives the reference buffer's delay and the ring's period
 and phase. The pilot runs twelve periods past 0.4 ns at least, so that eight crossings that
-no sampling edge disturbed remain for the fit (doc/notes/blocks-sampler-pilot-cold.md). The coarse pass places seven sampling edges at fixed offsets from the
-undisturbed falling crossing, and each fine pass places seven more 0.35 ps apart (stretched
+no sampling edge disturbed remain for the fit (doc/notes/blocks-sampler-pilot-cold.md).
+The coarse pass places seven sampling edges at fixed offsets from the undisturbed falling
+crossing, and each fine pass places seven more 0.35 ps apart (stretched
 with the period) around the crossing of the lock level, the held value at which one pump
 pulse cancels a period of leakage. Each sample moves the ring's phase by up to a couple of
 picoseconds (the sampler's kick and the change of SMP's load between track and hold), so
@@ -179,12 +181,9 @@ lock offset. Near the block runs' own lock crossing the curve is already the str
 through their points within 2.5 ps, so the fit returns that line's slope. The curve pools
 the measured points that fall out of order into flat runs, so the slope of a single segment
 ranges from zero to several times the fit's, and a fit that does not fall by 1 mV/ps is
-refused. Before the curve was made monotone, the tt block run
-gave K_sam from 0.8 to 2.5 V/rad over the ratios (model bench on commit 6dc4656), and one
-slow run read a negative K_pd at N = 28.
-The fit rests on five to ten points, and at tt its slope moved between 101 and 151 mV/ps
-from one set of points to another, so K_sam and the bandwidth carry a spread of about a
-fifth (doc/notes/blocks-sampler-slope-scatter.md).
+refused (doc/notes/model-loop-gain.md). The fit rests on five to ten points, and at tt its
+slope moved between 101 and 151 mV/ps from one set of points to another, so K_sam and the
+bandwidth carry a spread of about a fifth (doc/notes/blocks-sampler-slope-scatter.md).
 
     G(s) = K_pd Z(s) 2 pi K_vco / s exp(-s / (2 f_ref))
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))

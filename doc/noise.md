@@ -81,36 +81,16 @@ The sum over k is the sampler folding the disturbance near each reference harmon
 its samples. Near 125 MHz, where the band ends at half the reference, the folded terms are
 as large as the direct ones.
 
-Today's loop crosses over at 34 to 117 MHz with little or no phase margin, so the closed
-loop peaks, and the estimate keeps that peak: the bench prints the largest |1/(1+L)| and
-|Q| in the band and where they are. When a closed-loop pole lies outside the unit circle,
+The loop crosses over far above 25 MHz with little phase margin, so the closed loop peaks,
+and the estimate keeps that peak. The bench prints the largest |1/(1+L)| and |Q| in the
+band and where they are. When a closed-loop pole lies outside the unit circle,
 the small-signal noise transfer does not exist. The bench then prints the sources alone and
 the poles, and leaves jitter_ps out, so the row reads as not measured.
 
 ## Results
 
-Model bench on the schematic's block runs, one run at each corner, on the design of commit
-425e8ac (the plan's pump and filter). The tt and slow runs were made before the device
-copies' decks got abstol=1e-10 (doc/notes/noise-replica-op-fast.md), which they did not
-need, and before the fit measured its own period (doc/notes/noise-isf-cycle-slip.md),
-whose guess was close enough at those corners.
-
-| corner | loop at N = 31 (linear.py) | closed-loop poles, |z| | peak of 1/(1+L) | jitter_ps |
-|---|---|---|---|---|
-| tt | 86.5 MHz, -33.1 deg | 1.577, 0.940, 0.223 | | none (unstable) |
-| slow | 36.3 MHz, 16.9 deg | 0.955, 0.660, 0.660 | 5.9 dB at 49 MHz | 0.904 |
-| fast | 116.9 MHz, -53.1 deg | 3.519, 0.913, 0.060 | | none (unstable) |
-
-At tt and fast the linearised sampled loop has a pole outside the unit circle, so there is
-no small-signal noise transfer and no jitter figure. The model's cold starts still reach
-LOCK at those corners, where the held value's curve flattens a few picoseconds from its
-crossing. Whether they settle or hold a small limit cycle was not examined here, and
-neither would give a random jitter. The jitter row stays unmet at those corners until the
-loop's gain comes down (the pending rows loop_bandwidth and phase_margin).
-
-Since the model's gain was corrected (doc/notes/model-loop-gain.md), the sampled loop at
-N = 31 is stable at every corner, and the model bench prints a jitter estimate at each. In
-CI on commit 32adef7 (model bench on the schematic's block runs):
+The sampled loop at N = 31 is stable at every corner, and the model bench prints a jitter
+estimate at each. In CI on commit 32adef7 (model bench on the schematic's block runs):
 
 | corner | loop at N = 31 (linear.py) | closed-loop poles, |z| | peak of the sampled transfer | jitter_ps |
 |---|---|---|---|---|
@@ -119,11 +99,14 @@ CI on commit 32adef7 (model bench on the schematic's block runs):
 | fast | 51.3 MHz, 14.9 deg | 0.910, 0.422, 0.422 | 2.7 dB at 63 MHz | 0.374 |
 
 The ring's thermal noise is nearly the whole figure at every corner (0.565, 0.924 and 0.365
-ps). The loop still crosses over far above 25 MHz, so these estimates will move with the
-loop's redesign.
+ps). The loop crosses over far above 25 MHz, so these estimates will move with the loop's
+redesign.
 
-The earlier run at slow (commit 425e8ac) splits as follows (its spectra are in doc/plots/phase_noise.png, made by
-doc/plots/phase_noise.py from that run's noise.json):
+A model bench run at slow on the design of commit 425e8ac (schematic block runs, the
+plan's pump and filter, the model's gain before its correction in
+doc/notes/model-loop-gain.md) splits its 0.904 ps by source as follows. Its loop crossed
+over at 36.3 MHz with 16.9 deg, and its spectra are in doc/plots/phase_noise.png, made by
+doc/plots/phase_noise.py from that run's noise.json.
 
 | source | jitter, 1 to 125 MHz |
 |---|---|
@@ -136,15 +119,18 @@ doc/plots/phase_noise.py from that run's noise.json):
 | R1 | 0.042 ps |
 | total | 0.904 ps |
 
-The ring's free-running noise at 1 and 10 MHz was -78.2 and -99.0 dBc/Hz at slow,
--80.8 and -101.9 dBc/Hz at tt, and -83.4 and -104.9 dBc/Hz at fast. The ring dominates because the loop crosses over
-at 36 MHz, so most of the band lies where the ring runs free, and the peak near 45 MHz
-adds to it. The
-sampler's own noise, 0.77 mV rms on the held value (about 9 fF in all), is small at the
-sampler's gain, as a sub-sampling loop intends.
+In the runs on that design the ring's free-running noise at 1 and 10 MHz is -78.2 and
+-99.0 dBc/Hz at slow, -80.8 and -101.9 dBc/Hz at tt, and -83.4 and -104.9 dBc/Hz at fast.
+The ring dominates because the loop crosses over at 36 MHz, so most of the band lies where
+the ring runs free, and the closed loop's peak near 45 MHz adds to it. The sampler's own
+noise, 0.77 mV rms on the held value (about 9 fF in all), is small at the sampler's gain,
+as a sub-sampling loop intends. The tt and slow runs of that design predate the device
+copies' abstol (doc/notes/noise-replica-op-fast.md) and the fit's own period
+(doc/notes/noise-isf-cycle-slip.md), neither of which they needed.
 
-The estimate added 67 s of CPU to the model bench at tt and 58 s at slow (`python3 -m
-autssp.noise` on each corner's parameters), nearly all of it in the kicked ring's run.
+The estimate adds 67 s of CPU to the model bench at tt and 58 s at slow (`python3 -m
+autssp.noise` on each corner's parameters of that design), nearly all of it in the kicked
+ring's run.
 
 ## Checks of the method
 

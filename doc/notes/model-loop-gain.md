@@ -159,3 +159,13 @@ half-step run with the same model trajectory, came out 510% against 454%. At fas
 is a sixth of the transistors' excursion (0.35 ps), so near its limit the figure there would
 move by up to about 25 points with the step. The tail's excursion is larger at tt (0.64 ps)
 and slow (0.87 ps), where the study was not run.
+
+Before the sampler curve was pooled into a monotone curve, the slope of a single segment
+set K_sam. The tt block runs then gave K_sam from 0.8 to 2.5 V/rad over the ratios (model
+bench on commit 6dc4656), and one slow run read a negative K_pd at N = 28. The fit
+refuses a line that does not fall by 1 mV/ps.
+
+The false-LOL rates moved with the correction. `make false-lol` on commit 072a4b9, with the
+block runs of CI on commit 5535839 and the uncorrected gain (K_sam 2.503 V/rad), gave 2.1e-3
+and 2.2e6 events a day at 2 and 3 ps rms, its loop spreading 2 ps of sampled noise into
+2.2 ps rms of phase (doc/logic.md has the figures with the corrected gain).
