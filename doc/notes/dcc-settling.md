@@ -1,4 +1,4 @@
-# dcc: first cut settled too slowly to be simulated
+# dcc: the first design settled too slowly to be simulated
 
 - Symptom: the first integrator (1 uA tail, 1.5 pF, RC sensor of 100 ns, then 20 ns) moved
   VTN by only 35 mV in the first 100 ns with a 45%-duty input at tt (duty 43.5% -> 46.7%);

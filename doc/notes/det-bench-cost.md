@@ -33,7 +33,7 @@ iterates under the 10 and 5 ps caps before it finished under 2 ps (32 s for that
 a 1e8 Ohm shunt at fast to find its operating point, and the seeds' deck found none under
 either shunt: gmin and source stepping failed, and ngspice's transient operating point ran
 for minutes until it was stopped (10 CPU-minutes in all). The bench failed at fast with
-that bias. Two later bias cells were run at fast, each in a scratch copy of the project with
+that bias. Two later bias cells were run at fast, each in a copy of the project with
 only spice/bias.sp replaced: that of commit 516c2ad (its follower renamed VMR for the VMID
 buffer) on commit 47534f7, and that of commit a19e7a6 (the start-up that releases the core
 near its final point) on commit 6981273. Both found every operating point with the first

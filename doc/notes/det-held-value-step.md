@@ -13,6 +13,6 @@ at 2 ps, and 0.0668 and 0.1082 V at 1 ps.
 **Fix.** A dummy PWL source puts breakpoints 1 ps apart from 30 to 110 ps after each
 reference edge, over the sampling edge, and the cap stays at 5 ps elsewhere. The deck then
 reads 0.0667 and 0.1082 V, within 0.2 mV of the 1 ps run, and lockdet's threshold on the
-held value came out 0.07560 V against 0.07564 V with a 2 ps cap (tt, scratch runs). The
+held value came out 0.07560 V against 0.07564 V with a 2 ps cap (tt, hand runs). The
 ideal-source decks do not need this: their threshold read 0.0696, 0.0698 and 0.0699 V at
 5, 2 and 1 ps.

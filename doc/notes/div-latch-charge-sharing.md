@@ -1,6 +1,6 @@
 # div: the modulus latch lost its state to charge sharing (wrong ratio)
 
-**Symptom.** First cut of div23 in the chain, tt, 8 GHz in, P = 1101 (N = 29): DIV
+**Symptom.** The first design of div23 in the chain, tt, 8 GHz in, P = 1101 (N = 29): DIV
 periods alternated 13 and 21 input cycles. Cell 2 swallowed in two division cycles out of
 three.
 

@@ -1,6 +1,6 @@
 # dzpump: pump current drooped and kicked the shared bias
 
-**Failure.** The first cut took the pump straight from NB and PB: 280-fin L=1u output
+**Failure.** The first design took the pump straight from NB and PB: 280-fin L=1u output
 devices (70 uA). A long DN pulse at tt started at 93 uA and drooped to 78 uA over about
 2 ns, and NB moved with every pulse.
 

@@ -12,6 +12,6 @@ its first moment.
 
 **Fix.** Each copy now has its own ramp, which starts when its own switch closes, and
 is read inside its own window. With that, all 16 seeds decided (offset sigma 3.4 mV in the
-scratch run, 4.1 mV under signoff at tt). The spread matters little to the cell: the
+hand run, 4.1 mV under signoff at tt). The spread matters little to the cell: the
 switch closes 221 ps after PULSE has fallen at fast and the latch closes 600 ps before the
 sampler tracks again at slow, against about 0.1 ns of spread.

@@ -13,7 +13,7 @@ DIV relative to the measured zone, and both pass on these parameters. Whether 1.
 the intended wide dead zone is the dzpump's question (the plan asks for about 1 ns).
 
 **Later.** The case passed in CI on commit 5535839, but not because the logic saw the late
-DIV. A scratch trace on commit d4de486 (the same RTL and bench) showed that where the held
+DIV. A hand trace on commit d4de486 (the same RTL and bench) showed that where the held
 offset begins one count between two REFD falling edges read two DIV edges, the model's own
 edge for that REFD edge having landed at the end of the period before the case's late
 one, and the count rule set LOL at the end of its 64-cycle window, 62 cycles in. With the reset synchroniser the REFD domain starts two cycles

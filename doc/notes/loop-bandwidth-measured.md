@@ -2,7 +2,7 @@
 
 The sampler loop's gains come from block runs on the schematic made by autssp/blocks.py
 (`python3 -m autssp.blocks --measure` under `signoff sim` at each corner, with a bench entry
-added to a scratch copy of signoff/autssp.toml), on commit 7afe279 with the working tree of
+added to a copy of signoff/autssp.toml), on commit 7afe279 with the working tree of
 this landing. None of these figures comes from the loop model or from an extracted layout.
 
 We linearise the loop at its lock point as autssp/linear.py does. The lock point is the

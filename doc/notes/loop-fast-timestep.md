@@ -12,7 +12,7 @@ so every retry is NaN. With a 4 ps cap that happens at the buffer's fastest edge
 switches in 1.3-1.7 ps at fast, REFD in 3.2-3.7 ps). The node in the message is only the
 first node of ngspice's list that no source holds, so REF_IN was never the place, and the
 earlier guesses about REF_IN's input stage and its gate charge are withdrawn. The delay
-line's output DLB is fast too. A first cut that protected the output edges alone stopped at
+line's output DLB is fast too. A first version that protected the output edges alone stopped at
 fast 2278 ps after a rising reference edge, which is where DLB rises (278 ps after the
 falling edge), under both of its settings.
 

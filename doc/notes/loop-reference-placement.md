@@ -16,6 +16,6 @@ over the 6 ns before the first edge.
 **Fix.** The bench now looks for the crossing within half a period of the pass's own first
 reference edge (6 ns), so no whole periods are shifted. It scales that pass's crossing and
 divider edge times by f_open / 7.75 GHz, because the closed loop's ring runs at 7.75 GHz from
-the same start. A two-cycle closed loop from that placement at tt (scratch run on the third
+the same start. A two-cycle closed loop from that placement at tt (hand run on the third
 pass of the earlier tt run, preset 0.349235 V) read a first phase error of 20.22 ps. The
 bench now prints step_ps, the first error less the locked mean, next to step_error_pct.

@@ -1,6 +1,6 @@
 # measure: two reader tests that caught nothing
 
-**Failure.** Planted bugs, each applied to a copy of autssp/measure.py in a scratch folder
+**Failure.** Planted bugs, each applied to a copy of autssp/measure.py in a temporary folder
 (never to the project), showed two tests that passed whatever the code did:
 the tie rule of `phase_errors` (the earlier of two equally near crossings) and the refusal
 of a negative current by `mismatch_pct`.

@@ -51,7 +51,7 @@ Each of the three candidates was measured.
   spends part of its charge on bringing the summing node back, the failure of
   doc/notes/pump-pulsed-charge.md by another route.
 
-Scratch decks of the pump alone (bias, sscp, sscpcomp and refbuf, VCTRL held at 0.316 V,
+Hand-written decks of the pump alone (bias, sscp, sscpcomp and refbuf, VCTRL held at 0.316 V,
 tt, 1 ps breakpoints at the buffer's edges) separate the causes:
 
 | VSAM before each pulse | period | charge at 0 V / 0.7 V | zero at | slope at 320-420 mV |
@@ -92,7 +92,7 @@ within about a tenth.
   the cubic 5.72 GHz/V, where the core's open-loop passes measure 5.36 GHz/V.
 
 Before any run, the fix was tried on the saved block runs at tt: the tt column of the new
-pump table from the scratch deck, the straight sampler curve from the CI run's own sampler
+pump table from the hand-written deck, the straight sampler curve from the CI run's own sampler
 points and the cubic curve gave a model that settles (step_error_pct 6.8% against 17.1%),
 with sampled-loop poles of magnitude 0.75, 0.46 and 0.94.
 
@@ -122,7 +122,7 @@ The cold start at tt now takes 3.088 us, over cold_lock's 3 us. The oscillator c
 that, not the pump or the sampler: with the straight lines and the new block runs the same
 cold start locks at 2.740 us, and with the cubic and the old block runs at 3.084 us. The
 FLL phase (FLLEN high, DZW low) lasts 364 reference cycles with the cubic and 267 with the
-straight lines, in band 16 from 0.32 to 0.42 V (scratch cocotb runs of the cold start at
+straight lines, in band 16 from 0.32 to 0.42 V (hand cocotb runs of the cold start at
 N = 31, tt).
 
 Loop bench on the schematic (`signoff sim signoff/autssp.toml loop --corner X`, commit

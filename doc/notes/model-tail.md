@@ -9,7 +9,7 @@ the transistors stayed flat (doc/notes/model-loop-gain.md).
 
 The next four sections were read from that CI run's folders (the closed loop's waveforms in
 loop_0.dat, the model's parameters in blocks/params.json, the block runs' waveforms), and
-from one scratch run of the oscillator that we name where it is used.
+from one hand run of the oscillator that we name where it is used.
 
 ## The oscillator's gain at the lock point
 
@@ -115,7 +115,7 @@ section). It is rebuilt by one line of autssp/blocks.py:
 
     OSC_VCTRL = (0.15, 0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40, 0.425, 0.45, 0.55)
 
-Before any run we put the 10 mV scratch curve, taken at those points, into the CI run's
+Before any run we put the 10 mV hand-run curve, taken at those points, into the CI run's
 parameters:
 
 | corner | figure against the reading, 0.1 V points | 25 mV points | 25 mV points and the preset offset | against the undisturbed offsets, 25 mV points |
@@ -124,7 +124,7 @@ parameters:
 | slow | tail 27.2%, step 8.9% | tail 25.4%, step 8.6% | tail 26.6%, step 16.1% | tail 19.4%, step 3.6% |
 | fast | tail 450%, step 6.2% | tail 347%, step 21.1% | tail 566%, step 11.8% | tail 49.7%, step 20.0% |
 
-With the scratch curve the model rang at fast as the transistors do, in phase with them
+With the hand-run curve the model rang at fast as the transistors do, in phase with them
 from cycle 7, and against the undisturbed offsets its tail came within the limit at slow
 and fast. Its early cycles at fast ran ahead of the transistors' (7.8 ps against 10.7 ps
 at cycle 3), by about what the transistors' frequency error at the preset explains.
@@ -155,8 +155,8 @@ With the 25 mV points the model's gain agrees with the core's at every corner, a
 damping with the transistors' at slow and fast. model_tail holds at slow (25.5%) and not
 at tt or fast.
 At fast the figure grew, because the model's early cycles run ahead as they did with the
-scratch curve, and with the bench's own block runs they overshoot further (-0.47 ps at
-cycle 5, against 0.12 ps with the scratch curve). Its largest difference in the tail lies
+hand-run curve, and with the bench's own block runs they overshoot further (-0.47 ps at
+cycle 5, against 0.12 ps with the hand-run curve). Its largest difference in the tail lies
 at cycles 6 and 7 (2.0 ps and 1.1 ps off the transistors' reading, each less its mean),
 where the transistors' excursion is 0.35 ps, so every 0.18 ps there is 50 points. The step error
 at fast rose from 6.1% to 18.6%, within model_agreement's 20%, on the same early cycles.

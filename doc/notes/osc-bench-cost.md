@@ -4,7 +4,7 @@
 CPU-minutes. It ran each of its 136 points (64 bands at 0.20 and 0.50 V, every eighth band
 also at 0.35 V) as its own transient from 0 V, skipped four cycles and averaged the next
 five, under gear with a step of a 38th of the period and at most 2.5 ps. The same bench,
-rerun at tt in a scratch copy, gave CI's figures to every digit (2.1835 GHz, 12.115 GHz,
+run again at tt in a copy, gave CI's figures to every digit (2.1835 GHz, 12.115 GHz,
 0.61006). Its table agrees with settled, finely stepped runs within 0.03% at the slow
 bands, but it reads the fast bands up to 1.6% low (band 0 at 0.20 V) and the top 1.1% low
 (band 0 at 0.50 V).
@@ -82,7 +82,7 @@ At tt the least overlap is between bands 7 and 8 in both benches. Long runs of t
 The CPU-minutes are the user and system time of the signoff command on one core, while
 other work kept the load average of the machine's 8 cores at 6 to 11.
 
-**Step halving.** A scratch copy with a 108th of the period and a 2.5 ps cap moved every
+**Step halving.** A hand-edited copy with a 108th of the period and a 2.5 ps cap moved every
 figure by less than 0.1% at tt (schematic).
 
 | figure | 54 steps, 5 ps cap | 108 steps, 2.5 ps cap | moved |
@@ -91,7 +91,7 @@ figure by less than 0.1% at tt (schematic).
 | fmax (GHz) | 12.2528 | 12.2613 | +0.069% |
 | overlap_min | 0.59111 | 0.59100 | -0.018% |
 
-**Settling.** A scratch copy with every settling time and cycle count doubled, at tt
+**Settling.** A hand-edited copy with every settling time and cycle count doubled, at tt
 (schematic), moved fmin by -0.006% (2.18332 GHz), fmax by -0.023% (12.2499 GHz) and
 overlap_min by +0.17% (0.59213), towards the long runs' 0.592.
 
@@ -163,7 +163,7 @@ code 8's 0.50 V and 0.20 V levels (tt) took 4.9 to 5.1 s of CPU, and its two lev
 decks of their own 4.8 to 5.5 s together (three runs of each).
 
 **Settling not shortened.** The bits' settling is the part worth cutting, and three starts
-were tried in scratch decks at 0.20 V, tt, with the bench's steps (2.0 ps at code 8, 2.1 ps
+were tried in hand-written decks at 0.20 V, tt, with the bench's steps (2.0 ps at code 8, 2.1 ps
 at code 9). The table gives the error of single periods of SMP against the mean period
 after 2 ns of the bench's own start. None of the three was taken.
 

@@ -1,6 +1,6 @@
 # outbuf: trim legs too weak for the corrector's range
 
-Found in a DC-point sweep of the first cut (scratch bench: IN a 50%-duty 7.75 GHz pulse with
+Found in a DC-point sweep of the first design (hand-written bench: IN a 50%-duty 7.75 GHz pulse with
 12 ps edges through 1 kOhm and 1 fF, the stated load on OUT, VTP = VTN = V held, tt).
 
 - Symptom: output duty moved only from 52.8% (V = 0.05 V) to 47.1% (V = 0.65 V), and all of it

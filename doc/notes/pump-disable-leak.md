@@ -1,6 +1,6 @@
 # Pump: disabled output device leaked into VCTRL
 
-**Failure.** The first cut kept the output devices' gates (Nupo, Ndno) at VREF all the time
+**Failure.** The first design kept the output devices' gates (Nupo, Ndno) at VREF all the time
 and turned each path off by pulling its summing node away (Nupx, Ndnx). With VREF = 0.35 V
 and VCTRL anywhere in 0.20-0.50 V, the gate sits 0.15 V above VCTRL's low end for the NMOS
 (and 0.15 V below its high end for the PMOS), so the "off" device conducts from whichever

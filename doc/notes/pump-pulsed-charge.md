@@ -1,6 +1,6 @@
 # Pump: each pulse delivered a third to a half of its charge (fixed)
 
-**Failure.** A pulsed run of bias + sscp + sscpcomp (scratch deck: ten 300 ps enables every
+**Failure.** A pulsed run of bias + sscp + sscpcomp (hand-written deck: ten 300 ps enables every
 4 ns, VCTRL held at 0.2/0.35/0.5 V, each path alone and fully steered, tt) gave 2.9 fC up
 and 6.3 fC down per pulse against about 11-12 fC from the DC currents: the loop's pump gain
 was a third to a half of the DC g_cp, and up and down differed by 70%, which the loop

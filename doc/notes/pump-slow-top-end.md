@@ -87,7 +87,7 @@ a power figure).
    0.50 V on the 2 us ramp, -1.4 % on a 10 us ramp. The bench ramps are now 10 us (the
    control voltage in the loop moves far slower in lock).
 
-**Figures (pump bench, `signoff sim signoff/autssp.toml pump`, run on a scratch copy of the
+**Figures (pump bench, `signoff sim signoff/autssp.toml pump`, run on a copy of the
 project with the final files).**
 
 | corner | mismatch_pct, 16 seeds | systematic | uncompensated, 16 seeds | before (attempts 0-2) |
@@ -99,7 +99,7 @@ project with the final files).**
 The uncompensated figures are larger than before by design: the same pump without
 sscpcomp now has its up source 5 % short.
 
-**Pulsed check (scratch deck, not a bench: bias + sscp + sscpcomp beside bias + sscp, 10
+**Pulsed check (hand-written deck, not a bench: bias + sscp + sscpcomp beside bias + sscp, 10
 enables of 280 ps flat with 20 ps PWL edges every 4 ns, each path alone and fully steered,
 VCTRL held; charge into VCTRL per 4 ns period, disabled time included).** G moves by
 12 mV or less over the pulsed window (tt 0.444 -> 0.432 V at 0.35 V, slow 0.369 -> 0.372 V at 0.50 V): the servo is not upset

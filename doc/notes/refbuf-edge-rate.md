@@ -8,4 +8,4 @@ set the output edge.
 
 **Fix.** Taper the whole chain instead: input 3 fins, then X 14, the split (pass gate and
 inverter) 12, pre-drivers 64, drivers 96. Worst edge at slow is now 4.80 ps (CKSB rising),
-and tt worst is 3.18 ps. Check deck: refbuf_tb.sp (scratch), with the sampler as the load.
+and tt worst is 3.18 ps. Check deck: refbuf_tb.sp (hand-written, not committed), with the sampler as the load.

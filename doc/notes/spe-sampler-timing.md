@@ -20,7 +20,7 @@ terms dominate:
   signal at 1 GHz in hold, tt and slow alike). The sample is effectively taken 1.5 to 2 ps
   before CKS crosses vdd/2.
 
-The scratch split deck (doc/notes/spe-split.md) gave these lock points with single
+The hand-written split deck (doc/notes/spe-split.md) gave these lock points with single
 changes to spice/sampler.sp. The hold capacitor is a weak lever, since it is only a third of
 VSAM's load, and the dummy and the switch's width are strong ones.
 
@@ -52,7 +52,7 @@ in the working copy with this sampler, run on two cores beside each other:
 
 Every row of the loop bench is met at every corner, model_agreement included (24.2% at tt
 before). With breakpoints 1 ps apart at the buffer's edges instead of 2 ps (bench_loop's
-BREAK_STEP halved in a scratch copy, its own open-loop passes) spe_ps at slow moved by
+BREAK_STEP halved in a hand-edited copy, its own open-loop passes) spe_ps at slow moved by
 0.017 ps and locked_cycles not at all. The held VSAM 1 ns after the sampling edge reads
 389 mV at tt and 369 mV at slow, so the pump still holds VSAM 35 to 40 mV above VREF, as
 before. At slow the phase error was still falling by about 0.005 ps a cycle at the end of

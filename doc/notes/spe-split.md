@@ -25,7 +25,7 @@ takes more charge out of VCTRL than it puts in.
 
 ## The split, measured
 
-A scratch deck (not a bench) holds the part of the core that sets the lock point: refbuf
+A hand-written deck (not a bench) holds the part of the core that sets the lock point: refbuf
 behind the stated reference source, the sampler, sscp with sscpcomp and bias, the wire loads
 of autssp_core, VCTRL held at the loop's lock value by a source, and SMP driven through the
 oscillator's own two-stage buffer from a 7.75 GHz sine. The reference edges step through the

@@ -1,7 +1,7 @@
 # vco: a capacitor-only bank could not span the corners with steps of 5% or less
 
 Failure: with the band set by switched capacitors alone (period linear in the code), the
-scratch runs measured corner factors of 0.64 (slow) and 1.54 to 1.74 (fast, bank capacitors
+hand runs measured corner factors of 0.64 (slow) and 1.54 to 1.74 (fast, bank capacitors
 at 0.85) against tt, not the 0.74 and 1.37 of the plan. Slow's top (code 0, 0.5 V) came
 out at 7.0 GHz (< 7.75). Meeting slow's top and fast's bottom together needs a tt span of
 about 5.6x, while a linear bank whose first step is 5% spans at most 1 + 63 x 0.05 = 4.15x

@@ -5,7 +5,7 @@ xvco.n2", the step collapsing to about 3e-24 s. It happened at code 63, VCTRL 0.
 with a largest step of 8 ps, then under the whole-cell netlist at other points (code 0 with
 2.5 ps steps, code 10 at 0.5 V with 1.75 ps, code 12 at 0.35 V 0.4 ns into the run), each
 point stopping under one integration setting and running under another. No single setting
-ran every point. In this session's loop-bench runs at fast the band pick's oscillator runs
+ran every point. In the loop-bench runs at fast the band pick's oscillator runs
 stopped the same way, some 35 ps after the start. Separately, the operating point logged
 "singular matrix: check node xvco.bb0" (or "nodes xvco.bb0 and vb0#branch", xvco.bb4) during
 gmin stepping at the fast and slow corners.
@@ -40,7 +40,7 @@ Every run starts from 0 V with the inverted band bits at their static levels, so
 and source steps that met the singular matrices above are not run.
 
 **Fix in use.** The osc bench runs the trapezoidal rule at a 54th of the period expected
-and at most 5 ps (doc/notes/osc-bench-cost.md). In scratch runs at tt, band 63 at
+and at most 5 ps (doc/notes/osc-bench-cost.md). In hand runs at tt, band 63 at
 0.20 V stopped at a 9 ps step under both trap and gear and ran at 5 ps. The divider cell's
 outputs carry their 1 fF of route, which cured the stops of the block runs at fast
 (doc/notes/blocks-osc-fast-singular.md). A run that stops is repeated with half the step,

@@ -9,7 +9,7 @@ now holds the corner to a margin.
 **Cause.** At code 0 every bank switch is off, but each bank capacitor still hangs on its
 ring node in series with the drain capacitance of its off switch. With 2 fins a unit, the
 126 off fins on each node and the 5.5 fF fixed capacitor add to code 0's load beside the
-ring's own devices. We split the two in a scratch copy of the osc bench's deck (code 0,
+ring's own devices. We split the two in a hand-written copy of the osc bench's deck (code 0,
 VCTRL 0.50 V, slow, the same time step for every row, schematic):
 
 | bank switch | fixed capacitor | code 0 at slow |
@@ -23,10 +23,10 @@ VCTRL 0.50 V, slow, the same time step for every row, schematic):
 node (spice/vco.sp, commit c10eb55). One fin still gives an R_on C of about 3 ps on its
 unit capacitor, far below the period of any band whose switches are on. Less fixed
 capacitance makes the bank's steps larger. At slow the first step is 3.3% (3.0% at tt) and
-the largest, at the carry from code 7 to 8, grew from 5.3% to 5.8% (0.50 V, scratch runs of
+the largest, at the carry from code 7 to 8, grew from 5.3% to 5.8% (0.50 V, hand runs of
 the same deck). The least overlap stays at 0.48 band or more, and every band tunes by 7.7%
 (code 63, slow) to 15.2% (fast) over VCTRL 0.20-0.50 V (read from the osc bench's runs).
-In the same scratch deck with every wire load doubled (wireload 2), code 0 at slow reads
+In the same hand-written deck with every wire load doubled (wireload 2), code 0 at slow reads
 8.054 GHz, against 7.399 GHz with the old bank. The wire-load study at every corner is not
 run.
 
@@ -37,7 +37,7 @@ build/ring-BENCH-X`, one bench at one corner at a time, against CI's figures on 
 ba93a43. Commits c10eb55 and 2747b15 differ only in comments and in the row slow_headroom.
 Commit 3dd0f5d changes the block runs' sampler pilot (below). The model bench at fast ran on
 2747b15, and both of its pilots began with settled cycles, so 3dd0f5d does not change its
-figures (a rerun on 0d8eaca printed the same figures). The same holds for the loop bench, whose block runs measure only the lock band's
+figures (a second run on 0d8eaca printed the same figures). The same holds for the loop bench, whose block runs measure only the lock band's
 curve.
 
 | bench | figure | tt | slow | fast | CI on ba93a43 (tt / slow / fast) | commit |
@@ -73,8 +73,8 @@ difference is at cycle 5 (model 6.23 ps, transistors 2.98 ps). The loop now lock
 band 2 at 0.342 V, on the steep part of the ring's tuning curve. The model interpolates each
 band linearly between its block runs at VCTRL 0.15, 0.25, 0.35, 0.45 and 0.55 V, and band
 2's slope there falls from 3.57 GHz/V below 0.35 V to 2.16 GHz/V above it, 8 mV above the
-lock value. The transistor core's own gain at lock is 3.12 GHz/V. Rerunning the model on
-the same block runs of the loop bench at slow (scratch, not a bench), with band 2 and its
+lock value. The transistor core's own gain at lock is 3.12 GHz/V. Running the model again on
+the same block runs of the loop bench at slow (a hand run, not a bench), with band 2 and its
 neighbours taken through a monotone cubic through the same five points, gave 3.23 GHz/V at
 0.34 V and a step error of 13.8%. The rise therefore comes from the model's coarse
 oscillator table near the knot, not from the ring. The model is left as it is, since its

@@ -17,7 +17,7 @@ ladder the taps recover through about 190 kOhm at slow, with a time constant nea
 closes.
 
 **Fix.** The ladder carries 4 uA (62.5, 50 and 62.5 kOhm), which costs 2.1 uW more from
-the supply. The tap capacitors stay at 20 fF, since a scratch run of the same deck at slow with
+the supply. The tap capacitors stay at 20 fF, since a hand run of the same deck at slow with
 100 fF on each tap and the 1 uA ladder cut the kick to 8 mV but still left VRL 5 mV low at the read.
 With the 4 uA ladder the deck as it stands (its outputs loaded by capacitors, commit 47534f7,
 `signoff sim signoff/autssp.toml det --corner X`, schematic) gives:
