@@ -10,6 +10,7 @@
 #   make behav   the closed loop on the behavioural fixtures (benches/behav), about 3 minutes
 #   make crossings   each block's shortest bench at the crossed corners, then doc/crossings.md
 #   make crossings BENCHES="osc startup"   those benches again; the others' records stay
+#   make datasheet WHAT="..."   doc/datasheet.md's row and area tables from a whole signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
 # signoff/crossings.toml is run one bench and corner at a time by `make crossings` alone
@@ -19,7 +20,7 @@ C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc
+.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc datasheet
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -67,3 +68,10 @@ crossings-doc:
 
 loop-logic:
 	AUTSSP_LOOP_LOGIC=on signoff sim signoff/autssp.toml loop --corner $(C) --out build/loop-logic-$(C)
+
+# REPORT is a whole run's out folder; WHAT says what ran (command, commit), for the tables
+REPORT ?= build/signoff/autssp
+datasheet:
+	@test -n "$(WHAT)" || { echo 'make datasheet needs WHAT="what made $(REPORT)"' >&2; exit 1; }
+	$(PYTHON) -m autssp.datasheet $(REPORT) --run "$(WHAT)" --datasheet doc/datasheet.md
+	$(PYTHON) -m autssp.area doc/datasheet.md

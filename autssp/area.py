@@ -233,11 +233,11 @@ def table(rows):
         lines.append(f"| {sub} | {inst} | {a.fins:.0f} | {a.transistors * um2:.2f} "
                      f"| {a.capacitance * 1e12:.3f} | {a.capacitors * um2:.1f} "
                      f"| {a.resistance / 1e3:.1f} | {a.resistors * um2:.2f} "
-                     f"| {a.kit_cells * um2:.3f} | {a.total * um2:.1f} |")
-    lines.append(f"| core | | {whole.fins:.0f} | {whole.transistors * um2:.2f} "
+                     f"| {a.kit_cells * um2:.3f} | {a.total * um2:.2f} |")
+    lines.append(f"| {TOP} | | {whole.fins:.0f} | {whole.transistors * um2:.2f} "
                  f"| {whole.capacitance * 1e12:.3f} | {whole.capacitors * um2:.1f} "
                  f"| {whole.resistance / 1e3:.1f} | {whole.resistors * um2:.2f} "
-                 f"| {whole.kit_cells * um2:.3f} | {whole.total * um2:.1f} |")
+                 f"| {whole.kit_cells * um2:.3f} | {whole.total * um2:.2f} |")
     return "\n".join(lines) + "\n"
 
 
@@ -245,7 +245,7 @@ def main(argv):
     text = table(blocks())
     if len(argv) > 1:
         from autssp.datasheet import write_section
-        write_section(argv[1], "area", "python3 -m autssp.area " + argv[1],
+        write_section(argv[1], "Device area by block", "python3 -m autssp.area " + argv[1],
                       "spice/*.sp", text)
     else:
         print(text, end="")

@@ -9,7 +9,8 @@ signoff/autssp.toml and the limits file that it includes. Without --partial ever
 have a figure at each corner that it binds, or stand pending.
 
 With --partial, out folders of `signoff sim` (SIM) add the figures of rows that RUN did not
-measure. signoff judges no such figure, so those rows say "not judged".
+measure, and RUN may be one of them. signoff judges no such figure, so those rows say
+"not judged".
 """
 import argparse
 import csv
@@ -106,13 +107,17 @@ def read_rows(config=CONFIG):
     return corners, rows
 
 
-def load(path, sims=()):
-    """(report, {(row, corner): [values]}) from a run folder or its report.json, and the
-    rows that the run did not measure from `signoff sim` out folders: (report, values,
-    rows taken from the sims)."""
+def load(path, sims=(), partial=False):
+    """(report, {(row, corner): [values]}, rows taken from the sims) from a run folder or
+    its report.json, and the rows that the run did not measure from `signoff sim` out
+    folders. With `partial`, `path` may be a `signoff sim` folder too, and the report is
+    then None."""
     path = Path(path)
     report_path = path / "report.json" if path.is_dir() else path
-    report, values = _run(report_path)
+    if partial and path.is_dir() and not report_path.exists():
+        report, values, sims = None, {}, [path] + list(sims)
+    else:
+        report, values = _run(report_path)
     measured, from_sims = {r for r, _ in values}, set()
     for folder in sims:
         for (row, corner), got in read_values(Path(folder) / "spec" / "values.csv").items():
@@ -196,7 +201,7 @@ def _cell(values, row):
 def tables(report, values, from_sims, corners, rows, partial=False):
     """The rows table and the definitions table, in Markdown. A figure at a corner that
     its row does not bind stands in parentheses."""
-    items = {i["name"]: i for i in report["checks"]["spec"]["items"]}
+    items = {i["name"]: i for i in report["checks"]["spec"]["items"]} if report else {}
     head = (["row", "unit", "limit"] + corners
             + ["least margin", "source", "bench", "status"])
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
@@ -204,7 +209,7 @@ def tables(report, values, from_sims, corners, rows, partial=False):
     for row in rows:
         bound = row.corners or tuple(corners)
         item = items.get(row.name)
-        if item is None and not row.stretch:
+        if item is None and report is not None and not row.stretch:
             raise ReportError(f"the report has no item for row {row.name}: is it a report "
                               "of signoff/autssp.toml?")
         cells, judged = [], []
@@ -227,6 +232,8 @@ def tables(report, values, from_sims, corners, rows, partial=False):
             status = "stretch"
         elif row.name in from_sims:
             status = "not judged (signoff sim)"
+        elif item is None:
+            status = "not run"
         elif item["status"] == "pass":
             status = "met"
         else:
@@ -244,6 +251,8 @@ def tables(report, values, from_sims, corners, rows, partial=False):
 
 
 def verdict_line(report, run):
+    if report is None:
+        return f"Run: {run}. No signoff report: signoff judged none of these figures."
     version = report.get("version", "?")
     verdict = report.get("verdict", "?")
     return (f"Run: {run}. signoff {version}, verdict {verdict}"
@@ -271,7 +280,8 @@ def write_section(path, heading, command, source, body):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m autssp.datasheet")
-    ap.add_argument("report", help="signoff's out folder of a run, or its report.json")
+    ap.add_argument("report", help="signoff's out folder of a run, or its report.json "
+                    "(with --partial, also a signoff sim folder)")
     ap.add_argument("sims", nargs="*", help="with --partial: out folders of signoff sim")
     ap.add_argument("--run", required=True,
                     help="what made the report: command, corners, commit")
@@ -283,7 +293,7 @@ def main(argv=None):
     if args.sims and not args.partial:
         ap.error("signoff sim folders need --partial")
     corners, rows = read_rows(args.config)
-    report, values, from_sims = load(args.report, args.sims)
+    report, values, from_sims = load(args.report, args.sims, args.partial)
     table, defs = tables(report, values, from_sims, corners, rows, args.partial)
     lead = verdict_line(report, args.run) + "\n\n"
     if args.datasheet:
@@ -291,7 +301,7 @@ def main(argv=None):
                    f"--run \"{args.run}\""
                    + (" --partial" if args.partial else "")
                    + f" --datasheet {args.datasheet}")
-        source = (f"{args.report} (report.json and spec/values.csv)"
+        source = (f"{args.report} ({'report.json and ' if report else ''}spec/values.csv)"
                   + (f" and {', '.join(args.sims)} (spec/values.csv)" if args.sims else ""))
         write_section(args.datasheet, "Rows at each corner", command, source, lead + table)
         write_section(args.datasheet, "Row definitions", command, args.config, defs)

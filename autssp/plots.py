@@ -2,14 +2,12 @@
 
     python3 -m autssp.plots tuning OSC_RUN... --run "WHAT RAN" [--out doc/plots/tuning.png]
     python3 -m autssp.plots lock LOOP_RUN --run "WHAT RAN" [--out doc/plots/lock.png]
-    python3 -m autssp.plots noise MODEL_RUN --run "WHAT RAN" [--out doc/plots/noise.png]
 
 Each RUN is a bench's run folder at one corner (spec/BENCH/CORNER of a `signoff sim` out
 folder). Every plot checks what it reads against the figures that its bench printed, so a
 plot never shows points that the bench did not measure.
 """
 import argparse
-import json
 import re
 import sys
 from pathlib import Path
@@ -17,11 +15,11 @@ from pathlib import Path
 import numpy as np
 
 from autssp import measure
-from autssp.bench_loop import LOCK_EDGE, N_DIV, PROBES, T_REF
-from autssp.bench_osc import V_HIGH, level_period, step_time, window, START_CYCLES, WINDOW
-from autssp.bench_osc import START_TIME
-from autssp.loop import Controls, Params, preset_loop
+from autssp.bench_loop import LOCK_EDGE, N_DIV, PROBES
+from autssp.bench_osc import (START_CYCLES, START_TIME, V_HIGH, WINDOW, level_period,
+                              step_time, window)
 from autssp.linear import lock_vctrl
+from autssp.loop import Controls, Params, preset_loop
 from autssp.sim import SimError, wrdata
 
 PLOTS = Path(__file__).resolve().parent.parent / "doc/plots"
@@ -222,49 +220,6 @@ def plot_lock(folder, run, out):
     _save(fig, out, plt)
 
 
-# ---- phase noise by source (bench model) ----
-
-def noise_data(folder):
-    path = Path(folder) / "noise.json"
-    try:
-        data = json.loads(path.read_text())
-        f = np.array(data["f"], dtype=float)
-        sources = [(s["name"], np.array(s["psd"], dtype=float), s.get("jitter_ps"))
-                   for s in data["sources"]]
-        total = data["jitter_ps"]
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise SimError(f"{path}: not a readable estimate: {e}") from e
-    if not sources or any(len(p) != len(f) for _, p, _ in sources):
-        raise SimError(f"{path}: sources do not match the frequency grid")
-    bench = printed(folder, "jitter_ps")
-    if total is None or not abs(total - bench) <= 1e-4 * bench + 1e-6:
-        raise SimError(f"{path}: jitter {total} against the bench's {bench}")
-    return f, sources, total, data.get("caveat", "")
-
-
-def plot_noise(folder, run, out):
-    plt = _pyplot()
-    f, sources, total, _ = noise_data(folder)
-    corner, _ = corner_of(folder)
-    fig, ax = plt.subplots(figsize=SIZE)
-    whole = np.sum([p for _, p, _ in sources], axis=0)
-    for name, psd, jitter in sources:
-        label = name + (f" ({jitter:.3f} ps)" if jitter is not None else "")
-        ax.semilogx(f, 10 * np.log10(np.maximum(psd, 1e-30) / 2), lw=1, label=label)
-    ax.semilogx(f, 10 * np.log10(whole / 2), "k", lw=1.6, label=f"sum ({total:.3f} ps rms)")
-    ax.axvspan(1e6, 125e6, color="0.92", zorder=0, lw=0)
-    ax.set_ylim(max(-200, np.min(10 * np.log10(whole / 2)) - 40),
-                np.max(10 * np.log10(whole / 2)) + 10)
-    ax.set_xlabel("offset from 7.75 GHz (Hz); grey: the 1-125 MHz band")
-    ax.set_ylabel("L(f) (dBc/Hz)")
-    ax.legend(fontsize=6, loc="lower left", ncol=2)
-    ax.set_title(f"Output phase noise by source, N = 31, {corner}: an estimate from device "
-                 "noise and sensitivities\n(BSIM-CMG default noise parameters; the kit's "
-                 "cards have no noise section)", fontsize=8)
-    fig.text(0.01, 0.005, run, fontsize=6)
-    _save(fig, out, plt)
-
-
 def _save(fig, out, plt):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -278,7 +233,7 @@ def _save(fig, out, plt):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m autssp.plots")
-    ap.add_argument("plot", choices=("tuning", "lock", "noise"))
+    ap.add_argument("plot", choices=("tuning", "lock"))
     ap.add_argument("runs", nargs="+", help="the bench's run folders (spec/BENCH/CORNER)")
     ap.add_argument("--run", required=True, help="what ran: command, corner, commit")
     ap.add_argument("--out")
@@ -288,10 +243,8 @@ def main(argv=None):
         plot_tuning(args.runs, args.run, out)
     elif len(args.runs) != 1:
         raise SimError(f"plot {args.plot} reads one run folder")
-    elif args.plot == "lock":
-        plot_lock(args.runs[0], args.run, out)
     else:
-        plot_noise(args.runs[0], args.run, out)
+        plot_lock(args.runs[0], args.run, out)
     return 0
 
 

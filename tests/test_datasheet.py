@@ -194,7 +194,7 @@ def test_area_known_netlist(tmp_path):
     assert cells["autssp_core"].own.resistors == pytest.approx(1e-12)
     assert cells["child"].own.capacitance == 0      # wire loads are not devices
     text = area.table(rows)
-    assert text.splitlines()[-1].startswith("| core | | 22 |")
+    assert text.splitlines()[-1].startswith("| autssp_core | | 22 |")
 
 
 @pytest.mark.parametrize("text, where", [
@@ -309,22 +309,31 @@ def test_printed_figure(tmp_path):
         plots.printed(tmp_path, "overlap_min")
 
 
-def test_noise_reader_garbled(tmp_path):
-    (tmp_path / "command.log").write_text("jitter_ps = 0.573\n")
-    (tmp_path / "noise.json").write_text(json.dumps(
-        {"f": [1e6, 1e7], "jitter_ps": 0.573,
-         "sources": [{"name": "ring", "psd": [1e-10, 1e-12], "jitter_ps": 0.5}]}))
-    f, sources, total, _ = plots.noise_data(tmp_path)
-    assert total == pytest.approx(0.573) and sources[0][0] == "ring"
-    (tmp_path / "noise.json").write_text(json.dumps(
-        {"f": [1e6, 1e7], "jitter_ps": 0.9,
-         "sources": [{"name": "ring", "psd": [1e-10, 1e-12], "jitter_ps": 0.5}]}))
-    with pytest.raises(SimError, match="against"):
-        plots.noise_data(tmp_path)
-    (tmp_path / "noise.json").write_text('{"f": [1e6, 1e7], "sources": [{"name": "r", "psd": '
-                                         '[1]}], "jitter_ps": 0.573}')
-    with pytest.raises(SimError, match="grid"):
-        plots.noise_data(tmp_path)
-    (tmp_path / "noise.json").write_text("{")
-    with pytest.raises(SimError):
-        plots.noise_data(tmp_path)
+def test_sim_folders_alone(tmp_path):
+    sim = tmp_path / "sim"
+    (sim / "spec").mkdir(parents=True)
+    (sim / "spec/values.csv").write_text("row,where,value,unit,netlist\n"
+                                         "power,tt,0.518,mW,configured\n")
+    corners, rows = datasheet.read_rows(CONFIG)
+    with pytest.raises(datasheet.ReportError):
+        datasheet.load(sim)
+    report, values, sims = datasheet.load(sim, partial=True)
+    assert report is None and sims == {"power"}
+    table, _ = datasheet.tables(report, values, sims, corners, rows, partial=True)
+    power = [ln for ln in table.splitlines() if ln.startswith("| power |")][0]
+    assert "| 0.518 |" in power and "not judged (signoff sim)" in power
+    assert "| not run |" in [ln for ln in table.splitlines()
+                             if ln.startswith("| range_low |")][0]
+    with pytest.raises(datasheet.ReportError, match="no figure"):
+        datasheet.tables(report, values, sims, corners, rows)
+
+
+def test_datasheet_holds_its_generated_sections():
+    sheet = Path(__file__).resolve().parent.parent / "doc/datasheet.md"
+    text = sheet.read_text()
+    for heading in ("Rows at each corner", "Row definitions", "Power at lock, tt",
+                    "Device area by block"):
+        assert text.count(f"\n### {heading}\n") == 1, heading
+    # the area table is the generator's for today's spice/
+    body = text.split("\n### Device area by block\n", 1)[1].split("\n### ", 1)[0]
+    assert area.table(area.blocks()) in body
