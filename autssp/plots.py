@@ -26,6 +26,7 @@ PLOTS = Path(__file__).resolve().parent.parent / "doc/plots"
 SIZE = (6.4, 4.2)
 DPI = 100
 MAX_BYTES = 100_000
+COLORS = 128
 PRINT_TOL = 2e-5         # a figure against its printed value (6 significant digits)
 
 
@@ -126,7 +127,7 @@ def osc_points(folder):
 
 def plot_tuning(folders, run, out):
     plt = _pyplot()
-    fig, axes = plt.subplots(1, len(folders), figsize=(SIZE[0] * 1.25, SIZE[1]),
+    fig, axes = plt.subplots(1, len(folders), figsize=(SIZE[0] * 1.25, SIZE[1] * 1.3),
                              sharey=True, squeeze=False)
     cmap = plt.get_cmap("viridis")
     for ax, folder in zip(axes[0], folders):
@@ -135,10 +136,15 @@ def plot_tuning(folders, run, out):
         for code, pts in points.items():
             v, f = zip(*pts)
             ax.plot(v, np.array(f) / 1e9, "-", lw=0.7, color=cmap(code / 63),
-                    marker="." if len(v) > 2 else None, ms=2)
+                    marker=".", ms=2)
         ax.axhspan(4.0, 7.75, color="0.85", zorder=0, lw=0)
         ax.set_title(f"{corner} ({vdd:g} V)")
         ax.set_xlabel("VCTRL (V)")
+    # the bands step by a near-constant ratio: a log axis spaces them evenly
+    axes[0][0].set_yscale("log")
+    ticks = [1.5, 2, 3, 4, 5, 6, 7.75, 10, 15, 20]
+    axes[0][0].set_yticks(ticks, [f"{x:g}" for x in ticks])
+    axes[0][0].minorticks_off()
     axes[0][0].set_ylabel("output frequency (GHz)")
     sm = plt.cm.ScalarMappable(cmap=cmap, norm=plt.Normalize(0, 63))
     fig.colorbar(sm, ax=axes[0].tolist(), label="band code (0 fastest)", pad=0.01)
@@ -225,6 +231,11 @@ def _save(fig, out, plt):
     out.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out, dpi=DPI, bbox_inches="tight")
     plt.close(fig)
+    # an adaptive palette keeps the many antialiased curves within the size limit
+    from PIL import Image
+    with Image.open(out) as image:
+        image.convert("RGB").convert("P", palette=Image.Palette.ADAPTIVE,
+                                     colors=COLORS).save(out, optimize=True)
     size = out.stat().st_size
     if size > MAX_BYTES:
         raise SimError(f"{out}: {size} bytes, over {MAX_BYTES}")

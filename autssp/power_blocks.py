@@ -239,12 +239,12 @@ def main(argv=None):
     result = split(args.run_folder, args.out_folder)
     text = table(result)
     t0, t1, win = result["window"]
-    note = (f"window {t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns ({win} reference cycles), deck "
-            f"{result['deck'].name} of {args.run_folder}")
+    note = (f"the deck {result['deck'].name} of {args.run_folder} over its locked window "
+            f"({t0 * 1e9:.3f}-{t1 * 1e9:.3f} ns, {win} reference cycles)")
     print(text + note)
     if args.datasheet:
         from autssp.datasheet import write_section
-        write_section(args.datasheet, "Power by block",
+        write_section(args.datasheet, "Power at lock, tt",
                       f"python3 -m autssp.power_blocks {args.run_folder} {args.out_folder} "
                       f"--datasheet {args.datasheet}", note, text)
     return 0
