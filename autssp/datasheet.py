@@ -170,7 +170,7 @@ def read_values(values_path):
 
 
 def corner_of(where):
-    """The corner of a values.csv place: its leading name (tt, slow, tt seed 3...)."""
+    """The corner of a values.csv place: its leading name."""
     m = re.match(r"[A-Za-z0-9_]+", where.strip())
     if not m:
         raise ReportError(f"values.csv: no corner in {where!r}")
@@ -187,15 +187,20 @@ def _fmt(x):
 
 def _cell(values, row):
     """One corner's figure: the worst of its values, with their count where there are
-    several (seeds); the range for a row with no bound."""
+    several (seeds, ratios); the range for a row with no bound."""
     if not values:
         return None
     if len(values) == 1:
         return _fmt(values[0])
     worst = row.worst(values)
     if worst is None:
-        return f"{_fmt(min(values))} to {_fmt(max(values))} ({len(values)})"
+        return f"{_fmt(min(values))} to {_fmt(max(values))} ({len(values)} values)"
     return f"{_fmt(worst)} (worst of {len(values)})"
+
+
+def _aside(text):
+    """A figure at a corner that its row does not bind, in parentheses."""
+    return "(" + text.replace(" (", ", ").rstrip(")") + ")"
 
 
 def tables(report, values, from_sims, corners, rows, partial=False):
@@ -217,7 +222,7 @@ def tables(report, values, from_sims, corners, rows, partial=False):
             got = values.get((row.name, c), [])
             text = _cell(got, row)
             if c not in bound:
-                cells.append(f"({text})" if text is not None else "")
+                cells.append(_aside(text) if text is not None else "")
                 continue
             if text is None:
                 cells.append("none")
@@ -246,7 +251,8 @@ def tables(report, values, from_sims, corners, rows, partial=False):
     if holes and not partial:
         raise ReportError("rows with no figure and no pending entry: " + ", ".join(holes))
     defs = ["| row | figure | what it measures |", "|---|---|---|"]
-    defs += [f"| {r.name} | {r.figure} | {(r.about or '').replace('|', '/')} |" for r in rows]
+    defs += [f"| {r.name} | {r.figure} | {(r.about or '').replace('|', chr(92) + '|')} |"
+             for r in rows]
     return "\n".join(lines) + "\n", "\n".join(defs) + "\n"
 
 

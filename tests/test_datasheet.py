@@ -50,7 +50,7 @@ def test_rows_known_report():
     assert pick["pump_mismatch"]["slow"] == "2.544 (worst of 2)"
     assert float(pick["pump_mismatch"]["least margin"]) == pytest.approx(3 - 2.544)
     # a stretch row without bounds shows its range
-    assert pick["pump_mismatch_uncompensated"]["tt"] == "5 to 7.549 (2)"
+    assert pick["pump_mismatch_uncompensated"]["tt"] == "5 to 7.549 (2 values)"
     assert pick["pump_mismatch_uncompensated"]["status"] == "stretch"
     # a row bound at tt alone leaves the other corners blank
     assert (pick["power"]["slow"], pick["power"]["fast"]) == ("", "")
@@ -66,7 +66,7 @@ def test_rows_known_report():
     table, _ = datasheet.tables(*datasheet.load(CASES), corners, rows)
     assert "| startup_time (own) |" in table and "| power |" in table
     # a | in a row's words cannot split the definitions table
-    assert "lowest output frequency / any band" in defs
+    assert "lowest output frequency \\| any band" in defs
 
 
 def test_sim_folders_fill_unmeasured_rows(tmp_path):
@@ -74,15 +74,16 @@ def test_sim_folders_fill_unmeasured_rows(tmp_path):
     (sim / "spec").mkdir(parents=True)
     (sim / "spec/values.csv").write_text(
         "row,where,value,unit,netlist\n"
-        "duty,slow seed 1,49.5,%,configured\nduty,fast seed 1,51.0,%,configured\n"
-        "duty,tt seed 1,50.2,%,configured\nrange_low,tt,9.9,GHz,configured\n")
+        "duty,slow,49.5,%,configured\nduty,fast,51.0,%,configured\n"
+        "duty,tt,50.2,%,configured\nduty,tt,50.4,%,configured\n"
+        "range_low,tt,9.9,GHz,configured\n")
     corners, rows = datasheet.read_rows(CONFIG)
     report, values, sims = datasheet.load(CASES, [sim])
     assert sims == {"duty"}
     table, _ = datasheet.tables(report, values, sims, corners, rows)
     duty = [ln for ln in table.splitlines() if ln.startswith("| duty |")][0]
     # a figure at a corner that the row does not bind stands in parentheses
-    assert "| (50.2) | 49.5 | 51 | 1 |" in duty and "not judged (signoff sim)" in duty
+    assert "| (50.4, worst of 2) | 49.5 | 51 | 1 |" in duty and "not judged (signoff sim)" in duty
     # the run's own figures win over a sim's
     low = [ln for ln in table.splitlines() if ln.startswith("| range_low |")][0]
     assert "9.9" not in low and "| 2.216 |" in low
