@@ -141,7 +141,7 @@ def _run(report_path):
         raise ReportError(f"{report_path}: no spec check with items")
     for item in spec["items"]:
         if not (isinstance(item, dict) and isinstance(item.get("name"), str)
-                and item.get("status") in ("pass", "fail")):
+                and item.get("status") in ("pass", "fail", "error")):
             raise ReportError(f"{report_path}: a garbled spec item: {item!r}")
     return report, read_values(values_path)
 
@@ -242,7 +242,8 @@ def tables(report, values, from_sims, corners, rows, partial=False):
         elif item["status"] == "pass":
             status = "met"
         else:
-            status = "missed" if judged else "not measured"
+            status = ("error" if item["status"] == "error" else "missed" if judged
+                      else "not measured")
             if "pending" in item:
                 status += ", pending"
         name = row.name + (" (own)" if row.own else "")
@@ -310,7 +311,9 @@ def main(argv=None):
         source = (f"{args.report} ({'report.json and ' if report else ''}spec/values.csv)"
                   + (f" and {', '.join(args.sims)} (spec/values.csv)" if args.sims else ""))
         write_section(args.datasheet, "Rows at each corner", command, source, lead + table)
-        write_section(args.datasheet, "Row definitions", command, args.config, defs)
+        config = Path(args.config).resolve()
+        shown = config.relative_to(ROOT) if config.is_relative_to(ROOT) else config
+        write_section(args.datasheet, "Row definitions", command, shown, defs)
     else:
         print(lead + table + "\n" + defs, end="")
     return 0
