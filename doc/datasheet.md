@@ -1,0 +1,395 @@
+# autssp datasheet
+
+autssp is a sub-sampling PLL with a duty-cycle corrector that makes the forwarded clock of
+a die-to-die link. It takes a 250 MHz reference and gives 4.0 to 7.75 GHz (integer
+N = 16..31) to the lane's clock driver, on ASAP7 LVT FinFETs at 0.7 V +-5% over -40 to
+125 C, with low power as its first goal. The reference samples the oscillator's own
+waveform, so the divider is outside the locked loop and the pump's noise is not multiplied
+by N squared. A frequency-locked helper (PFD, a chain of four 2/3 dividers, a dead-zone
+pump) brings the oscillator to the right harmonic and then idles behind a wide dead zone.
+A control block in SystemVerilog (autssp_logic) runs the start-up, the band search and the
+lock detection from the buffered reference.
+
+The design is pre-layout. Every analog block is a hand-written transistor subcircuit in
+spice/, and every figure below comes from ngspice on those schematics or from the loop
+model fitted to them. None comes from an extracted layout.
+
+```
+ REF_IN --1k--> refbuf --CKS/CKSB--> sampler --VSAM--> sscp + sscpcomp --+
+                  |  \--PULSE (gated by SSEN)--------------^            |
+                  |   \--REFD----------+                                v
+                  |                    v                 VCTRL <--- lpf (R1, C1, C2; HOLD: precharge to VMID)
+                  |        DIV-----> pfd --UP/DN--> dzpump ---^          |
+                  |         ^                     (DZW, FLLACT, FLLCLR)  v
+ bias: NB, PB, VREF, VMID   mmd (4 x div23) <--DVI-- vco (3-stage ring, 6-bit band bank)
+                                                             |--SMP--> sampler
+                                                             |--OBI--> outbuf --CLK_OUT--> load
+                                                   dcc <-----+ (senses CLK_OUT, trims outbuf)
+```
+
+vwin (on VCTRL) and lockdet (on the held VSAM) sit in the core too and report to the
+logic, strobed by REFD.
+
+## Ports
+
+### Analog core (autssp_core, spice/autssp_core.sp)
+
+| port | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | 0.7 V +-5%, ground |
+| REF_IN | in | 250 MHz reference (the benches drive it from 1 kOhm with 5 fF of route) |
+| CLK_OUT | out | output clock (the benches load it with 3 fF of route, an INVx3 and an INVx8 with 10 fF) |
+| B0..B5 | in | band code, 0 fastest, 63 slowest |
+| P0..P3 | in | divide ratio N = 16 + 8 P3 + 4 P2 + 2 P1 + P0 |
+| HOLD, HOLDB | in | precharge VCTRL and the R1-C1 node to VMID, and its complement |
+| FLLEN | in | enable of the frequency-locked helper |
+| DZW | in | wide dead zone of the helper's pump |
+| SSEN | in | sampler pump enable (refbuf gates PULSE with it) |
+| FLLCLR | in | clears FLLACT |
+| DCCEN | in | duty-cycle corrector enable |
+| WINEN | in | powers vwin's comparators |
+| FLLACT | out | set-dominant latch: the helper's pump fired since the last clear |
+| REFD | out | buffered reference, the logic's clock |
+| DIV | out | divided oscillator |
+| VLO, VHI | out | VCTRL below vwin's low or above its high threshold, both low while WINEN is low |
+| VSOK | out | the held VSAM inside lockdet's window |
+
+### Control logic (autssp_logic, rtl/)
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| RST_N | in | 1 | reset, active low, released through a synchroniser in each clock domain |
+| REFD | in | 1 | clock, from the core |
+| DIV | in | 1 | from the core, clocks the Gray counter and the reference watchdog |
+| FLLACT, VLO, VHI, VSOK | in | 1 each | from the core |
+| REG_ADDR, REG_WDATA, REG_WE | in | 3, 8, 1 | register port, sampled on REFD's rising edge |
+| BAND | out | 6 | to B0..B5 |
+| P | out | 4 | to P0..P3 (N = 16 + P) |
+| HOLD, FLLEN, DZW, SSEN, WINEN, FLLCLR, DCCEN | out | 1 each | to the core's inputs of the same names |
+| LOCK | out | 1 | locked, and no reference loss since the last clear |
+| LOL | out | 1 | sticky: loss of lock or reference loss seen |
+| REG_RDATA | out | 8 | read data, valid one REFD cycle after REG_ADDR |
+
+Every output leaves a flop with an asynchronous reset (LOCK and LOL are also gated by the
+reference watchdog), so the outputs are defined while RST_N is low.
+
+### Registers
+
+Registers are 8 bits wide and written on REFD's rising edge while REG_WE is high.
+
+| address | name | access | reset | content |
+|---|---|---|---|---|
+| 0 | CTRL | read/write | 0x07 | bit 0 EN, bit 1 AUTO_RELOCK, bit 2 DCCEN, bit 3 BAND_FORCE |
+| 1 | NDIV | read/write | 31 | divide ratio, 16 to 31 |
+| 2 | BAND | write: forced code, read: code in use | 63 | bits 5..0 |
+| 3 | STATUS | read only | 0x00 | bit 0 LOCK, 1 LOL, 2 DONE, 3 CAL_FAIL, 4 ERR, 5 FLLACT, 6 REFLOST |
+| 4 | CLEAR | write 1 to clear | | LOL, CAL_FAIL, ERR and REFLOST at their STATUS positions |
+| 5-7 | | unused | | a write sets ERR |
+
+A write to NDIV outside 16..31 or to an unused address sets ERR and changes nothing else.
+A legal NDIV write restarts the calibration, as does setting EN. doc/logic.md describes
+the sequence, the lock and loss-of-lock rules and the reference watchdog.
+
+## Operation
+
+After reset the logic waits for the bias, precharges the loop filter to VMID, searches the
+band by counting DIV against REFD with VCTRL held at VMID, lets the helper acquire alone
+behind its narrow dead zone, and checks VCTRL against vwin's window. It then hands the loop
+to the sampler with the helper parked behind its wide dead zone. LOCK rises once the last
+64 reference cycles look locked. The loop starts on its own at N = 31 (7.75 GHz) with EN,
+AUTO_RELOCK and DCCEN set, and a write of NDIV selects another ratio.
+
+## Specification
+
+Each row of the specification (signoff/autssp.limits.toml) and each of the project's own
+rows (signoff/autssp.toml, marked "own") is given at the three corners below, with its
+limit and its least margin over the corners that it binds (negative where it is missed).
+A blank corner is one that the row does not bind, and a figure in parentheses is printed
+there but not judged. "Schematic" figures are ngspice on the pre-layout transistors with
+ideal R and C at the corner's spread and estimated wire loads. "Model" figures come from
+the edge-by-edge loop model fitted to block runs on the schematic at the same corner.
+Where a corner holds several values (mismatch seeds, or the divide ratios of the model
+bench), the table gives the worst and the count. The bench column names the bench's run folder (spec/BENCH/CORNER) in the run
+named above the table.
+
+| corner | process | VDD | temperature | R | C |
+|---|---|---|---|---|---|
+| tt | tt | 0.70 V | 25 C | x 1.0 | x 1.0 |
+| slow | ss | 0.665 V | 125 C | x 1.2 | x 1.15 |
+| fast | ff | 0.735 V | -40 C | x 0.8 | x 0.85 |
+
+On these model cards hot is slow, so slow and fast together cover both ends of the
+temperature range. The kit has no mismatch models. The benches draw each device's
+threshold offset themselves, with 16 fixed seeds.
+
+### Rows at each corner
+
+Generated by `python3 -m autssp.datasheet build/ds-osc-tt build/ds-osc-slow build/ds-osc-fast build/ds-loop-tt build/ds-model-tt build/ds-logic build/ds-pump-tt build/ds-div-tt build/ds-det-tt build/ds-startup-tt --run "signoff sim signoff/autssp.toml BENCH --corner C --out build/ds-BENCH-C (the logic's in build/ds-logic) on commit 1aa5ea0, the osc bench at tt, slow and fast and every other bench at tt" --partial --datasheet doc/datasheet.md` from build/ds-osc-tt (spec/values.csv) and build/ds-osc-slow, build/ds-osc-fast, build/ds-loop-tt, build/ds-model-tt, build/ds-logic, build/ds-pump-tt, build/ds-div-tt, build/ds-det-tt, build/ds-startup-tt (spec/values.csv). Edit the generator, not this part.
+
+Run: signoff sim signoff/autssp.toml BENCH --corner C --out build/ds-BENCH-C (the logic's in build/ds-logic) on commit 1aa5ea0, the osc bench at tt, slow and fast and every other bench at tt. No signoff report: signoff judged none of these figures.
+
+| row | unit | limit | tt | slow | fast | least margin | source | bench | status |
+|---|---|---|---|---|---|---|---|---|---|
+| range_low | GHz | ≤ 4 | 2.216 | 1.334 | 3.818 | 0.1821 | schematic | osc | not judged (signoff sim) |
+| range_high | GHz | ≥ 7.75 | 13.43 | 8.688 | 20.3 | 0.938 | schematic | osc | not judged (signoff sim) |
+| band_overlap | band | ≥ 0.25 | 0.5656 | 0.4788 | 0.622 | 0.2288 | schematic | osc | not judged (signoff sim) |
+| divider_headroom | x | ≥ 1.1 | 1.3 | none | none | 0.2 | schematic | div | not judged (signoff sim) |
+| pump_mismatch | % | ≤ 3 | 1.707 (worst of 16) | none | none | 1.293 | schematic | pump | not judged (signoff sim) |
+| pump_mismatch_uncompensated | % | none | 5.093 to 7.549 (16 values) | none | none |  | schematic | pump | stretch |
+| pump_systematic | % | none | 0.559 | none | none |  | schematic | pump | stretch |
+| pump_systematic_uncompensated | % | none | 6.316 | none | none |  | schematic | pump | stretch |
+| lock_typical | cycles | ≥ 32 | 35 |  |  | 3 | schematic | loop | not judged (signoff sim) |
+| lock_every_corner | cycles | ≥ 32 | 35 | none | none | 3 | schematic | loop | not judged (signoff sim) |
+| static_phase_error | ps | ≤ 2 | 2.086 | none | none | -0.08562 | schematic | loop | not judged (signoff sim) |
+| ref_spur | dBc | ≤ -35 | (-61.35) | none |  |  | schematic | loop | not judged (signoff sim) |
+| power | mW | ≤ 12 | 0.5185 |  |  | 11.48 | schematic | loop | not judged (signoff sim) |
+| power_stretch | mW | ≤ 8 | 0.5185 |  |  | 7.482 | schematic | loop | stretch |
+| model_agreement | % | ≤ 20 | 5.773 | none | none | 14.23 | model and schematic | loop | not judged (signoff sim) |
+| jitter | ps | ≤ 5 | 0.5726 | none | none | 4.427 | model | model | not judged (signoff sim) |
+| jitter_stretch | ps | ≤ 4 | 0.5726 | none | none | 3.427 | model | model | stretch |
+| cold_lock | us | ≤ 3 | (2.948, worst of 15) | none |  |  | model | model | not judged (signoff sim) |
+| lock_every_n | ratios | ≥ 16 | 16 | none | none | 0 | model | model | not judged (signoff sim) |
+| loop_bandwidth | MHz | ≤ 25 | 74.35 (worst of 16) | none | none | -49.35 | model | model | not judged (signoff sim) |
+| phase_margin | deg | ≥ 45 | -20.75 (worst of 16) | none | none | -65.75 | model | model | not judged (signoff sim) |
+| duty | % | ≥ 48, ≤ 52 |  | none | none |  | schematic | dcc | not run |
+| logic_failures | cases | ≤ 0 | 2 |  |  | -2 | RTL and model | logic | not judged (signoff sim) |
+| logic_cases | cases | ≥ 6 | 33 |  |  | 27 | RTL and model | logic | not judged (signoff sim) |
+| logic_reset_unknowns | outputs | ≤ 0 | 0 |  |  | 0 | RTL and model | logic | not judged (signoff sim) |
+| flow_violations | violations | ≤ 0 | none |  |  |  | netlist of the flow | flow | not run |
+| flow_setup_slack | ns | ≥ 0 | none |  |  |  | netlist of the flow | flow | not run |
+| flow_hold_slack | ns | ≥ 0 | none |  |  |  | netlist of the flow | flow | not run |
+| pump_pulse_mismatch (own) | % | ≤ 25 | 14.62 | none | none | 10.38 | schematic | pump | not judged (signoff sim) |
+| startup_time (own) | ns | ≤ 300 | 191.9 | none | none | 108.1 | schematic | startup | not judged (signoff sim) |
+| precharge_time (own) | ns | ≤ 100 | 24.73 | none | none | 75.27 | schematic | startup | not judged (signoff sim) |
+| vmid_output_resistance (own) | Ohm | ≤ 300 | 89.39 | none | none | 210.6 | schematic | startup | not judged (signoff sim) |
+| precharge_switch_leakage (own) | nA | ≤ 5 | 0.5043 | none | none | 4.496 | schematic | startup | not judged (signoff sim) |
+| slow_headroom (own) | GHz | ≥ 8.14 | (13.43) | 8.688 | (20.3) | 0.548 | schematic | osc | not judged (signoff sim) |
+| vwin_offset_low (own) | mV | ≤ 5 | 4.372 | none | none | 0.6284 | schematic | det | not judged (signoff sim) |
+| vwin_offset_high (own) | mV | ≤ 5 | 3.62 | none | none | 1.38 | schematic | det | not judged (signoff sim) |
+| lockdet_offset (own) | mV | ≤ 10 | 4.052 | none | none | 5.948 | schematic | det | not judged (signoff sim) |
+| vwin_leakage (own) | pA | ≤ 1000 | (24.14) | none |  |  | schematic | det | not judged (signoff sim) |
+| vwin_leakage_disabled (own) | pA | ≤ 1000 | (50.92) | none |  |  | schematic | det | not judged (signoff sim) |
+| lockdet_kick (own) | mV | ≤ 1 | 0.1118 | none | none | 0.8882 | schematic | det | not judged (signoff sim) |
+| vwin_read_after_enable (own) | reads | ≤ 0 | 0 | none | none | 0 | schematic | det | not judged (signoff sim) |
+| model_tail (own) | % | ≤ 50 | 97.49 | none | none | -47.49 | model and schematic | loop | not judged (signoff sim) |
+
+### Row definitions
+
+Generated by `python3 -m autssp.datasheet build/ds-osc-tt build/ds-osc-slow build/ds-osc-fast build/ds-loop-tt build/ds-model-tt build/ds-logic build/ds-pump-tt build/ds-div-tt build/ds-det-tt build/ds-startup-tt --run "signoff sim signoff/autssp.toml BENCH --corner C --out build/ds-BENCH-C (the logic's in build/ds-logic) on commit 1aa5ea0, the osc bench at tt, slow and fast and every other bench at tt" --partial --datasheet doc/datasheet.md` from signoff/autssp.toml. Edit the generator, not this part.
+
+| row | figure | what it measures |
+|---|---|---|
+| range_low | osc.fmin_ghz | lowest output frequency reached by any band within control 0.20 to 0.50 V |
+| range_high | osc.fmax_ghz | highest output frequency reached by any band within control 0.20 to 0.50 V |
+| band_overlap | osc.overlap_min | least overlap of each band with the next, as a share of the narrower band's range |
+| divider_headroom | div.headroom | highest input frequency that the divider chain divides right at N = 16 and 31, over the oscillator's highest frequency (fastest band, control 0.50 V) at the corner |
+| pump_mismatch | pump.mismatch_pct | \|Iup - Idn\| / mean of the two, each path enabled alone and fully steered to the output, worst over control 0.20 to 0.50 V, compensated pump, before any trim, each seed |
+| pump_mismatch_uncompensated | pump.mismatch_nocomp_pct | the same pump without its compensator branches, same seeds: shown against pump_mismatch |
+| pump_systematic | pump.systematic_pct | compensated pump, no mismatch |
+| pump_systematic_uncompensated | pump.systematic_nocomp_pct | uncompensated pump, no mismatch |
+| lock_typical | loop.locked_cycles | reference cycles at the run's end that each hold 31 output cycles, a phase error within 1 ps of its mean, and an idle frequency-locked pump |
+| lock_every_corner | loop.locked_cycles | as lock_typical, at every corner |
+| static_phase_error | loop.spe_ps | absolute mean time from the sampling edge at the sampler to the sampled input's crossing of vdd/2, in lock, untrimmed |
+| ref_spur | loop.spur_dbc | largest sideband at 250 MHz offset of the output clock, in lock |
+| power | loop.power_mw | mean supply power in lock: every analog block, output buffer, corrector and load |
+| power_stretch | loop.power_mw |  |
+| model_agreement | loop.step_error_pct | largest difference between the model's and the transistors' phase error after a reference phase step, as a share of the step, over 40 reference cycles |
+| jitter | model.jitter_ps | rms, integrated 1 to 125 MHz at 7.75 GHz: an estimate from .noise and the impulse sensitivity function |
+| jitter_stretch | model.jitter_ps |  |
+| cold_lock | model.lock_us | from supply and reset to LOCK, band search included, the logic in Icarus |
+| lock_every_n | model.locked_n | divide ratios of 16 to 31 that reach LOCK from cold in the model with the logic, with the control voltage settled within 0.20 to 0.50 V |
+| loop_bandwidth | model.bw_mhz | highest unity-gain frequency of the open loop over N = 16 to 31 at the bands that the search picks |
+| phase_margin | model.pm_deg | least phase margin of the open loop over N = 16 to 31, sampling delay included |
+| duty | dcc.duty_pct | output duty cycle after correction, each seed |
+| logic_failures | logic.failures |  |
+| logic_cases | logic.cases | self-checking cases run, one of them a calibration that can't succeed |
+| logic_reset_unknowns | logic.reset_unknowns |  |
+| flow_violations | flow.violations | routing DRC, antenna, unrouted nets and max slew, capacitance and fanout after the stock flow |
+| flow_setup_slack | flow.setup_slack_ns | worst setup slack at the slow and fast corners with a 5% derate |
+| flow_hold_slack | flow.hold_slack_ns | worst hold slack at the slow and fast corners with a 5% derate |
+| pump_pulse_mismatch | pump.pulse_mismatch_pct | \|Qup - Qdn\| / mean of the two, charge into VCTRL per 300 ps enable after twenty enables every 4 ns, each path pulsed alone, VSAM tied to VREF, VCTRL 0.35 V, no mismatch |
+| startup_time | startup.startup_ns | supply final to NB and vdd - PB within 1% of their final values, plus HOLD rising to VCTRL and VC1 within 1% of VMID, filter from 0 V |
+| precharge_time | startup.precharge_ns | HOLD rising to VCTRL and VC1 both within 1% of VMID, filter from 0 V, bias settled |
+| vmid_output_resistance | startup.vmid_rout_ohm | vmidbuf with HOLD high, DC load from -20 to +20 uA on VMID, the larger of the two sides |
+| precharge_switch_leakage | startup.precharge_leak_na | largest current between the lpf's switches and the filter with HOLD low, VCTRL 0.20-0.50 V |
+| slow_headroom | osc.fmax_ghz | highest output frequency at the slow corner (band code 0, control 0.50 V), wire loads at 1x: 5% over 7.75 GHz |
+| vwin_offset_low | det.vlo_sigma_mv | sigma of VLO's threshold on VCTRL less the drawn cell's, over the corner's mismatch seeds |
+| vwin_offset_high | det.vhi_sigma_mv | sigma of VHI's threshold on VCTRL less the drawn cell's, over the corner's mismatch seeds |
+| lockdet_offset | det.vsok_sigma_mv | sigma of VSOK's threshold on VSAM less the drawn cell's, over the corner's mismatch seeds |
+| vwin_leakage | det.vctrl_leak_pa | largest current into vwin's VCTRL pin over 0.20-0.50 V and over both threshold sweeps, WINEN high |
+| vwin_leakage_disabled | det.vctrl_leak_off_pa | largest current into vwin's VCTRL pin over 0.20-0.50 V, WINEN low |
+| lockdet_kick | det.vsam_kick_mv | largest difference of the held VSAM (its mean while PULSE is high) between a sampler with lockdet and one without, two reference cycles |
+| vwin_read_after_enable | det.vwin_misreads | VLO and VHI read wrong at the logic's read two REFD cycles after WINEN rises, VCTRL 5 mV either side of each threshold, four copies |
+| model_tail | loop.tail_error_pct | largest difference over reference cycles 6-39 after the step between the model's and the transistors' phase error, each less its own mean over cycles 24-39, as a share of the transistors' largest excursion from that mean there |
+
+## Plots
+
+### Tuning curves
+
+![Tuning curves](plots/tuning.png)
+
+The loaded oscillator's frequency at every band code, at VCTRL 0.20 and 0.50 V and at
+0.35 V on every eighth code, joined by straight lines. The grey band is the specified
+4.0 to 7.75 GHz. Schematic, from `AUTSSP_OSC_WORKERS=1 signoff sim signoff/autssp.toml osc
+--corner C --out build/ds-osc-C` for C = tt, slow and fast on commit 1aa5ea0 (4.8, 5.1 and
+5.8 CPU-minutes), drawn by `python3 -m autssp.plots tuning build/ds-osc-tt/spec/osc/tt
+build/ds-osc-slow/spec/osc/slow build/ds-osc-fast/spec/osc/fast --run "..."`, which reads
+each point's run with the bench's own period reader and checks the lowest and highest
+frequency against the bench's printed figures.
+
+### Lock transient
+
+![Lock transient](plots/lock_tt.png)
+
+The closed loop at N = 31 after the reference is placed 20 ps late, at tt. The
+transistors' phase error is read at each sampling edge and VCTRL is the whole waveform.
+The model answers the same step from the block runs of the same bench run, as the bench's
+step_error_pct compares it, and its VCTRL settles about 2 mV lower, where its fitted
+oscillator curve reaches 7.75 GHz. Schematic and model, from `signoff sim
+signoff/autssp.toml loop --corner tt --out build/ds-loop-tt` on commit 1aa5ea0 (35.8
+CPU-minutes), drawn by `python3 -m autssp.plots lock build/ds-loop-tt/spec/loop/tt --run
+"..." --out doc/plots/lock_tt.png`, which checks both phase-error series against the
+bench's log.
+
+### Phase noise by source
+
+![Phase noise by source](plots/phase_noise_tt.png)
+
+The output's phase noise at N = 31 by source, with each source's rms jitter over 1 to
+125 MHz (grey). This is an estimate from device noise and sensitivities: the ring's
+impulse sensitivity from charge kicks in a transient of the schematic, each device's noise
+from .noise at the cycle's bias points with BSIM-CMG's default noise parameters (the kit's
+cards have no noise section), shaped by the sampled linear loop (doc/noise.md). Model and
+schematic, from `signoff sim signoff/autssp.toml model --corner tt --out build/ds-model-tt`
+on commit 1aa5ea0 (14.2 CPU-minutes), drawn by `python3 doc/plots/phase_noise.py
+build/ds-model-tt/spec/model/tt/noise.json doc/plots/phase_noise_tt.png`.
+
+### Duty cycle before and after correction
+
+The corrector's own bench is not built yet (signoff/pending: dcc_bench), so
+doc/plots/duty.png, made from that bench's runs at slow and fast, is not here yet.
+
+## Power by block
+
+The loop bench prints the whole supply power in lock. To split it, the closed-loop deck
+of the loop bench's run at tt is run once more with a copy of the core, made at run time,
+in which every block instance draws VDD through its own 0 V source (spice/ is unchanged).
+The load's two inverters share one more. Each block's power is its mean current over the
+bench's locked window times VDD, the window found as the bench finds it. Each row is the
+supply current that the block draws, so a driver is charged with the gate load it drives.
+The sum is checked against the deck's whole supply current and against the bench's
+power_mw, both within 1%. The loop bench's run is `signoff sim signoff/autssp.toml loop
+--corner tt --out build/ds-loop-tt` on commit 1aa5ea0 (schematic, 35.8 CPU-minutes), and
+the split is one more ngspice run of its closed-loop pass (29.3 CPU-minutes). It runs
+outside CI. The ring takes about half of the power, and the lane's load, the output buffer,
+the sampler's pump and the bias most of the rest.
+
+### Power at lock, tt
+
+Generated by `python3 -m autssp.power_blocks build/ds-loop-tt/spec/loop/tt build/power-blocks-tt --datasheet doc/datasheet.md` from the deck loop_0.sp of build/ds-loop-tt/spec/loop/tt over its locked window (28.767-168.767 ns, 35 reference cycles). Edit the generator, not this part.
+
+| block | instance | power (uW) | share (%) |
+|---|---|---|---|
+| refbuf | Xref | 10.04 | 1.9 |
+| sampler | Xsam | 0.22 | 0.0 |
+| sscp | Xcp | 51.36 | 9.9 |
+| sscpcomp | Xcomp | 18.23 | 3.5 |
+| bias | Xbias | 42.28 | 8.2 |
+| vmidbuf | Xvmid | 0.01 | 0.0 |
+| lpf | Xlpf | 0.00 | 0.0 |
+| vco | Xvco | 253.02 | 48.8 |
+| mmd | Xmmd | 11.20 | 2.2 |
+| pfd | Xpfd | 0.70 | 0.1 |
+| dzpump | Xdz | 11.25 | 2.2 |
+| outbuf | Xob | 37.12 | 7.2 |
+| dcc | Xdcc | 0.90 | 0.2 |
+| vwin | Xwin | 6.00 | 1.2 |
+| lockdet | Xlkd | 7.72 | 1.5 |
+| INVx3 + INVx8 (the lane's load) | Xld1, Xld2 | 68.45 | 13.2 |
+| sum | | 518.48 | 100.0 |
+| whole supply, i(Vdd) | | 518.48 | |
+| loop bench's power_mw | | 518.48 | |
+
+## Area
+
+The device area below is the area of the devices alone, with no wiring, wells, guard
+rings or spacing. It is computed by `python3 -m autssp.area` from spice/*.sp on these
+assumptions:
+
+| device | area |
+|---|---|
+| transistor | fins x 27 nm (fin pitch) x 54 nm (contacted poly pitch) a finger, the pitch widened by the gate length above 20 nm |
+| capacitor | 2 fF/um² (MOM over the lower metals) |
+| resistor | 25 kOhm/um² (a 100 nm strip of 500 Ohm/sq on a 200 nm pitch) |
+| kit cell | its footprint in the kit's LEF |
+
+Wire loads (the Cw_ capacitors) are route, not devices, and are left out. At this
+density the loop filter's C1 takes most of the core's device area.
+
+### Device area by block
+
+Generated by `python3 -m autssp.area doc/datasheet.md` from spice/*.sp. Edit the generator, not this part.
+
+| block | instance | fins | transistors (um²) | C (pF) | capacitors (um²) | R (kOhm) | resistors (um²) | kit cells (um²) | total (um²) |
+|---|---|---|---|---|---|---|---|---|---|
+| refbuf | Xref | 768 | 1.17 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 1.17 |
+| sampler | Xsam | 264 | 0.38 | 0.003 | 1.5 | 0.0 | 0.00 | 0.000 | 1.89 |
+| sscp | Xcp | 2091 | 37.16 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 37.16 |
+| sscpcomp | Xcomp | 1083 | 25.31 | 1.500 | 750.0 | 200.0 | 8.00 | 0.000 | 783.31 |
+| bias | Xbias | 918 | 30.94 | 2.000 | 1000.0 | 37.5 | 1.50 | 0.000 | 1032.44 |
+| vmidbuf | Xvmid | 408 | 4.21 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 4.21 |
+| lpf | Xlpf | 778 | 1.13 | 52.500 | 26250.0 | 1.3 | 0.05 | 0.000 | 26251.19 |
+| vco | Xvco | 631 | 2.40 | 0.119 | 59.5 | 0.0 | 0.00 | 0.000 | 61.87 |
+| mmd | Xmmd | 120 | 0.17 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 0.17 |
+| pfd | Xpfd | 28 | 0.04 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 0.04 |
+| dzpump | Xdz | 376 | 2.64 | 0.006 | 3.0 | 0.0 | 0.00 | 0.000 | 5.64 |
+| outbuf | Xob | 62 | 0.09 | 0.000 | 0.0 | 0.0 | 0.00 | 0.000 | 0.09 |
+| dcc | Xdcc | 144 | 3.81 | 2.150 | 1075.0 | 2030.0 | 81.20 | 0.000 | 1160.01 |
+| vwin | Xwin | 133 | 1.78 | 0.040 | 20.0 | 175.0 | 7.00 | 0.087 | 28.87 |
+| lockdet | Xlkd | 82 | 0.97 | 0.025 | 12.6 | 90.0 | 3.60 | 0.044 | 17.21 |
+| autssp_core | | 7886 | 112.20 | 58.343 | 29171.6 | 2533.8 | 101.35 | 0.131 | 29385.26 |
+
+### The logic
+
+The logic's standard-cell area comes from its flow (flow/), which is not built yet
+(signoff/pending: flow).
+
+| block | area (um²) | from |
+|---|---|---|
+| autssp_logic | | the flow's placement |
+
+## Wire loads doubled
+
+doc/wireload.md reruns the benches with every wire load doubled (wireload = 2) at each
+corner and gives how far each row's margin moves. That study is not run yet
+(signoff/pending: wireload_study).
+
+## What stays unmet
+
+signoff/pending lists every open item with its figures and attempts. In short:
+
+- The static phase error is over its limit at slow and tt. A sampler without its dummy
+  meets it at every corner but raises the loop's gain, so it waits for the loop's
+  redesign.
+- The linearised loop crosses over far above the 25 MHz limit and its phase margin is
+  under 45 degrees at every corner, because the sampled edge is much steeper than the plan
+  assumed. Three redesigns of the loop's gain were tried and rejected.
+- The model's tail after the phase step does not follow the transistors' at tt and fast,
+  so the bandwidth, margin and jitter rows rest on a model whose small-signal settling is
+  not yet matched.
+- Two of the logic's self-checking cases miss: the band search at N = 16 picks a band that
+  is not the nearest, and a DIV held 1.1 ns late lies inside the measured wide dead zone,
+  so the logic has nothing to flag.
+- The corrected duty cycle has no bench yet, and neither do the 45% and 55% sources it
+  must correct nor the oscillator bench's OBI duty figure. The logic's flow (area and
+  timing, with the reset synchronisers' and the watchdog's crossings) is not built, and
+  neither are the wire-load study and the fourth planted fault.
+- The start-up waits take longer than the plan's budget, and the loop bench holds more
+  transistor instances than the review's budget.
+- At the crossed corners (doc/crossings.md) the pump's mismatch is over its limit at
+  slow_cold, the det bench's offsets deck finds no operating point there, the startup
+  bench stops there, and the dzpump's wide dead zone spreads far from its intended 1 ns.
+- The logic runs in the transistor loop only outside CI, and CI takes more CPU time than
+  it may.
+- The linearised loop fits the pump's slope over a window that reaches past the pump
+  table's point at tt, which moves the bandwidth and margin figures by a few percent.
