@@ -12,6 +12,7 @@
 #   make crossings BENCHES="osc startup"   those benches again; the others' records stay
 #   make wireload   every bench at tt, slow and fast with the wire loads doubled, then doc/wireload.md
 #   make wireload-1x COMMIT=C   the 1x figures of doc/wireload.md from CI's report (build/signoff/autssp) on commit C
+#   make datasheet WHAT="..."   doc/datasheet.md's row and area tables from a whole signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
 # signoff/crossings.toml and signoff/wireload.toml are run one bench and corner at a time by
@@ -22,7 +23,7 @@ C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x
+.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x datasheet
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -71,9 +72,15 @@ crossings-doc:
 wireload:
 	$(PYTHON) -m autssp.wireload --jobs $(JOBS) $(BENCHES)
 
-REPORT ?= build/signoff/autssp
 wireload-1x:
 	$(PYTHON) -m autssp.wireload --report $(REPORT) --commit $(COMMIT)
 
 loop-logic:
 	AUTSSP_LOOP_LOGIC=on signoff sim signoff/autssp.toml loop --corner $(C) --out build/loop-logic-$(C)
+
+# REPORT is a whole run's out folder; WHAT says what ran (command, commit), for the tables
+REPORT ?= build/signoff/autssp
+datasheet:
+	@test -n "$(WHAT)" || { echo 'make datasheet needs WHAT="what made $(REPORT)"' >&2; exit 1; }
+	$(PYTHON) -m autssp.datasheet $(REPORT) --run "$(WHAT)" --datasheet doc/datasheet.md
+	$(PYTHON) -m autssp.area doc/datasheet.md
