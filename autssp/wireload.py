@@ -6,17 +6,16 @@ doc/wireload.md with each row's figure and margin at 1x and at 2x.
 --corner CORNER` for each bench and corner and keeps one record a bench in
 doc/wireload/BENCH.json (autssp.study). `--report DIR --commit C` takes the 1x figures from
 a whole signoff run of signoff/autssp.toml (DIR/report.json, and DIR/spec/values.csv for
-each corner's values) into doc/wireload/1x.json. `--doc` writes the document from the
+each corner's values, read by autssp.datasheet) into doc/wireload/1x.json. `--doc` writes the document from the
 records alone. A record that can't be read stops the generator; a missing one shows as
 such in the document and fails the run.
 """
-import csv
 import json
-import re
 import subprocess
 import sys
 from pathlib import Path
 
+from autssp import datasheet
 from autssp.study import (LIMITS, MAIN_CONFIG, ROOT, STATUS_MET, Study, benches, limit_text,
                           load_toml, passed, rows_of, short, specs, summary, corner_table)
 
@@ -60,47 +59,22 @@ def simulated_benches():
 
 # ---- the 1x record from a signoff run ---------------------------------------------------------
 
-_ITEM = re.compile(r"^(\S+) .*\) at (\w+)(;|$)")
-
-
 def import_report(folder, commit, command="signoff run signoff/autssp.toml"):
-    """The 1x record from a signoff run's folder: each row's verdict from report.json, and
-    each corner's values from spec/values.csv, or else the worst value at its corner from
-    the verdict's text. Returns the record; raises ValueError on a report it can't read."""
-    folder = Path(folder)
-    path = folder / "report.json" if folder.is_dir() else folder
-    try:
-        report = json.loads(path.read_text())
-        items = report["checks"]["spec"]["items"]
-        rows = {it["name"]: {"status": it["status"], "text": it.get("text", "")}
-                for it in items}
-    except (OSError, ValueError, KeyError, TypeError) as e:
-        raise ValueError(f"{path}: no spec check's items to read ({e})") from e
+    """The 1x record from a signoff run's folder (or its report.json): each row's verdict
+    from report.json and each corner's values from spec/values.csv beside it, read by
+    autssp.datasheet. Raises ValueError on a report or values file it can't read."""
+    report, values, _ = datasheet.load(folder)
+    table = {}
+    for (row, corner), got in values.items():
+        table.setdefault(row, {})[corner] = got
+    rows = {it["name"]: {"status": it["status"], "text": it.get("text", "")}
+            for it in report["checks"]["spec"]["items"]}
     if not rows:
-        raise ValueError(f"{path}: the spec check has no items")
-
-    values = {}
-    table = path.parent / "spec/values.csv"
-    if table.is_file():
-        with open(table, newline="") as f:
-            for line in csv.DictReader(f):
-                try:
-                    value = float(line["value"])
-                    row, where = line["row"], line["where"]
-                except (KeyError, TypeError, ValueError) as e:
-                    raise ValueError(f"{table}: unread line {line}") from e
-                values.setdefault(row, {}).setdefault(where, []).append(value)
-        source = f"{path.name} and spec/values.csv"
-    else:
-        for name, verdict in rows.items():
-            m = _ITEM.match(verdict["text"])
-            if m:
-                values[name] = {m.group(2): [float(m.group(1))]}
-        source = f"{path.name} (worst value of each row only)"
+        raise ValueError(f"{folder}: the spec check has no items")
     return {"generator": f"{STUDY.generator} --report; generated, do not edit",
-            "commit": commit, "command": command, "source": source,
+            "commit": commit, "command": command, "source": "report.json and spec/values.csv",
             "signoff": report.get("version", ""), "verdict": report.get("verdict", ""),
-            "rows": rows, "values": values}
+            "rows": rows, "values": table}
 
 
 def short_commit(commit):

@@ -173,11 +173,10 @@ def test_report_gives_1x_values_by_corner():
     assert data["commit"] == "ccccccc" and data["verdict"] == "OPEN"
 
 
-def test_report_without_values_keeps_each_rows_worst(tmp_path):
+def test_report_without_values_fails(tmp_path):
     shutil.copy(CASES / "wireload_report/report.json", tmp_path)
-    data = wireload.import_report(tmp_path, "ccccccc")
-    assert data["values"]["pump_mismatch"] == {"slow": [2.544]}
-    assert data["values"]["range_low"] == {"fast": [4.2]}
+    with pytest.raises(ValueError, match="values.csv"):
+        wireload.import_report(tmp_path, "ccccccc")
 
 
 def test_report_that_cant_be_read_fails(tmp_path):
