@@ -4,6 +4,7 @@
 #   make bench B=osc C=tt   one bench at one corner while designing
 #   make model   the model bench at the typical corner (block runs, bandwidth, phase margin, cold starts)
 #   make logic   the logic's testbench (cocotb in Icarus around the model) and its reset test
+#   make flow    the logic through the stock OpenROAD flow (flow/), with its violations and slack
 #   make false-lol   the false loss-of-lock rate of the VSOK rule, from long model runs (about 30 CPU-minutes)
 #   make loop-steps C=tt   the loop bench twice, the second with half the time step at the buffer's edges
 #   make loop-logic C=tt   the loop bench with the logic (rtl/) in its closed loop through d_cosim
@@ -52,6 +53,11 @@ model:
 
 logic:
 	signoff sim signoff/autssp.toml logic --corner tt
+
+# flow/ is a folder, so the target must be phony
+.PHONY: flow
+flow:
+	signoff sim signoff/autssp.toml flow --corner tt --out build/flow
 
 false-lol:
 	$(PYTHON) -m autssp.false_lol --noise-ps 2 3 4.5
