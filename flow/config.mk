@@ -19,7 +19,6 @@ export CORE_UTILIZATION = 40
 export PLACE_DENSITY    = 0.5
 export GPL_TIMING_DRIVEN     = 0
 export GPL_ROUTABILITY_DRIVEN = 0
-export ABC_AREA = 1
 export HOLD_SLACK_MARGIN = 10
 
 # SDC_FILE is gone by the time the tree is built
