@@ -43,10 +43,10 @@ set_output_delay {*}$outside -max 1500 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]
 
 # RST_N is asynchronous and only reaches the four flops of the two reset synchronisers,
-# whose second stage resolves it. Its arrival is bounded, and its removal there is not
-# checked. The synchronisers' own outputs release every other flop and are timed in their
-# clock domains as recovery and removal.
-# The input delay only gives the bounds below a start; no check uses REFD's edge.
+# whose second stage resolves it: its arrival there is bounded, and its removal is not
+# checked. The synchronisers' outputs release every other flop, in recovery and removal
+# checks of their own clock domain. RST_N and FLLACT get an input delay only so that the
+# bounds have a start; no check uses REFD's edge.
 set_input_delay 0 -clock REFD [get_ports {RST_N FLLACT}]
 set_max_delay 500 -from [get_ports RST_N]
 set_false_path -hold -from [get_ports RST_N]

@@ -402,3 +402,76 @@ bad_register_writes and is planted the same way, which on commit f2e8528 also en
 The cases for the VSOK rule were also run once with the former count of 16 low cycles
 in 32 (a scratch copy, not a bench): slip_in_lock set no LOL within 96 cycles and
 vsok_rule_sliding_window missed its first pattern, eight low cycles in a row.
+
+## Implementation flow
+
+The logic goes through the stock OpenROAD flow (ORFS in $FLOW_HOME) on the asap7 platform
+with its LVT cells. `flow/run.sh FOLDER` runs ORFS's Makefile with flow/config.mk from
+synthesis to the final report, leaving out only the GDS merge. Yosys reads rtl/ with
+read_slang, which ORFS calls when SYNTH_HDL_FRONTEND is slang. Synthesis maps at the slow
+Liberty (CORNER = WC), and every later step times both corners: slow (the kit's SS Liberty,
+0.63 V, 100 C) and fast (FF, 0.77 V, 25 C). The flow bench (`make flow`, signoff bench
+`flow`) runs the script in its own folder and reads the flow's own reports.
+
+The constraints are in flow/autssp_logic.sdc, in ps and fF.
+
+| constraint | value |
+|---|---|
+| REFD | 4000 ps (250 MHz) |
+| DIV | 2064 ps, its fastest (7.75 GHz / 16) |
+| clock uncertainty | 50 ps setup, 20 ps hold |
+| derate | 5%, early and late, on cells and nets |
+| REG_ADDR, REG_WDATA, REG_WE | input delay 0 to 1500 ps |
+| VSOK | input delay 700 to 1500 ps (lockdet's strobe closes about 0.7 ns after REFD rises) |
+| VLO, VHI | input delay 0 to 500 ps from REFD's fall (vwin holds them while REFD is high) |
+| outputs | output delay 0 to 1500 ps, 3 fF |
+| limits | slew 150 ps, fanout 32, inputs driven by BUFx2 |
+
+The port delays count from the mean arrival of REFD at the registers. The flow skips its
+own repair after the clock tree, and flow/post_cts.tcl reads the SDC again with the tree
+built, so that `at_mean_arrival` (/opt/signoff/sdc.tcl) can name a register clock pin as
+the reference, and then repairs setup and hold.
+
+REFD and DIV are unrelated until lock, so every crossing is bounded by a maximum delay
+without clock latency, and its hold check is dropped, because the receiving flop samples
+at any phase.
+
+| path | bound |
+|---|---|
+| RST_N to the four flops of the reset synchronisers | 500 ps |
+| FLLACT to the first flop of its synchroniser | 500 ps |
+| REFD toggle, LOCK and the clear toggle to the first flops in the DIV domain | 500 ps |
+| REFLOST to the first flop of its synchroniser on REFD | 500 ps |
+| Gray count to its first flops on REFD's fall | 2000 ps, under one DIV period |
+| REFLOST to the LOCK and LOL pins | 1000 ps inside the block |
+
+The synchronisers' outputs release every other flop, and those paths are timed as
+recovery and removal checks in their own domain: at 2064 ps in the DIV domain, and at
+half a period for the flops on REFD's falling edge.
+
+`signoff sim signoff/autssp.toml flow --corner tt --out build/flow` on commit 2973643 gave
+the figures below, from the flow's routed layout with its own OpenRCX parasitics. The run
+took 20.3 CPU-minutes (user and sys of the flow) and 12.5 minutes on two cores, two thirds
+of it in the detailed router (doc/notes/flow-cpu-time.md).
+
+| figure | slow | fast |
+|---|---|---|
+| worst setup slack | 0.323 ns | 0.388 ns |
+| worst hold slack | 0.036 ns | 0.008 ns |
+| power | 215 uW | 296 uW |
+
+| figure | value |
+|---|---|
+| routing DRC, antenna, unrouted nets | 0, 0, 0 |
+| max slew, capacitance, fanout violations | 0, 0, 0 |
+| cell area | 355.9 um2 in a core of 748 um2 |
+| cells | 3121 |
+
+The worst setup path is FLLCLR, which leaves a flop on REFD's fall and must reach the pin
+1500 ps before the next rise. The longest paths between registers are in the sequencer's
+band search (seq.prefix and seq.c, about 3.6 ns at slow). The area and cell count leave
+out fill cells and include 253 tap cells, 341 tie cells (one for the set pin of every
+flop) and 153 hold buffers. The power is the flow's report_power at each corner, with
+OpenSTA's default activity (a toggle rate of 0.1 on the inputs, propagated through the
+logic) and DIV running at its fastest, so it overstates the locked logic, where DIV runs
+at 250 MHz. About a third of it is the clock tree.

@@ -9,6 +9,6 @@ limit of its own, so that line was the only one, and the clock tree builder does
 it: it clusters up to about two dozen sinks under a BUFx16f leaf, and adds dummy loads to
 balance the tree.
 
-**Fix.** The limit is 32. Data nets stay well under it after repair_design, and the
-largest leaf of REFD's tree has 24 sinks. The fanout check still runs, so a net that
-grows past 32 counts as a violation.
+**Fix.** The limit is 32. The largest leaf of REFD's tree then has 23 sinks, and
+repair_design buffers the data nets down to the limit (the largest has exactly 32). The
+fanout check still runs, so a net past 32 counts as a violation.
