@@ -468,10 +468,10 @@ of it in the detailed router (doc/notes/flow-cpu-time.md).
 | cells | 3121 |
 
 The worst setup path is FLLCLR, which leaves a flop on REFD's fall and must reach the pin
-1500 ps before the next rise. The longest paths between registers are in the sequencer's
-band search (seq.prefix and seq.c, about 3.6 ns at slow). The area and cell count leave
-out fill cells and include 253 tap cells, 341 tie cells (one for the set pin of every
-flop) and 153 hold buffers. The power is the flow's report_power at each corner, with
+1500 ps before the next rise. The longest paths between registers end in the sequencer's
+band search (seq.prefix and seq.c), with about 0.47 ns to spare at slow. The area and cell
+count leave out fill cells and include 253 tap cells, 341 tie cells (nearly all on the set
+pins of the 338 flops) and 153 hold buffers. The power is the flow's report_power at each corner, with
 OpenSTA's default activity (a toggle rate of 0.1 on the inputs, propagated through the
 logic) and DIV running at its fastest, so it overstates the locked logic, where DIV runs
-at 250 MHz. About a third of it is the clock tree.
+at 250 MHz. The clock trees take 37% of it at slow and 42% at fast.
