@@ -34,9 +34,10 @@ set_input_delay {*}$outside -min 0 $register_port
 set_input_delay {*}$outside -max 1500 [get_ports VSOK]
 set_input_delay {*}$outside -min 700 [get_ports VSOK]
 
-# vwin holds VLO and VHI while REFD is high, so they move only after its fall.
-set_input_delay {*}$outside -clock_fall -max 500 [get_ports {VLO VHI}]
-set_input_delay {*}$outside -clock_fall -min 0 [get_ports {VLO VHI}]
+# vwin's latch is open while REFD is high and closes on its fall, so VLO and VHI move only
+# in REFD's high phase and stand still for the read at the next rise.
+set_input_delay {*}$outside -max 2100 [get_ports {VLO VHI}]
+set_input_delay {*}$outside -min 0 [get_ports {VLO VHI}]
 
 # The controls go to the analog blocks, which need them well before the next edge.
 set_output_delay {*}$outside -max 1500 [all_outputs]
