@@ -423,7 +423,7 @@ The constraints are in flow/autssp_logic.sdc, in ps and fF.
 | derate | 5%, early and late, on cells and nets |
 | REG_ADDR, REG_WDATA, REG_WE | input delay 0 to 1500 ps |
 | VSOK | input delay 700 to 1500 ps (lockdet's strobe closes about 0.7 ns after REFD rises) |
-| VLO, VHI | input delay 0 to 500 ps from REFD's fall (vwin holds them while REFD is high) |
+| VLO, VHI | input delay 0 to 2100 ps (vwin's latch is open while REFD is high) |
 | outputs | output delay 0 to 1500 ps, 3 fF |
 | limits | slew 150 ps, fanout 32, inputs driven by BUFx2 |
 
@@ -449,14 +449,14 @@ The synchronisers' outputs release every other flop, and those paths are timed a
 recovery and removal checks in their own domain: at 2064 ps in the DIV domain, and at
 half a period for the flops on REFD's falling edge.
 
-`signoff sim signoff/autssp.toml flow --corner tt --out build/flow` on commit 2973643 gave
+`signoff sim signoff/autssp.toml flow --corner tt --out build/flow` on commit 70f3b58 gave
 the figures below, from the flow's routed layout with its own OpenRCX parasitics. The run
-took 20.3 CPU-minutes (user and sys of the flow) and 12.5 minutes on two cores, two thirds
+took 20.1 CPU-minutes (user and sys of the flow) and 12.7 minutes on two cores, two thirds
 of it in the detailed router (doc/notes/flow-cpu-time.md).
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 0.323 ns | 0.388 ns |
+| worst setup slack | 0.323 ns | 0.389 ns |
 | worst hold slack | 0.036 ns | 0.008 ns |
 | power | 215 uW | 296 uW |
 
@@ -465,13 +465,13 @@ of it in the detailed router (doc/notes/flow-cpu-time.md).
 | routing DRC, antenna, unrouted nets | 0, 0, 0 |
 | max slew, capacitance, fanout violations | 0, 0, 0 |
 | cell area | 355.9 um2 in a core of 748 um2 |
-| cells | 3121 |
+| cells | 3122 |
 
 The worst setup path is FLLCLR, which leaves a flop on REFD's fall and must reach the pin
 1500 ps before the next rise. The longest paths between registers end in the sequencer's
-band search (seq.prefix and seq.c), with about 0.47 ns to spare at slow. The area and cell
+band search (seq.prefix), with 0.46 ns to spare at slow. The area and cell
 count leave out fill cells and include 253 tap cells, 341 tie cells (nearly all on the set
-pins of the 338 flops) and 153 hold buffers. The power is the flow's report_power at each corner, with
+pins of the 338 flops) and 154 hold buffers. The power is the flow's report_power at each corner, with
 OpenSTA's default activity (a toggle rate of 0.1 on the inputs, propagated through the
 logic) and DIV running at its fastest, so it overstates the locked logic, where DIV runs
 at 250 MHz. The clock trees take 37% of it at slow and 42% at fast.

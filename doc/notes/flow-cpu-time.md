@@ -1,8 +1,10 @@
-# flow: the stock flow costs about 24 CPU-minutes, most of it in the router
+# flow: the stock flow costs 20 to 24 CPU-minutes, most of it in the router
 
-**Symptom.** The flow bench (flow/, about 3100 cells with tap and tie cells) took 23.7
-CPU-minutes (user + sys of make and its children) and 15.5 to 17 minutes of wall time on
-two cores, on a machine shared with other jobs. That is about a sixth of CI's budget.
+**Symptom.** The flow bench (flow/, about 3100 cells with tap and tie cells) took 23.2 to
+24.2 CPU-minutes (user + sys of make and its children) and 15.5 to 17 minutes of wall time
+on two cores in its first runs, on a machine shared with other jobs, and 20.1 CPU-minutes
+and 12.7 minutes in the final run on commit 70f3b58. That is about a seventh of CI's
+budget.
 
 **Cause.** The stages on a run of flow/run.sh (commit d5b48de, CPU seconds):
 
