@@ -10,7 +10,7 @@ import sys
 
 from autssp.sim import Corner, SimError, write_spiceinit
 
-BENCHES = ("osc", "div", "pump", "loop", "loop_logic", "model", "det", "startup")
+BENCHES = ("osc", "div", "pump", "loop", "loop_logic", "model", "det", "startup", "dcc")
 
 
 def main(argv):

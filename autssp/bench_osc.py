@@ -1,4 +1,16 @@
-"""Oscillator bench: the loaded vco's frequency at every band code and control voltage."""
+"""Oscillator bench: the loaded vco's frequency at every band code and control voltage, and
+the duty of its output buffer's node OBI at the loop's operating point (7.75 GHz).
+
+Prints
+   fmin_ghz, fmax_ghz    lowest and highest frequency over every band within 0.20-0.50 V
+   overlap_min           smallest overlap of a band with the next, a share of the narrower
+   obi_band_code         band and control voltage for 7.75 GHz nearest mid-range, from the
+   obi_vctrl_v           table (linear between its levels), or the table's nearest point
+   obi_freq_ghz          the frequency of that run
+   obi_duty_pct          OBI's duty at vdd/2 over OBI_CYCLES whole cycles
+   obi_rise_ps           OBI's 10-90% rise and fall times, the means over those cycles
+   obi_fall_ps
+"""
 import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -49,6 +61,12 @@ F_FLOOR = (5e9, 1e9)                # lowest frequency of code 0 and 63 at any c
 # AUTSSP_OSC_WORKERS lowers the pool where the cores are shared (make crossings)
 WORKERS = max(1, min(int(os.environ.get("AUTSSP_OSC_WORKERS", "4")), os.cpu_count() or 1))
 
+# OBI at the loop's operating point: the duty moves by less than 0.05 points when the step
+# halves from 1 ps (doc/notes/osc-obi-duty.md)
+F_TARGET = 7.75e9
+OBI_CYCLES = 8
+OBI_STEP = 1e-12
+
 # Method, step cap and charge tolerance of the model's block runs (autssp/blocks.py)
 SETTINGS = (("gear", 2.5e-12, 1e-14), ("gear", 1.25e-12, 1e-16), ("trap", 1e-12, 1e-14))
 
@@ -86,16 +104,16 @@ def level_period(t, v, half, lo, hi):
     return min(ends)[1] if ends else None
 
 
-def _deck(c, kit, tag, code, vc, t_stop, t_max, method):
+def _deck(c, kit, tag, code, vc, t_stop, t_max, method, vectors=("v(smp)",)):
     bits = " ".join(f"b{k}={b}" for k, b in enumerate(_bits(code)))
     title = f"autssp osc bench, corner {c.name}, code {code}, VCTRL {vc} V"
     return (deck_head(c, title, [kit])
             + f".param {bits} vc={vc:.6g}\n"
             + (ROOT / "benches/osc.sp").read_text()
             + f".options {SOLVER} method={method} chgtol={CHGTOL:.1e}\n"
-            + ".control\nsave v(smp)\n"
+            + ".control\nsave " + " ".join(vectors) + "\n"
             + f"tran 1p {t_stop:.5e} 0 {t_max:.4e} uic\n"
-            + f"wrdata {tag}.dat v(smp)\n"
+            + f"wrdata {tag}.dat " + " ".join(vectors) + "\n"
             + "echo autssp_run_complete\n.endc\n.end\n")
 
 
@@ -185,11 +203,15 @@ def fmax(corner, folder):
     return frequencies(corner, folder, [(0, V_HIGH)], name="osc_fmax")[0]
 
 
+def levels_of(code):
+    """The control levels of one code in the band table, rising."""
+    return (V_LOW, V_MID, V_HIGH) if code % MID_EVERY == 0 else (V_LOW, V_HIGH)
+
+
 def band_table(corner, folder):
     """Per code, its frequencies (Hz) in rising VCTRL: V_LOW, (V_MID on every MID_EVERY-th
     code), V_HIGH."""
-    vsets = [(V_LOW, V_MID, V_HIGH) if b % MID_EVERY == 0 else (V_LOW, V_HIGH)
-             for b in range(64)]
+    vsets = [levels_of(b) for b in range(64)]
     pts = [(b, v) for b in range(64) for v in vsets[b]]
     f = iter(frequencies(corner, folder, pts))
     return [[next(f) for _ in vs] for vs in vsets]
@@ -209,6 +231,72 @@ def overlaps(table):
     return out
 
 
+def operating_point(table, f_target=F_TARGET):
+    """(band code, VCTRL, True) for `f_target` nearest mid-range, from the band table's
+    levels (linear between them); (code, level, False) at the table's point nearest in
+    frequency if no band reaches it."""
+    best, near = None, None
+    for code, f in enumerate(table):
+        levels = levels_of(code)
+        if len(f) != len(levels) or any(f2 <= f1 for f1, f2 in zip(f, f[1:])):
+            raise ValueError(f"band {code}: {len(f)} frequencies, not rising over {levels}")
+        for v, x in zip(levels, f):
+            if near is None or abs(np.log(x / f_target)) < near[0]:
+                near = (abs(np.log(x / f_target)), code, v)
+        if f[0] <= f_target <= f[-1]:
+            v = float(np.interp(f_target, f, levels))
+            if best is None or abs(v - V_MID) < abs(best[1] - V_MID):
+                best = (code, v)
+    if best is not None:
+        return best[0], best[1], True
+    return near[1], near[2], False
+
+
+def edge_times(t, v, vdd, t_start, t_stop):
+    """Mean 10-90% rise and fall times (s) of the whole edges inside [t_start, t_stop]."""
+    out = []
+    for first, last, edge in ((0.1, 0.9, "rise"), (0.9, 0.1, "fall")):
+        a = measure.crossings(t, v, first * vdd, edge)
+        b = measure.crossings(t, v, last * vdd, edge)
+        a = a[(a >= t_start) & (a <= t_stop)]
+        b = b[(b >= t_start) & (b <= t_stop)]
+        # pair each start crossing with the first end crossing after it
+        k = np.searchsorted(b, a)
+        keep = k < b.size
+        if not np.any(keep):
+            raise ValueError(f"no whole {edge} inside the window")
+        spans = b[k[keep]] - a[keep]
+        if np.any(spans <= 0):
+            raise ValueError(f"a {edge} that does not pass {first:g} then {last:g} of vdd")
+        out.append(float(np.mean(spans)))
+    return tuple(out)
+
+
+def obi_run(c, folder, kit, code, vc, f_expected):
+    """OBI at one point: (frequency, duty %, rise, fall) over OBI_CYCLES whole cycles after
+    the point's settling, at a step of OBI_STEP."""
+    period = 1 / f_expected
+    tag = f"obi_b{code}_v{round(vc * 1000)}"
+    for attempt in range(TRIES):
+        wait, _ = window(vc, period, step_time(code))
+        t_stop = wait + (OBI_CYCLES + 2) * period
+        run(folder, tag, _deck(c, kit, tag, code, vc, t_stop, OBI_STEP, "trap",
+                               ("v(obi)", "v(smp)")))
+        t, (v, _) = wrdata(folder / f"{tag}.dat", 2)
+        try:
+            rises = measure.crossings(t, v, c.vdd / 2, "rise")
+        except ValueError:
+            rises = np.array([])
+        rises = rises[rises >= wait]
+        if rises.size >= OBI_CYCLES + 1:
+            a, b = rises[0], rises[OBI_CYCLES]
+            return (measure.frequency(t, v, c.vdd / 2, a, b),
+                    measure.duty_pct(t, v, c.vdd / 2, a, b), *edge_times(t, v, c.vdd, a, b))
+        period *= LONGER
+    raise SimError(f"{folder}/{tag}: OBI ran fewer than {OBI_CYCLES} whole cycles in "
+                   f"{TRIES} runs")
+
+
 def main(c):
     folder = Path(c.dir)
     table = band_table(c, folder)
@@ -220,3 +308,17 @@ def main(c):
     emit("fmin_ghz", fmin / 1e9)
     emit("fmax_ghz", fmx / 1e9)
     emit("overlap_min", min(overlaps(table)))
+
+    code, vc, reached = operating_point(table)
+    if not reached:
+        print(f"no band reaches {F_TARGET / 1e9:g} GHz: OBI read at the nearest point",
+              flush=True)
+    expected = float(np.interp(vc, levels_of(code), table[code]))
+    kit = kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells_osc.sp")
+    f, duty, rise, fall = obi_run(c, folder, kit, code, vc, expected)
+    emit("obi_band_code", code)
+    emit("obi_vctrl_v", vc)
+    emit("obi_freq_ghz", f / 1e9)
+    emit("obi_duty_pct", duty)
+    emit("obi_rise_ps", 1e12 * rise)
+    emit("obi_fall_ps", 1e12 * fall)

@@ -1,12 +1,4 @@
-* outbuf: autssp output buffer, OBI (vco buffer) -> CLK_OUT (lane clock driver load)
-*
-* Four inverters, non-inverting: IN -> S1 -> S2 -> S3 -> S4 -> OUT.
-* S2 carries two trim legs in parallel with its inverter: a PMOS pull-up leg whose
-* strength falls as VTP rises, and an NMOS pull-down leg whose strength rises with VTN.
-* Raising VTP and VTN together makes S2 fall faster and rise slower, so the high time
-* of S2's output, and of OUT two inversions later, shrinks: the duty cycle falls.
-* The corrector (dcc) drives VTP and VTN together; neutral is vdd/2 on both.
-* Load at OUT (added by the parent): 3 fF route, kit INVx3, INVx8, 10 fF.
+* outbuf: autssp output buffer, OBI to CLK_OUT, with the corrector's trim legs in S2
 .subckt outbuf VDD VSS IN VTP VTN OUT
 * S1: small input stage, keeps the load on the vco's buffer node light
 N1p n1 IN VDD VDD pmos_lvt L=20n nfin=2 ; 4 fins of gate on OBI; fan-out ~5 into S2 and its legs
@@ -21,8 +13,8 @@ N2nc nl VTN VSS VSS nmos_lvt L=20n nfin=8 ; pull-down leg strength, set by VTN; 
 * S3, S4: taper to the load (3 fF route + INVx3 gate, 18 fins)
 N3p n3 n2 VDD VDD pmos_lvt L=20n nfin=4 ; slows S2's edges so the legs shift them by ps
 N3n n3 n2 VSS VSS nmos_lvt L=20n nfin=4 ; matched to N3p
-N4p OUT n3 VDD VDD pmos_lvt L=20n nfin=8 ; fan-out ~2.5 into the stated load; 0.11 mW with load at 7.75 GHz
-N4n OUT n3 VSS VSS nmos_lvt L=20n nfin=8 ; matched to N4p
+N4p OUT n3 VDD VDD pmos_lvt L=20n nfin=11 ; 11:8 evens the edges at CLK_OUT, which the RC sensor reads as duty
+N4n OUT n3 VSS VSS nmos_lvt L=20n nfin=8 ; fan-out ~2.5 into the stated load
 * wire load of every local net
 Cw_n1 n1 VSS {0.15f*wireload*cscale}
 Cw_n2 n2 VSS {0.15f*wireload*cscale}
