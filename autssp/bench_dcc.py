@@ -6,10 +6,12 @@ trim is neutral (VTN = VTP = VMID from the operating point), and the duty is rea
 last READ_CYCLES of OFF_CYCLES whole cycles. With DCCEN high the duty is read over the last
 READ_CYCLES whole cycles before T_ON. The drawn cells' run starts from the neutral trim with
 the sensor at the neutral duty, as the corrector starts when DCCEN rises. Each mismatch
-seed (measure.with_mismatch over the bench's cells) starts from that run's settled state
-and settles from there in a shorter run. A run is settled when its duty moves by at most
-DRIFT_MAX over the DRIFT_SPAN before the read; a run that has moved more is repeated LONGER
-times as long, once, and fails if it still moves.
+seed (measure.with_mismatch over the bench's cells) starts from that run's settled state,
+its trim moved by what its own duty with DCCEN low asks for, and settles from there in a
+shorter run. A run is settled when its duty moves by at most DRIFT_MAX over the DRIFT_SPAN
+before the read; a run that has moved more is continued from its state at the read for as
+long again, once, and fails if it still moves. A run starts at the clock's phase of the
+state it starts from, so the sensor's ripple carries on without a step.
 
 The mismatch seeds run at the corners where the duty row binds (MISMATCH_CORNERS). At the
 others duty_pct is read on the cells as drawn.
@@ -43,20 +45,22 @@ SOURCES = (45.0, 55.0)              # the clock's duty (%) at vdd/2
 RAMP = 12.5e-12                     # 0-100%: 10 ps 10-90%, as OBI's edges
 MISMATCH_CORNERS = ("slow", "fast")
 
-# Times. From the neutral trim the corrector settles within 0.1 points in 13 ns or less
-# (55% source at slow); a seed from the drawn cells' settled state in a few ns.
-T_ON_NOMINAL = 16e-9
-T_ON_SEED = 9e-9
-OFF_CYCLES = 14
+# Times. From the neutral trim the corrector settles within 0.1 points in 5 ns or less; a
+# seed starts near its own trim (seed_start) and is read after T_ON_SEED.
+T_ON_NOMINAL = 10e-9
+T_ON_SEED = 6e-9
+GAIN_SPAN = 5e-3                    # V: a smaller trim gives no gain to move a seed by
+MOVE_MAX = 0.1                      # V
+OFF_CYCLES = 12
 READ_CYCLES = 8
 DRIFT_SPAN = 2e-9
 DRIFT_MAX = 0.05                    # points of duty
-LONGER = 2.0
 SETTLE_BAND = 0.1                   # points of duty
 
-# Step caps tried in turn (the second after "timestep too small"). The duty read under
-# 4 ps moves by less than 0.05 points against 2 ps and 1 ps (doc/notes/dcc-bench-cost.md).
-STEP_CAPS = (4e-12, 2e-12)
+# Step caps tried in turn (the second after "timestep too small"). At 4 ps the fast corner's
+# duty read 0.18 points low against 2 ps; 2 ps reads within 0.03 of 1 ps
+# (doc/notes/dcc-bench-cost.md).
+STEP_CAPS = (2e-12, 1e-12)
 WORKERS = 3
 
 VECTORS = ("v(clk_out)", "v(xdcc.s1)", "v(xdcc.sen)", "v(xdcc.vmid)", "v(vtn)", "v(vtp)",
@@ -187,12 +191,14 @@ def _simulate(c, folder, cells, kit, name, nb, duty, t_stop, state):
 
 def read_run(t, w, vdd, t_on):
     """Figures of a run with DCCEN high: duty at the read, drift, the settling time from
-    t = 0, the powers and the state (mean node voltages) over the read."""
+    t = 0, the powers over the read and the state (node voltages) at the last whole period
+    by t_on, where the clock has the phase of t = 0 and the buffer's nodes are at rest."""
     ends, highs, periods = cycles(t, w["v(clk_out)"], vdd / 2)
     duty, (a, b) = window_duty(ends, highs, periods, t_on, READ_CYCLES)
     before, _ = window_duty(ends, highs, periods, t_on - DRIFT_SPAN, READ_CYCLES)
     settle = settle_time(ends, 100 * highs / periods, duty, SETTLE_BAND)
-    state = {n: integral(t, w[f"v({n})"], a, b) / (b - a) for n in STATE}
+    at = np.floor(t_on * F_CLOCK + 1e-6) / F_CLOCK
+    state = {n: float(np.interp(at, t, w[f"v({n})"])) for n in STATE}
     return {"duty": duty, "drift": duty - before, "settle": settle,
             "outbuf_w": mean_power(t, w["i(vdd)"], vdd, a, b),
             "dcc_w": mean_power(t, w["i(vddc)"], vdd, a, b), "state": state}
@@ -211,8 +217,8 @@ def off_point(c, folder, cells, kit, nb, duty, seed):
 
 
 def on_point(c, folder, cells, kit, nb, duty, seed, state):
-    """One run with DCCEN high from `state`, repeated LONGER times as long, once, if it
-    still drifts."""
+    """One run with DCCEN high from `state`. A run that still drifts is continued once from
+    its state at the read, for as long again."""
     t_on = T_ON_SEED if seed else T_ON_NOMINAL
     name = f"dcc_d{duty:g}_s{seed}"
     for attempt in range(2):
@@ -223,20 +229,44 @@ def on_point(c, folder, cells, kit, nb, duty, seed, state):
         except ValueError as e:
             raise SimError(f"{folder}/{name}: {e}") from e
         if abs(out["drift"]) <= DRIFT_MAX:
+            if attempt:
+                out["settle"] += t_on
             return out
-        t_on *= LONGER
+        state = out["state"]
     raise SimError(f"{folder}/{name}: the duty still moves {out['drift']:+.3f} points over "
-                   f"{DRIFT_SPAN * 1e9:g} ns after {t_on / LONGER * 1e9:g} ns "
-                   f"(at most {DRIFT_MAX})")
+                   f"{DRIFT_SPAN * 1e9:g} ns after {2 * t_on * 1e9:g} ns (at most {DRIFT_MAX})")
 
 
-def run_point(c, folder, cells, kit, nb, duty, seed, state=None):
-    """Both runs of one point: from `state`, or from the neutral trim with the sensor at the
-    neutral duty if None."""
+def seed_start(nominal, off):
+    """A seed's start: the drawn cells' settled state, with VTN and VTP moved by the trim
+    that the seed's own neutral duty `off` asks for at the drawn cells' trim gain (duty on
+    less duty off over VTN less VMID). No move where the drawn cells settled within
+    GAIN_SPAN of the neutral trim; at most MOVE_MAX."""
+    state = dict(nominal["state"])
+    trim = state["vtn"] - state["xdcc.vmid"]
+    if abs(trim) < GAIN_SPAN:
+        return state
+    gain = (nominal["duty"] - nominal["off"]) / trim
+    if not gain < 0:
+        raise ValueError(f"the trim raises the duty ({gain:.1f} points a volt)")
+    move = float(np.clip((nominal["off"] - off) / gain, -MOVE_MAX, MOVE_MAX))
+    state["vtn"] += move
+    state["vtp"] += move
+    return state
+
+
+def run_point(c, folder, cells, kit, nb, duty, seed, nominal=None):
+    """Both runs of one point: a seed from `nominal` (seed_start), the drawn cells (None)
+    from the neutral trim with the sensor at the neutral duty."""
     off = off_point(c, folder, cells, kit, nb, duty, seed)
-    if state is None:
+    if nominal is None:
         state = {"xdcc.s1": off / 100 * c.vdd, "xdcc.sen": off / 100 * c.vdd,
                  "xdcc.vmid": c.vdd / 2, "vtn": c.vdd / 2, "vtp": c.vdd / 2}
+    else:
+        try:
+            state = seed_start(nominal, off)
+        except ValueError as e:
+            raise SimError(f"{folder}: source {duty:g}%: {e}") from e
     return {**on_point(c, folder, cells, kit, nb, duty, seed, state), "off": off}
 
 
@@ -254,7 +284,7 @@ def main(c):
         nominal = dict(zip(SOURCES, pool.map(
             lambda d: run_point(c, folder, cells[0], kit, nb, d, 0), SOURCES)))
         jobs = {(d, s): pool.submit(run_point, c, folder, cells[s], kit, nb, d, s,
-                                    nominal[d]["state"])
+                                    nominal[d])
                 for d in SOURCES for s in seeds}
         judged = {k: j.result() for k, j in jobs.items()} if seeds else \
             {(d, 0): nominal[d] for d in SOURCES}

@@ -221,3 +221,40 @@ def test_edge_times_refuse_a_window_without_edges():
         osc.edge_times(t, v, VDD, 0.2 * T, 0.3 * T)
     with pytest.raises(ValueError):
         osc.edge_times(t, np.full(t.size, VDD / 2), VDD, T, 5 * T)
+
+
+# ---- a seed's start -------------------------------------------------------------------------
+
+def nominal_of(duty, off, vtn, vmid=0.35):
+    state = {"xdcc.s1": 0.35, "xdcc.sen": 0.35, "xdcc.vmid": vmid, "vtn": vtn, "vtp": vtn}
+    return {"duty": duty, "off": off, "state": state}
+
+
+def test_seed_start_moves_the_trim_by_the_seed_offset():
+    # 45% source: 45.0 off, 50.0 on at VTN 0.30 (gain -100 points a volt); a seed 1 point
+    # higher with DCCEN low needs VTN 10 mV higher, one 1 point lower 10 mV lower
+    nominal = nominal_of(50.0, 45.0, 0.30)
+    up = dcc.seed_start(nominal, 46.0)
+    down = dcc.seed_start(nominal, 44.0)
+    assert up["vtn"] == pytest.approx(0.31)
+    assert up["vtp"] == pytest.approx(0.31)
+    assert down["vtn"] == pytest.approx(0.29)
+    assert up["xdcc.sen"] == nominal["state"]["xdcc.sen"]
+    assert nominal["state"]["vtn"] == 0.30
+
+
+def test_seed_start_other_side_of_neutral():
+    # 55% source: 55.0 off, 50.0 on at VTN 0.40: the same gain, the same sense
+    nominal = nominal_of(50.0, 55.0, 0.40)
+    assert dcc.seed_start(nominal, 56.0)["vtn"] == pytest.approx(0.41)
+
+
+def test_seed_start_near_neutral_and_clipped():
+    assert dcc.seed_start(nominal_of(50.0, 49.9, 0.352), 52.0)["vtn"] == 0.352
+    assert dcc.seed_start(nominal_of(50.0, 45.0, 0.30), 70.0)["vtn"] == \
+        pytest.approx(0.30 + dcc.MOVE_MAX)
+
+
+def test_seed_start_refuses_a_trim_of_the_wrong_sense():
+    with pytest.raises(ValueError):
+        dcc.seed_start(nominal_of(50.0, 55.0, 0.30), 56.0)
