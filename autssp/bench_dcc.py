@@ -9,9 +9,9 @@ the sensor at the neutral duty, as the corrector starts when DCCEN rises. Each m
 seed (measure.with_mismatch over the bench's cells) starts from that run's settled state,
 its trim moved by what its own duty with DCCEN low asks for, and settles from there in a
 shorter run. A run is settled when its duty moves by at most DRIFT_MAX over the DRIFT_SPAN
-before the read; a run that has moved more is continued from its state at the read for as
-long again, once, and fails if it still moves. A run starts at the clock's phase of the
-state it starts from, so the sensor's ripple carries on without a step.
+before the read; a run that has moved more is repeated LONGER times as long, once, and
+fails if it still moves. A run starts at the clock's phase of the state it starts from, so
+the sensor's ripple carries on without a step.
 
 The mismatch seeds run at the corners where the duty row binds (MISMATCH_CORNERS). At the
 others duty_pct is read on the cells as drawn.
@@ -46,15 +46,18 @@ RAMP = 12.5e-12                     # 0-100%: 10 ps 10-90%, as OBI's edges
 MISMATCH_CORNERS = ("slow", "fast")
 
 # Times. From the neutral trim the corrector settles within 0.1 points in 5 ns or less; a
-# seed starts near its own trim (seed_start) and is read after T_ON_SEED.
+# seed starts near its own trim (seed_start) and is read after T_ON_SEED. At slow CLK_OUT
+# is still falling at the start's phase, so a start cuts the first high time short and
+# kicks the duty by 0.2-0.3 points, which takes 5-7 ns to die out at the 55% source.
 T_ON_NOMINAL = 10e-9
-T_ON_SEED = 6e-9
+T_ON_SEED = 8e-9
 GAIN_SPAN = 5e-3                    # V: a smaller trim gives no gain to move a seed by
 MOVE_MAX = 0.1                      # V
 OFF_CYCLES = 12
 READ_CYCLES = 8
 DRIFT_SPAN = 2e-9
 DRIFT_MAX = 0.05                    # points of duty
+LONGER = 2.0
 SETTLE_BAND = 0.1                   # points of duty
 
 # Step caps tried in turn (the second after "timestep too small"). At 4 ps the fast corner's
@@ -192,7 +195,7 @@ def _simulate(c, folder, cells, kit, name, nb, duty, t_stop, state):
 def read_run(t, w, vdd, t_on):
     """Figures of a run with DCCEN high: duty at the read, drift, the settling time from
     t = 0, the powers over the read and the state (node voltages) at the last whole period
-    by t_on, where the clock has the phase of t = 0 and the buffer's nodes are at rest."""
+    by t_on, where the clock has the phase of t = 0."""
     ends, highs, periods = cycles(t, w["v(clk_out)"], vdd / 2)
     duty, (a, b) = window_duty(ends, highs, periods, t_on, READ_CYCLES)
     before, _ = window_duty(ends, highs, periods, t_on - DRIFT_SPAN, READ_CYCLES)
@@ -217,8 +220,8 @@ def off_point(c, folder, cells, kit, nb, duty, seed):
 
 
 def on_point(c, folder, cells, kit, nb, duty, seed, state):
-    """One run with DCCEN high from `state`. A run that still drifts is continued once from
-    its state at the read, for as long again."""
+    """One run with DCCEN high from `state`, repeated LONGER times as long, once, if it
+    still drifts."""
     t_on = T_ON_SEED if seed else T_ON_NOMINAL
     name = f"dcc_d{duty:g}_s{seed}"
     for attempt in range(2):
@@ -229,12 +232,11 @@ def on_point(c, folder, cells, kit, nb, duty, seed, state):
         except ValueError as e:
             raise SimError(f"{folder}/{name}: {e}") from e
         if abs(out["drift"]) <= DRIFT_MAX:
-            if attempt:
-                out["settle"] += t_on
             return out
-        state = out["state"]
+        t_on *= LONGER
     raise SimError(f"{folder}/{name}: the duty still moves {out['drift']:+.3f} points over "
-                   f"{DRIFT_SPAN * 1e9:g} ns after {2 * t_on * 1e9:g} ns (at most {DRIFT_MAX})")
+                   f"{DRIFT_SPAN * 1e9:g} ns after {t_on / LONGER * 1e9:g} ns "
+                   f"(at most {DRIFT_MAX})")
 
 
 def seed_start(nominal, off):
