@@ -42,7 +42,7 @@ DECK = ROOT / "benches" / "dcc.sp"
 LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 F_CLOCK = 7.75e9
 SOURCES = (45.0, 55.0)              # the clock's duty (%) at vdd/2
-RAMP = 12.5e-12                     # 0-100%: 10 ps 10-90%, as OBI's edges
+RAMP = 12.5e-12                     # 0-100%: 10 ps 10-90%, OBI's edges at tt
 MISMATCH_CORNERS = ("slow", "fast")
 
 # Times. From the neutral trim the corrector settles within 0.1 points in 5 ns or less; a
@@ -61,7 +61,7 @@ LONGER = 2.0
 SETTLE_BAND = 0.1                   # points of duty
 
 # Step caps tried in turn (the second after "timestep too small"). At 4 ps the fast corner's
-# duty read 0.18 points low against 2 ps; 2 ps reads within 0.03 of 1 ps
+# duty read 0.18 points low against 2 ps; 2 ps reads within 0.06 of 1 ps
 # (doc/notes/dcc-bench-cost.md).
 STEP_CAPS = (2e-12, 1e-12)
 WORKERS = 3

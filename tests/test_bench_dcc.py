@@ -101,7 +101,8 @@ def test_settle_time_of_an_exponential():
     assert dcc.settle_time(ends, duties, 50, 0.1) == pytest.approx(7.8 * NS, abs=0.06 * NS)
     # the same from below (a 45% source), and from a later start
     below = 50 - 5 * np.exp(-ends / (2 * NS))
-    assert dcc.settle_time(ends, below, 50, 0.1, start=1 * NS) == pytest.approx(6.8 * NS, abs=0.06 * NS)
+    settle = dcc.settle_time(ends, below, 50, 0.1, start=1 * NS)
+    assert settle == pytest.approx(6.8 * NS, abs=0.06 * NS)
 
 
 def test_settle_time_zero_when_always_inside():

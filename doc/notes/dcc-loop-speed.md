@@ -19,6 +19,5 @@ sat behind 50 kOhm of sensor resistance, a delay of about 1.1 ns against a cross
 sections of 20 kOhm (10 fF, then the pair's gate), Cint 40 fF and Ctp 15 fF, and the
 tail at 8 uA (NB's 0.24 uA a fin, 32 fins at L = 1 um). The sensor's -3 dB point is then
 about 0.9 GHz, and from the neutral trim the corrector comes within 0.1 points of its
-settled duty in 2.4 to 4.5 ns (settle_ns, slow and fast), without ringing. A seed started from the drawn cells'
-settled state is read after 9 ns. The corrector's supply draws 3.8 uW at slow and 5.2 uW at
-fast.
+settled duty in 2.2 to 4.2 ns without ringing (settle_ns at slow and fast, bench dcc on
+commit ddbabbc). The corrector's supply draws 3.8 uW at slow and 5.2 uW at fast.
