@@ -58,8 +58,11 @@ short high time kicks the duty by 0.2 to 0.3 points, and setting the integrator'
 nodes as well did not remove it. At 6 ns 13 of the 32 seeds at slow still moved by more
 than 0.05 points, so seeds are read after 8 ns.
 
-| corner | CPU-minutes (signoff sim, commit ddbabbc) |
-|---|---|
-| slow | 4.0 |
-| fast | 4.1 |
-| tt (drawn cells alone) | 0.4 |
+| corner | CPU-minutes, commit ddbabbc | CPU-minutes, commit b8eb8bd |
+|---|---|---|
+| slow | 4.0 | 5.6 |
+| fast | 4.1 | 6.5 |
+| tt (drawn cells alone) | 0.4 | 0.4 |
+
+Both are signoff sim runs with the same figures to every printed digit. The second ran
+while other jobs loaded the machine, which stretches the same runs' CPU time.
