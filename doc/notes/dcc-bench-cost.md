@@ -66,3 +66,8 @@ than 0.05 points, so seeds are read after 8 ns.
 
 Both are signoff sim runs with the same figures to every printed digit. The second ran
 while other jobs loaded the machine, which stretches the same runs' CPU time.
+
+doc/plots/duty.png shows every seed's duty with DCCEN low and settled, from the slow and
+fast runs on b8eb8bd:
+
+    python3 doc/plots/duty.py doc/plots/duty.png build/dcc-slow build/dcc-fast
