@@ -31,16 +31,16 @@ No 1x record is kept yet, so the 1x columns read "not recorded".
 | startup | fc7a108 | 4.5 | ran, 4 met | ran, 4 met | ran, 4 met |
 | model | b95fbfa | 33.4 | ran, 2 met, **3 missed** | **failed** (0 met, 5 not) | **failed** (0 met, 5 not) |
 | loop | fc7a108 | 104.7 | ran, 5 met, **2 missed** | **failed** (0 met, 7 not) | ran, 6 met, **1 missed** |
+| dcc | 599e50c | 1.3 | ran, 1 met | ran, 1 met | ran, 1 met |
 
-The 2x runs took 176.0 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
+The 2x runs took 177.2 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
 
 Not run at 2x:
 
 | bench | rows | reason |
 |---|---|---|
 | logic | logic_failures, logic_cases, logic_reset_unknowns | it simulates no transistors and no corner: the logic's cases and reset test run once in Icarus, around the model with the parameters of benches/logic/model_tt.json |
-| dcc | duty | signoff/autssp.toml has no such bench |
-| flow | flow_violations, flow_setup_slack, flow_hold_slack | signoff/autssp.toml has no such bench |
+| flow | flow_violations, flow_setup_slack, flow_hold_slack | it simulates no transistors and no corner: the stock ORFS flow runs once on the logic and times it at its own slow and fast corners (the kit's SS and FF Liberty) with a 5% derate |
 
 ## Rows missed at 2x
 
@@ -253,3 +253,13 @@ Failures of the run itself:
 
 - slow_2x: the command of bench loop exited with 1: bench loop: 32.4 CPU-minutes (user + sys, with its simulations); see build/wireload/loop/slow_2x/spec/loop/slow_2x/command.log
 - slow_2x: bench loop failed at : the model's block runs failed (exit 1, build/wireload/loop/slow_2x/spec/loop/slow_2x/blocks.log):   File "autssp/sim.py", line 151, in check_log |     raise SimError(f"{where}: " + " | ".join(bad[:5])) | autssp.sim.SimError: build/wireload/loop/slow_2x/spec/loop/slow_2x/blocks/sam_b0/sam_op.log: Warning: singular matrix:  check nodes xcp.gup and vdd#branch
+
+## dcc
+
+The 2x figures are from `signoff sim signoff/wireload.toml dcc --corner CORNER` on commit 599e50c, from the schematic.
+
+| row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
+|---|---|---|---|---|---|---|---|---|
+| duty | at least 48 and at most 52 | % | tt (not bound) | not recorded |  | 50.17 met | +1.826 |  |
+| duty | at least 48 and at most 52 | % | slow | not recorded |  | 50.81 met | +1.194 |  |
+| duty | at least 48 and at most 52 | % | fast | not recorded |  | 49.62 met | +1.623 |  |
