@@ -13,8 +13,8 @@ before the read; a run that has moved more is repeated LONGER times as long, onc
 fails if it still moves. A run starts at the clock's phase of the state it starts from, so
 the sensor's ripple carries on without a step.
 
-The mismatch seeds run at the corners where the duty row binds (MISMATCH_CORNERS). At the
-others duty_pct is read on the cells as drawn.
+The mismatch seeds run at the slow and fast processes, where the duty row binds
+(MISMATCH_PROCESSES). At tt duty_pct is read on the cells as drawn.
 
 Prints
    duty_pct              duty at CLK_OUT with the corrector settled, each seed and source
@@ -43,7 +43,7 @@ LOAD_CELLS = ("INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 F_CLOCK = 7.75e9
 SOURCES = (45.0, 55.0)              # the clock's duty (%) at vdd/2
 RAMP = 12.5e-12                     # 0-100%: 10 ps 10-90%, OBI's edges at tt
-MISMATCH_CORNERS = ("slow", "fast")
+MISMATCH_PROCESSES = ("ss", "ff")     # the slow and fast corners, and any study corner of them
 
 # Times. From the neutral trim the corrector settles within 0.1 points in 5 ns or less; a
 # seed starts near its own trim (seed_start) and is read after T_ON_SEED. At slow CLK_OUT
@@ -276,7 +276,7 @@ def main(c):
     folder = Path(c.dir)
     kit = kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells_dcc.sp")
     nb = bias_nb(c, folder)
-    seeds = list(range(1, c.mmseeds + 1)) if c.name in MISMATCH_CORNERS else []
+    seeds = list(range(1, c.mmseeds + 1)) if c.process in MISMATCH_PROCESSES else []
     cells = {0: c.netlist}
     for seed in seeds:
         cells[seed] = folder / f"cells_s{seed}.sp"
