@@ -13,6 +13,7 @@
 #   make crossings BENCHES="osc startup"   those benches again; the others' records stay
 #   make wireload   every bench at tt, slow and fast with the wire loads doubled, then doc/wireload.md
 #   make wireload-1x COMMIT=C   the 1x figures of doc/wireload.md from CI's report (build/signoff/autssp) on commit C
+#   make duty-plot   the dcc bench at slow and fast, then doc/plots/duty.png from those runs
 #   make datasheet WHAT="..."   doc/datasheet.md's row and area tables from a whole signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
@@ -24,7 +25,7 @@ C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x datasheet
+.PHONY: duty-plot run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x datasheet
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -90,3 +91,8 @@ datasheet:
 	@test -n "$(WHAT)" || { echo 'make datasheet needs WHAT="what made $(REPORT)"' >&2; exit 1; }
 	$(PYTHON) -m autssp.datasheet $(REPORT) --run "$(WHAT)" --datasheet doc/datasheet.md
 	$(PYTHON) -m autssp.area doc/datasheet.md
+
+duty-plot:
+	signoff sim signoff/autssp.toml dcc --corner slow --out build/dcc-slow
+	signoff sim signoff/autssp.toml dcc --corner fast --out build/dcc-fast
+	$(PYTHON) doc/plots/duty.py doc/plots/duty.png build/dcc-slow build/dcc-fast
