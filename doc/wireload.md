@@ -31,9 +31,9 @@ No 1x record is kept yet, so the 1x columns read "not recorded".
 | startup | fc7a108 | 4.5 | ran, 4 met | ran, 4 met | ran, 4 met |
 | model | b95fbfa | 33.4 | ran, 2 met, **3 missed** | **failed** (0 met, 5 not) | **failed** (0 met, 5 not) |
 | loop | fc7a108 | 104.7 | ran, 5 met, **2 missed** | **failed** (0 met, 7 not) | ran, 6 met, **1 missed** |
-| dcc | 599e50c | 1.3 | ran, 1 met | ran, 1 met | ran, 1 met |
+| dcc | 66cfac7 | 11.7 | ran, 1 met | ran, 1 met | ran, 1 met |
 
-The 2x runs took 177.2 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
+The 2x runs took 187.7 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
 
 Not run at 2x:
 
@@ -256,10 +256,10 @@ Failures of the run itself:
 
 ## dcc
 
-The 2x figures are from `signoff sim signoff/wireload.toml dcc --corner CORNER` on commit 599e50c, from the schematic.
+The 2x figures are from `signoff sim signoff/wireload.toml dcc --corner CORNER` on commit 66cfac7, from the schematic.
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
 | duty | at least 48 and at most 52 | % | tt (not bound) | not recorded |  | 50.17 met | +1.826 |  |
-| duty | at least 48 and at most 52 | % | slow | not recorded |  | 50.81 met | +1.194 |  |
-| duty | at least 48 and at most 52 | % | fast | not recorded |  | 49.62 met | +1.623 |  |
+| duty | at least 48 and at most 52 | % | slow | not recorded |  | 51.68 met | +0.3191 |  |
+| duty | at least 48 and at most 52 | % | fast | not recorded |  | 49.27 met | +1.274 |  |
