@@ -54,11 +54,15 @@ SETTLE_CAPS = (10e-12, 5e-12, 2e-12)
 # at VCTRL is taken off the leakage.
 DC_OPTIONS = ((1e9, ""), (1e8, ""))
 
-# lockdet: VSAM ramps (centre, span either side) crossed in RAMP_TIME, first wide, then
-# narrow around the first read with the seeds' copies
-PROBE_RAMP = (0.15, 0.15)
-OFFSET_SPAN = 0.06
-RAMP_TIME = 200e-12
+# lockdet: VSAM ramps (from, to, rate in V/s), the wide one from 0 V, the seeds' one
+# about the threshold. The seeds' ramp starts 50 mV below it, so that each copy follows
+# the ramp (some 80 ps at tt, beyond the comparator's lag) before it crosses.
+PROBE_RAMP = (0.0, 0.30, 1.5e9)
+OFFSET_RAMP = (-0.05, 0.15, 0.6e9)
+# Threshold on a steady VSAM: rounds of copies, each on levels within the last bracket
+LADDER_SPAN = (0.0, 0.30)
+LADDER_COPIES = 7
+LADDER_ROUNDS = 3
 LOAD_RAMP = (0.1, 0.6, 0.25e-9)     # from, to, time (V, V, s): 2 V/ns
 HOLD_STANDIN = 10e-15
 
@@ -352,52 +356,74 @@ def _window(t, w, vdd, starts):
     return np.array(rows)
 
 
-def ramp_run(c, folder, kit, name, centre, span, seeds=(), window=None):
-    """lockdet copies on VSAM ramps that start as each copy's input switch closes and
-    cross `centre` +- `span` in RAMP_TIME: the drawn cell once rising and once falling, and
-    each seed's copy rising. While its switch is closed the comparator follows VSAM, so the
-    last flip of its third stage marks the threshold, late by the comparator's lag. The two
-    directions' mean cancels the lag for the drawn cell; the seeds' copies are read against
-    the drawn cell's rising read, which has the same lag.
+def ladder_bracket(levels, high):
+    """The two neighbouring levels between which VSOK switches, from the reads of copies on
+    steady levels. ValueError unless the levels rise and VSOK switches exactly once within
+    them, from low to high."""
+    levels = np.asarray(levels, float)
+    high = np.asarray(high, bool)
+    if levels.size < 2 or levels.size != high.size or np.any(np.diff(levels) <= 0):
+        raise ValueError("the ladder's levels must rise and match its reads")
+    if high[0] or not high[-1]:
+        raise ValueError(f"VSOK reads {int(high[0])} at {levels[0]:.4f} V and "
+                         f"{int(high[-1])} at {levels[-1]:.4f} V: the ladder does not "
+                         "bracket the threshold")
+    flips = np.nonzero(np.diff(high.astype(int)))[0]
+    if flips.size != 1:
+        raise ValueError(f"VSOK switches {flips.size} times along the ladder")
+    k = int(flips[0])
+    return float(levels[k]), float(levels[k + 1])
 
-    Every copy's VSAM is driven through 1 kOhm onto HOLD_STANDIN, about the sampler's node
-    with its pump. Before the edge VSAM of the drawn rising copy is ramped up and down with
-    the switch open, for the load that the cell adds on VSAM. Returns
-    {"threshold", "offsets" (one a seed), "load", "closes", "decides"}."""
+
+def _lockdet_copy(k, source, cell, logic=False):
+    """One lockdet copy on VSAM{k}, driven from `source` through 1 kOhm onto HOLD_STANDIN,
+    its VSOK loaded by a kit inverter (`logic`) or by a logic input's capacitance."""
+    return [f"Rs{k} {source} VSAM{k} 1k",
+            f"Cs{k} VSAM{k} 0 {{{HOLD_STANDIN * 1e15:g}f*cscale}}",
+            f"X{k} VDD 0 VSAM{k} VREF REFD NB VSOK{k} {cell}",
+            f"Cw{k} VSOK{k} 0 {WIRE}",
+            f"Xld{k} 0 VDD VSOK{k} VSOKL{k} INVx1_ASAP7_75t_L" if logic else
+            f"Cl{k} VSOK{k} 0 {{{LOGIC_INPUT * 1e15:g}f*cscale}}"]
+
+
+def ramp_run(c, folder, kit, name, ramp, seeds=(), window=None):
+    """lockdet copies on VSAM ramps that start as each copy's input switch closes and rise
+    from ramp[0] to ramp[1] at ramp[2] (V/s): the drawn cell and each seed's copy. While its
+    switch is closed a comparator follows VSAM, so the last flip of its third stage marks
+    its rising read, late by the comparator's lag. The seeds' copies are read against the
+    drawn cell's read, which has the same lag.
+
+    Without `window` (the latch's closing after the edge, from an earlier run), VSAM of the
+    drawn copy is ramped up and down before the edge with the switch open, for the load that
+    the cell adds on VSAM. Returns {"rise", "offsets" (one a seed), "load", "closes",
+    "decides"}."""
     lo, hi, span_t = LOAD_RAMP
     t0 = 0.1e-9
     t_down = t0 + span_t + 0.2e-9
     first = t_down + span_t + 0.3e-9 if window is None else 0.05e-9
     load = (f"PWL(0 {lo} {t0:.4e} {lo} {t0 + span_t:.4e} {hi} {t_down:.4e} {hi} "
             f"{t_down + span_t:.4e} {lo})")
-    rate = 2 * span / RAMP_TIME
-    copies = [("0", "lockdet", "VSU"), ("d", "lockdet", "VSD")]
-    copies += [(str(s), f"lockdet_s{s}", "VSU") for s in seeds]
+    start, top, rate = ramp
+    copies = [("0", "lockdet")] + [(str(s), f"lockdet_s{s}") for s in seeds]
     body = ["Vdd VDD 0 {vdd}", "Xb VDD 0 NB PB VREF VMID bias",
             _reference(first) + REFD_DRIVER,
             f"Vload LOAD 0 {load}", "Vsense VSU0 VSS0 0"]
-    for k, cell, sense in copies:
+    for k, cell in copies:
         # each copy's ramp integrates while its own WL is high: mismatch moves the window
-        start, sign = (centre + span, "-") if sense == "VSD" else (centre - span, "+")
         source = f"VS{k}"
         body += [f"Bramp{k} 0 RAMP{k} I = {rate * 1e-12:.6e} * "
                  f"(1 + tanh((v(x{k}.wl) - {c.vdd / 2:.4f}) / 0.02)) / 2",
                  f"Cramp{k} RAMP{k} 0 1p", f"Rramp{k} RAMP{k} 0 1e12",
-                 f"Bvs{k} {source} 0 V = {start:.6f} {sign} min(v(ramp{k}), {2 * span:.6f})"]
+                 f"Bvs{k} {source} 0 V = {start:.6f} + min(v(ramp{k}), {top - start:.6f})"]
         if k == "0":
             body.append(f"Bvl0 VSU0 0 V = time < {first - 0.1e-9:.4e} ? v(load) : v(vs0)")
             source = "VSS0"
-        body += [f"Rs{k} {source} VSAM{k} 1k",
-                 f"Cs{k} VSAM{k} 0 {{{HOLD_STANDIN * 1e15:g}f*cscale}}",
-                 f"X{k} VDD 0 VSAM{k} VREF REFD NB VSOK{k} {cell}",
-                 f"Cw{k} VSOK{k} 0 {WIRE}",
-                 f"Xld{k} 0 VDD VSOK{k} VSOKL{k} INVx1_ASAP7_75t_L" if k == "0" else
-                 f"Cl{k} VSOK{k} 0 {{{LOGIC_INPUT * 1e15:g}f*cscale}}"]
+        body += _lockdet_copy(k, source, cell, logic=k == "0")
     # Every ramp starts at 0 V, because in DC its integrator has only the 1 TOhm to ground,
     # and an iterate that opens WL drives the node far off and leaves NaN on every node.
-    body.append(".ic " + " ".join(f"v(ramp{k})=0" for k, _, _ in copies))
+    body.append(".ic " + " ".join(f"v(ramp{k})=0" for k, _ in copies))
     vectors = ["i(vsense)"]
-    for k, _, _ in copies:
+    for k, _ in copies:
         vectors += [f"v(vsam{k})", f"v(x{k}.o3)", f"v(x{k}.w)", f"v(x{k}.wl)"]
     tstop = first + (T_REF / 2 if window is None else window + 0.3e-9)
     includes = [kit] + ([folder / "det_seed_cells.sp"] if seeds else [])
@@ -423,13 +449,12 @@ def ramp_run(c, folder, kit, name, centre, span, seeds=(), window=None):
     closes, decides = _window(t, w, c.vdd, [first])[0]
     half = c.vdd / 2
     reads = {}
-    for k, _, _ in copies:
+    for k, _ in copies:
         own = _window(t, {"v(x0.w)": w[f"v(x{k}.w)"], "v(x0.wl)": w[f"v(x{k}.wl)"]},
                       c.vdd, [first])[0]
         sel = (t > first + own[0]) & (t < first + own[1])
-        edge = "rise" if k == "d" else "fall"
         try:
-            x = readers.crossings(t[sel], w[f"v(x{k}.o3)"][sel], half, edge)[-1]
+            x = readers.crossings(t[sel], w[f"v(x{k}.o3)"][sel], half, "fall")[-1]
         except ValueError:
             reads[k] = None
             continue
@@ -437,20 +462,67 @@ def ramp_run(c, folder, kit, name, centre, span, seeds=(), window=None):
     missed = [k for k, v in reads.items() if v is None]
     if missed:
         raise SimError(f"lockdet {name}, copies {missed}: no decision within "
-                       f"{centre - span:.3f}-{centre + span:.3f} V; the others: "
+                       f"{start:.3f}-{top:.3f} V; the others: "
                        + " ".join(f"{k}:{v:.4f}" for k, v in reads.items() if v is not None))
-    return {"threshold": (reads["0"] + reads["d"]) / 2,
-            "offsets": [reads[str(s)] - reads["0"] for s in seeds],
+    return {"rise": reads["0"], "offsets": [reads[str(s)] - reads["0"] for s in seeds],
             "load": added, "closes": float(closes), "decides": float(decides)}
 
 
+def ladder_run(c, folder, kit, name, levels, window):
+    """Copies of the drawn cell on the steady VSAM `levels`, one reference edge: VSOK of
+    each, READ_AFTER after the latch closes (`window` after the edge), as the loop's logic
+    takes it. Returns a list of booleans, VSOK high."""
+    first = 0.05e-9
+    body = ["Vdd VDD 0 {vdd}", "Xb VDD 0 NB PB VREF VMID bias",
+            _reference(first) + REFD_DRIVER]
+    for k, level in enumerate(levels):
+        body += [f"VS{k} VS{k} 0 {level:.6f}"] + _lockdet_copy(str(k), f"VS{k}", "lockdet")
+    read_at = first + window + READ_AFTER
+    vectors = [f"v(vsok{k})" for k in range(len(levels))]
+    deck = (deck_head(c, f"autssp det bench, lockdet {name}, corner {c.name}", [kit])
+            + "\n".join(body) + "\n" + bias_nodeset(c, folder)
+            + ".options method=trap chgtol=1e-14 rshunt=1e10\n"
+            + _control([f"tran 0.1p {read_at + 0.05e-9:.4e} 0 @TMAX@",
+                        f"wrdata {name}.dat {' '.join(vectors)}"]))
+    _transient(folder, name, deck)
+    t, ys = wrdata(folder / f"{name}.dat", len(vectors))
+    if t.size < 2 or t[-1] < read_at:
+        raise SimError(f"lockdet {name}: the run ends before the read")
+    return [bool(np.interp(read_at, t, y) > c.vdd / 2) for y in ys]
+
+
+def ladder_threshold(c, folder, kit, window):
+    """The drawn cell's threshold on a steady VSAM: LADDER_ROUNDS runs of LADDER_COPIES
+    copies, each run on levels evenly within the bracket that the one before found, the
+    first across LADDER_SPAN with copies at its ends. Returns the final bracket's middle."""
+    lo, hi = LADDER_SPAN
+    for r in range(LADDER_ROUNDS):
+        step = (hi - lo) / (LADDER_COPIES + 1)
+        inner = [lo + step * (k + 1) for k in range(LADDER_COPIES)]
+        levels = ([lo] + inner + [hi]) if r == 0 else inner
+        high = ladder_run(c, folder, kit, f"ladder{r}", levels, window)
+        if r > 0:
+            levels, high = [lo] + levels + [hi], [False] + high + [True]
+        try:
+            lo, hi = ladder_bracket(levels, high)
+        except ValueError as e:
+            raise SimError(f"lockdet ladder{r}: {e}") from e
+    return (lo + hi) / 2
+
+
 def probe_run(c, folder, kit, seeds=()):
-    """The drawn cell's threshold with VSAM from a source, first on a wide ramp, then on a
-    narrow one around it with each seed's copy."""
-    wide = ramp_run(c, folder, kit, "probe", *PROBE_RAMP)
-    narrow = ramp_run(c, folder, kit, "offsets", wide["threshold"], OFFSET_SPAN, seeds,
-                      wide["decides"])
-    return {**narrow, "load": wide["load"]}
+    """The drawn cell's threshold on a steady VSAM from the ladder, the load it adds on
+    VSAM and its window from a wide ramp, and each seed's offset on a narrow ramp that
+    starts OFFSET_RAMP[0] below the threshold."""
+    wide = ramp_run(c, folder, kit, "probe", PROBE_RAMP)
+    threshold = ladder_threshold(c, folder, kit, wide["decides"])
+    out = {**wide, "threshold": threshold}
+    if seeds:
+        start, top, rate = OFFSET_RAMP
+        narrow = ramp_run(c, folder, kit, "offsets", (threshold + start, threshold + top, rate),
+                          seeds, wide["decides"])
+        out["offsets"] = narrow["offsets"]
+    return out
 
 
 def held_run(c, folder, kit, probe):

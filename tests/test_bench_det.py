@@ -102,3 +102,47 @@ def test_breakpoints_merge_windows_and_rise_in_time():
     times = [float(t) for t, _ in values]
     assert times == pytest.approx([0, 1e-12, 2e-12, 3e-12, 4e-12])
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_ladder_bracket_is_the_switch():
+    levels = [0.01, 0.02, 0.03, 0.04, 0.05]
+    assert bench_det.ladder_bracket(levels, [0, 0, 1, 1, 1]) == pytest.approx((0.02, 0.03))
+    assert bench_det.ladder_bracket(levels[:2], [False, True]) == pytest.approx((0.01, 0.02))
+
+
+@pytest.mark.parametrize("levels, high", [
+    ([0.01, 0.02, 0.03], [1, 1, 1]),            # no low read
+    ([0.01, 0.02, 0.03], [0, 0, 0]),            # no high read
+    ([0.01, 0.02, 0.03], [1, 0, 0]),            # switched the wrong way
+    ([0.01, 0.02, 0.03, 0.04], [0, 1, 0, 1]),   # switches three times
+    ([0.03, 0.02, 0.01], [0, 1, 1]),            # levels falling
+    ([0.01, 0.02], [0, 1, 1]),                  # reads and levels differ
+])
+def test_ladder_bracket_garbled_fails(levels, high):
+    with pytest.raises(ValueError):
+        bench_det.ladder_bracket(levels, high)
+
+
+def test_ladder_threshold_narrows_to_the_switch(monkeypatch):
+    true = 0.0731
+    runs = []
+
+    def fake(c, folder, kit, name, levels, window):
+        runs.append(list(levels))
+        return [v > true for v in levels]
+
+    monkeypatch.setattr(bench_det, "ladder_run", fake)
+    got = bench_det.ladder_threshold(None, None, None, 1e-9)
+    width = (bench_det.LADDER_SPAN[1] - bench_det.LADDER_SPAN[0]) / (
+        bench_det.LADDER_COPIES + 1) ** bench_det.LADDER_ROUNDS
+    assert abs(got - true) <= width / 2
+    assert len(runs) == bench_det.LADDER_ROUNDS
+    assert runs[0][0] == bench_det.LADDER_SPAN[0] and runs[0][-1] == bench_det.LADDER_SPAN[1]
+    assert all(len(r) == bench_det.LADDER_COPIES for r in runs[1:])
+
+
+def test_ladder_threshold_outside_the_span_fails(monkeypatch):
+    monkeypatch.setattr(bench_det, "ladder_run",
+                        lambda c, folder, kit, name, levels, window: [True] * len(levels))
+    with pytest.raises(SimError):
+        bench_det.ladder_threshold(None, None, None, 1e-9)
