@@ -27,12 +27,12 @@ No 1x record is kept yet, so the 1x columns read "not recorded".
 | osc | b95fbfa | 14.7 | ran, 4 met | ran, 3 met, **1 missed** | ran, 4 met |
 | div | fc7a108 | 10.1 | ran, 1 met | ran, 1 met | ran, 1 met |
 | pump | fc7a108 | 4.7 | ran, 2 met | ran, 2 met | ran, 2 met |
-| det | fc7a108 | 3.8 | ran, 7 met | **failed** (0 met, 7 not) | **failed** (0 met, 7 not) |
+| det | af8f3fd | 6.0 | ran, 7 met | ran, 7 met | ran, 7 met |
 | startup | fc7a108 | 4.5 | ran, 4 met | ran, 4 met | ran, 4 met |
 | model | b95fbfa | 33.4 | ran, 2 met, **3 missed** | **failed** (0 met, 5 not) | **failed** (0 met, 5 not) |
 | loop | fc7a108 | 104.7 | ran, 5 met, **2 missed** | **failed** (0 met, 7 not) | ran, 6 met, **1 missed** |
 
-The 2x runs took 176.0 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
+The 2x runs took 178.1 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
 
 Not run at 2x:
 
@@ -47,18 +47,6 @@ Not run at 2x:
 These rows bind at the corner in CI and are missed, or not measured, with every wire load doubled:
 
 - slow_headroom at slow: 8.053 missed, margin -0.08705 GHz
-- vwin_offset_low at slow: not measured
-- vwin_offset_low at fast: not measured
-- vwin_offset_high at slow: not measured
-- vwin_offset_high at fast: not measured
-- lockdet_offset at slow: not measured
-- lockdet_offset at fast: not measured
-- vwin_leakage at slow: not measured
-- vwin_leakage_disabled at slow: not measured
-- lockdet_kick at slow: not measured
-- lockdet_kick at fast: not measured
-- vwin_read_after_enable at slow: not measured
-- vwin_read_after_enable at fast: not measured
 - jitter at slow: not measured
 - jitter at fast: not measured
 - cold_lock at slow: not measured
@@ -134,38 +122,31 @@ The 2x figures are from `signoff sim signoff/wireload.toml pump --corner CORNER`
 
 ## det
 
-The 2x figures are from `signoff sim signoff/wireload.toml det --corner CORNER` on commit fc7a108, from the schematic.
+The 2x figures are from `signoff sim signoff/wireload.toml det --corner CORNER` on commit af8f3fd, from the schematic.
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
 | vwin_offset_low | at most 5 | mV | tt | not recorded |  | 4.372 met | +0.6284 |  |
-| vwin_offset_low | at most 5 | mV | slow | not recorded |  | **not measured** |  |  |
-| vwin_offset_low | at most 5 | mV | fast | not recorded |  | **not measured** |  |  |
+| vwin_offset_low | at most 5 | mV | slow | not recorded |  | 4.573 met | +0.427 |  |
+| vwin_offset_low | at most 5 | mV | fast | not recorded |  | 4.258 met | +0.7419 |  |
 | vwin_offset_high | at most 5 | mV | tt | not recorded |  | 3.62 met | +1.38 |  |
-| vwin_offset_high | at most 5 | mV | slow | not recorded |  | **not measured** |  |  |
-| vwin_offset_high | at most 5 | mV | fast | not recorded |  | **not measured** |  |  |
-| lockdet_offset | at most 10 | mV | tt | not recorded |  | 5.181 met | +4.819 |  |
-| lockdet_offset | at most 10 | mV | slow | not recorded |  | **not measured** |  |  |
-| lockdet_offset | at most 10 | mV | fast | not recorded |  | **not measured** |  |  |
+| vwin_offset_high | at most 5 | mV | slow | not recorded |  | 3.601 met | +1.399 |  |
+| vwin_offset_high | at most 5 | mV | fast | not recorded |  | 3.827 met | +1.173 |  |
+| lockdet_offset | at most 10 | mV | tt | not recorded |  | 4.593 met | +5.407 |  |
+| lockdet_offset | at most 10 | mV | slow | not recorded |  | 5.694 met | +4.306 |  |
+| lockdet_offset | at most 10 | mV | fast | not recorded |  | 4.256 met | +5.744 |  |
 | vwin_leakage | at most 1000 | pA | tt (not bound) | not recorded |  | 24.14 met | +975.9 |  |
-| vwin_leakage | at most 1000 | pA | slow | not recorded |  | **not measured** |  |  |
-| vwin_leakage | at most 1000 | pA | fast (not bound) | not recorded |  | **not measured** |  |  |
+| vwin_leakage | at most 1000 | pA | slow | not recorded |  | 51.19 met | +948.8 |  |
+| vwin_leakage | at most 1000 | pA | fast (not bound) | not recorded |  | 12.01 met | +988 |  |
 | vwin_leakage_disabled | at most 1000 | pA | tt (not bound) | not recorded |  | 50.92 met | +949.1 |  |
-| vwin_leakage_disabled | at most 1000 | pA | slow | not recorded |  | **not measured** |  |  |
-| vwin_leakage_disabled | at most 1000 | pA | fast (not bound) | not recorded |  | **not measured** |  |  |
-| lockdet_kick | at most 1 | mV | tt | not recorded |  | 0.08358 met | +0.9164 |  |
-| lockdet_kick | at most 1 | mV | slow | not recorded |  | **not measured** |  |  |
-| lockdet_kick | at most 1 | mV | fast | not recorded |  | **not measured** |  |  |
+| vwin_leakage_disabled | at most 1000 | pA | slow | not recorded |  | 96.53 met | +903.5 |  |
+| vwin_leakage_disabled | at most 1000 | pA | fast (not bound) | not recorded |  | 29.26 met | +970.7 |  |
+| lockdet_kick | at most 1 | mV | tt | not recorded |  | 0.08792 met | +0.9121 |  |
+| lockdet_kick | at most 1 | mV | slow | not recorded |  | 0.07863 met | +0.9214 |  |
+| lockdet_kick | at most 1 | mV | fast | not recorded |  | 0.1334 met | +0.8666 |  |
 | vwin_read_after_enable | at most 0 | reads | tt | not recorded |  | 0 met | +0 |  |
-| vwin_read_after_enable | at most 0 | reads | slow | not recorded |  | **not measured** |  |  |
-| vwin_read_after_enable | at most 0 | reads | fast | not recorded |  | **not measured** |  |  |
-
-Failures of the run itself:
-
-- slow_2x: the command of bench det exited with 1: bench det: 1.0 CPU-minutes (user + sys, with its simulations); see build/wireload/det/slow_2x/spec/det/slow_2x/command.log
-- slow_2x: bench det failed at : lockdet offsets, copies ['2', '5', '12']: no decision within 0.043-0.163 V; the others: 0:0.1317 d:0.0433 1:0.1269 3:0.1350 4:0.1340 6:0.1299 7:0.1375 8:0.1390 9:0.1433 10:0.1324 11:0.1269 13:0.1181 14:0.1390 15:0.1317 16:0.1303
-- fast_2x: the command of bench det exited with 1: bench det: 1.2 CPU-minutes (user + sys, with its simulations); see build/wireload/det/fast_2x/spec/det/fast_2x/command.log
-- fast_2x: bench det failed at : lockdet probe, copies ['d']: no decision within 0.000-0.300 V; the others: 0:0.1643
+| vwin_read_after_enable | at most 0 | reads | slow | not recorded |  | 0 met | +0 |  |
+| vwin_read_after_enable | at most 0 | reads | fast | not recorded |  | 0 met | +0 |  |
 
 ## startup
 
