@@ -101,11 +101,13 @@ leakage of the filter's switches.
 
 vwin is read from DC sweeps: the drawn cell alone for its thresholds and its leakage into
 VCTRL, then every seed's copy on one sweep for the offsets. One transient then enables it
-at a REFD edge as the logic does, up to the read two edges later. lockdet is read in three
-short transients. The drawn cell sees a wide and then a narrow VSAM ramp inside its compare
-window, the narrow one with every seed's copy. Two reference cycles with refbuf, the
-samplers and the pumps of the loop then take the threshold back to the held value and give
-the kick and the window's margins.
+at a REFD edge as the logic does, up to the read two edges later. lockdet is read in short
+transients. The drawn cell sees a wide VSAM ramp inside its compare window, for its load on
+VSAM and the window's timing. Its threshold comes from copies on steady VSAM levels, read at
+VSOK after the latch closes, in three rounds that narrow the bracket to 0.6 mV. Every seed's
+copy then sees a narrow ramp from 50 mV below that threshold, read against the drawn cell's
+own. Two reference cycles with refbuf, the samplers and the pumps of the loop then take the
+threshold back to the held value and give the kick and the window's margins.
 
 ## Closed loop (loop.sp)
 
