@@ -35,13 +35,66 @@ model and loop benches at every corner. That was not run.
 
 ## The slow corner's loop and model benches
 
-Both benches fail at slow_2x in the model's block runs, before signoff reads any figure:
+Both benches failed at slow_2x in the model's block runs, before signoff read any figure:
 "sam_b0/sam_op.log: Warning: singular matrix: check nodes xcp.gup and vdd#branch". The
-sampler's block run at band 0 (the lock band at slow_2x) meets a singular matrix in its
-operating point, and ngspice's gmin stepping then completes. autssp/sim.py voids every run
-whose log holds a singular matrix, as it should. This is the kind of path-dependent
-operating point that doc/notes/blocks-sampler-op-singular.md describes, met at a band that
-no 1x corner locks in. The loop bench had printed its transistor figures before the block
-runs stopped it (build/wireload/loop/slow_2x/spec/loop/slow_2x/command.log), and signoff
-judges none of them: 34 locked cycles, a static phase error of 3.60 ps, a spur of
--60.4 dBc and 0.450 mW.
+sampler's block run at band 0 (the lock band at slow_2x) met a singular matrix in its
+operating point, and ngspice's gmin stepping then completed. autssp/sim.py voids every run
+whose log holds a singular matrix, as it should. The loop bench had printed its transistor
+figures before the block runs stopped it, and signoff judges none of them: 34 locked
+cycles, a static phase error of 3.60 ps, a spur of -60.4 dBc and 0.450 mW.
+
+**Cause.** The operating-point deck of the sampler runs holds REFD and DIV low, and with
+both clocks low the PFD's b nodes hold only charge (as in doc/notes/blocks-fll-pfd-start-state.md).
+In hand runs of that deck at slow_2x (the header of `signoff sim signoff/wireload.toml
+model --corner slow_2x`, the deck of its band-0 run at VCTRL 0.3397 V, here at 0.35 V) BU
+and BD sat at 0.45 V and UP and DN at 11 mV with the deck's 10 GOhm shunts, and at 0.27 V
+and 0.61 V with 1 GOhm. No other node moved by 2 mV. The failure is not one of the doubled loads: the same deck at slow 1x meets
+the same singular matrix at this VCTRL, and CI's runs at slow solve at their own VCTRL
+values.
+
+**Fix.** The operating point leaves the PFD out, since it only loads REFD in these decks,
+and every pass starts it reset, armed with UP, DN and RST low (PFD_HELD in
+autssp/blocks.py), as the divider cell is started (doc/notes/blocks-sampler-op-singular.md).
+With it left out, no node of the deck moves by 0.5 mV when the shunts change from 1 to
+100 GOhm (slow_2x at 0.35 V, fast at 0.32 V). Hand runs of `operating_point` alone, VCTRL
+0.20 to 0.50 V in steps of 0.01 V and at 0.3397 V, at tt, slow and fast with wireload 1
+and 2:
+
+| deck | runs with a singular matrix |
+|---|---|
+| commit 737b1dd | 0.3397 V at slow and slow_2x, 0.36 V at fast and fast_2x |
+| commit af8f3fd | 0.32 V at fast and fast_2x |
+
+A further 60 runs on af8f3fd at 0.305 to 0.365 V (the lock VCTRL of tt_2x, 0.3532 V, and of
+fast_2x, 0.3625 V, among them) at the same six corners met none.
+
+The model bench at tt (`signoff sim signoff/autssp.toml model --corner tt`, commit
+af8f3fd, 14.8 CPU-minutes, the model on the schematic's block runs) gave a jitter of
+0.573 ps, a slowest cold start of 2.948 us and 16 locked ratios, as CI's run on commit
+071358b did. Its bandwidths span 48.5 to 61.1 MHz and its phase margins -6.2 to 8.8 deg,
+where CI read 48.5 to 74.4 MHz and -20.8 to 8.8 deg. The same bench on commit 737b1dd gave
+CI's 74.35 MHz and -20.8 deg at N 16. Every ratio found the same band and VCTRL in both
+runs, and the 7.75 GHz sampler curve kept its slope (K_sam 1.679 V/rad at N 31). The
+4 GHz curve (band 43) did not: K_sam at N 16 fell from 3.66 to 2.66 V/rad. The PFD's start
+state moves REFD's edge by 0.014 ps, and that alone lands the curve's points elsewhere.
+This is the slope's scatter of doc/notes/blocks-sampler-slope-scatter.md (open), not a
+change of the sampler, but the model's largest bandwidth and least phase margin at tt
+move with it.
+
+At slow_2x the model bench now gets through its block runs (`signoff sim
+signoff/wireload.toml model --corner slow_2x`, commit af8f3fd, 12.4 CPU-minutes, the model
+on the schematic's block runs, outside `python3 -m autssp.wireload`, so its record is not
+updated). The sampler's operating point at band 0 and VCTRL 0.3397 V solved without a
+singular matrix. Every ratio locks (16, the slowest at N 16 in 2.72 us), the jitter at
+N 31 is 0.924 ps, the bandwidths span 36.6 to 53.5 MHz and the phase margins -5.5 to
+16.4 deg, so loop_bandwidth and phase_margin are missed there as at tt_2x. The loop bench
+at slow_2x and the model bench at fast_2x were not run again.
+
+**Open.** At fast and fast_2x the deck still meets a singular matrix at VCTRL 0.32 V
+("check nodes n.xcomp.nror#di and vdd#branch"; dynamic and true gmin stepping fail, and
+source stepping solves), at the compensator's replica pull-up, where no node holds only
+charge. Two nodesets were tried in hand runs and kept out: XR at VCTRL moved the failure to
+0.35 V at slow and to 0.44 V at fast, and the pump's and compensator's nodes from their
+own operating point (pump, compensator and bias alone) failed in that smaller deck at slow,
+0.3397 V. The cause is not found, so a model run whose lock or 4 GHz curve falls near
+0.32 V at fast will stop there.
