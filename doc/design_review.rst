@@ -163,7 +163,9 @@ Second review
      - the dcc bench drives from 45% and from 55% sources (wider if OBI's measured duty lies
        outside); the osc bench prints OBI's duty
      - row duty at slow and fast, both sources, 16 seeds (bench dcc)
-     - not built (pending dcc_bench, duty)
+     - met: 49.2-51.6% over 16 seeds from either source at slow and fast (dcc bench on
+       commit b8ae7d9); OBI's duty is 50.0 / 50.8 / 50.3% at tt / slow / fast, so the two
+       sources cover it
    * - S5
      - FLLCLR clears FLLACT on the cycle after a read of 1, so with DIV held 1.1 ns late the
        reads go 1, 0, 1, 0 and LOL never sees two in a row: about 10 ps of error with LOCK
@@ -270,8 +272,9 @@ R19-R23 come from the changes for R14-R18.
      - logic bench: reference stopped high and low, short and long; reset released near
        each clock's edges
      - met in the logic bench on commit b8ae7d9 (reference stops of 4 and 2048 periods, high
-       and low; reset released on and near each clock's edges); the reset paths' timing
-       waits for the flow (pending flow)
+       and low; reset released on and near each clock's edges); the reset synchronisers'
+       release paths and the watchdog's crossings are timed in the logic's flow, with
+       1.7 ns of slack on the release paths (flow bench on commit 70f3b58)
    * - R17
      - the model's small-signal gain is about 2.3 times the transistors': it holds a
        period-2 cycle of 2.8 ps at tt where the transistors settle flat
