@@ -164,7 +164,7 @@ Second review
        outside); the osc bench prints OBI's duty
      - row duty at slow and fast, both sources, 16 seeds (bench dcc)
      - met: 49.2-51.6% over 16 seeds from either source at slow and fast (dcc bench on
-       commit b8ae7d9); OBI's duty is 50.0 / 50.8 / 50.3% at tt / slow / fast, so the two
+       commit b8eb8bd); OBI's duty is 50.0 / 50.8 / 50.3% at tt / slow / fast, so the two
        sources cover it
    * - S5
      - FLLCLR clears FLLACT on the cycle after a read of 1, so with DIV held 1.1 ns late the
