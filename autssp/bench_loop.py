@@ -74,7 +74,8 @@ KIT_CELLS = ("INVx1_ASAP7_75t_L", "INVx3_ASAP7_75t_L", "INVx8_ASAP7_75t_L")
 LOCK_EDGE = "fall"
 # Internal nets read from the core
 PROBES = ("xcore.smp", "xcore.cks", "xcore.cksb", "xcore.vctrl", "div", "refd",
-          "xcore.xref.dlb", "clk_out", "fllact", "xcore.vsam", "xcore.pulse", "vsok")
+          "xcore.xref.dlb", "clk_out", "fllact", "xcore.vsam", "xcore.pulse", "vsok",
+          "xcore.obi")
 HOLD_READ = 1e-9         # the held VSAM is read this long after each sampling edge
 LATCH = "xcore.xdz.fa"   # the FLLACT latch's inverted node: high while FLLACT is clear
 # The logic in the closed loop: rtl/ under the bench's testbench, compiled by Icarus and run
@@ -293,9 +294,12 @@ def pick_band(c, folder):
 
 
 def _freq(t, w, vdd, t0):
-    """The oscillator's frequency in an open-loop pass, read on CLK_OUT (the sampled node
-    carries the sampler's kick at each sampling edge, which can add crossings)."""
-    r = measure.crossings(t, w["clk_out"], vdd / 2, "rise")
+    """The oscillator's frequency in an open-loop pass, read on OBI."""
+    # Not on SMP, whose sampler kick can add crossings, and not on CLK_OUT: the corrector
+    # settles within a few ns of the pass's start, and its trim moves CLK_OUT's edges by
+    # picoseconds over the pass, which reads as a frequency error of the order of the
+    # secant's own step.
+    r = measure.crossings(t, w["xcore.obi"], vdd / 2, "rise")
     r = r[r > t0]
     if len(r) < 20:
         raise SimError("the ring gave too few cycles in the open-loop pass")
