@@ -521,9 +521,17 @@ def _transistors(c, folder, band, v_guess, kvco, logic):
     if abs(v1 - v_guess) < 1e-3:
         v1 = v_guess + 1e-3
     _, _, op, f1, edges = _open_pass(c, folder, "open1", band, v1, edges, op)
-    kvco = (f1 - f0) / (v1 - v_guess)
-    if kvco <= 0:
-        raise SimError(f"the core's oscillator gain is not positive: {kvco:.3g} Hz/V")
+    secant = (f1 - f0) / (v1 - v_guess)
+    first_resolved = secant > 0
+    if first_resolved:
+        kvco = secant
+    else:
+        # A step of a millivolt or two moves the ring by less than the two passes' reads
+        # differ (the passes' windows and steps are not alike), so the block runs' gain
+        # takes the next step; open2's secant then sets the preset.
+        print(f"the passes open0 and open1 give no positive gain ({secant:.3g} Hz/V over "
+              f"{(v1 - v_guess) * 1e3:.2f} mV): the step to the lock value takes the "
+              f"oscillator block run's {kvco / 1e9:.3f} GHz/V", flush=True)
     v_lock = v1 + (F_OUT - f1) / kvco
 
     # Open loop at the lock value: where the oscillator crosses, where the sampler samples
@@ -532,15 +540,19 @@ def _transistors(c, folder, band, v_guess, kvco, logic):
 
     # The preset: one more secant step from this pass's frequency. The closed loop's slow
     # tail (C1 through R1) grows with the preset's error (doc/notes/loop-preset-tail.md).
-    secant = (("open0", v_guess, f0), ("open1", v1, f1))
+    secant = (("open0", v_guess, f0), ("open1", v1, f1)) if first_resolved else ()
     if abs(v_lock - v1) > 1e-4 and (f_open - f1) / (v_lock - v1) > 0:
         kvco = (f_open - f1) / (v_lock - v1)
         secant = (("open1", v1, f1), ("open2", v_lock, f_open))
     v_preset = v_lock + (F_OUT - f_open) / kvco
-    print("the core's gain: secant of passes " + " and ".join(
-        f"{n} ({v:.4f} V, {f / 1e9:.4f} GHz)" for n, v, f in secant)
-        + ", each frequency read on CLK_OUT from the first reference edge to the pass's end "
-        f"(at least {(T_REF * 1.125) * F_OUT:.0f} cycles)", flush=True)
+    if secant:
+        print("the core's gain: secant of passes " + " and ".join(
+            f"{n} ({v:.4f} V, {f / 1e9:.4f} GHz)" for n, v, f in secant)
+            + ", each frequency read on OBI from the first reference edge to the pass's end "
+            f"(at least {(T_REF * 1.125) * F_OUT:.0f} cycles)", flush=True)
+    else:
+        print(f"the core's gain: no secant of the passes is positive; the preset takes the "
+              f"oscillator block run's {kvco / 1e9:.3f} GHz/V", flush=True)
     printed = {"band_code": band, "vctrl_preset_v": v_preset,
                "kvco_secant_ghz_per_v": kvco / 1e9, "open_loop_ghz": f_open / 1e9,
                "pfd_skew_ps": pfd_skew * 1e12}
