@@ -98,3 +98,22 @@ charge. Two nodesets were tried in hand runs and kept out: XR at VCTRL moved the
 own operating point (pump, compensator and bias alone) failed in that smaller deck at slow,
 0.3397 V. The cause is not found, so a model run whose lock or 4 GHz curve falls near
 0.32 V at fast will stop there.
+
+**Kept out of the design.** The fix above (commit af8f3fd, reverted in commit 226c781) was
+in two CI runs on a clean clone (commits c633bd5 and 663b8e7's parent ee7591a, then
+663b8e7 itself) in which model_agreement, met at fast on commit 071358b with 7.2%, read
+27.6% and 28.5% at fast; tt and slow read 11.0% and 5.2% / 10.6%. Every other change of
+those commits to the loop bench's path was ruled out as a cause only by reasoning (the
+corrector does not move the ring: doc/notes/loop-open-pass-corrector-trim.md; the step
+error at fast read the same with the open-loop passes read on CLK_OUT or on OBI), so the
+operating-point fix, which moves the model's sampler curves through their scatter, was
+reverted. It changes these lines of autssp/blocks.py, to be rebuilt with the sampler
+curve's scatter closed:
+
+    PFD_HELD: the PFD's nodes at their reset state (BU, BD high; UP, DN, RST low), given as
+    .ic in every pass, in the same way as DIVIDER_HELD
+    operating_point(): the deck written without the Xpfd instance (REFD loaded by its
+    route capacitance only), so that no node holds only charge
+
+With it out, the model and loop benches at slow_2x stop in the sampler's band-0 operating
+point again (pending wireload_unmeasured).
