@@ -102,7 +102,7 @@ own operating point (pump, compensator and bias alone) failed in that smaller de
 **Kept out of the design.** The fix above (commit af8f3fd, reverted in commit 226c781) was
 in the two CI runs on a clean clone that reached the loop's closed loop, on commits c633bd5
 and 663b8e7. In both, model_agreement, met at fast on commit 071358b with 7.2%, read 27.6%
-and 28.5% at fast (11.0% and 5.2% at tt, 10.6% at slow on 663b8e7). Every other change of
+and 28.5% at fast (at tt 11.0% on c633bd5 and 5.2% on 663b8e7, at slow 10.6% on 663b8e7). Every other change of
 those commits to the loop bench's path was ruled out as a cause only by reasoning (the
 corrector does not move the ring: doc/notes/loop-open-pass-corrector-trim.md; the step
 error at fast read the same with the open-loop passes read on CLK_OUT or on OBI), so the
