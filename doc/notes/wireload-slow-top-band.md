@@ -99,16 +99,13 @@ own operating point (pump, compensator and bias alone) failed in that smaller de
 0.3397 V. The cause is not found, so a model run whose lock or 4 GHz curve falls near
 0.32 V at fast will stop there.
 
-**Kept out of the design.** The fix above (commit af8f3fd, reverted in commit 226c781) was
-in the two CI runs on a clean clone that reached the loop's closed loop, on commits c633bd5
-and 663b8e7. In both, model_agreement, met at fast on commit 071358b with 7.2%, read 27.6%
-and 28.5% at fast (at tt 11.0% on c633bd5 and 5.2% on 663b8e7, at slow 10.6% on 663b8e7). Every other change of
-those commits to the loop bench's path was ruled out as a cause only by reasoning (the
-corrector does not move the ring: doc/notes/loop-open-pass-corrector-trim.md; the step
-error at fast read the same with the open-loop passes read on CLK_OUT or on OBI), so the
-operating-point fix, which moves the model's sampler curves through their scatter, was
-reverted. It changes these lines of autssp/blocks.py, to be rebuilt with the sampler
-curve's scatter closed:
+**Kept out of the design.** The fix above (commit af8f3fd) was in the two CI runs on a
+clean clone that reached the loop's closed loop, on commits c633bd5 and 663b8e7, in which
+model_agreement, met at fast on commit 071358b with 7.2%, read 27.6% and 28.5% at fast. It
+was reverted (commit 226c781) to test it as the cause, and CI on 226c781 read 28.53% at
+fast again, so it is not the cause, and the cause of the miss is not found (pending
+model_agreement_fast). The fix stays out until it is taken again with that miss traced. It
+changes these lines of autssp/blocks.py:
 
     PFD_HELD: the PFD's nodes at their reset state (BU, BD high; UP, DN, RST low), given as
     .ic in every pass, in the same way as DIVIDER_HELD
