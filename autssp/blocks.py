@@ -733,14 +733,17 @@ def operating_point(c, folder, kit, vctrl):
     write_spiceinit(folder, c.pdk_root)
     ring = "Xvco VDD 0 VCTRL B0 B1 B2 B3 B4 B5 SMP DVI OBI vco\n"
     body = _sampler_body(c, 0, vctrl, [1e-9], 0.5e-9)
-    # The divider cell is left out: with its clock held, its outputs and its latch hold only
-    # charge, and gmin stepping meets a singular matrix in it at the slow corners. The
-    # passes start it from the state that it holds with its clock low (DIVIDER_HELD).
+    # The divider cell and the PFD are left out: with their clocks held, their outputs and
+    # latches hold only charge, and gmin stepping meets a singular matrix in them. The passes
+    # start them from the states that they hold with their clocks low (DIVIDER_HELD and
+    # PFD_HELD).
     divider = "Xd0 VDD 0 DVI P0 VDD F1 M0 div23\n"
-    if ring not in body or divider not in body:
-        raise SimError("sampler deck: no ring to hold or no divider cell to leave out")
+    pfd = ("Xpfd VDD 0 REFD DIV UP DN pfd\n"
+           "Cw_up UP 0 {1f*wireload*cscale}\nCw_dn DN 0 {1f*wireload*cscale}\n")
+    if ring not in body or divider not in body or pfd not in body:
+        raise SimError("sampler deck: no ring to hold or no divider cell or PFD to leave out")
     body = (body.replace(ring, "Vsmp SMP 0 0\nVdvi DVI 0 0\nVobi OBI 0 0\n")
-            .replace(divider, "").replace(".ic v(xvco.n1)=0\n", "")
+            .replace(divider, "").replace(pfd, "").replace(".ic v(xvco.n1)=0\n", "")
             + bench_det.bias_nodeset(c, folder))
     deck = (deck_head(c, f"autssp blocks sampler, operating point, corner {c.name}",
                       [kit, ROOT / "spice/mmd.sp"])
@@ -762,15 +765,20 @@ def operating_point(c, folder, kit, vctrl):
 # the p-latches passing XA = 0 and XB = 1, Y precharged, the MODIN latch open (LB low,
 # MODOUT low). Its stack nodes start at 0 V and settle within picoseconds.
 DIVIDER_HELD = {"ab": 1, "bb": 1, "ya": 1, "yb": 1, "xa": 0, "xb": 1, "fb1": 1, "lb": 0}
+# The PFD with REFD and DIV low, reset: both flops armed (AU, AD high) with BU and BD high,
+# so UP, DN and RST are low. The stack nodes start at 0 V.
+PFD_HELD = {"xpfd.xu": 1, "xpfd.xd": 1, "xpfd.au": 1, "xpfd.ad": 1, "xpfd.bu": 1,
+            "xpfd.bd": 1, "xpfd.rst": 0, "up": 0, "dn": 0}
 
 
 def _initial(nodes, band, vdd):
-    """.ic lines from the operating point, the divider cell's held state, the bank's inverted
-    bits at the band's levels and the ring's kick on n1."""
+    """.ic lines from the operating point, the divider cell's and the PFD's held states, the
+    bank's inverted bits at the band's levels and the ring's kick on n1."""
     skip = {f"b{k}" for k in range(6)}
     items = [f"v({n})={v:.6g}" for n, v in sorted(nodes.items())
              if n not in skip and not n.startswith("xvco.")]
     items += [f"v(xd0.{n})={share * vdd:.6g}" for n, share in DIVIDER_HELD.items()]
+    items += [f"v({n})={share * vdd:.6g}" for n, share in PFD_HELD.items()]
     items += ["v(xvco.n1)=0"] + bank_levels(band, vdd)
     return ".ic " + "\n+ ".join(" ".join(items[k:k + 6]) for k in range(0, len(items), 6)) + "\n"
 

@@ -420,14 +420,17 @@ def test_operating_point_holds_the_ring(tmp_path, monkeypatch):
     assert "Xvco" not in decks[0] and "Vsmp SMP 0 0" in decks[0]
     assert ".ic" not in decks[0] and ".nodeset v(nb)=0.36" in decks[0]
     assert nodes["nb"] == pytest.approx(0.36) and "vsmp#branch" not in nodes
-    # the divider cell is left out of the operating point, and no deck has the whole chain
+    # the divider cell and the PFD are left out of the operating point, and no deck has the
+    # whole chain
     assert "Xd0" not in decks[0] and "Xmmd" not in decks[0]
+    assert "Xpfd" not in decks[0] and "Cw_up UP" not in decks[0]
     body = blocks._sampler_body(Corner, 5, 0.35, [1e-9], 0.5e-9)
-    assert "Xd0 VDD 0 DVI" in body and "Xmmd" not in body
-    # a pass gives the ring its kick and the band's levels, and the cell its held state
+    assert "Xd0 VDD 0 DVI" in body and "Xmmd" not in body and "Xpfd VDD 0 REFD DIV" in body
+    # a pass gives the ring its kick and the band's levels, and the cells their held states
     ic = blocks._initial(nodes, 5, VDD)
     assert "v(xvco.n1)=0" in ic and "v(xvco.bb0)=0" in ic and "v(xvco.bb1)=0.7" in ic
     assert "v(nb)=0.36" in ic and "v(xd0.ab)=0.7" in ic and "v(xd0.lb)=0" in ic
+    assert "v(xpfd.bu)=0.7" in ic and "v(xpfd.rst)=0" in ic and "v(up)=0" in ic
 
 
 def test_simulate_hint_carries_breakpoints(tmp_path, monkeypatch):
