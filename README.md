@@ -32,47 +32,36 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit 071358b: 42 minutes on 8 cores and 195
-CPU-minutes, over the 150 that CI may take (doc/notes/ci-cpu-budget.md); SIGNOFF OPEN, 28 of
-37 spec items met, four faults caught), read from each bench's log. The transistor figures are from the **schematic**
-(pre-layout; ideal R and C with the corner's spread, estimated wire loads). The model
-figures are from the **model** fitted to that run's block runs on the schematic at the same
-corner. No figure comes from an extracted layout. signoff's own table judges the rows;
-signoff/pending lists what is open.
+with an empty HOME on a clean clone of commit 226c781: 46 min 13 s on 8 cores and 248.3
+CPU-minutes, over the 150 that CI may take; SIGNOFF FAIL, because model_agreement misses at
+fast and the model bench at fast stopped on a singular matrix, see signoff/pending
+model_agreement_fast; five faults caught). Transistor figures are from the **schematic**
+(pre-layout, ideal R and C at the corner's spread, estimated wire loads), model figures
+from the **model** fitted to that run's block runs. No figure comes from an extracted
+layout. doc/datasheet.md gives every row with its limit, source and run, the power by
+block, the area and the plots; signoff/pending lists what is open.
 
-| figure | source | unit | limit | tt | slow | fast |
-|---|---|---|---|---|---|---|
-| lowest frequency, any band, VCTRL 0.2-0.5 V | schematic | GHz | at most 4 | 2.216 | 1.334 | 3.818 |
-| highest frequency, any band | schematic | GHz | at least 7.75 (8.14 at slow, a row of our own) | 13.43 | 8.688 | 20.30 |
-| least band overlap | schematic | band | at least 0.25 | 0.566 | 0.479 | 0.622 |
-| divider headroom (1.3: the sweep's top point still divides) | schematic | x | at least 1.1 | 1.3 | 1.3 | 1.3 |
-| pump mismatch, worst of 16 seeds, compensated | schematic | % | at most 3 | 1.707 | 2.544 | 1.760 |
-| same pump without its compensator (stretch, shown against it) | schematic | % | - | 7.549 | 19.01 | 6.998 |
-| compensated, no mismatch (stretch) | schematic | % | - | 0.559 | 1.619 | 0.287 |
-| pulsed up against down charge, one path at a time (a row of our own) | schematic | % | at most 25 | 14.62 | 17.64 | 7.68 |
-| locked reference cycles of 41 (lock_typical at tt, lock_every_corner) | schematic | cycles | at least 32 | 35 | 38 | 36 |
-| static phase error | schematic | ps | at most 2 | 2.086 | 3.088 | 1.613 |
-| reference spur (bound at slow) | schematic | dBc | at most -35 | -61.35 | -59.30 | -58.16 |
-| supply power, core, buffer, corrector and load (bound at tt) | schematic | mW | at most 12 | 0.518 | 0.429 | 0.670 |
-| control voltage at lock (band code 15, 2, 37) | schematic | V | - | 0.320 | 0.342 | 0.361 |
-| the core's secant gain, open-loop passes (printed, no row) | schematic | GHz/V | - | 5.36 | 3.10 | 5.77 |
-| model against transistors on the 20 ps step, first 40 cycles | model and schematic | % | at most 20 | 5.77 | 8.95 | 7.17 |
-| model's tail against the transistors', cycles 6-39 (a row of our own) | model and schematic | % | at most 50 | 97.5 | 26.3 | 491 |
-| unity-gain frequency of the linearised loop, N = 16..31 | model | MHz | at most 25 | 48.5-74.4 | 36.4-50.9 | 30.9-58.7 |
-| phase margin of the linearised loop, N = 16..31 | model | deg | at least 45 | -20.8 to 8.8 | -2.5 to 16.6 | 6.4 to 38.9 |
-| cold start to LOCK, slowest of the 16 ratios, band search included (bound at slow) | model | us | at most 3 | 2.95 | 2.69 | 3.20 |
-| ratios that lock from cold | model | ratios | at least 16 | 16 | 16 | 16 |
-| jitter 1-125 MHz at 7.75 GHz, estimate from device noise and sensitivities (BSIM-CMG default noise parameters) | model | ps | at most 5 | 0.573 | 0.933 | 0.374 |
-| start-up: bias settled plus filter precharged (a row of our own) | schematic | ns | at most 300 | 191.9 | 212.8 | 197.8 |
-| precharge of VCTRL and VC1 to 1% of VMID (a row of our own) | schematic | ns | at most 100 | 24.7 | 40.7 | 14.2 |
-| vmidbuf's output resistance (a row of our own) | schematic | Ohm | at most 300 | 89 | 100 | 130 |
-| precharge switches' leakage into the filter, HOLD low (a row of our own) | schematic | nA | at most 5 | 0.50 | 1.91 | 0.68 |
-| vwin's offset sigma, 16 seeds, VLO / VHI (a row of our own) | schematic | mV | at most 5 | 4.37 / 3.62 | 4.57 / 3.60 | 4.26 / 3.83 |
-| lockdet's offset sigma, 16 seeds (a row of our own) | schematic | mV | at most 10 | 4.05 | 4.96 | 3.63 |
-| vwin's leakage into VCTRL, WINEN high / low (a row of our own, bound at slow) | schematic | pA | at most 1000 | 24 / 51 | 51 / 97 | 12 / 29 |
-| lockdet's kick on the held VSAM (a row of our own) | schematic | mV | at most 1 | 0.112 | 0.095 | 0.165 |
-| vwin misreads two cycles after WINEN rises (a row of our own) | schematic | reads | at most 0 | 0 | 0 | 0 |
-| logic bench: cases run, misses, outputs unknown after reset | model and RTL | cases | at least 6, 0, 0 | 33, 2, 0 | | |
+| figure | unit | tt | slow | fast |
+|---|---|---|---|---|
+| lowest frequency, any band | GHz | 2.216 | 1.334 | 3.818 |
+| highest frequency, any band | GHz | 13.43 | 8.688 | 20.3 |
+| least band overlap | band | 0.5656 | 0.4787 | 0.622 |
+| pump mismatch, worst of 16 seeds | % | 1.707 | 2.544 | 1.76 |
+| locked reference cycles of 41 | cycles | 37 | 38 | 37 |
+| static phase error | ps | 2.09 | 3.024 | 1.601 |
+| reference spur | dBc |  | -61.2 |  |
+| supply power in lock | mW | 0.524 |  |  |
+| model against transistors, 20 ps step | % | 5.211 | 10.62 | 28.53 |
+| model's tail (own row) | % | 118.5 | 48.22 | 579 |
+| unity-gain frequency, N = 16..31 | MHz |  |  |  |
+| phase margin, N = 16..31 | deg |  |  |  |
+| cold start to LOCK, slowest ratio | us |  | 2.7 |  |
+| jitter 1-125 MHz, estimate | ps |  |  |  |
+| corrected duty, 16 seeds, 45% and 55% sources | % |  | 49.91 to 51.56 | 49.21 to 50.51 |
+| flow violations |  | 0 |  |  |
+| flow setup slack | ns | 0.3233 |  |  |
+| flow hold slack | ns | 0.008132 |  |  |
+| logic bench misses | cases | 2 |  |  |
 
 The phase figures of the loop bench come from steps well under a picosecond at the
 reference buffer's edges (doc/notes/loop-step-halving.md). CI runs the closed loop with the

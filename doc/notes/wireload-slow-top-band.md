@@ -99,18 +99,10 @@ own operating point (pump, compensator and bias alone) failed in that smaller de
 0.3397 V. The cause is not found, so a model run whose lock or 4 GHz curve falls near
 0.32 V at fast will stop there.
 
-**Kept out of the design.** The fix above (commit af8f3fd) was in the two CI runs on a
-clean clone that reached the loop's closed loop, on commits c633bd5 and 663b8e7, in which
+**Reverted and restored.** The fix above (commit af8f3fd) was in the two CI runs on a clean
+clone that reached the loop's closed loop (commits c633bd5 and 663b8e7), in which
 model_agreement, met at fast on commit 071358b with 7.2%, read 27.6% and 28.5% at fast. It
-was reverted (commit 226c781) to test it as the cause, and CI on 226c781 read 28.53% at
-fast again, so it is not the cause, and the cause of the miss is not found (pending
-model_agreement_fast). The fix stays out until it is taken again with that miss traced. It
-changes these lines of autssp/blocks.py:
-
-    PFD_HELD: the PFD's nodes at their reset state (BU, BD high; UP, DN, RST low), given as
-    .ic in every pass, in the same way as DIVIDER_HELD
-    operating_point(): the deck written without the Xpfd instance (REFD loaded by its
-    route capacitance only), so that no node holds only charge
-
-With it out, the model and loop benches at slow_2x stop in the sampler's band-0 operating
-point again (pending wireload_unmeasured).
+was reverted (commit 226c781) to test it as the cause. CI on 226c781 read 28.53% at fast
+again, and its model bench at fast stopped on a singular matrix in the old operating point
+(sam_b63, xvco.bb1), so the fix is not the cause and was restored. The cause of the miss is
+not traced (pending model_agreement_fast).
