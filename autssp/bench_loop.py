@@ -481,11 +481,13 @@ def _model_bands(band):
 
 
 def _fit(folder, bands):
-    """autssp.blocks.measure over `bands` in folder/blocks, in a child Python process so
-    that its CPU time is counted apart: the model's parameters and that CPU time (min).
-    The child's own output goes to folder/blocks.log."""
+    """autssp.blocks.measure over `bands` in folder/blocks, VCTRL stepped 25 mV apart
+    around the lock (blocks.OSC_VCTRL_LOCK), in a child Python process so that its CPU time
+    is counted apart: the model's parameters and that CPU time (min). The child's own
+    output goes to folder/blocks.log."""
     code = ("from autssp.sim import Corner\nfrom autssp import blocks\nc = Corner()\n"
-            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r}, thresholds=False)\n")
+            f"blocks.measure(c, c.dir / 'blocks', {list(bands)!r}, thresholds=False, "
+            "osc_levels=blocks.OSC_VCTRL_LOCK)\n")
     log = Path(folder) / "blocks.log"
     with open(log, "w") as out:
         proc = subprocess.Popen([sys.executable, "-c", code], cwd=ROOT, stdout=out,

@@ -28,6 +28,10 @@ V_CENTRE = 0.35
 
 # Oscillator: cycles counted in the expected period of the band at each level
 OSC_VCTRL = (0.15, 0.25, 0.35, 0.45, 0.55)
+# The loop bench's lock band and its neighbours, 25 mV apart where the loop locks: at fast
+# the tuning bends between the 0.1 V points, and their cubic reads 4.64 GHz/V at the lock
+# where the core gives 5.8 to 6.0 (doc/notes/model-tail.md)
+OSC_VCTRL_LOCK = (0.15, 0.25, 0.275, 0.30, 0.325, 0.35, 0.375, 0.40, 0.425, 0.45, 0.55)
 OSC_START = 2                       # cycles before the first step
 OSC_SETTLE = 0.5                    # cycles skipped after each step (within 0.05% of 1)
 OSC_WINDOW = 1.55                   # cycles that hold one whole period of rises or of falls
@@ -316,8 +320,9 @@ def step_frequency(t, v, half, lo, hi):
     return None if period is None else 1 / period
 
 
-def _osc_band(c, folder, kit, band, periods, ends_only=False, shortest=None, hint=None):
-    """Frequencies (Hz) of the loaded ring at `band` on each OSC_VCTRL level, for periods
+def _osc_band(c, folder, kit, band, periods, ends_only=False, shortest=None, hint=None,
+              levels=OSC_VCTRL):
+    """Frequencies (Hz) of the loaded ring at `band` on each of `levels`, for periods
     at most `periods` (a run too short for them is repeated 1.5 times as long) and, if
     given, at least `shortest`, on which the step is sized. With `ends_only` the run steps
     only through the two end levels, and the row holds the straight line between them at
@@ -325,9 +330,9 @@ def _osc_band(c, folder, kit, band, periods, ends_only=False, shortest=None, hin
     setting that ran the last band beyond the range to the next one."""
     if ends_only:
         f = _osc_band_levels(c, folder, kit, band, [periods[0], periods[-1]],
-                             [OSC_VCTRL[0], OSC_VCTRL[-1]], OSC_FAR_SETTINGS, shortest, hint)
-        return list(np.interp(OSC_VCTRL, [OSC_VCTRL[0], OSC_VCTRL[-1]], f))
-    return _osc_band_levels(c, folder, kit, band, periods, OSC_VCTRL, shortest=shortest)
+                             [levels[0], levels[-1]], OSC_FAR_SETTINGS, shortest, hint)
+        return list(np.interp(levels, [levels[0], levels[-1]], f))
+    return _osc_band_levels(c, folder, kit, band, periods, levels, shortest=shortest)
 
 
 def _osc_band_levels(c, folder, kit, band, periods, levels, settings=OSC_RUN_SETTINGS,
@@ -378,7 +383,7 @@ def _osc_band_levels(c, folder, kit, band, periods, levels, settings=OSC_RUN_SET
 
 
 def far_band(freqs, codes_on):
-    """True when a band `codes_on` codes slower than one with `freqs` (at OSC_VCTRL) lies
+    """True when a band `codes_on` codes slower than one with `freqs` (ascending) lies
     wholly more than OSC_FAR beyond the output range: above it even at its slowest, or
     below it at its fastest. No ratio can lock there, and the search reads it only at
     VMID, so it is run at the two end levels."""
@@ -394,8 +399,8 @@ def _osc_chunks(bands, parts):
     return [list(x) for x in np.split(np.asarray(bands, int), cuts) if len(x)]
 
 
-def oscillator(c, folder, bands, pool):
-    """{band: [f at each OSC_VCTRL]} for the listed bands. Each worker takes a run of
+def oscillator(c, folder, bands, pool, levels=OSC_VCTRL):
+    """{band: [f at each of `levels`]} for the listed bands. Each worker takes a run of
     neighbouring codes from fast to slow, and sizes every run on the code before it, whose
     periods the next code exceeds by at most OSC_NEXT. The first code of a run is sized on
     the slowest frequencies that codes 0 and 63 reach at any corner."""
@@ -409,14 +414,14 @@ def oscillator(c, folder, bands, pool):
         out, last, far = {}, None, {}
         for b in codes:
             if last is None:
-                guess = np.full(len(OSC_VCTRL),
+                guess = np.full(len(levels),
                                 1 / np.exp(floor[0] + (floor[1] - floor[0]) * b / 63))
                 out[b] = _osc_band(c, folder, kit, b, guess,
-                                   shortest=guess.min() / OSC_FIRST_SPEED)
+                                   shortest=guess.min() / OSC_FIRST_SPEED, levels=levels)
             else:
                 guess = OSC_NEXT ** (b - last) / np.asarray(out[last])
                 out[b] = _osc_band(c, folder, kit, b, guess, far_band(out[last], b - last),
-                                   hint=far)
+                                   hint=far, levels=levels)
             last = b
         return out
 
@@ -430,26 +435,26 @@ def oscillator(c, folder, bands, pool):
     return out
 
 
-def control_for(f_target, freqs):
-    """VCTRL (V) at which a band's curve on OSC_VCTRL reaches f_target, or None."""
+def control_for(f_target, freqs, levels=OSC_VCTRL):
+    """VCTRL (V) at which a band's curve on `levels` reaches f_target, or None."""
     f = np.asarray(freqs)
     if not f[0] <= f_target <= f[-1]:
         return None
-    return float(np.interp(f_target, f, OSC_VCTRL))
+    return float(np.interp(f_target, f, levels))
 
 
-def pick_band(osc, f_target):
+def pick_band(osc, f_target, levels=OSC_VCTRL):
     """The band whose control voltage for f_target lies nearest V_CENTRE, and that voltage;
     with no band reaching it, the band whose range is nearest."""
     best = None
     for b, f in osc.items():
-        v = control_for(f_target, f)
+        v = control_for(f_target, f, levels)
         if v is not None and (best is None or abs(v - V_CENTRE) < abs(best[1] - V_CENTRE)):
             best = (b, v)
     if best is None:
         b = min(osc, key=lambda k: min(abs(np.log(f_target / x)) for x in osc[k]))
         f = osc[b]
-        best = (b, OSC_VCTRL[0] if f_target < f[0] else OSC_VCTRL[-1])
+        best = (b, levels[0] if f_target < f[0] else levels[-1])
     return best
 
 
@@ -1128,14 +1133,15 @@ def _commit():
 
 
 
-def measure(corner, folder, bands=None, thresholds=True):
+def measure(corner, folder, bands=None, thresholds=True, osc_levels=OSC_VCTRL):
     """The model's parameters at `corner`, every figure from block runs made here in
     `folder` through signoff's header and netlist, each block loaded by its next stage.
-    `bands` limits the oscillator runs to those codes. Writes folder/params.json and
+    `bands` limits the oscillator runs to those codes, and `osc_levels` sets their VCTRL
+    steps. Writes folder/params.json and
     returns a Params.
 
     Runs (at most POOL ngspice processes at once):
-      osc      a band each: VCTRL steps through OSC_VCTRL, the period of SMP on each step
+      osc      a band each: VCTRL steps through osc_levels, the period of SMP on each step
       pump     a control voltage each: the buffer's PULSE enables sscp with sscpcomp and
                bias every reference period, VSAM tracking a ring-like swing and held at
                each PUMP_DVSAM in turn; charge into VCTRL per pulse
@@ -1166,12 +1172,12 @@ def measure(corner, folder, bands=None, thresholds=True):
         pumps = pool.submit(pump_table, c, folder) if full else None
         fll = pool.submit(_fll_run, c, folder / "fll")
         det = pool.submit(bench_det.thresholds, c, folder / "det") if thresholds else None
-        osc = oscillator(c, folder / "osc", bands, pool)
-        band_lock, v_lock = pick_band(osc, F_LOCK)
+        osc = oscillator(c, folder / "osc", bands, pool, osc_levels)
+        band_lock, v_lock = pick_band(osc, F_LOCK, osc_levels)
         dc = pool.submit(_dc_run, c, folder / "dc", v_lock)
         kit = kit_cells(LOAD_CELLS, c.pdk_root, folder / "kitcells_sam.sp")
         d_div = pool.submit(divider_run, c, folder / "div", kit, band_lock, v_lock,
-                            float(np.interp(v_lock, OSC_VCTRL, osc[band_lock])))
+                            float(np.interp(v_lock, osc_levels, osc[band_lock])))
         if pumps is None:
             pump_vctrl = pump_levels(v_lock)
             pumps = pool.submit(pump_table, c, folder, pump_vctrl)
@@ -1181,8 +1187,8 @@ def measure(corner, folder, bands=None, thresholds=True):
         targets = [(band_lock, v_lock)]
         # the 4 GHz curve only where a measured band reaches 4 GHz (not on a call for the
         # bands around the lock band alone)
-        band_low, v_low = pick_band(osc, F_LOW)
-        if band_low != band_lock and control_for(F_LOW, osc[band_low]) is not None:
+        band_low, v_low = pick_band(osc, F_LOW, osc_levels)
+        if band_low != band_lock and control_for(F_LOW, osc[band_low], osc_levels) is not None:
             targets.append((band_low, v_low))
         i_leak, vmid = dc.result()
         cp_q = np.array([q for q, _ in pump]).T          # [vsam][vctrl]
@@ -1195,7 +1201,7 @@ def measure(corner, folder, bands=None, thresholds=True):
         def curve(target):
             band, vctrl = target
             level = lock_level(cp_vsam, pump_vctrl, cp_q, vctrl, i_leak, c.vdd)
-            f_osc = float(np.interp(vctrl, OSC_VCTRL, osc[band]))
+            f_osc = float(np.interp(vctrl, osc_levels, osc[band]))
             return sampler_curve(c, folder / f"sam_b{band}", kit, band, vctrl, f_osc, tau_p,
                                  level, sam_hint)
 
@@ -1219,7 +1225,7 @@ def measure(corner, folder, bands=None, thresholds=True):
         "source": f"autssp.blocks.measure, corner {c.name}, commit {_commit()}, "
                   f"folder {folder.name}",
         "vdd": c.vdd, "f_ref": F_REF,
-        "osc_vctrl": list(OSC_VCTRL),
+        "osc_vctrl": list(osc_levels),
         "osc_f": [list(map(float, osc[b])) if b in osc else [] for b in range(64)],
         "sam_f": [float(r[0]) for r in curves],
         "sam_dt": sam_dt.tolist(), "sam_v": sam_v,

@@ -353,6 +353,27 @@ def test_osc_band_ends_only_fills_the_straight_line(monkeypatch):
     assert calls[-1] == (periods, list(blocks.OSC_VCTRL), blocks.OSC_RUN_SETTINGS)
 
 
+def test_osc_band_takes_the_lock_grid(monkeypatch):
+    # the loop bench's bands step VCTRL 25 mV apart around the lock, far bands included
+    calls = []
+
+    def levels(c, folder, kit, band, periods, vctrl, settings=blocks.OSC_RUN_SETTINGS,
+               shortest=None, hint=None):
+        calls.append(list(vctrl))
+        return [3e9 + 2e9 * v for v in vctrl]
+
+    monkeypatch.setattr(blocks, "_osc_band_levels", levels)
+    grid = blocks.OSC_VCTRL_LOCK
+    assert all(b - a == pytest.approx(0.025) for a, b in zip(grid[1:-2], grid[2:-1]))
+    periods = [300 * PS] * len(grid)
+    f = blocks._osc_band(None, None, None, 37, periods, levels=grid)
+    assert calls[-1] == list(grid) and len(f) == len(grid)
+    f = blocks._osc_band(None, None, None, 60, periods, ends_only=True, levels=grid)
+    assert calls[-1] == [grid[0], grid[-1]]
+    assert f == pytest.approx([3e9 + 2e9 * v for v in grid])
+    assert blocks.control_for(3.7e9, f, grid) == pytest.approx(0.35)
+
+
 def test_sampler_passes_share_their_length():
     # the miss of edge k in one pass moves edge k in the next
     assert len(blocks.SAM_COARSE) + len(blocks.SAM_WIDE) == 2 * blocks.SAM_FINE + 1

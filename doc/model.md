@@ -31,15 +31,17 @@ nodes. Before t_bias every pump is off.
 
 **Oscillator.** The phase phi counts cycles and is an integer where SMP falls through
 vdd/2 (the locking slope). It follows dphi/dt = f_band(VCTRL(t)) osc_scale, where f_band is
-the measured tuning of the band, a monotone cubic (PCHIP) through its five points in VCTRL,
+the measured tuning of the band, a monotone cubic (PCHIP) through its points in VCTRL,
 held at the table's end values outside it. Straight lines between points 0.1 V apart read
 2.16 or 3.57 GHz/V on either side of a point near slow's lock VCTRL, where the core
 measures 3.12 GHz/V (doc/notes/model-kvco-curve.md). The tuning bends between the points,
-and at fast's lock the cubic reads 4.64 GHz/V where the core measures 5.77 GHz/V. Points
-25 mV apart would follow the bend, but they tip the band search at N = 17 at fast into a
-band that its window cannot lock (doc/notes/model-tail.md). Since VCTRL(t) is known in
-closed form between events, the phase is integrated by Simpson's rule on steps of 20 ps or
-less (the frequency moves by well under 0.1% in a step).
+and at fast's lock the cubic reads 4.64 GHz/V where the core measures 5.8 to 6.0 GHz/V.
+The loop bench's block runs therefore step VCTRL 25 mV apart over 0.25-0.45 V in the lock
+band and its neighbours, which gives 5.72 GHz/V there (doc/notes/loop-bench-lock-grid.md).
+The model bench keeps the 0.1 V points, because the finer curve tips the band search at
+N = 17 at fast into a band that its window cannot lock (doc/notes/model-tail.md). Since
+VCTRL(t) is known in closed form between events, the phase is integrated by Simpson's rule
+on steps of 20 ps or less (the frequency moves by well under 0.1% in a step).
 
 **Divider.** Every n_div-th oscillator edge clocks DIV, d_div later. The edge that DVI
 passes to the divider is taken at the same instant as SMP's falling crossing, and d_div

@@ -22,7 +22,8 @@ DCCEN-high run's within 0.001 ps, so the corrector does not move the ring itself
 by about 0.35 ps for five cycles while the sampler tracks after the reference edge, and the
 two passes differ in length (open0 ends at 10.5 ns, open1 at 12 ns) and in where their
 fine breakpoints stop, so their reads differ by more than that step. The cause of the
-difference was not traced further.
+difference was not traced further. The step error of 27.6% at fast came from the model's tuning
+curve at the lock, not from the corrector (doc/notes/loop-bench-lock-grid.md).
 
 **Fix.** Where the first two passes give no positive gain, the step to the lock value takes
 the oscillator block run's gain, open2's secant sets the preset as before, and the log says

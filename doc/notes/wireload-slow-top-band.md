@@ -104,5 +104,5 @@ clone that reached the loop's closed loop (commits c633bd5 and 663b8e7), in whic
 model_agreement, met at fast on commit 071358b with 7.2%, read 27.6% and 28.5% at fast. It
 was reverted (commit 226c781) to test it as the cause. CI on 226c781 read 28.53% at fast
 again, and its model bench at fast stopped on a singular matrix in the old operating point
-(sam_b63, xvco.bb1), so the fix is not the cause and was restored. The cause of the miss is
-not traced (pending model_agreement_fast).
+(sam_b63, xvco.bb1), so the fix is not the cause and was restored. The miss came from the
+model's tuning curve at the lock (doc/notes/loop-bench-lock-grid.md).
