@@ -36,6 +36,12 @@ STOP_SHORT = 4
 STOP_LONG = 2048           # twice the 10-bit count's wrap, after which it reads normal again
 WATCHDOG_LIMIT = 20        # periods from the stop to REFLOST: 16 DIV cycles and the synchroniser
 CROSSING = 4               # periods for a clear to reach the DIV domain and the pins
+STOP_FIRST = 40
+STOP_WRAP = 1024           # exactly one wrap of the 10-bit count, which then reads normal
+# Periods from REFD's return to the sequencer's LOCK flop falling on a loss: the first period
+# of a stop held high has no rising edge, then come two synchroniser flops, the state and
+# the LOCK flop.
+RETURN_LIMIT = 5
 
 PARAMS = load_params(os.environ["AUTSSP_PARAMS"])
 
@@ -495,6 +501,38 @@ async def reference_stopped_high_long(dut):
 async def reference_stopped_low_long(dut):
     """REFD held low for 2048 periods in lock: as when held high."""
     await long_stop(dut, 0)
+
+
+@cocotb.test()
+async def reference_stopped_twice(dut):
+    """REFD held high for 40 periods in lock, the loop locked again under AUTO_RELOCK with
+    REFLOST left set, then REFD held low for exactly 1024 periods: the second stop is a new
+    loss, so the sequencer leaves LOCKED within 5 periods of REFD's return and locks
+    again."""
+    harness = await steady_lock(dut, STOP_SKEW)
+    stop = await stop_reference(harness, 1, STOP_FIRST)
+    assert any(r.reflost for r in stop), f"REFLOST not set by a stop of {STOP_FIRST} periods"
+    left = await harness.run(RETURN_LIMIT, until=lambda r: not int(dut.lock_flop.value))
+    assert left, f"the sequencer still LOCKED {RETURN_LIMIT} periods after the first stop"
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda r: bool(int(dut.lock_flop.value)))
+    assert relocked, f"the sequencer did not lock again within {RELOCK_LIMIT} cycles"
+    held = await harness.run(HOLD_CYCLES, until=lambda r: not int(dut.lock_flop.value))
+    assert not held, "the sequencer left LOCKED after the relock"
+    assert all(r.reflost and not r.lock for r in harness.records[-HOLD_CYCLES:]), \
+        "LOCK rose with REFLOST left set"
+
+    stop = await stop_reference(harness, 0, STOP_WRAP)
+    assert all(r.reflost and not r.lock and r.lol for r in stop), \
+        "LOCK high or LOL low during the second stop"
+    back = harness.k
+    left = await harness.run(RELOCK_LIMIT, until=lambda r: not int(dut.lock_flop.value))
+    after = harness.k - back
+    assert left and after <= RETURN_LIMIT, \
+        (f"the sequencer left LOCKED {after if left else 'more than ' + str(after)} periods "
+         f"after the second stop, where a new loss needs at most {RETURN_LIMIT}")
+    dut._log.info("the sequencer left LOCKED %d periods after the second stop", after)
+    relocked = await harness.run(RELOCK_LIMIT, until=lambda r: bool(int(dut.lock_flop.value)))
+    assert relocked, f"the sequencer did not lock again within {RELOCK_LIMIT} cycles"
 
 
 def vsok_pattern(first, lows):
