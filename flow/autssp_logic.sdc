@@ -66,7 +66,7 @@ set refd_to_div [get_pins {refwatch.toggle_sync[0]*/D refwatch.lock_sync[0]*/D
 set_max_delay 500 -ignore_clock_latency -from [get_clocks REFD] -to $refd_to_div
 set_false_path -hold -from [get_clocks REFD] -to $refd_to_div
 
-set div_to_refd [get_pins {refwatch.lost_sync[0]*/D}]
+set div_to_refd [get_pins {refwatch.reflost_sync[0]*/D refwatch.expiry_sync[0]*/D}]
 set_max_delay 500 -ignore_clock_latency -from [get_clocks DIV] -to $div_to_refd
 set_false_path -hold -from [get_clocks DIV] -to $div_to_refd
 

@@ -2,9 +2,10 @@
 //
 // A flop toggles on every REFD edge and its level is carried into the DIV domain through two
 // flops. While LOCK, also carried over, is high, a DIV-domain count of cycles without a change
-// of that level sets the sticky REFLOST after QUIET_CYCLES. REFLOST holds the LOCK and LOL pins
-// at once, since every REFD-domain flop stands still with REFD, and returns to the REFD domain
-// through two flops, where its rise counts as a loss of lock once REFD runs again.
+// of that level expires after QUIET_CYCLES, sets the sticky REFLOST and flips an expiry toggle.
+// REFLOST holds the LOCK and LOL pins at once, since every REFD-domain flop stands still with
+// REFD. Both reach the REFD domain through two flops each, where every change of the expiry
+// toggle counts as a loss of lock once REFD runs again, also while REFLOST is still set.
 `timescale 1ps/1ps
 
 module autssp_refwatch #(
@@ -23,25 +24,30 @@ module autssp_refwatch #(
 
   localparam int QUIET_BITS = $clog2(QUIET_CYCLES + 1);
 
-  // REFD domain: the toggle, CLEAR's request and REFLOST's return
+  logic expiry_toggle;
+
+  // REFD domain: the toggle, CLEAR's request, REFLOST and the expiries
   logic       ref_toggle;
   logic       clear_toggle;
-  logic [2:0] lost_sync;
+  logic [1:0] reflost_sync;
+  logic [2:0] expiry_sync;
 
   always_ff @(posedge REFD or negedge rst_ref_n) begin
     if (!rst_ref_n) begin
       ref_toggle   <= 1'b0;
       clear_toggle <= 1'b0;
-      lost_sync    <= '0;
+      reflost_sync <= '0;
+      expiry_sync  <= '0;
     end else begin
-      ref_toggle <= !ref_toggle;
+      ref_toggle   <= !ref_toggle;
       if (clear) clear_toggle <= !clear_toggle;
-      lost_sync  <= {lost_sync[1:0], reflost_div};
+      reflost_sync <= {reflost_sync[0], reflost_div};
+      expiry_sync  <= {expiry_sync[1:0], expiry_toggle};
     end
   end
 
-  assign reflost = lost_sync[1];
-  assign lost    = lost_sync[1] && !lost_sync[2];
+  assign reflost = reflost_sync[1];
+  assign lost    = expiry_sync[1] != expiry_sync[2];
 
   // DIV domain. In lock DIV sits at a fixed skew from REFD, so a sample of the toggle that
   // lands in the flop's window may resolve either way. It then repeats the last level or
@@ -64,13 +70,14 @@ module autssp_refwatch #(
 
   always_ff @(posedge DIV or negedge rst_div_n) begin
     if (!rst_div_n) begin
-      toggle_sync <= '0;
-      toggle_last <= 1'b0;
-      lock_sync   <= '0;
-      clear_sync  <= '0;
-      clear_last  <= 1'b0;
-      quiet       <= '0;
-      reflost_div <= 1'b0;
+      toggle_sync   <= '0;
+      toggle_last   <= 1'b0;
+      lock_sync     <= '0;
+      clear_sync    <= '0;
+      clear_last    <= 1'b0;
+      quiet         <= '0;
+      reflost_div   <= 1'b0;
+      expiry_toggle <= 1'b0;
     end else begin
       toggle_sync <= {toggle_sync[0], ref_toggle};
       toggle_last <= toggle_sync[1];
@@ -78,8 +85,13 @@ module autssp_refwatch #(
       clear_sync  <= {clear_sync[0], clear_toggle};
       clear_last  <= clear_sync[1];
 
+      // The count stops at QUIET_CYCLES, so a stop of any length expires exactly once: a
+      // count that wrapped would expire again and again, and an even number of expiry
+      // toggles reads as no loss at all.
       if (!armed || changed)                        quiet <= '0;
       else if (quiet != QUIET_BITS'(QUIET_CYCLES))  quiet <= quiet + 1'b1;
+
+      if (expired) expiry_toggle <= !expiry_toggle;
 
       // a new loss wins over a clear in the same cycle
       if (expired)                         reflost_div <= 1'b1;
