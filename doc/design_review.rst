@@ -381,11 +381,15 @@ and stands in signoff/pending under its own key.
      - open (pending review_R25)
    * - R26
      - a second reference loss before CLEAR raises no loss, and a stop of exactly 1024
-       cycles wraps the watchdog's count to a normal value
+       cycles wraps the DIV count to a normal value, so the sequencer stays LOCKED
      - high
-     - every watchdog expiry is a new loss, crossing into the REFD domain as a toggle
-     - logic case: two stops, the second of 1024 cycles, no CLEAR between
-     - open (pending review_R26)
+     - every watchdog expiry is a new loss, crossing into the REFD domain as a toggle; the
+       watchdog's quiet count saturates, so a stop gives one expiry
+     - logic case reference_stopped_twice (a 40-period stop, a relock under AUTO_RELOCK
+       without CLEAR, then a stop of exactly 1024 periods)
+     - met in the logic bench on commit 79024c2, where it missed on 9e90d7d (the sequencer
+       still LOCKED 1500 periods after the second stop); the two crossings are timed in
+       the logic's flow (flow bench on commit 79024c2)
    * - R27
      - CI's CPU time is the host's: the same work took 195 CPU-minutes on one host and 72 on
        another

@@ -240,16 +240,22 @@ cycles would wrap the 10-bit count back to a normal one. A watchdog in the DIV d
 covers this (autssp_refwatch). A flop toggles on every REFD rising edge, and its level is
 carried into the DIV domain through two flops. The watchdog counts the DIV cycles in which
 that level has not changed, and it is armed only while LOCK, also carried over through two
-flops, is high. After 16 DIV cycles without a change it sets the sticky REFLOST flop in the
-DIV domain. REFLOST holds the LOCK pin low and the LOL pin high at once, because their own
-flops in the REFD domain cannot move while REFD is stopped.
+flops, is high. After 16 DIV cycles without a change the watchdog expires: it sets the
+sticky REFLOST flop in the DIV domain and flips an expiry toggle. REFLOST holds the LOCK pin
+low and the LOL pin high at once, because their own flops in the REFD domain cannot move
+while REFD is stopped.
 
-REFLOST reaches the REFD domain through two flops. There it is STATUS bit 6, and its rise
-counts as a loss of lock, so LOL sets and, with AUTO_RELOCK, the calibration starts again
-from the precharge once REFD returns. The pins stay held until REFLOST is cleared through
-CLEAR, whose request reaches the DIV domain as a toggle through two flops. LOCK therefore
-returns only after the clear, even when the loop has locked again, so that a user who
-polls LOCK cannot miss a reference loss.
+REFLOST and the expiry toggle each reach the REFD domain through two flops. REFLOST is
+STATUS bit 6. Each change of the expiry toggle counts as a loss of lock, so LOL sets and,
+with AUTO_RELOCK, the calibration starts again from the precharge once REFD returns. A
+loss is raised by every expiry, not by REFLOST's rise, because REFLOST may still be set
+from an earlier stop that was never cleared, and the lock detector cannot always see a
+stop of its own: over a stop of exactly 1024 cycles the count wraps back to a normal one
+(doc/notes/logic-second-reference-loss.md). The quiet count stops at 16, so a stop of any
+length gives one expiry. The pins stay held until REFLOST is cleared through CLEAR, whose
+request reaches the DIV domain as a toggle through two flops. LOCK therefore returns only
+after the clear, even when the loop has locked again, so that a user who polls LOCK cannot
+miss a reference loss.
 
 REFD itself is never sampled with DIV. In lock DIV sits at a fixed skew from REFD, so such
 a sample would be constant (the watchdog would fire after every lock), or random where the
@@ -325,6 +331,7 @@ on, as when the reference stops.
 | skew_plus_40ps, skew_plus_11ps, skew_minus_7ps | the same at the opposite signs | the same |
 | reference_stopped_high_short, reference_stopped_low_short | SteadyLoop in lock, REFD held high (after one last rising edge) or low for 4 periods | LOCK, LOL and REFLOST unmoved during the stop; LOL within 128 cycles after it, then LOCK again; REFLOST never set |
 | reference_stopped_high_long, reference_stopped_low_long | the same for 2048 periods, twice the count's wrap | REFLOST within 20 periods, with LOCK low and LOL high from then to the end of the stop; after it STATUS shows REFLOST and LOL, the sequencer locks again with the pins still held, and after CLEAR LOCK is high and LOL low for 256 cycles |
+| reference_stopped_twice | SteadyLoop in lock, REFD held high for 40 periods, no CLEAR, then held low for exactly 1024 periods (one wrap of the count) | after each stop the sequencer leaves LOCKED within 5 periods of REFD's return and locks again (AUTO_RELOCK), holding LOCKED for 256 cycles after the first relock; LOCK low and LOL high throughout the second stop |
 
 The skews are the loop bench's pfd_skew_ps at slow, tt and fast (REFD less DIV: -39.1,
 -10.0 and +8.0 ps, CI on commit 5535839, transistors), rounded to whole picoseconds and
@@ -365,19 +372,20 @@ hook-up and the runs.
 ### Results
 
 With benches/logic/model_tt.json (block runs on the schematic from the model bench at tt
-in CI on commit 32adef7), 31 of the 33 cases pass and reset_unknowns is 0 (`python3 -m
-autssp.bench_logic` on commit 4b7ef85, about 1.7 minutes of CPU time). The misses are
-search_picks_nearest_band and div_late_1100ps. At N = 16 the search picks band 43, 1.76%
+in CI on commit 32adef7), 32 of the 34 cases pass and reset_unknowns is 0 (`signoff sim
+signoff/autssp.toml logic --corner tt` on commit 79024c2, about 1.6 minutes of CPU time).
+The misses are search_picks_nearest_band and div_late_1100ps. At N = 16 the search picks band 43, 1.76%
 off at VMID, where the best band is 0.72% off. The case passed on the same parameters
 with the model's oscillator curve drawn as straight lines, and misses since the curve is
 the monotone cubic (doc/notes/logic-search-pick-cubic.md). The second miss is
 div_late_1100ps. DIV 1.1 ns late
 lies inside the measured wide dead zone at tt (1.17 ns), so the dzpump stays idle and no
 rule of the logic can see the late edge (doc/notes/logic-div-late-dead-zone.md). In the
-same run slip_in_lock set LOL 12 cycles into the slip, by the VSOK rule, and the long
+same run slip_in_lock set LOL 13 cycles into the slip, by the VSOK rule, and the long
 reference stops set REFLOST 19 DIV edges after REFD's last rising edge (20 periods into
 the stop held high, 19 into the stop held low, whose last edge comes a period earlier).
-The reset synchroniser delays every start by two REFD cycles (8 ns). The model bench's
+In reference_stopped_twice the sequencer left LOCKED 4 periods after the second stop. The
+reset synchroniser delays every start by two REFD cycles (8 ns). The model bench's
 cold-lock figures quoted in doc/ come from runs without it.
 
 The held-DIV cases check only that LOL sets, not which rule set it, and they can pass
@@ -435,7 +443,7 @@ at any phase.
 | RST_N to the four flops of the reset synchronisers | 500 ps |
 | FLLACT to the first flop of its synchroniser | 500 ps |
 | REFD toggle, LOCK and the clear toggle to the first flops in the DIV domain | 500 ps |
-| REFLOST to the first flop of its synchroniser on REFD | 500 ps |
+| REFLOST and the expiry toggle to the first flops of their synchronisers on REFD | 500 ps |
 | Gray count to its first flops on REFD's fall | 2000 ps, under one DIV period |
 | REFLOST to the LOCK and LOL pins | 1000 ps inside the block |
 
@@ -443,29 +451,29 @@ The synchronisers' outputs release every other flop, and those paths are timed a
 recovery and removal checks in their own domain: at 2064 ps in the DIV domain, and at
 half a period for the flops on REFD's falling edge.
 
-`signoff sim signoff/autssp.toml flow --corner tt --out build/flow` on commit 70f3b58 gave
+`signoff sim signoff/autssp.toml flow --corner tt --out build/flow` on commit 79024c2 gave
 the figures below, from the flow's routed layout with its own OpenRCX parasitics. The run
-took 20.1 CPU-minutes (user and sys of the flow) and 12.7 minutes on two cores, two thirds
+took 19.8 CPU-minutes (user and sys of the flow) and 12.5 minutes on two cores, two thirds
 of it in the detailed router (doc/notes/flow-cpu-time.md).
 
 | figure | slow | fast |
 |---|---|---|
-| worst setup slack | 0.323 ns | 0.389 ns |
-| worst hold slack | 0.036 ns | 0.008 ns |
-| power | 215 uW | 296 uW |
+| worst setup slack | 0.327 ns | 0.390 ns |
+| worst hold slack | 0.037 ns | 0.009 ns |
+| power | 211 uW | 290 uW |
 
 | figure | value |
 |---|---|
 | routing DRC, antenna, unrouted nets | 0, 0, 0 |
 | max slew, capacitance, fanout violations | 0, 0, 0 |
-| cell area | 355.9 um2 in a core of 748 um2 |
-| cells | 3122 |
+| cell area | 356.0 um2 in a core of 751 um2 |
+| cells | 3108 |
 
 The worst setup path is FLLCLR, which leaves a flop on REFD's fall and must reach the pin
 1500 ps before the next rise. The longest paths between registers end in the sequencer's
-band search (seq.prefix), with 0.46 ns to spare at slow. The area and cell
-count leave out fill cells and include 253 tap cells, 341 tie cells (nearly all on the set
-pins of the 338 flops) and 154 hold buffers. The power is the flow's report_power at each corner, with
+band register (seq.BAND), with 0.49 ns to spare at slow. The area and cell count leave out
+fill cells and include 253 tap cells, 344 tie cells (nearly all on the set pins of the 341
+flops) and 145 hold buffers. The power is the flow's report_power at each corner, with
 OpenSTA's default activity (a toggle rate of 0.1 on the inputs, propagated through the
 logic) and DIV running at its fastest, so it overstates the locked logic, where DIV runs
-at 250 MHz. The clock trees take 37% of it at slow and 42% at fast.
+at 250 MHz. The clock trees take 36% of it at slow and 41% at fast.
