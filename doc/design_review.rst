@@ -388,7 +388,7 @@ and stands in signoff/pending under its own key.
      - logic case reference_stopped_twice (a 40-period stop, a relock under AUTO_RELOCK
        without CLEAR, then a stop of exactly 1024 periods)
      - met in the logic bench on commit 79024c2, where it missed on 9e90d7d (the sequencer
-       still LOCKED 1500 periods after the second stop); the two crossings are timed in
+       still LOCKED more than 1500 periods after the second stop); the crossings are timed in
        the logic's flow (flow bench on commit 79024c2)
    * - R27
      - CI's CPU time is the host's: the same work took 195 CPU-minutes on one host and 72 on
