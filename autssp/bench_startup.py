@@ -15,7 +15,13 @@ Prints
                       low, VCTRL swept over 0.20-0.50 V, vmidbuf resting
    release_step_mv    VCTRL's move from just before HOLD falls to the run's end
    precharge_high_ns  as precharge_ns, with VCTRL and VC1 starting at vdd (a restart
-                      after the loop left the filter high), bias, vmidbuf and lpf alone"""
+                      after the loop left the filter high), bias, vmidbuf and lpf alone
+
+The three simulations (the supply ramp, the DC runs and the run from vdd) are independent.
+Each prints its figures as soon as it has them, and a failed one does not stop the others:
+the bench fails at the end, naming every run that failed."""
+
+import sys
 
 import numpy as np
 
@@ -223,17 +229,38 @@ echo autssp_run_complete
                        t[-1] - SETTLE_MARGIN)
 
 
-def main(c):
+def ramp_figures(c):
     run_ = transient(c)
     emit("bias_start_ns", run_["bias"] * 1e9)
     emit("precharge_ns", run_["precharge"] * 1e9)
     emit("startup_ns", (run_["bias"] + run_["precharge"]) * 1e9)
-    rout, leak = dc_runs(c)
-    emit("vmid_rout_ohm", rout)
     emit("vmidbuf_on_ua", run_["on"] * 1e6)
     emit("vmidbuf_off_ua", run_["off"] * 1e6)
-    emit("precharge_leak_na", leak * 1e9)
     emit("release_step_mv", run_["step"] * 1e3)
-    emit("precharge_high_ns", from_high(c) * 1e9)
     print(f"startup: VMID {run_['vmid']:.4f} V on VMR {run_['vmr']:.4f} V", flush=True)
 
+
+def dc_figures(c):
+    rout, leak = dc_runs(c)
+    emit("vmid_rout_ohm", rout)
+    emit("precharge_leak_na", leak * 1e9)
+
+
+def high_figures(c):
+    emit("precharge_high_ns", from_high(c) * 1e9)
+
+
+RUNS = (("supply ramp", ramp_figures), ("buffer and switches", dc_figures),
+        ("precharge from vdd", high_figures))
+
+
+def main(c):
+    failed = []
+    for name, figures in RUNS:
+        try:
+            figures(c)
+        except (SimError, ValueError) as e:
+            print(f"startup: the {name} run failed: {e}", file=sys.stderr, flush=True)
+            failed.append(f"{name}: {e}")
+    if failed:
+        raise SimError(f"{len(failed)} of {len(RUNS)} runs failed: " + " || ".join(failed))

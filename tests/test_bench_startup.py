@@ -87,3 +87,95 @@ def test_one_edge_finds_each_hold_edge():
     twice = hold + np.where((T > 850e-9) & (T < 900e-9), 0.7, 0.0)
     with pytest.raises(SimError):
         bench_startup.one_edge(T, twice, 0.35, "rise")
+
+
+# ---- the bench's runs: a failed one keeps the others' figures and still fails the bench
+
+class FakeCorner:
+    name = "tt"
+    dir = None
+    pdk_root = None
+
+    def describe(self):
+        return "corner tt"
+
+
+RAMP = {"bias": 170e-9, "precharge": 40e-9, "on": 30e-6, "off": 0.01e-6, "step": -0.05e-3,
+        "vmid": 0.37, "vmr": 0.371}
+
+
+def fake_runs(monkeypatch, fail=(), rout=120.0):
+    def transient(c):
+        if "ramp" in fail:
+            raise SimError("startup.log: timestep too small")
+        return RAMP
+
+    def dc_runs(c):
+        if "dc" in fail:
+            raise SimError("startup_dc.log: singular matrix")
+        return rout, 0.5e-9
+
+    def from_high(c):
+        if "high" in fail:
+            raise SimError("startup_high.log: timestep too small")
+        return 50e-9
+
+    monkeypatch.setattr(bench_startup, "transient", transient)
+    monkeypatch.setattr(bench_startup, "dc_runs", dc_runs)
+    monkeypatch.setattr(bench_startup, "from_high", from_high)
+
+
+def printed(text):
+    return {ln.split(" = ")[0]: float(ln.split(" = ")[1])
+            for ln in text.splitlines() if " = " in ln}
+
+
+def test_every_figure_printed_when_every_run_passes(monkeypatch, capsys):
+    fake_runs(monkeypatch)
+    bench_startup.main(FakeCorner())
+    got = printed(capsys.readouterr().out)
+    assert got["startup_ns"] == pytest.approx(210.0)
+    assert got["vmid_rout_ohm"] == pytest.approx(120.0)
+    assert got["precharge_leak_na"] == pytest.approx(0.5)
+    assert got["precharge_high_ns"] == pytest.approx(50.0)
+    assert len(got) == 9
+
+
+def test_last_run_failing_keeps_the_earlier_figures(monkeypatch, capsys):
+    fake_runs(monkeypatch, fail=("high",))
+    with pytest.raises(SimError, match="precharge from vdd.*timestep too small"):
+        bench_startup.main(FakeCorner())
+    out = capsys.readouterr()
+    got = printed(out.out)
+    assert got["startup_ns"] == pytest.approx(210.0)
+    assert got["vmid_rout_ohm"] == pytest.approx(120.0)
+    assert "precharge_high_ns" not in got
+    assert "precharge from vdd run failed" in out.err
+
+
+def test_first_run_failing_still_runs_the_others(monkeypatch, capsys):
+    fake_runs(monkeypatch, fail=("ramp", "high"))
+    with pytest.raises(SimError, match="2 of 3 runs failed") as e:
+        bench_startup.main(FakeCorner())
+    assert "supply ramp" in str(e.value) and "precharge from vdd" in str(e.value)
+    got = printed(capsys.readouterr().out)
+    assert set(got) == {"vmid_rout_ohm", "precharge_leak_na"}
+
+
+def test_a_figure_that_is_not_finite_fails_its_run(monkeypatch, capsys):
+    fake_runs(monkeypatch, rout=float("nan"))
+    with pytest.raises(SimError, match="buffer and switches"):
+        bench_startup.main(FakeCorner())
+    got = printed(capsys.readouterr().out)
+    assert "vmid_rout_ohm" not in got and got["precharge_high_ns"] == pytest.approx(50.0)
+
+
+def test_the_command_exits_nonzero_with_the_reason(monkeypatch, capsys):
+    from autssp import bench
+    fake_runs(monkeypatch, fail=("high",))
+    monkeypatch.setattr(bench, "Corner", FakeCorner)
+    monkeypatch.setattr(bench, "write_spiceinit", lambda folder, root: None)
+    assert bench.main(["startup"]) == 1
+    out = capsys.readouterr()
+    assert printed(out.out)["startup_ns"] == pytest.approx(210.0)
+    assert "bench startup failed" in out.err and "timestep too small" in out.err
