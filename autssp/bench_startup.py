@@ -47,6 +47,11 @@ NB_RANGE = (0.25, 0.50)             # a running bias (NB, vdd - PB) at every cor
 HIGH_HOLD = 400e-9
 HIGH_STOP = 700e-9
 
+# After HOLD rises, breakpoints at most 10 ps apart over vmidbuf's wake-up, as in the main
+# deck: its tails float while HOLD is low, so it slews for up to 0.8 ns after the edge
+# (slow_cold), and a step grown to 80 ps in that slew meets the kit's NaN iterate.
+WAKE_SPAN = 2e-9
+
 ROUT_LOAD = 20e-6
 LEAK_SWEEP = (0.20, 0.50, 0.05)
 WIRE = "{1f*wireload*cscale}"
@@ -198,6 +203,8 @@ Vbr0 BR0 0 PULSE(0 1m 0 1p 1p 8p 20p 600)
 Rbr0 BR0 0 1g
 Vbr BR 0 PULSE(0 1m {t_hold - 10e-12:.4e} 1p 1p 1p 4p 40)
 Rbr BR 0 1g
+Vbw BW 0 PULSE(0 1m {t_hold + 150e-12:.4e} 1p 1p 8p 20p {round(WAKE_SPAN / 20e-12)})
+Rbw BW 0 1g
 Xvb VDD 0 VMR HOLD HOLDB NB VMID vmidbuf
 Xlpf VDD 0 VCTRL VMID HOLD HOLDB lpf
 Cw_vmr VMR 0 {WIRE}

@@ -5,13 +5,17 @@ Vddb  VDDB 0 PWL(0 0 10n @VDD@)
 Vhold HOLD 0 PWL(0 0 500n 0 500.05n @VDD@ 800n @VDD@ 800.05n 0)
 Vholb HOLDB 0 PWL(0 0 10n @VDD@ 500n @VDD@ 500.05n 0 800n 0 800.05n @VDD@)
 
-* Breakpoint sources hold the step short over each HOLD edge and the supply ramp, because
-* the kit's model meets a NaN iterate when a whole edge falls in one step.
+* Breakpoint sources hold the step short over the supply ramp, over each HOLD edge and
+* over vmidbuf's wake-up after HOLD rises, because the kit's model meets a NaN iterate when
+* a whole edge falls in one step. The wake-up takes up to 0.8 ns (slow_cold): the buffer's
+* tails float while HOLD is low, and a step grown to 80 ps in its slew met the NaN.
 Vbr0 BR0 0 PULSE(0 1m 0 1p 1p 8p 20p 600)
 Vbr1 BR1 0 PULSE(0 1m 499.99n 1p 1p 1p 4p 40)
+Vbw1 BW1 0 PULSE(0 1m 500.15n 1p 1p 8p 20p 100)
 Vbr2 BR2 0 PULSE(0 1m 799.99n 1p 1p 1p 4p 40)
 Rbr0 BR0 0 1g
 Rbr1 BR1 0 1g
+Rbw1 BW1 0 1g
 Rbr2 BR2 0 1g
 
 * start-up path

@@ -179,3 +179,63 @@ def test_the_command_exits_nonzero_with_the_reason(monkeypatch, capsys):
     out = capsys.readouterr()
     assert printed(out.out)["startup_ns"] == pytest.approx(210.0)
     assert "bench startup failed" in out.err and "timestep too small" in out.err
+
+
+SCALE = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def number(text):
+    text = text.lower()
+    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
+
+
+def breakpoints(deck):
+    """Every corner of the deck's PULSE sources that start at 0 V."""
+    times = []
+    for line in deck.splitlines():
+        if "PULSE(0 " not in line:
+            continue
+        args = [number(x) for x in line.split("PULSE(")[1].rstrip(")").split()]
+        _, _, delay, rise, fall, width, period, count = args
+        for k in range(int(count)):
+            start = delay + k * period
+            times += [start, start + rise, start + rise + width, start + rise + width + fall]
+    return np.unique(times)
+
+
+def decks_of(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(folder, name, deck):
+        decks[name] = deck
+        raise SimError("stopped before ngspice")
+
+    monkeypatch.setattr(bench_startup, "run", run)
+    c = FakeCorner()
+    c.dir, c.vdd, c.header, c.netlist = tmp_path, 0.7, "header.spice", "cells.spice"
+    for step in (bench_startup.transient, bench_startup.from_high):
+        with pytest.raises(SimError, match="stopped"):
+            step(c)
+    return decks
+
+
+def gap_after(times, start, span):
+    eps = 1e-14
+    inside = times[(times >= start - eps) & (times <= start + span + eps)]
+    assert inside.size > 1 and inside[0] <= start + eps and inside[-1] >= start + span - eps
+    return np.max(np.diff(inside))
+
+
+def test_the_decks_hold_the_step_short_after_each_hold_rise(monkeypatch, tmp_path):
+    decks = decks_of(monkeypatch, tmp_path)
+    assert "@" not in decks["startup"]
+    span = bench_startup.WAKE_SPAN
+    assert span >= 2e-9
+    ramp = breakpoints(decks["startup"])
+    assert gap_after(ramp, 499.99e-9, 150e-12) <= 4.01e-12
+    assert gap_after(ramp, 499.99e-9, span) <= 10.01e-12
+    assert gap_after(ramp, 799.99e-9, 150e-12) <= 4.01e-12
+    high = breakpoints(decks["startup_high"])
+    hold = bench_startup.HIGH_HOLD
+    assert gap_after(high, hold - 10e-12, 150e-12) <= 4.01e-12
+    assert gap_after(high, hold - 10e-12, span) <= 10.01e-12
