@@ -24,16 +24,20 @@ Xvb   VDDB 0 VMR HOLD HOLDB NB VMID vmidbuf
 Xlpf  VDD 0 VCTRL VMID HOLD HOLDB lpf
 Xwin  VDD 0 VCTRL 0 0 NB VLO VHI vwin
 
-* the bias's other loads, idle
-Xcp   VDD 0 VREF VREF 0 0 VCTRL NB PB UPX DNX sscp
+* The bias's other loads as the core connects them, each in its start-up state with its
+* clocks held low: no pump pulse, FLL and corrector off, lockdet auto-zeroing on its tail.
+Vsam  VSAM 0 {vdd/2}
+Xcp   VDD 0 VSAM VREF 0 0 VCTRL NB PB UPX DNX sscp
 Xcomp VDD 0 VCTRL NB PB UPX DNX sscpcomp
 Xdz   VDD 0 0 0 0 0 0 NB PB VCTRL FLLACT dzpump
 Xdcc  VDD 0 0 0 NB VTP VTN dcc
+Xlkd  VDD 0 VSAM VREF 0 NB VSOK lockdet
 
 * route between blocks
 Cw_nb    NB     0 {1f*wireload*cscale}
 Cw_pb    PB     0 {1f*wireload*cscale}
 Cw_vref  VREF   0 {1f*wireload*cscale}
+Cw_vsam  VSAM   0 {1f*wireload*cscale}
 Cw_vmr   VMR    0 {1f*wireload*cscale}
 Cw_vmid  VMID   0 {1f*wireload*cscale}
 Cw_vctrl VCTRL  0 {1f*wireload*cscale}

@@ -239,3 +239,12 @@ def test_the_decks_hold_the_step_short_after_each_hold_rise(monkeypatch, tmp_pat
     hold = bench_startup.HIGH_HOLD
     assert gap_after(high, hold - 10e-12, 150e-12) <= 4.01e-12
     assert gap_after(high, hold - 10e-12, span) <= 10.01e-12
+
+
+def test_the_ramp_deck_carries_every_load_of_the_bias(monkeypatch, tmp_path):
+    deck = decks_of(monkeypatch, tmp_path)["startup"]
+    core = (bench_startup.ROOT / "spice" / "autssp_core.sp").read_text()
+    users = {ln.split()[-1] for ln in core.splitlines()
+             if ln.startswith("X") and {"NB", "PB", "VREF"} & set(ln.split()[1:-1])}
+    on_bench = {ln.split()[-1] for ln in deck.splitlines() if ln.startswith("X")}
+    assert {"lockdet", "sscp", "vmidbuf", "bias"} <= users <= on_bench

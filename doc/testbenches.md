@@ -76,9 +76,12 @@ and the sampler turns that into a static phase error.
 
 The supply ramps from 0 in 10 ns, about the turn-on of a power switch ahead of the block.
 A ramp much shorter than the bias's own start keeps nearly all of that start after the
-supply is final, where bias_start_ns counts it. NB and PB carry every consumer of the core
-(sscp, sscpcomp, dzpump, dcc), idle, because their gates are most of what the start-up must
-charge. vwin sits on VCTRL with WINEN low.
+supply is final, where bias_start_ns counts it. NB, PB and VREF carry every cell that the
+core connects to them (sscp, sscpcomp, vmidbuf, dzpump, dcc, vwin and lockdet), because
+their gates are most of what the start-up must charge. Each sits in its start-up state with
+its clocks held low: no pump pulse, the FLL and the corrector off, vwin disabled on VCTRL,
+and lockdet auto-zeroing with its tail on. VSAM, which feeds sscp and lockdet, is held at
+vdd/2.
 
 | time | event |
 |---|---|
@@ -88,14 +91,18 @@ charge. vwin sits on VCTRL with WINEN low.
 | 800 ns | HOLD falls: the filter holds and the buffer stops |
 | 900 ns | end |
 
-The kit's model meets a NaN iterate when a whole HOLD edge falls in one step, and at fast
-within the supply ramp. Breakpoint sources put corners every 1 ps over each HOLD edge and
-every 10 ps over the ramp, which holds the step short there.
+The kit's model meets a NaN iterate when a whole HOLD edge falls in one step, at fast
+within the supply ramp, and at slow_cold in vmidbuf's slew as it wakes, up to 0.8 ns after
+HOLD rises. Breakpoint sources put corners every 1 ps over each HOLD edge, at most 10 ps
+apart over the 2 ns after each HOLD rise, and every 10 ps over the ramp, which holds the
+step short there.
 
 The supply is final where VDD first reaches 99.9% of vdd, and HOLD rises and falls
 where it crosses vdd/2. A second run starts with the filter charged to vdd (a restart after
 the loop left the filter high), and DC sweeps give vmidbuf's output resistance and the
-leakage of the filter's switches.
+leakage of the filter's switches. The three runs are independent. Each prints its figures
+as soon as it has them, and a failed run does not stop the others, so the bench fails only
+at the end, naming every run that failed, with all the other figures in its log.
 
 ## Window comparators (det)
 
