@@ -350,8 +350,9 @@ The fourth review read CI's run of the landed design on a clean clone of commit 
 (SIGNOFF OPEN, 28 of 37 items, four faults caught), the closed loop's transients at every
 corner, the netlists of vco, bias, vmidbuf, lpf, dcc and outbuf, the watchdog and the reset
 synchroniser, and a second set of logic cases. Its faults shape the loop's redesign, which
-follows once every part of the specification is built, so every one of them is open here
-and stands in signoff/pending under its own key.
+follows once every part of the specification is built, so every one of them but R24 and
+R25, which concern the start-up bench alone, is open here and stands in signoff/pending
+under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -370,15 +371,22 @@ and stands in signoff/pending under its own key.
      - medium
      - a bench whose later run fails still prints what it measured before; the run from
        vdd mended at slow_cold; the misses listed with their figures
-     - make crossings, startup bench at slow_cold
-     - open (pending review_R24, crossings_startup_cold)
+     - make crossings, startup bench at slow_cold; the bench's tests (a failed run keeps the
+       others' figures and fails the bench)
+     - built: the runs are independent and each prints its figures at once; breakpoints over
+       vmidbuf's 0.8 ns wake-up after HOLD rises end the NaN (doc/notes/startup-wake-nan.md).
+       At slow_cold startup_ns 312.3 ns and vmid_rout_ohm 321.6 Ohm miss their 300 (make
+       crossings BENCHES=startup on commit 3d271c2)
    * - R25
      - the startup bench leaves lockdet off NB and VREF, although the core hangs lockdet's
        tail on NB
      - medium
      - every consumer of NB, PB and VREF in the core sits on the startup bench
-     - startup bench at every corner
-     - open (pending review_R25)
+     - startup bench at every corner; a test that every cell of the core on NB, PB or VREF
+       is on its deck
+     - built with the clocks held low: bias_start_ns 168.7 / 171.2 / 184.9 ns at tt / slow /
+       fast, within 1 ns of before (signoff sim, the bench of commit 3d271c2,
+       doc/notes/startup-bench-lockdet-load.md)
    * - R26
      - a second reference loss before CLEAR raises no loss, and a stop of exactly 1024
        cycles wraps the watchdog's count to a normal value

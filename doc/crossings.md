@@ -26,9 +26,9 @@ Every run reads its corner back: the process, temperature, supply and passives i
 | pump | bias, sscp, sscpcomp | 6f826b9 | 21.1 | ran, 1 met, **1 missed** | ran, 2 met | ran, 2 met | ran, 2 met |
 | det | vwin, lockdet, refbuf, sampler | 59e70c9 | 6.8 | **failed** (0 met, 7 not) | ran, 7 met | ran, 7 met | ran, 7 met |
 | model | pfd, dzpump, refbuf, lpf (block runs on transistors, then the model) | 5fefe50 | 43.3 | ran, 3 met, **2 missed** | ran, 3 met, **2 missed** | ran, 3 met, **2 missed** | ran, 2 met, **3 missed** |
-| startup | bias start-up, VMID buffer, lpf precharge, vwin | b80f910 with uncommitted changes | 3.8 | **failed** (0 met, 4 not) | ran, 4 met | ran, 4 met | ran, 4 met |
+| startup | bias start-up, VMID buffer, lpf precharge, vwin | 3d271c2 | 8.0 | ran, 2 met, **2 missed** | ran, 4 met | ran, 4 met | ran, 4 met |
 
-The runs took 103.5 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
+The runs took 107.7 CPU-minutes in all (signoff, the bench and its simulations, user and system time).
 
 ## osc
 
@@ -108,20 +108,16 @@ Run as `signoff sim signoff/crossings.toml model --corner CORNER` on commit 5fef
 
 ## startup
 
-Run as `signoff sim signoff/crossings.toml startup --corner CORNER` on commit b80f910 with uncommitted changes, figures from the schematic.
+Run as `signoff sim signoff/crossings.toml startup --corner CORNER` on commit 3d271c2, figures from the schematic.
 
 | figure | row | limit | unit | slow_cold | fast_hot | slow_small_rc | fast_large_rc |
 |---|---|---|---|---|---|---|---|
-| startup_ns | startup_time | at most 300 | ns | **not measured** | 237.1 met | 233.2 met | 283.9 met |
-| precharge_ns | precharge_time | at most 100 | ns | **not measured** | 18.17 met | 31.16 met | 18.57 met |
-| vmid_rout_ohm | vmid_output_resistance | at most 300 | Ohm | **not measured** | 37.69 met | 86.22 met | 186.9 met |
-| precharge_leak_na | precharge_switch_leakage | at most 5 | nA | **not measured** | 4.473 met | 1.914 met | 0.6849 met |
-| bias_start_ns | | | |  | 218.9 | 202 | 265.4 |
-| vmidbuf_on_ua | | | |  | 73.55 | 46.89 | 18.61 |
-| vmidbuf_off_ua | | | |  | 0.5021 | 0.3056 | 0.001078 |
-| release_step_mv | | | |  | -0.0954 | -0.07036 | -0.05858 |
-| precharge_high_ns | | | |  | 28.44 | 50.88 | 39.14 |
-
-Failures of the run itself:
-
-- slow_cold: the command of bench startup exited with 1: bench startup failed: build/crossings/startup/slow_cold/spec/startup/slow_cold/startup_high.log: ngspice exited 1: doAnalyses: TRAN:  Timestep too small; time = 4.00376e-07, timestep = 6.25e-22: trouble with node "xbias.na" | tran simulation(s) aborted | Error: incomplete or empty netlist; see build/crossings/startup/slow_cold/spec/startup/slow_cold/command.log
+| startup_ns | startup_time | at most 300 | ns | **312.3 missed** | 236 met | 233.6 met | 284.2 met |
+| precharge_ns | precharge_time | at most 100 | ns | 55.34 met | 18.17 met | 31.16 met | 18.56 met |
+| vmid_rout_ohm | vmid_output_resistance | at most 300 | Ohm | **321.6 missed** | 37.69 met | 86.22 met | 186.9 met |
+| precharge_leak_na | precharge_switch_leakage | at most 5 | nA | 0.3486 met | 4.473 met | 1.914 met | 0.6849 met |
+| bias_start_ns | | | | 257 | 217.8 | 202.4 | 265.6 |
+| vmidbuf_on_ua | | | | 15.8 | 73.55 | 46.89 | 18.61 |
+| vmidbuf_off_ua | | | | 0.0008629 | 0.5021 | 0.3056 | 0.00108 |
+| release_step_mv | | | | -0.03553 | -0.09542 | -0.07035 | -0.05846 |
+| precharge_high_ns | | | | 141.2 | 28.44 | 50.88 | 39.13 |

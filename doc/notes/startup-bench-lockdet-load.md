@@ -18,7 +18,7 @@ the state it holds for most of each reference cycle. A test reads the core's net
 checks that every cell on NB, PB or VREF is on the deck.
 
 The start-up bench (`signoff sim signoff/autssp.toml startup --corner C`, schematic), on
-commit ade1ad9 without lockdet and with these changes:
+commit ade1ad9 without lockdet and with the bench of commit 3d271c2:
 
 | corner | bias_start_ns | startup_ns | precharge_ns | vmid_rout_ohm | precharge_leak_na |
 |---|---|---|---|---|---|
@@ -28,11 +28,16 @@ commit ade1ad9 without lockdet and with these changes:
 
 The bias start moves by less than 1 ns (-0.4 ns at slow, +0.8 and +0.9 ns at tt and fast),
 since lockdet's 32 fins of 1 um add under 2% to the gate area on NB (1914 fin-um in all). The
-bench takes 1.8 CPU-minutes a corner against 1.2-1.3 before, most of it for lockdet's
-devices in every step of the supply ramp.
+bench takes 1.8 CPU-minutes a corner against 1.2-1.3 before: about three quarters of the
+difference is lockdet's devices in every step of the supply ramp, the rest the breakpoints
+after HOLD rises (startup-wake-nan.md).
 
-The clocks of the core do run during the start-up, since the logic counts its waits in REFD
-cycles. A hand run at slow with REFD driving lockdet and vwin at 250 MHz stopped on the
-kit's NaN iterate 0.6-0.9 ns after the first REFD edge, with steps capped at 0.5 ns and at
-20 ps, where lockdet's own RC-delayed edges switch. The kicks of a switching lockdet on NB
-and VREF are therefore not on the bench.
+The core's clocks do run during the start-up, since the logic counts its waits in REFD
+cycles. A hand run of the deck at slow with REFD driving lockdet and vwin at 250 MHz (20 ps
+edges) stopped on the kit's NaN iterate 0.6-0.9 ns after the first REFD edge, where
+lockdet's own RC-delayed edges switch, with steps capped at 0.5 ns and at 20 ps. With trap
+and steps capped at 4 ps it ran the first 300 ns in 7.8 CPU-minutes. Read against the values
+at 295 ns, the 1% settling of NB and vdd - PB took 152.3 ns against 151.6 ns with the clocks
+held low (the bench's run at slow), NB sat 0.24 mV higher, and its ripple was 0.66 mV peak
+to peak. Holding the clocks low therefore costs under 1 ns of the bias start, and the bench
+keeps them low, because a clocked REFD would need that step cap over the whole ramp.
