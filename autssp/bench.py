@@ -17,13 +17,15 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m autssp.bench {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
+    corner = None
     try:
         corner = Corner()
         print(corner.describe(), flush=True)
         write_spiceinit(corner.dir, corner.pdk_root)
         importlib.import_module(f"autssp.bench_{argv[0]}").main(corner)
     except (SimError, ValueError) as e:
-        print(f"bench {argv[0]} failed at {getattr(e, 'corner', '')}: {e}", file=sys.stderr)
+        where = f" at corner {corner.name}" if corner is not None else ""
+        print(f"bench {argv[0]} failed{where}: {e}", file=sys.stderr)
         return 1
     finally:
         print(f"bench {argv[0]}: {cpu_minutes():.1f} CPU-minutes (user + sys, with its "
