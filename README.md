@@ -32,14 +32,13 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 ## Results
 
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
-with an empty HOME on a clean clone of commit 226c781: 46 min 13 s on 8 cores and 248.3
-CPU-minutes, over the 150 that CI may take; SIGNOFF FAIL, because model_agreement misses at
-fast and the model bench at fast stopped on a singular matrix, see signoff/pending
-model_agreement_fast; five faults caught). Transistor figures are from the **schematic**
+with an empty HOME on a clean clone of commit ade1ad9: 48 min 23 s on 8 cores and 221.8
+CPU-minutes, over the 150 that CI may take; SIGNOFF OPEN, every unmet row in
+signoff/pending; five faults caught). Transistor figures are from the **schematic**
 (pre-layout, ideal R and C at the corner's spread, estimated wire loads), model figures
 from the **model** fitted to that run's block runs. No figure comes from an extracted
-layout. doc/datasheet.md gives every row with its limit, source and run, the power by
-block, the area and the plots; signoff/pending lists what is open.
+layout. doc/datasheet.md gives every row with its limit, margin, source and run, the power
+by block, the area and the plots; signoff/pending lists what is open.
 
 | figure | unit | tt | slow | fast |
 |---|---|---|---|---|
@@ -51,12 +50,12 @@ block, the area and the plots; signoff/pending lists what is open.
 | static phase error | ps | 2.09 | 3.024 | 1.601 |
 | reference spur | dBc |  | -61.2 |  |
 | supply power in lock | mW | 0.524 |  |  |
-| model against transistors, 20 ps step | % | 5.211 | 10.62 | 28.53 |
-| model's tail (own row) | % | 118.5 | 48.22 | 579 |
-| unity-gain frequency, N = 16..31 | MHz |  |  |  |
-| phase margin, N = 16..31 | deg |  |  |  |
+| model against transistors, 20 ps step | % | 4.02 | 10.23 | 11.12 |
+| model's tail (own row) | % | 113.2 | 37.74 | 816 |
+| unity-gain frequency, N = 16..31 | MHz | 48.55 to 74.72 | 36.44 to 50.97 | 31.56 to 59.86 |
+| phase margin, N = 16..31 | deg | -21.14 to 8.799 | -2.52 to 16.62 | 5.095 to 38.11 |
 | cold start to LOCK, slowest ratio | us |  | 2.7 |  |
-| jitter 1-125 MHz, estimate | ps |  |  |  |
+| jitter 1-125 MHz, estimate | ps | 0.5725 | 0.9326 | 0.3739 |
 | corrected duty, 16 seeds, 45% and 55% sources | % |  | 49.91 to 51.56 | 49.21 to 50.51 |
 | flow violations |  | 0 |  |  |
 | flow setup slack | ns | 0.3233 |  |  |
@@ -123,7 +122,7 @@ Every part of the specification is built. signoff/pending lists every row that i
 with its figure and its recorded attempts, and the project's own open items. The static
 phase error at slow and tt, the loop's bandwidth and phase margin, and the model's tail at
 tt and fast wait for the loop's redesign (doc/notes/loop-bandwidth-redesign.md), as do the
-fourth review's faults (doc/design_review.rst). CI takes more CPU time than its budget
+fourth review's faults R27-R35 (doc/design_review.rst). CI takes more CPU time than its budget
 (doc/notes/ci-cpu-budget.md). The logic runs in the transistor loop only outside CI
 (`make loop-logic`), for that budget. With every wire load doubled the slow corner's top band
 loses its headroom (doc/wireload.md). The crossed corners found four misses

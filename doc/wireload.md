@@ -20,7 +20,7 @@ Every run reads its corner back: the process, temperature, supply, passives and 
 
 ## Runs
 
-No 1x record is kept yet, so the 1x columns read "not recorded".
+The 1x figures are from `signoff run signoff/autssp.toml` on commit ade1ad9 (report.json and spec/values.csv, signoff 1.6c, verdict OPEN).
 
 | bench | commit | CPU-minutes | tt_2x | slow_2x | fast_2x |
 |---|---|---|---|---|---|
@@ -52,20 +52,20 @@ These rows bind at the corner in CI and are missed, or not measured, with every 
 - cold_lock at slow: not measured
 - lock_every_n at slow: not measured
 - lock_every_n at fast: not measured
-- loop_bandwidth at tt: 55.86 missed, margin -30.86 MHz
-- loop_bandwidth at slow: not measured
-- loop_bandwidth at fast: not measured
-- phase_margin at tt: -0.1018 missed, margin -45.1 deg
-- phase_margin at slow: not measured
-- phase_margin at fast: not measured
+- loop_bandwidth at tt: 55.86 missed, margin -30.86 MHz (missed at 1x too, margin -49.72)
+- loop_bandwidth at slow: not measured (missed at 1x too, margin -25.97)
+- loop_bandwidth at fast: not measured (missed at 1x too, margin -34.86)
+- phase_margin at tt: -0.1018 missed, margin -45.1 deg (missed at 1x too, margin -66.14)
+- phase_margin at slow: not measured (missed at 1x too, margin -47.52)
+- phase_margin at fast: not measured (missed at 1x too, margin -39.9)
 - lock_every_corner at slow: not measured
-- static_phase_error at tt: 2.303 missed, margin -0.3026 ps
-- static_phase_error at slow: not measured
+- static_phase_error at tt: 2.303 missed, margin -0.3026 ps (missed at 1x too, margin -0.08965)
+- static_phase_error at slow: not measured (missed at 1x too, margin -1.024)
 - ref_spur at slow: not measured
 - model_agreement at slow: not measured
-- model_tail at tt: 230.1 missed, margin -180.1 %
+- model_tail at tt: 230.1 missed, margin -180.1 % (missed at 1x too, margin -63.2)
 - model_tail at slow: not measured
-- model_tail at fast: 442.3 missed, margin -392.3 %
+- model_tail at fast: 442.3 missed, margin -392.3 % (missed at 1x too, margin -766)
 
 Their causes are traced in [wireload-lockdet-probe.md](notes/wireload-lockdet-probe.md), [wireload-slow-top-band.md](notes/wireload-slow-top-band.md).
 
@@ -75,18 +75,18 @@ The 2x figures are from `signoff sim signoff/wireload.toml osc --corner CORNER` 
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| range_low | at most 4 | GHz | tt | not recorded |  | 2.209 met | +1.791 |  |
-| range_low | at most 4 | GHz | slow | not recorded |  | 1.329 met | +2.671 |  |
-| range_low | at most 4 | GHz | fast | not recorded |  | 3.807 met | +0.193 |  |
-| range_high | at least 7.75 | GHz | tt | not recorded |  | 12.56 met | +4.808 |  |
-| range_high | at least 7.75 | GHz | slow | not recorded |  | 8.053 met | +0.3029 |  |
-| range_high | at least 7.75 | GHz | fast | not recorded |  | 19.21 met | +11.46 |  |
-| band_overlap | at least 0.25 | band | tt | not recorded |  | 0.4872 met | +0.2372 |  |
-| band_overlap | at least 0.25 | band | slow | not recorded |  | 0.3844 met | +0.1344 |  |
-| band_overlap | at least 0.25 | band | fast | not recorded |  | 0.5526 met | +0.3026 |  |
-| slow_headroom | at least 8.14 | GHz | tt (not bound) | not recorded |  | 12.56 met | +4.418 |  |
-| slow_headroom | at least 8.14 | GHz | slow | not recorded |  | **8.053 missed** | -0.08705 |  |
-| slow_headroom | at least 8.14 | GHz | fast (not bound) | not recorded |  | 19.21 met | +11.07 |  |
+| range_low | at most 4 | GHz | tt | 2.216 | +1.784 | 2.209 met | +1.791 | +0.0072 |
+| range_low | at most 4 | GHz | slow | 1.334 | +2.666 | 1.329 met | +2.671 | +0.00462 |
+| range_low | at most 4 | GHz | fast | 3.818 | +0.1821 | 3.807 met | +0.193 | +0.01095 |
+| range_high | at least 7.75 | GHz | tt | 13.43 | +5.675 | 12.56 met | +4.808 | -0.8673 |
+| range_high | at least 7.75 | GHz | slow | 8.688 | +0.9379 | 8.053 met | +0.3029 | -0.635 |
+| range_high | at least 7.75 | GHz | fast | 20.3 | +12.55 | 19.21 met | +11.46 | -1.087 |
+| band_overlap | at least 0.25 | band | tt | 0.5656 | +0.3156 | 0.4872 met | +0.2372 | -0.07841 |
+| band_overlap | at least 0.25 | band | slow | 0.4787 | +0.2287 | 0.3844 met | +0.1344 | -0.09431 |
+| band_overlap | at least 0.25 | band | fast | 0.622 | +0.372 | 0.5526 met | +0.3026 | -0.06946 |
+| slow_headroom | at least 8.14 | GHz | tt (not bound) | not judged |  | 12.56 met | +4.418 |  |
+| slow_headroom | at least 8.14 | GHz | slow | 8.688 | +0.5479 | **8.053 missed** | -0.08705 | -0.635 |
+| slow_headroom | at least 8.14 | GHz | fast (not bound) | not judged |  | 19.21 met | +11.07 |  |
 
 ## div
 
@@ -94,9 +94,9 @@ The 2x figures are from `signoff sim signoff/wireload.toml div --corner CORNER` 
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| divider_headroom | at least 1.1 | x | tt | not recorded |  | 1.3 met | +0.2 |  |
-| divider_headroom | at least 1.1 | x | slow | not recorded |  | 1.3 met | +0.2 |  |
-| divider_headroom | at least 1.1 | x | fast | not recorded |  | 1.3 met | +0.2 |  |
+| divider_headroom | at least 1.1 | x | tt | 1.3 | +0.2 | 1.3 met | +0.2 | +0 |
+| divider_headroom | at least 1.1 | x | slow | 1.3 | +0.2 | 1.3 met | +0.2 | +0 |
+| divider_headroom | at least 1.1 | x | fast | 1.3 | +0.2 | 1.3 met | +0.2 | +0 |
 
 ## pump
 
@@ -104,21 +104,21 @@ The 2x figures are from `signoff sim signoff/wireload.toml pump --corner CORNER`
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| pump_mismatch | at most 3 | % | tt | not recorded |  | 1.707 met | +1.293 |  |
-| pump_mismatch | at most 3 | % | slow | not recorded |  | 2.544 met | +0.4558 |  |
-| pump_mismatch | at most 3 | % | fast | not recorded |  | 1.76 met | +1.24 |  |
-| pump_mismatch_uncompensated | shown | % | tt | not recorded |  | 5.093 to 7.549 |  |  |
-| pump_mismatch_uncompensated | shown | % | slow | not recorded |  | 16.46 to 19.01 |  |  |
-| pump_mismatch_uncompensated | shown | % | fast | not recorded |  | 4.165 to 6.998 |  |  |
-| pump_systematic | shown | % | tt | not recorded |  | 0.5591 |  |  |
-| pump_systematic | shown | % | slow | not recorded |  | 1.619 |  |  |
-| pump_systematic | shown | % | fast | not recorded |  | 0.2873 |  |  |
-| pump_systematic_uncompensated | shown | % | tt | not recorded |  | 6.316 |  |  |
-| pump_systematic_uncompensated | shown | % | slow | not recorded |  | 17.7 |  |  |
-| pump_systematic_uncompensated | shown | % | fast | not recorded |  | 5.42 |  |  |
-| pump_pulse_mismatch | at most 25 | % | tt | not recorded |  | 15.62 met | +9.378 |  |
-| pump_pulse_mismatch | at most 25 | % | slow | not recorded |  | 19.77 met | +5.229 |  |
-| pump_pulse_mismatch | at most 25 | % | fast | not recorded |  | 8.082 met | +16.92 |  |
+| pump_mismatch | at most 3 | % | tt | 1.707 | +1.293 | 1.707 met | +1.293 | -4e-05 |
+| pump_mismatch | at most 3 | % | slow | 2.544 | +0.4559 | 2.544 met | +0.4558 | -5e-05 |
+| pump_mismatch | at most 3 | % | fast | 1.76 | +1.24 | 1.76 met | +1.24 | -7e-05 |
+| pump_mismatch_uncompensated | shown | % | tt | 7.13 |  | 5.093 to 7.549 |  |  |
+| pump_mismatch_uncompensated | shown | % | slow | 18.16 |  | 16.46 to 19.01 |  |  |
+| pump_mismatch_uncompensated | shown | % | fast | 6.516 |  | 4.165 to 6.998 |  |  |
+| pump_systematic | shown | % | tt | 0.559 |  | 0.5591 |  |  |
+| pump_systematic | shown | % | slow | 1.619 |  | 1.619 |  |  |
+| pump_systematic | shown | % | fast | 0.2872 |  | 0.2873 |  |  |
+| pump_systematic_uncompensated | shown | % | tt | 6.316 |  | 6.316 |  |  |
+| pump_systematic_uncompensated | shown | % | slow | 17.7 |  | 17.7 |  |  |
+| pump_systematic_uncompensated | shown | % | fast | 5.42 |  | 5.42 |  |  |
+| pump_pulse_mismatch | at most 25 | % | tt | 14.62 | +10.38 | 15.62 met | +9.378 | -0.9992 |
+| pump_pulse_mismatch | at most 25 | % | slow | 17.64 | +7.356 | 19.77 met | +5.229 | -2.127 |
+| pump_pulse_mismatch | at most 25 | % | fast | 7.676 | +17.32 | 8.082 met | +16.92 | -0.4059 |
 
 ## det
 
@@ -126,27 +126,27 @@ The 2x figures are from `signoff sim signoff/wireload.toml det --corner CORNER` 
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| vwin_offset_low | at most 5 | mV | tt | not recorded |  | 4.372 met | +0.6284 |  |
-| vwin_offset_low | at most 5 | mV | slow | not recorded |  | 4.573 met | +0.427 |  |
-| vwin_offset_low | at most 5 | mV | fast | not recorded |  | 4.258 met | +0.7419 |  |
-| vwin_offset_high | at most 5 | mV | tt | not recorded |  | 3.62 met | +1.38 |  |
-| vwin_offset_high | at most 5 | mV | slow | not recorded |  | 3.601 met | +1.399 |  |
-| vwin_offset_high | at most 5 | mV | fast | not recorded |  | 3.827 met | +1.173 |  |
-| lockdet_offset | at most 10 | mV | tt | not recorded |  | 4.593 met | +5.407 |  |
-| lockdet_offset | at most 10 | mV | slow | not recorded |  | 5.694 met | +4.306 |  |
-| lockdet_offset | at most 10 | mV | fast | not recorded |  | 4.256 met | +5.744 |  |
-| vwin_leakage | at most 1000 | pA | tt (not bound) | not recorded |  | 24.14 met | +975.9 |  |
-| vwin_leakage | at most 1000 | pA | slow | not recorded |  | 51.19 met | +948.8 |  |
-| vwin_leakage | at most 1000 | pA | fast (not bound) | not recorded |  | 12.01 met | +988 |  |
-| vwin_leakage_disabled | at most 1000 | pA | tt (not bound) | not recorded |  | 50.92 met | +949.1 |  |
-| vwin_leakage_disabled | at most 1000 | pA | slow | not recorded |  | 96.53 met | +903.5 |  |
-| vwin_leakage_disabled | at most 1000 | pA | fast (not bound) | not recorded |  | 29.26 met | +970.7 |  |
-| lockdet_kick | at most 1 | mV | tt | not recorded |  | 0.08792 met | +0.9121 |  |
-| lockdet_kick | at most 1 | mV | slow | not recorded |  | 0.07863 met | +0.9214 |  |
-| lockdet_kick | at most 1 | mV | fast | not recorded |  | 0.1334 met | +0.8666 |  |
-| vwin_read_after_enable | at most 0 | reads | tt | not recorded |  | 0 met | +0 |  |
-| vwin_read_after_enable | at most 0 | reads | slow | not recorded |  | 0 met | +0 |  |
-| vwin_read_after_enable | at most 0 | reads | fast | not recorded |  | 0 met | +0 |  |
+| vwin_offset_low | at most 5 | mV | tt | 4.372 | +0.6284 | 4.372 met | +0.6284 | +0 |
+| vwin_offset_low | at most 5 | mV | slow | 4.573 | +0.427 | 4.573 met | +0.427 | +0 |
+| vwin_offset_low | at most 5 | mV | fast | 4.258 | +0.7419 | 4.258 met | +0.7419 | +0 |
+| vwin_offset_high | at most 5 | mV | tt | 3.62 | +1.38 | 3.62 met | +1.38 | +0 |
+| vwin_offset_high | at most 5 | mV | slow | 3.601 | +1.399 | 3.601 met | +1.399 | +0 |
+| vwin_offset_high | at most 5 | mV | fast | 3.827 | +1.173 | 3.827 met | +1.173 | +0 |
+| lockdet_offset | at most 10 | mV | tt | 3.992 | +6.008 | 4.593 met | +5.407 | -0.6003 |
+| lockdet_offset | at most 10 | mV | slow | 4.384 | +5.616 | 5.694 met | +4.306 | -1.31 |
+| lockdet_offset | at most 10 | mV | fast | 3.484 | +6.516 | 4.256 met | +5.744 | -0.772 |
+| vwin_leakage | at most 1000 | pA | tt (not bound) | not judged |  | 24.14 met | +975.9 |  |
+| vwin_leakage | at most 1000 | pA | slow | 51.19 | +948.8 | 51.19 met | +948.8 | +0 |
+| vwin_leakage | at most 1000 | pA | fast (not bound) | not judged |  | 12.01 met | +988 |  |
+| vwin_leakage_disabled | at most 1000 | pA | tt (not bound) | not judged |  | 50.92 met | +949.1 |  |
+| vwin_leakage_disabled | at most 1000 | pA | slow | 96.53 | +903.5 | 96.53 met | +903.5 | +0 |
+| vwin_leakage_disabled | at most 1000 | pA | fast (not bound) | not judged |  | 29.26 met | +970.7 |  |
+| lockdet_kick | at most 1 | mV | tt | 0.1126 | +0.8874 | 0.08792 met | +0.9121 | +0.02471 |
+| lockdet_kick | at most 1 | mV | slow | 0.0928 | +0.9072 | 0.07863 met | +0.9214 | +0.01416 |
+| lockdet_kick | at most 1 | mV | fast | 0.1649 | +0.8351 | 0.1334 met | +0.8666 | +0.03148 |
+| vwin_read_after_enable | at most 0 | reads | tt | 0 | +0 | 0 met | +0 | +0 |
+| vwin_read_after_enable | at most 0 | reads | slow | 0 | +0 | 0 met | +0 | +0 |
+| vwin_read_after_enable | at most 0 | reads | fast | 0 | +0 | 0 met | +0 | +0 |
 
 ## startup
 
@@ -154,18 +154,18 @@ The 2x figures are from `signoff sim signoff/wireload.toml startup --corner CORN
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| startup_time | at most 300 | ns | tt | not recorded |  | 193.6 met | +106.4 |  |
-| startup_time | at most 300 | ns | slow | not recorded |  | 210.1 met | +89.94 |  |
-| startup_time | at most 300 | ns | fast | not recorded |  | 198.4 met | +101.6 |  |
-| precharge_time | at most 100 | ns | tt | not recorded |  | 24.73 met | +75.27 |  |
-| precharge_time | at most 100 | ns | slow | not recorded |  | 40.73 met | +59.27 |  |
-| precharge_time | at most 100 | ns | fast | not recorded |  | 14.25 met | +85.75 |  |
-| vmid_output_resistance | at most 300 | Ohm | tt | not recorded |  | 89.39 met | +210.6 |  |
-| vmid_output_resistance | at most 300 | Ohm | slow | not recorded |  | 99.81 met | +200.2 |  |
-| vmid_output_resistance | at most 300 | Ohm | fast | not recorded |  | 129.9 met | +170.1 |  |
-| precharge_switch_leakage | at most 5 | nA | tt | not recorded |  | 0.5043 met | +4.496 |  |
-| precharge_switch_leakage | at most 5 | nA | slow | not recorded |  | 1.914 met | +3.086 |  |
-| precharge_switch_leakage | at most 5 | nA | fast | not recorded |  | 0.685 met | +4.315 |  |
+| startup_time | at most 300 | ns | tt | 192.6 | +107.4 | 193.6 met | +106.4 | -0.942 |
+| startup_time | at most 300 | ns | slow | 212.3 | +87.73 | 210.1 met | +89.94 | +2.21 |
+| startup_time | at most 300 | ns | fast | 198.3 | +101.7 | 198.4 met | +101.6 | -0.116 |
+| precharge_time | at most 100 | ns | tt | 24.73 | +75.27 | 24.73 met | +75.27 | -0.0025 |
+| precharge_time | at most 100 | ns | slow | 40.75 | +59.25 | 40.73 met | +59.27 | +0.022 |
+| precharge_time | at most 100 | ns | fast | 14.25 | +85.75 | 14.25 met | +85.75 | -0.004 |
+| vmid_output_resistance | at most 300 | Ohm | tt | 89.39 | +210.6 | 89.39 met | +210.6 | +0 |
+| vmid_output_resistance | at most 300 | Ohm | slow | 99.81 | +200.2 | 99.81 met | +200.2 | +0 |
+| vmid_output_resistance | at most 300 | Ohm | fast | 129.9 | +170.1 | 129.9 met | +170.1 | +0 |
+| precharge_switch_leakage | at most 5 | nA | tt | 0.5043 | +4.496 | 0.5043 met | +4.496 | +0 |
+| precharge_switch_leakage | at most 5 | nA | slow | 1.914 | +3.086 | 1.914 met | +3.086 | +0 |
+| precharge_switch_leakage | at most 5 | nA | fast | 0.685 | +4.315 | 0.685 met | +4.315 | +0 |
 
 ## model
 
@@ -173,24 +173,24 @@ The 2x figures are from `signoff sim signoff/wireload.toml model --corner CORNER
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| jitter | at most 5 | ps | tt | not recorded |  | 0.5976 met | +4.402 |  |
-| jitter | at most 5 | ps | slow | not recorded |  | **not measured** |  |  |
-| jitter | at most 5 | ps | fast | not recorded |  | **not measured** |  |  |
-| jitter_stretch | at most 4 (stretch) | ps | tt | not recorded |  | 0.5976 met | +3.402 |  |
-| jitter_stretch | at most 4 (stretch) | ps | slow | not recorded |  | **not measured** |  |  |
-| jitter_stretch | at most 4 (stretch) | ps | fast | not recorded |  | **not measured** |  |  |
-| cold_lock | at most 3 | us | tt (not bound) | not recorded |  | **3.04 missed** | -0.04007 |  |
-| cold_lock | at most 3 | us | slow | not recorded |  | **not measured** |  |  |
-| cold_lock | at most 3 | us | fast (not bound) | not recorded |  | **not measured** |  |  |
-| lock_every_n | at least 16 | ratios | tt | not recorded |  | 16 met | +0 |  |
-| lock_every_n | at least 16 | ratios | slow | not recorded |  | **not measured** |  |  |
-| lock_every_n | at least 16 | ratios | fast | not recorded |  | **not measured** |  |  |
-| loop_bandwidth | at most 25 | MHz | tt | not recorded |  | **55.86 missed** | -30.86 |  |
-| loop_bandwidth | at most 25 | MHz | slow | not recorded |  | **not measured** |  |  |
-| loop_bandwidth | at most 25 | MHz | fast | not recorded |  | **not measured** |  |  |
-| phase_margin | at least 45 | deg | tt | not recorded |  | **-0.1018 missed** | -45.1 |  |
-| phase_margin | at least 45 | deg | slow | not recorded |  | **not measured** |  |  |
-| phase_margin | at least 45 | deg | fast | not recorded |  | **not measured** |  |  |
+| jitter | at most 5 | ps | tt | 0.5725 | +4.427 | 0.5976 met | +4.402 | -0.0251 |
+| jitter | at most 5 | ps | slow | 0.9326 | +4.067 | **not measured** |  |  |
+| jitter | at most 5 | ps | fast | 0.3739 | +4.626 | **not measured** |  |  |
+| jitter_stretch | at most 4 (stretch) | ps | tt | 0.5725 | +3.427 | 0.5976 met | +3.402 | -0.0251 |
+| jitter_stretch | at most 4 (stretch) | ps | slow | 0.9326 | +3.067 | **not measured** |  |  |
+| jitter_stretch | at most 4 (stretch) | ps | fast | 0.3739 | +3.626 | **not measured** |  |  |
+| cold_lock | at most 3 | us | tt (not bound) | not judged |  | **3.04 missed** | -0.04007 |  |
+| cold_lock | at most 3 | us | slow | 2.7 | +0.2999 | **not measured** |  |  |
+| cold_lock | at most 3 | us | fast (not bound) | not judged |  | **not measured** |  |  |
+| lock_every_n | at least 16 | ratios | tt | 16 | +0 | 16 met | +0 | +0 |
+| lock_every_n | at least 16 | ratios | slow | 16 | +0 | **not measured** |  |  |
+| lock_every_n | at least 16 | ratios | fast | 16 | +0 | **not measured** |  |  |
+| loop_bandwidth | at most 25 | MHz | tt | 74.72 | -49.72 | **55.86 missed** | -30.86 | +18.85 |
+| loop_bandwidth | at most 25 | MHz | slow | 50.97 | -25.97 | **not measured** |  |  |
+| loop_bandwidth | at most 25 | MHz | fast | 59.86 | -34.86 | **not measured** |  |  |
+| phase_margin | at least 45 | deg | tt | -21.14 | -66.14 | **-0.1018 missed** | -45.1 | +21.04 |
+| phase_margin | at least 45 | deg | slow | -2.52 | -47.52 | **not measured** |  |  |
+| phase_margin | at least 45 | deg | fast | 5.095 | -39.9 | **not measured** |  |  |
 
 Failures of the run itself:
 
@@ -205,30 +205,30 @@ The 2x figures are from `signoff sim signoff/wireload.toml loop --corner CORNER`
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| lock_typical | at least 32 | cycles | tt | not recorded |  | 35 met | +3 |  |
-| lock_typical | at least 32 | cycles | slow (not bound) | not recorded |  | **not measured** |  |  |
-| lock_typical | at least 32 | cycles | fast (not bound) | not recorded |  | 37 met | +5 |  |
-| lock_every_corner | at least 32 | cycles | tt | not recorded |  | 35 met | +3 |  |
-| lock_every_corner | at least 32 | cycles | slow | not recorded |  | **not measured** |  |  |
-| lock_every_corner | at least 32 | cycles | fast | not recorded |  | 37 met | +5 |  |
-| static_phase_error | at most 2 | ps | tt | not recorded |  | **2.303 missed** | -0.3026 |  |
-| static_phase_error | at most 2 | ps | slow | not recorded |  | **not measured** |  |  |
-| static_phase_error | at most 2 | ps | fast | not recorded |  | 1.723 met | +0.2774 |  |
-| ref_spur | at most -35 | dBc | tt (not bound) | not recorded |  | -60.73 met | +25.73 |  |
-| ref_spur | at most -35 | dBc | slow | not recorded |  | **not measured** |  |  |
-| ref_spur | at most -35 | dBc | fast (not bound) | not recorded |  | -58.19 met | +23.19 |  |
-| power | at most 12 | mW | tt | not recorded |  | 0.5573 met | +11.44 |  |
-| power | at most 12 | mW | slow (not bound) | not recorded |  | **not measured** |  |  |
-| power | at most 12 | mW | fast (not bound) | not recorded |  | 0.7038 met | +11.3 |  |
-| power_stretch | at most 8 (stretch) | mW | tt | not recorded |  | 0.5573 met | +7.443 |  |
-| power_stretch | at most 8 (stretch) | mW | slow (not bound) | not recorded |  | **not measured** |  |  |
-| power_stretch | at most 8 (stretch) | mW | fast (not bound) | not recorded |  | 0.7038 met | +7.296 |  |
-| model_agreement | at most 20 | % | tt | not recorded |  | 18.76 met | +1.241 |  |
-| model_agreement | at most 20 | % | slow | not recorded |  | **not measured** |  |  |
-| model_agreement | at most 20 | % | fast | not recorded |  | 17.36 met | +2.644 |  |
-| model_tail | at most 50 | % | tt | not recorded |  | **230.1 missed** | -180.1 |  |
-| model_tail | at most 50 | % | slow | not recorded |  | **not measured** |  |  |
-| model_tail | at most 50 | % | fast | not recorded |  | **442.3 missed** | -392.3 |  |
+| lock_typical | at least 32 | cycles | tt | 37 | +5 | 35 met | +3 | -2 |
+| lock_typical | at least 32 | cycles | slow (not bound) | not judged |  | **not measured** |  |  |
+| lock_typical | at least 32 | cycles | fast (not bound) | not judged |  | 37 met | +5 |  |
+| lock_every_corner | at least 32 | cycles | tt | 37 | +5 | 35 met | +3 | -2 |
+| lock_every_corner | at least 32 | cycles | slow | 38 | +6 | **not measured** |  |  |
+| lock_every_corner | at least 32 | cycles | fast | 37 | +5 | 37 met | +5 | +0 |
+| static_phase_error | at most 2 | ps | tt | 2.09 | -0.08965 | **2.303 missed** | -0.3026 | -0.213 |
+| static_phase_error | at most 2 | ps | slow | 3.024 | -1.024 | **not measured** |  |  |
+| static_phase_error | at most 2 | ps | fast | 1.601 | +0.3993 | 1.723 met | +0.2774 | -0.1219 |
+| ref_spur | at most -35 | dBc | tt (not bound) | not judged |  | -60.73 met | +25.73 |  |
+| ref_spur | at most -35 | dBc | slow | -61.2 | +26.2 | **not measured** |  |  |
+| ref_spur | at most -35 | dBc | fast (not bound) | not judged |  | -58.19 met | +23.19 |  |
+| power | at most 12 | mW | tt | 0.524 | +11.48 | 0.5573 met | +11.44 | -0.03327 |
+| power | at most 12 | mW | slow (not bound) | not judged |  | **not measured** |  |  |
+| power | at most 12 | mW | fast (not bound) | not judged |  | 0.7038 met | +11.3 |  |
+| power_stretch | at most 8 (stretch) | mW | tt | 0.524 | +7.476 | 0.5573 met | +7.443 | -0.03327 |
+| power_stretch | at most 8 (stretch) | mW | slow (not bound) | not judged |  | **not measured** |  |  |
+| power_stretch | at most 8 (stretch) | mW | fast (not bound) | not judged |  | 0.7038 met | +7.296 |  |
+| model_agreement | at most 20 | % | tt | 4.02 | +15.98 | 18.76 met | +1.241 | -14.74 |
+| model_agreement | at most 20 | % | slow | 10.23 | +9.768 | **not measured** |  |  |
+| model_agreement | at most 20 | % | fast | 11.12 | +8.884 | 17.36 met | +2.644 | -6.24 |
+| model_tail | at most 50 | % | tt | 113.2 | -63.2 | **230.1 missed** | -180.1 | -116.9 |
+| model_tail | at most 50 | % | slow | 37.74 | +12.26 | **not measured** |  |  |
+| model_tail | at most 50 | % | fast | 816 | -766 | **442.3 missed** | -392.3 | +373.6 |
 
 Failures of the run itself:
 
@@ -241,6 +241,6 @@ The 2x figures are from `signoff sim signoff/wireload.toml dcc --corner CORNER` 
 
 | row | limit | unit | corner | 1x | margin 1x | 2x | margin 2x | move |
 |---|---|---|---|---|---|---|---|---|
-| duty | at least 48 and at most 52 | % | tt (not bound) | not recorded |  | 50.17 met | +1.826 |  |
-| duty | at least 48 and at most 52 | % | slow | not recorded |  | 51.68 met | +0.3191 |  |
-| duty | at least 48 and at most 52 | % | fast | not recorded |  | 49.27 met | +1.274 |  |
+| duty | at least 48 and at most 52 | % | tt (not bound) | not judged |  | 50.17 met | +1.826 |  |
+| duty | at least 48 and at most 52 | % | slow | 51.56 | +0.4351 | 51.68 met | +0.3191 | -0.116 |
+| duty | at least 48 and at most 52 | % | fast | 49.21 | +1.212 | 49.27 met | +1.274 | +0.0629 |
