@@ -3,6 +3,7 @@
 Anything that stops Icarus or cocotb from running, or leaves no result, raises CosimError
 (a SimError), so a bench that uses it fails."""
 import json
+import math
 import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
@@ -28,6 +29,8 @@ class ColdStart:
     vctrl: float                 # V, at the end of the run
     band: int                    # code in use at the end
     cal_fail: bool
+    handover_ssen: float | None = None   # Hz, f - N f_ref over the period before SSEN rose
+    handover_dzw: float | None = None    # Hz, the same before DZW rose
 
 
 @dataclass
@@ -132,6 +135,28 @@ def cold_starts(params_json, folder, ratios, seed=1):
     return read_cold_starts(folder / "cold_starts.json", ratios)
 
 
+def handover(records, f_ref):
+    """The oscillator's frequency error f - N f_ref (Hz) over the last period before SSEN
+    rises and before DZW rises, from a cold start's records: {"ssen": error, "dzw": error}.
+    Each is the error of largest magnitude over that control's rises, None if it never
+    rose."""
+    if not f_ref > 0:
+        raise ValueError(f"reference frequency must be positive: {f_ref!r}")
+    out = {}
+    for name in ("ssen", "dzw"):
+        worst = None
+        for before, after in zip(records, records[1:]):
+            if getattr(after.controls, name) and not getattr(before.controls, name):
+                error = before.f_out - before.controls.n_div * f_ref
+                if not math.isfinite(error):
+                    raise ValueError(f"no frequency in the period before {name.upper()} "
+                                     f"rose (record {before.k})")
+                if worst is None or abs(error) > abs(worst):
+                    worst = float(error)
+        out[name] = worst
+    return out
+
+
 def read_cold_starts(path, ratios):
     """The cold starts written by benches/logic/cold_start.py, one for every ratio."""
     try:
@@ -145,11 +170,20 @@ def read_cold_starts(path, ratios):
             raise CosimError(f"{path}: no cold start for N = {n}")
         try:
             lock_time = entry["lock_time"]
+            errors = entry["handover"]
+            ssen, dzw = (None if errors[name] is None else _finite(errors[name])
+                         for name in ("ssen", "dzw"))
             starts[n] = ColdStart(
                 n_div=n, lock_time=None if lock_time is None else float(lock_time),
                 vctrl=float(entry["vctrl"]), band=int(entry["band"]),
-                cal_fail=bool(entry["cal_fail"]))
+                cal_fail=bool(entry["cal_fail"]), handover_ssen=ssen, handover_dzw=dzw)
         except (KeyError, TypeError, ValueError) as e:
             raise CosimError(f"{path}: cold start for N = {n} is garbled: {e}") from e
     return starts
 
+
+
+def _finite(value):
+    if isinstance(value, bool) or not math.isfinite(float(value)):
+        raise ValueError(f"not a finite number: {value!r}")
+    return float(value)

@@ -2,12 +2,14 @@
 results and of the cold starts, and the reset test run on the RTL and on a copy whose read
 register has lost its reset."""
 import json
+import math
 import sys
 from pathlib import Path
 
 import pytest
 
 from autssp import cosim
+from autssp.loop import Controls
 from autssp.sim import ROOT
 
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
@@ -84,23 +86,83 @@ def test_missing_results_fail(tmp_path):
         cosim.read_results(tmp_path / "none.xml")
 
 
+# frequency error at hand-over
+F_REF = 250e6
+
+
+def handover_records(steps, n_div=31):
+    """Records of (SSEN, DZW, f - N f_ref) each period."""
+    out = []
+    for k, (ssen, dzw, error) in enumerate(steps):
+        controls = Controls(band=16, n_div=n_div, hold=False, fllen=True, dzw=dzw, ssen=ssen)
+        out.append(Record(k=k, t_refd=k * 4 * NS, controls=controls, vctrl=0.35,
+                          phase_error=0.0, f_out=n_div * F_REF + error, lock=False, lol=False,
+                          done=False, cal_fail=False))
+    return out
+
+
+def test_handover_reads_the_period_before_each_rise():
+    steps = [(False, False, 9e6), (False, False, 2.5e6), (True, False, 0.4e6),
+             (True, False, -1.5e6), (True, True, 0.1e6), (True, True, 0.0)]
+    errors = cosim.handover(handover_records(steps, n_div=17), F_REF)
+    assert errors == {"ssen": pytest.approx(2.5e6), "dzw": pytest.approx(-1.5e6)}
+
+
+@pytest.mark.parametrize("first, second", [(-3e6, 1e6), (1e6, -3e6)])
+def test_handover_keeps_the_largest_of_several_rises(first, second):
+    steps = [(False, False, first), (True, True, 0.0), (False, False, second),
+             (True, True, 0.0)]
+    errors = cosim.handover(handover_records(steps), F_REF)
+    assert errors == {"ssen": pytest.approx(-3e6), "dzw": pytest.approx(-3e6)}
+
+
+def test_handover_without_a_rise_is_none():
+    steps = [(False, False, 1e6), (False, False, 0.0)]
+    assert cosim.handover(handover_records(steps), F_REF) == {"ssen": None, "dzw": None}
+    # high from the first record: no period before it
+    assert cosim.handover(handover_records([(True, True, 0.0)]), F_REF) == {
+        "ssen": None, "dzw": None}
+
+
+def test_handover_refuses_garbled_records():
+    steps = [(False, False, math.nan), (True, True, 0.0)]
+    with pytest.raises(ValueError):
+        cosim.handover(handover_records(steps), F_REF)
+    with pytest.raises(ValueError):
+        cosim.handover(handover_records([(False, False, 0.0)]), 0.0)
+
+
 # cold starts
+HANDOVER = {"ssen": 1.2e6, "dzw": -0.4e6}
+GOOD = {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False,
+        "handover": HANDOVER}
+
+
 def test_cold_starts_read_back(tmp_path):
     path = tmp_path / "c.json"
     path.write_text(json.dumps({
-        "31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False},
-        "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True}}))
+        "31": GOOD,
+        "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True,
+               "handover": {"ssen": None, "dzw": None}}}))
     starts = cosim.read_cold_starts(path, [31, 16])
     assert starts[31].lock_time == pytest.approx(2.5e-6) and starts[31].band == 16
+    assert starts[31].handover_ssen == pytest.approx(1.2e6)
+    assert starts[31].handover_dzw == pytest.approx(-0.4e6)
     assert starts[16].lock_time is None and starts[16].cal_fail
+    assert starts[16].handover_ssen is None and starts[16].handover_dzw is None
 
 
 @pytest.mark.parametrize("data", [
-    {"31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False}},
-    {"31": {"lock_time": 2.5e-6, "vctrl": 0.36, "band": 16, "cal_fail": False},
-     "16": {"vctrl": 0.36, "band": 16, "cal_fail": False}},
-    {"31": {"lock_time": 2.5e-6, "vctrl": "high", "band": 16, "cal_fail": False},
-     "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True}},
+    {"31": GOOD},
+    {"31": GOOD, "16": {"vctrl": 0.36, "band": 16, "cal_fail": False, "handover": HANDOVER}},
+    {"31": dict(GOOD, vctrl="high"),
+     "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True,
+            "handover": HANDOVER}},
+    {"31": GOOD, "16": {"lock_time": None, "vctrl": 0.1, "band": 0, "cal_fail": True}},
+    {"31": GOOD, "16": dict(GOOD, handover={"ssen": 1e6})},
+    {"31": GOOD, "16": dict(GOOD, handover={"ssen": "fast", "dzw": 0.0})},
+    {"31": GOOD, "16": dict(GOOD, handover={"ssen": 1e6, "dzw": math.inf})},
+    {"31": GOOD, "16": dict(GOOD, handover=[1e6, 0.0])},
 ])
 def test_missing_or_garbled_cold_starts_fail(tmp_path, data):
     path = tmp_path / "c.json"

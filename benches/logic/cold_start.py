@@ -6,6 +6,7 @@ from pathlib import Path
 
 import cocotb
 
+from autssp.cosim import handover
 from harness import ADDR_NDIV, Harness, load_params, new_loop
 
 CONFIRM = 128
@@ -43,7 +44,8 @@ async def cold_starts(dut):
         last = harness.records[-1]
         results[n_div] = {"lock_time": lock_time(harness.records) if held >= CONFIRM else None,
                           "vctrl": last.vctrl, "band": last.controls.band,
-                          "cal_fail": last.cal_fail}
+                          "cal_fail": last.cal_fail,
+                          "handover": handover(harness.records, params.f_ref)}
         dut._log.info("N = %d: lock %s, band %d, VCTRL %.3f V, CAL_FAIL %s", n_div,
                       results[n_div]["lock_time"], last.controls.band, last.vctrl,
                       last.cal_fail)
