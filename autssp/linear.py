@@ -10,6 +10,7 @@ V_MID_RANGE = 0.35
 SLOPE_SPAN = 1e-12          # half-width of the held value's slope fit at SLOPE_F,
 SLOPE_F = 7.75e9            # stretched with the period below it (the edge slows with it)
 MIN_SLOPE = 1e9             # V/s (1 mV/ps): a held value that falls less is flat
+CROSSOVER_GRID = 400        # log-spaced points from 1 kHz to f_ref / 2
 
 
 @dataclass
@@ -118,7 +119,7 @@ def open_loop(f, k_pd, k_vco, r1, c1, c2, f_ref):
 
 
 def crossover(k_pd, k_vco, r1, c1, c2, f_ref):
-    """Unity-gain frequency (Hz) and phase margin (deg) of the open loop."""
+    """Unity-gain frequency (Hz) and phase margin (deg) of the continuous open loop G."""
     if k_pd <= 0 or k_vco <= 0:
         raise ValueError(f"loop gains must be positive: K_pd {k_pd:.3g}, K_vco {k_vco:.3g}")
 
@@ -130,44 +131,169 @@ def crossover(k_pd, k_vco, r1, c1, c2, f_ref):
         raise ValueError("no unity-gain crossing between 1 kHz and half the reference")
     f_c = math.exp(brentq(log_gain, lo, hi, xtol=1e-10))
     phase = np.angle(open_loop(f_c, k_pd, k_vco, r1, c1, c2, f_ref), deg=True)
-    # G starts at -180 deg (two integrators): the angle wraps to +180 below it
-    margin = float(phase + 180.0 if phase <= 0 else phase - 180.0)
-    return f_c, margin
+    return f_c, wrap_margin(phase)
 
 
 def bandwidth(params, band, f_out, vctrl=None):
-    """(Gains, f_c in Hz, phase margin in deg) at f_out on `band`."""
+    """(Gains, f_c in Hz, phase margin in deg) of the sampled loop at f_out on `band`."""
     g = gains(params, band, f_out, vctrl)
-    f_c, margin = crossover(g.k_pd, g.k_vco, params.r1, params.c1, params.c2, params.f_ref)
+    f_c, margin = sampled_loop(params, g).crossover()
     return g, f_c, margin
 
 
-def step_response(k_pd, k_vco, r1, c1, c2, f_ref, tau_p, step, cycles):
-    """Phase error at each reference edge of the linear sampled loop after a step.
+class SampledLoop:
+    """The linearised loop sampled once a reference period. Each edge reads the phase error
+    theta and the pump delivers -K_pd T_ref theta as a pulse of tau_p from the edge. The
+    filter (VCTRL on C2, VC1 on C1) and the oscillator's phase (theta' = 2 pi K_vco VCTRL)
+    move exactly between edges by the matrix exponential."""
 
-    Each sample's charge, -K_pd T_ref theta, enters as a pulse of width tau_p starting at
-    the sample; the filter and the oscillator's phase (theta' = 2 pi K_vco dVCTRL) move
-    exactly between samples by the matrix exponential."""
-    a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2), 0.0],
-                  [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
-                  [2 * math.pi * k_vco, 0.0, 0.0]])
-    b = np.array([1 / c2, 0.0, 0.0])
-    t_ref = 1 / f_ref
+    def __init__(self, k_pd, k_vco, r1, c1, c2, f_ref, tau_p):
+        values = dict(k_pd=k_pd, k_vco=k_vco, r1=r1, c1=c1, c2=c2, f_ref=f_ref, tau_p=tau_p)
+        for name, value in values.items():
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+                    or not math.isfinite(value) or value <= 0:
+                raise ValueError(f"sampled loop: {name} must be a positive number, "
+                                 f"got {value!r}")
+        if tau_p >= 1 / f_ref:
+            raise ValueError(f"sampled loop: the pulse ({tau_p * 1e12:.4g} ps) outlasts "
+                             "the reference period")
+        self.k_pd, self.k_vco, self.tau_p = float(k_pd), float(k_vco), float(tau_p)
+        self.r1, self.c1, self.c2, self.f_ref = float(r1), float(c1), float(c2), float(f_ref)
+        self.a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2), 0.0],
+                           [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
+                           [2 * math.pi * k_vco, 0.0, 0.0]])
+        self.b = np.array([1 / c2, 0.0, 0.0])
+        self.c = np.array([0.0, 0.0, 1.0])
+        pulse, pulse_in = self._hold(tau_p)
+        idle, _ = self._hold(1 / f_ref - tau_p)
+        self.phi = idle @ pulse
+        self.gamma = idle @ pulse_in / tau_p        # unit charge over the pulse
 
-    def hold(t):
+    def _hold(self, t):
         # state and input over t under a constant current: [[A, B], [0, 0]] exponentiated
         m = np.zeros((4, 4))
-        m[:3, :3] = a
-        m[:3, 3] = b
+        m[:3, :3] = self.a
+        m[:3, 3] = self.b
         e = expm(m * t)
         return e[:3, :3], e[:3, 3]
 
-    pulse, pulse_in = hold(tau_p)
-    idle, _ = hold(t_ref - tau_p)
-    x = np.array([0.0, 0.0, 1.0])
-    out = []
-    for _ in range(cycles):
-        out.append(x[2])
-        current = -k_pd * t_ref * x[2] / tau_p
-        x = idle @ (pulse @ x + pulse_in * current)
-    return step * np.array(out)
+    def closed(self):
+        """State from one reference edge to the next with the loop closed."""
+        return self.phi - self.k_pd / self.f_ref * np.outer(self.gamma, self.c)
+
+    def poles(self):
+        """Closed-loop poles in z, largest |z| first."""
+        z = np.linalg.eigvals(self.closed())
+        return z[np.argsort(-np.abs(z), kind="stable")]
+
+    def stable(self):
+        return bool(np.all(np.abs(self.poles()) < 1))
+
+    def open_loop(self, f):
+        """L(z) at z = exp(j 2 pi f T): the phase error at one edge made by the loop's
+        correction of the error at the edge before, aliases included exactly."""
+        f = np.atleast_1d(np.asarray(f, dtype=float))
+        out = np.empty(f.size, dtype=complex)
+        for k, z in enumerate(np.exp(2j * math.pi * f / self.f_ref)):
+            out[k] = self.k_pd / self.f_ref * self.c @ np.linalg.solve(
+                z * np.eye(3) - self.phi, self.gamma)
+        return out
+
+    def crossover(self):
+        """Unity-gain frequency (Hz) of L on the unit circle, the first below f_ref / 2,
+        and the phase margin (deg) there."""
+        grid = np.geomspace(1e3, self.f_ref / 2, CROSSOVER_GRID)
+        gain = np.log(np.abs(self.open_loop(grid)))
+        if gain[0] < 0 or np.all(gain > 0):
+            raise ValueError("no unity-gain crossing of the sampled loop between 1 kHz and "
+                             "half the reference")
+        k = int(np.argmax(gain <= 0))
+        f_c = float(brentq(lambda f: math.log(abs(self.open_loop(f)[0])), grid[k - 1],
+                           grid[k], xtol=1e-6 * grid[k]))
+        phase = float(np.angle(self.open_loop(f_c)[0], deg=True))
+        return f_c, wrap_margin(phase)
+
+    def step(self, step, cycles):
+        """Phase error at each reference edge after a phase step."""
+        closed = self.closed()
+        x = np.array([0.0, 0.0, 1.0])
+        out = []
+        for _ in range(cycles):
+            out.append(x[2])
+            x = closed @ x
+        return step * np.array(out)
+
+
+def wrap_margin(phase):
+    """Phase margin (deg) from the open loop's phase at crossover. The loop starts at
+    -180 deg (two integrators), and the angle wraps to +180 below it."""
+    return float(phase + 180.0 if phase <= 0 else phase - 180.0)
+
+
+def sampled_loop(params, g):
+    """The SampledLoop at the gains g, with this corner's filter and pulse width."""
+    return SampledLoop(g.k_pd, g.k_vco, params.r1, params.c1, params.c2, params.f_ref,
+                       params.tau_p)
+
+
+def step_response(k_pd, k_vco, r1, c1, c2, f_ref, tau_p, step, cycles):
+    """Phase error at each reference edge of the linear sampled loop after a step."""
+    return SampledLoop(k_pd, k_vco, r1, c1, c2, f_ref, tau_p).step(step, cycles)
+
+
+# ---- hold range and gain per cycle ----
+
+@dataclass
+class HoldRange:
+    q_plateau: float      # C, one pulse's charge beyond the lock's, held value on its plateau
+    q_floor: float        # C, the same on its floor (negative)
+    side: str             # the smaller of the two: "plateau" or "floor"
+    q_sat: float          # C, its magnitude
+    df_hold: float        # Hz, Q_sat R1 K_vco f_ref
+
+
+def hold_range(params, g):
+    """The sampler pump's saturated charge at the lock point of g and the frequency step
+    that it holds through R1. The plateau and the floor are the held value's extremes within
+    a quarter period of the locking crossing, and the pump's charge is read there at the
+    lock VCTRL, less the lock's own charge."""
+    quarter = 0.25 / g.f_out
+    offsets = np.unique(np.clip(np.asarray(params.sam_dt, dtype=float), -quarter, quarter))
+    held = [params.held(x, g.f_out) for x in offsets]
+    top, bottom = max(held), min(held)
+    if not top > g.vsam > bottom:
+        raise ValueError(f"the held value ({bottom:.3f} to {top:.3f} V) does not span the "
+                         f"lock level {g.vsam:.3f} V")
+    lock = params.charge(g.vsam, g.vctrl)
+    q_plateau = params.charge(top, g.vctrl) - lock
+    q_floor = params.charge(bottom, g.vctrl) - lock
+    if not q_plateau > 0 > q_floor:
+        raise ValueError(f"the pump's charge beyond the lock point has no sign change "
+                         f"({q_plateau * 1e15:.3g} fC at the plateau, "
+                         f"{q_floor * 1e15:.3g} fC at the floor)")
+    side = "plateau" if q_plateau <= -q_floor else "floor"
+    q_sat = min(q_plateau, -q_floor)
+    return HoldRange(q_plateau=q_plateau, q_floor=q_floor, side=side, q_sat=q_sat,
+                     df_hold=q_sat * params.r1 * g.k_vco * params.f_ref)
+
+
+def charge_slope(params, g):
+    """Q': one pulse's charge per second of phase error (C/s), K_pd T_ref per radian of
+    the oscillator at f_out."""
+    return g.k_pd / params.f_ref * 2 * math.pi * g.f_out
+
+
+def cycle_gain(params, g):
+    """a = Q' R1 K_vco T_out C1 / (C1 + C2), the correction of one cycle's proportional
+    step as a share of the phase error; 2 pi f_c T_ref of the continuous loop above its
+    zero."""
+    share = params.c1 / (params.c1 + params.c2)
+    return charge_slope(params, g) * params.r1 * g.k_vco / g.f_out * share
+
+
+def spread(values):
+    """Largest over smallest of positive values."""
+    v = np.asarray(values, dtype=float)
+    if v.ndim != 1 or v.size == 0 or not np.all(np.isfinite(v)) or np.any(v <= 0):
+        raise ValueError(f"a spread needs positive finite values, got {values!r}")
+    return float(v.max() / v.min())

@@ -9,7 +9,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import expm
 
 from autssp import blocks, linear
 from autssp import measure as readers
@@ -56,46 +55,9 @@ SMP_EDGE, OUT_EDGE = "fall", "rise"
 
 # ---- loop ---------------------------------------------------------------------------------
 
-@dataclass
-class SampledLoop:
-    """The linearised loop of autssp/linear.py as a sampled system: each reference edge
-    reads the phase error and the pump delivers -K_pd T_ref times it as a pulse of tau_p.
-    States between edges: VCTRL (on C2), VC1 (on C1) and the oscillator's phase."""
-    k_pd: float
-    k_vco: float
-    r1: float
-    c1: float
-    c2: float
-    f_ref: float
-    tau_p: float
-
-    def __post_init__(self):
-        r1, c1, c2 = self.r1, self.c1, self.c2
-        self.a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2), 0.0],
-                           [1 / (r1 * c1), -1 / (r1 * c1), 0.0],
-                           [2 * math.pi * self.k_vco, 0.0, 0.0]])
-        self.b = np.array([1 / c2, 0.0, 0.0])
-        self.c = np.array([0.0, 0.0, 1.0])
-        t = 1 / self.f_ref
-        pulse, pulse_in = self._hold(self.tau_p)
-        idle, _ = self._hold(t - self.tau_p)
-        self.phi = idle @ pulse
-        self.gamma = idle @ pulse_in / self.tau_p        # unit charge over the pulse
-
-    def _hold(self, t):
-        m = np.zeros((4, 4))
-        m[:3, :3] = self.a
-        m[:3, 3] = self.b
-        e = expm(m * t)
-        return e[:3, :3], e[:3, 3]
-
-    def poles(self):
-        """Closed-loop poles in z."""
-        t = 1 / self.f_ref
-        return np.linalg.eigvals(self.phi - self.k_pd * t * np.outer(self.gamma, self.c))
-
-    def stable(self):
-        return bool(np.all(np.abs(self.poles()) < 1))
+class SampledLoop(linear.SampledLoop):
+    """The sampled loop of autssp/linear.py with the transfers that shape each noise
+    source."""
 
     def continuous(self, f):
         """G_c(f) = K_pd Z(s) 2 pi K_vco / s P(f): one sample's correction, before sampling."""
@@ -104,16 +66,6 @@ class SampledLoop:
         pulse = np.sinc(f * self.tau_p) * np.exp(-1j * math.pi * f * self.tau_p)
         return (self.k_pd * linear.impedance(s, self.r1, self.c1, self.c2)
                 * 2 * math.pi * self.k_vco / s * pulse)
-
-    def open_loop(self, f):
-        """L(z) at z = exp(j 2 pi f T): the sampled loop gain, aliases included exactly."""
-        f = np.atleast_1d(np.asarray(f, dtype=float))
-        t = 1 / self.f_ref
-        out = np.empty(f.size, dtype=complex)
-        for k, z in enumerate(np.exp(2j * math.pi * f * t)):
-            out[k] = self.k_pd * t * self.c @ np.linalg.solve(z * np.eye(3) - self.phi,
-                                                              self.gamma)
-        return out
 
     def sampled_gain(self, f):
         """Q(f) = G_c / (1 + L): output phase for a phase at the sampler's input."""

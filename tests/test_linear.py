@@ -61,6 +61,182 @@ def test_no_crossing_raises():
         linear.crossover(**dict(HAND, k_pd=1e-3))
 
 
+# ---- the sampled loop ----
+
+def sampled(**changes):
+    values = dict(HAND, tau_p=300e-12)
+    values.update(changes)
+    return linear.SampledLoop(**values)
+
+
+def test_sampled_loop_agrees_with_the_continuous_one_at_low_gain():
+    # a quarter of the hand case's pump: 3.1 MHz, where the sampling hardly shows
+    f_c, margin = sampled(k_pd=1e-6).crossover()
+    f_cont, margin_cont = linear.crossover(**dict(HAND, k_pd=1e-6))
+    assert f_c == pytest.approx(3.14e6, rel=0.01)
+    assert f_c == pytest.approx(f_cont, rel=0.01)
+    assert margin == pytest.approx(margin_cont, abs=2.5)
+
+
+def test_a_pulse_as_long_as_the_period_is_the_half_period_delay():
+    # a pulse filling the period is the zero-order hold, whose lag the delay stands for
+    f_c, margin = sampled(tau_p=0.999 / HAND["f_ref"]).crossover()
+    f_cont, margin_cont = linear.crossover(**HAND)
+    assert f_c == pytest.approx(f_cont, rel=0.01)
+    assert margin == pytest.approx(margin_cont, abs=0.3)
+
+
+def test_a_short_pulse_lags_by_half_its_width():
+    # 300 ps: the lag falls from half the period to about half the pulse, 6.7 deg at
+    # 10 MHz, and the loop's aliases take about a degree back
+    f_c, margin = sampled().crossover()
+    assert f_c == pytest.approx(10.09e6, rel=0.01)
+    assert margin == pytest.approx(63.6, abs=0.3)
+    _, margin_cont = linear.crossover(**HAND)
+    assert margin - margin_cont == pytest.approx(360 * f_c * (2e-9 - 150e-12), abs=1.5)
+
+
+def test_sampled_crossover_is_unity_gain_with_its_margin():
+    loop = sampled(k_pd=16e-6)
+    f_c, margin = loop.crossover()
+    gain = loop.open_loop(f_c)[0]
+    assert abs(gain) == pytest.approx(1.0, rel=1e-5)
+    assert margin == pytest.approx(180 + math.degrees(np.angle(gain)), abs=1e-6)
+    # at high gain the two forms part: 46 deg sampled, 29 deg continuous
+    assert margin == pytest.approx(45.9, abs=0.3)
+    assert linear.crossover(**dict(HAND, k_pd=16e-6))[1] == pytest.approx(28.8, abs=0.3)
+
+
+def test_closed_loop_poles_are_the_roots_of_one_plus_l():
+    loop = sampled(k_pd=16e-6)
+    t = 1 / HAND["f_ref"]
+    for z in loop.poles():
+        l_z = 16e-6 * t * loop.c @ np.linalg.solve(z * np.eye(3) - loop.phi,
+                                                                loop.gamma)
+        assert abs(1 + l_z) < 1e-6
+    assert np.all(np.diff(np.abs(loop.poles())) <= 0)
+
+
+@pytest.mark.parametrize("k_pd", [1e-6, 4e-6, 16e-6])
+def test_step_response_follows_the_poles(k_pd):
+    # the response obeys the characteristic polynomial of the poles
+    loop = sampled(k_pd=k_pd)
+    step = linear.step_response(**dict(HAND, k_pd=k_pd), tau_p=300e-12, step=1.0, cycles=60)
+    poly = np.real(np.poly(loop.poles()))
+    residual = np.convolve(step, poly, mode="valid")
+    assert np.max(np.abs(residual)) < 1e-9
+
+
+def test_step_response_decays_at_the_largest_pole():
+    loop = sampled()
+    largest = loop.poles()[0]
+    assert largest.imag == 0 and abs(largest) == pytest.approx(0.911, abs=0.001)
+    step = loop.step(1.0, 200)
+    assert step[199] / step[198] == pytest.approx(largest.real, rel=1e-6)
+
+
+def test_an_unstable_sampled_loop_has_no_crossing():
+    # 15x the hand case: a pole at -1.10, and the gain above one up to f_ref / 2
+    loop = sampled(k_pd=60e-6)
+    assert not loop.stable()
+    assert loop.poles()[0].real == pytest.approx(-1.10, abs=0.01)
+    with pytest.raises(ValueError):
+        loop.crossover()
+
+
+@pytest.mark.parametrize("changes", [dict(k_pd=-4e-6), dict(k_vco=0.0), dict(c2=math.nan),
+                                     dict(tau_p=4e-9), dict(tau_p=0.0), dict(r1="1.3k")])
+def test_sampled_loop_refuses_garbled_values(changes):
+    with pytest.raises(ValueError):
+        sampled(**changes)
+
+
+# ---- hold range and gain per cycle ----
+
+def clipped(params, top, floor, charge_per_volt=40e-15):
+    """The plan's curves with a held value that falls 20 mV/ps and clips at top and floor,
+    and a pump linear in VSAM around vdd/2."""
+    dt = np.asarray(params.sam_dt)
+    row = np.clip(params.vdd / 2 - 20e-3 / 1e-12 * dt, floor, top).tolist()
+    q = [[charge_per_volt * (v - params.vdd / 2)] * len(params.cp_vctrl)
+         for v in params.cp_vsam]
+    return replace(params, sam_v=[row] * len(params.sam_f), cp_q=q)
+
+
+@pytest.mark.parametrize("top, floor, side, q_sat", [
+    (0.60, 0.05, "plateau", 10e-15),     # +10 fC against -12 fC
+    (0.65, 0.15, "floor", 8e-15)])       # +12 fC against -8 fC
+def test_hold_range_takes_the_smaller_sign(top, floor, side, q_sat):
+    params = clipped(PARAMS, top, floor)
+    f_out = 31 * params.f_ref
+    band, _ = linear.mid_range_band(params, f_out)
+    g = linear.gains(params, band, f_out)
+    hold = linear.hold_range(params, g)
+    assert hold.q_plateau == pytest.approx(40e-15 * (top - 0.35), rel=2e-3)
+    assert hold.q_floor == pytest.approx(40e-15 * (floor - 0.35), rel=2e-3)
+    assert hold.side == side and hold.q_sat == pytest.approx(q_sat, rel=2e-3)
+    # Q_sat R1 K_vco f_ref with K_vco 2 GHz/V: 6.5 MHz a 10 fC
+    assert hold.df_hold == pytest.approx(q_sat / 10e-15 * 6.5e6, rel=0.01)
+
+
+def test_hold_range_of_the_plan_curves():
+    f_out = 31 * PARAMS.f_ref
+    band, _ = linear.mid_range_band(PARAMS, f_out)
+    g = linear.gains(PARAMS, band, f_out)
+    hold = linear.hold_range(PARAMS, g)
+    # the held value a quarter period early and late, 0.66 and 0.04 V: +-9.5 fC
+    assert hold.q_plateau == pytest.approx(9.52e-15, rel=0.01)
+    assert hold.q_floor == pytest.approx(-9.51e-15, rel=0.01)
+    assert hold.df_hold == pytest.approx(6.16e6, rel=0.01)
+
+
+def test_hold_range_refuses_a_lock_level_off_the_curve():
+    f_out = 31 * PARAMS.f_ref
+    band, _ = linear.mid_range_band(PARAMS, f_out)
+    g = linear.gains(PARAMS, band, f_out)
+    with pytest.raises(ValueError):
+        linear.hold_range(PARAMS, replace(g, vsam=0.69))
+    with pytest.raises(ValueError):
+        linear.hold_range(replace(PARAMS, sam_v=np.full(np.shape(PARAMS.sam_v),
+                                                         0.35).tolist()), g)
+
+
+def test_hold_range_refuses_a_pump_without_a_sign_change():
+    f_out = 31 * PARAMS.f_ref
+    band, _ = linear.mid_range_band(PARAMS, f_out)
+    g = linear.gains(PARAMS, band, f_out)
+    reversed_pump = replace(PARAMS, cp_q=(-np.array(PARAMS.cp_q)).tolist())
+    with pytest.raises(ValueError):
+        linear.hold_range(reversed_pump, g)
+
+
+def test_gain_per_cycle_of_the_hand_case():
+    f_out = 31 * PARAMS.f_ref
+    band, _ = linear.mid_range_band(PARAMS, f_out)
+    g = linear.gains(PARAMS, band, f_out)
+    # Q' = K_pd T_ref 2 pi f_out: 4 uA/rad x 4 ns x 48.7 Grad/s = 0.78 fC/ps
+    assert linear.charge_slope(PARAMS, g) * 1e-12 == pytest.approx(0.779e-15, rel=0.01)
+    # a = 2 pi T_ref K_pd R1 K_vco C1 / (C1 + C2) = 0.249, 2 pi f_c T_ref at 10 MHz
+    a = linear.cycle_gain(PARAMS, g)
+    assert a == pytest.approx(0.249, rel=0.01)
+    f_c, _ = linear.crossover(g.k_pd, g.k_vco, PARAMS.r1, PARAMS.c1, PARAMS.c2, PARAMS.f_ref)
+    assert a == pytest.approx(2 * math.pi * f_c / PARAMS.f_ref, rel=0.02)
+    doubled = replace(g, k_vco=2 * g.k_vco)
+    assert linear.cycle_gain(PARAMS, doubled) == pytest.approx(2 * a, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.5, 1.5], [2.5, 1.5, 1.0], [1.5, 1.0, 2.5]])
+def test_spread_is_largest_over_smallest(values):
+    assert linear.spread(values) == pytest.approx(2.5)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, 0.0], [1.0, -2.0], [1.0, math.nan],
+                                    [[1.0, 2.0]], ["x"]])
+def test_spread_refuses_garbled_values(values):
+    with pytest.raises(ValueError):
+        linear.spread(values)
+
+
 def test_gains_from_the_plan_curves():
     f_out = 31 * PARAMS.f_ref
     band, vctrl = linear.mid_range_band(PARAMS, f_out)
@@ -73,9 +249,10 @@ def test_gains_from_the_plan_curves():
     # 1 nA of leakage into VCTRL is cancelled by a held value a hair below vdd/2
     assert g.vsam - PARAMS.vdd / 2 == pytest.approx(-PARAMS.i_leak / g.k_cp, rel=0.01)
     assert g.dt > 0
+    # the sampled loop: a 300 ps pulse lags less than the half-period delay
     _, f_c, margin = linear.bandwidth(PARAMS, band, f_out)
     assert f_c == pytest.approx(10.0e6, rel=0.03)
-    assert margin == pytest.approx(58.0, abs=1.0)
+    assert margin == pytest.approx(63.6, abs=1.0)
 
 
 def test_gains_follow_a_doubled_pump():
@@ -137,7 +314,7 @@ def cold_starts(lock_time=2.5e-6, vctrl=None):
     for n in range(16, 32):
         band, v = linear.mid_range_band(PARAMS, n * PARAMS.f_ref)
         out[n] = ColdStart(n_div=n, lock_time=lock_time, vctrl=v if vctrl is None else vctrl,
-                           band=band, cal_fail=False)
+                           band=band, cal_fail=False, handover_ssen=1e6, handover_dzw=-0.5e6)
     return out
 
 
@@ -145,9 +322,37 @@ def test_bench_prints_every_ratio(monkeypatch, tmp_path, capsys):
     figures, error = run_bench(monkeypatch, tmp_path, capsys, cold_starts())
     assert error is None
     assert len(figures["bw_mhz"]) == 16 and len(figures["pm_deg"]) == 16
-    assert figures["bw_mhz"][-1] == pytest.approx(9.96, abs=0.05)     # N = 31
+    assert figures["bw_mhz"][-1] == pytest.approx(10.04, abs=0.05)    # N = 31, sampled
+    assert figures["pm_deg"][-1] == pytest.approx(63.6, abs=0.2)
     assert figures["lock_us"] == [2.5] * 16 and figures["locked_n"] == [16]
     assert (tmp_path / "params.json").is_file()
+    for name in ("pole_magnitude", "df_hold_mhz", "loop_gain_per_cycle"):
+        assert len(figures[name]) == 16
+    assert figures["pole_magnitude"][-1] == pytest.approx(0.911, abs=0.002)
+    assert figures["df_hold_mhz"][-1] == pytest.approx(6.16, rel=0.01)
+    assert figures["loop_gain_per_cycle"][-1] == pytest.approx(0.247, rel=0.01)
+    gains = figures["loop_gain_per_cycle"]
+    assert figures["gain_spread"] == [pytest.approx(max(gains) / min(gains), rel=1e-5)]
+    assert figures["handover_mhz"] == [pytest.approx(1.0)]
+
+
+@pytest.mark.parametrize("ssen, dzw", [(-3.2e6, 1.5e6), (1.5e6, -3.2e6)])
+def test_bench_prints_the_worst_handover(monkeypatch, tmp_path, capsys, ssen, dzw):
+    starts = cold_starts()
+    starts[19].handover_ssen, starts[19].handover_dzw = ssen, dzw
+    starts[27].handover_ssen, starts[27].handover_dzw = dzw / 2, ssen / 2
+    figures, error = run_bench(monkeypatch, tmp_path, capsys, starts)
+    assert error is None and figures["handover_mhz"] == [pytest.approx(3.2)]
+
+
+@pytest.mark.parametrize("event", ["handover_ssen", "handover_dzw"])
+def test_bench_leaves_out_handover_when_a_start_never_reaches_it(monkeypatch, tmp_path,
+                                                                  capsys, event):
+    starts = cold_starts()
+    setattr(starts[24], event, None)
+    figures, error = run_bench(monkeypatch, tmp_path, capsys, starts)
+    assert error is None and "handover_mhz" not in figures
+    assert len(figures["df_hold_mhz"]) == 16
 
 
 def test_bench_counts_only_settled_locks(monkeypatch, tmp_path, capsys):
