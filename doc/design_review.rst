@@ -409,7 +409,9 @@ and stands in signoff/pending under its own key.
      - medium
      - bw_mhz and pm_deg from the sampled loop in z
      - model bench pm_deg against a sampled fit of the loop bench's waveforms
-     - open (pending review_R34)
+     - open: bw_mhz and pm_deg come from the sampled loop (model bench at tt, slow and fast
+       on commit 29fbd72, doc/notes/model-loop-conditions.md); the comparison with a
+       sampled fit of the loop bench's waveforms is not made (pending review_R34)
    * - R35
      - the tuning slope within a band falls 2-3 times across the lock window, and PULSE is
        285 / 398 / 213 ps wide at tt / slow / fast, so a gain code from the band cannot see

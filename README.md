@@ -78,7 +78,7 @@ jitter estimate is described in doc/noise.md.
 | command | what it does |
 |---|---|
 | `make run` | the closed loop on transistors at the typical corner, N = 31, 7.75 GHz (`signoff sim signoff/autssp.toml loop --corner tt`), printing its figures; 30 to 40 CPU-minutes |
-| `make model` | the model bench at the typical corner: block runs, then the linearised loop (bw_mhz, pm_deg at every N) and the cold starts with the logic in Icarus (lock_us, locked_n) |
+| `make model` | the model bench at the typical corner: block runs, the cold starts with the logic in Icarus (lock_us, locked_n, handover_mhz), then the loop sampled once a cycle (bw_mhz, pm_deg, pole_magnitude, df_hold_mhz and loop_gain_per_cycle at every N, gain_spread) |
 | `make logic` | the logic's testbench: cocotb cases in Icarus around the model, and the reset test; about 1.7 CPU-minutes |
 | `make false-lol` | the false loss-of-lock rate of the VSOK rule from long seeded model runs at 2, 3 and 4.5 ps rms (outside CI, about 30 CPU-minutes) |
 | `make loop-steps C=tt` | the loop bench twice at one corner, the second with half the time step at the reference buffer's edges, and how far spe_ps and locked_cycles moved (doc/notes/loop-step-halving.md) |

@@ -187,19 +187,91 @@ refused (doc/notes/model-loop-gain.md). The fit rests on five to ten points, and
 slope moved between 101 and 151 mV/ps from one set of points to another, so K_sam and the
 bandwidth carry a spread of about a fifth (doc/notes/blocks-sampler-slope-scatter.md).
 
+### Sampled loop
+
+The sampler reads the phase error once a reference cycle, and the pump answers with one
+short pulse, so the margin is read in z. Each sampling edge reads the phase error theta,
+and the pump delivers -K_pd T_ref theta as a pulse of tau_p (PULSE's measured width) from
+that edge. The states are VCTRL, VC1 and the oscillator's phase, with theta' = 2 pi K_vco
+VCTRL. The filter and the phase move exactly over the pulse and over the rest of the
+period by the matrix exponential, so from one edge to the next
+
+    x[k+1] = Phi x[k] + Gamma q[k]        q[k] = -K_pd T_ref theta[k]        theta[k] = c x[k]
+
+where Phi = exp(A (T_ref - tau_p)) exp(A tau_p) and Gamma is the state at the next edge
+left by a unit charge spread over the pulse. The open loop is
+
+    L(z) = K_pd T_ref c (z I - Phi)^-1 Gamma
+
+that is, the phase error at one edge made by the correction of the error at the edge
+before. bw_mhz is the first frequency below f_ref / 2 where |L(exp(j 2 pi f T_ref))| = 1,
+and pm_deg is 180 deg plus the phase of L there. The closed loop's poles are the
+eigenvalues of Phi - K_pd T_ref Gamma c. A loop whose gain stays above one up to f_ref / 2
+has no crossing, and the bench then fails at that ratio.
+
+The log gives the continuous form beside it for comparison:
+
     G(s) = K_pd Z(s) 2 pi K_vco / s exp(-s / (2 f_ref))
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
 
-There is no 1/N because the sampler compares the oscillator itself with the reference.
-The sampling delay is taken as a pure delay of half a reference period, which has the
-zero-order hold's phase and ignores its small loss of gain. The bandwidth is the frequency
-where |G| = 1 and the phase margin is 180 deg plus the phase of G there. For the plan's
-hand case (K_pd 4 uA/rad, K_vco 2 GHz/V, R1 1.3 kOhm, C1 50 pF, C2 2.5 pF) this gives
-10.0 MHz and 58.0 deg (tests/test_linear.py).
+There is no 1/N because the sampler compares the oscillator itself with the reference. The
+half-period delay is the lag of a zero-order hold, a pulse that fills the period. The
+pump's pulse lasts 210-400 ps, so G overstates the lag by about 360 f_c (T_ref - tau_p) / 2
+degrees, which is 6.7 deg at 10 MHz and 30 deg at 45 MHz. In the 8-20 MHz window the two
+forms agree within a few degrees, and at the crossovers of 33-71 MHz that the corners show
+today they part by 15-28 deg (doc/notes/model-loop-conditions.md). The plan's hand case
+(K_pd 4 uA/rad, K_vco 2 GHz/V, R1 1.3 kOhm, C1 50 pF, C2 2.5 pF, a 300 ps pulse) gives
+these figures (tests/test_linear.py):
 
-`linear.step_response` is the same linear loop in sampled form, with each sample's charge
-as a pulse of tau_p and the filter and phase advanced by the matrix exponential. It is a
-cross-check of the edge-by-edge model for small steps (tests/test_loop.py).
+| case | sampled f_c, margin | continuous f_c, margin |
+|---|---|---|
+| hand case | 10.1 MHz, 63.6 deg | 10.0 MHz, 58.0 deg |
+| a quarter of its pump | 3.14 MHz, 48.2 deg | 3.14 MHz, 46.3 deg |
+| four times its pump | 34.9 MHz, 45.9 deg | 33.3 MHz, 28.8 deg |
+| a pulse as long as the period | 9.99 MHz, 58.1 deg | 10.0 MHz, 58.0 deg |
+
+Note that the largest pole is nearly always the real one near exp(-T_ref / (R1 C1)),
+the integral path's settling (0.91 in the hand case, 0.90-0.96 at the corners), so
+pole_magnitude reads that. The ringing comes from the other two poles, a complex pair,
+and the log lists every pole. `linear.step_response` steps the same matrices. Its
+response obeys the poles' characteristic polynomial and decays by the largest pole
+each cycle, and it is a cross-check of the edge-by-edge model for small steps
+(tests/test_loop.py).
+
+### Hold range and gain per cycle
+
+The hold range is the largest frequency error that the pump's saturated pulse holds
+through R1:
+
+    df_hold = Q_sat R1 K_vco f_ref
+
+Q_sat is the pump's charge in one pulse with the held value on its plateau (the sampling
+edge early) or on its floor (late), less the charge at the lock point, read at the lock
+VCTRL. The plateau and the floor are the held value's extremes within a quarter period of
+the locking crossing. The two signs differ, and the bench takes the smaller and names its
+side in the log. K_vco is the local slope at the lock VCTRL, as in the gains above.
+
+The gain per cycle is
+
+    a = Q' R1 K_vco T_out C1 / (C1 + C2)        Q' = K_pd T_ref 2 pi f_out
+
+where Q' is the pulse's charge per unit of phase error in time, printed in fC/ps. For
+small a this equals 2 pi f_c T_ref of the continuous loop (0.249 in the hand case, which
+crosses at 10 MHz), and the 8-20 MHz window needs a = 0.2-0.5. gain_spread is the largest
+a over the smallest across the ratios at the corner. Because a follows K_vco, which
+changes 2-3x across the lock window within a band, the spread depends on where the search
+leaves VCTRL in each band.
+
+### Frequency error at hand-over
+
+In each cold start the bench reads the oscillator's mean frequency error f - N f_ref over
+the last reference period before SSEN rises, and the same before DZW widens
+(`cosim.handover`, from the harness's records). This is the FLL's residual that the
+sampler loop must take up. Where a control rises more than once, the largest error
+counts. handover_mhz is the largest magnitude over every ratio and both controls, and a
+cold start that never raises SSEN or DZW leaves it out (the log names the ratio). The
+model carries no sampler kick on the ring, so the figure holds the FLL's part only. Today
+the sequencer raises SSEN and DZW on the same edge, so the two readings are equal.
 
 ## Model bench
 
@@ -209,14 +281,24 @@ that the search picked. It prints:
 
 | figure | meaning |
 |---|---|
-| bw_mhz | unity-gain frequency of G, one for each N of 16..31 |
-| pm_deg | phase margin of G, one for each N |
+| bw_mhz | unity-gain frequency of the sampled loop L, one for each N of 16..31 |
+| pm_deg | phase margin of L, one for each N |
+| pole_magnitude | \|z\| of the closed loop's largest pole, one for each N |
+| df_hold_mhz | hold range from the smaller sign of Q_sat, one for each N |
+| loop_gain_per_cycle | a, one for each N |
+| gain_spread | largest a over smallest, over N |
+| handover_mhz | largest \|f - N f_ref\| before SSEN rises or DZW widens, over N |
 | lock_us | cold start of each ratio, from reset to LOCK, one for each N |
 | locked_n | ratios whose cold start reaches LOCK and holds it, with no calibration failure and VCTRL within 0.20-0.50 V at the end |
 
-The log names every ratio with its band, VCTRL, gains and figures, and the ratios with the
-smallest and largest bandwidth. A failed block run or cold start, and a ratio whose band
-gives no lock point, make the bench exit non-zero, because a ratio left out of bw_mhz or
+bw_mhz and pm_deg feed the loop_bandwidth and phase_margin rows. pole_magnitude,
+df_hold_mhz, loop_gain_per_cycle, gain_spread and handover_mhz are figures of the project's
+own, with no row. The log names every ratio with its band, VCTRL, gains, the sampled
+and the continuous figures, the poles, Q', the saturated charge of both signs and the
+hand-over errors, and it gives the ratios with the smallest and largest bandwidth, the
+spread of a and the smallest hold range against the largest hand-over error. A failed
+block run or cold start, and a ratio whose band gives no lock point or whose sampled loop
+has no crossing, make the bench exit non-zero, because a ratio left out of bw_mhz or
 pm_deg would go unjudged. A cold start that never locks, at any ratio, leaves lock_us out
 wholly, and its row then fails as not measured, because the worst lock time is unknown.
 
