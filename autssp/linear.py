@@ -150,7 +150,7 @@ class SampledLoop:
     def __init__(self, k_pd, k_vco, r1, c1, c2, f_ref, tau_p):
         values = dict(k_pd=k_pd, k_vco=k_vco, r1=r1, c1=c1, c2=c2, f_ref=f_ref, tau_p=tau_p)
         for name, value in values.items():
-            if isinstance(value, bool) or not isinstance(value, (int, float, np.floating)) \
+            if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)) \
                     or not math.isfinite(value) or value <= 0:
                 raise ValueError(f"sampled loop: {name} must be a positive number, "
                                  f"got {value!r}")
@@ -204,7 +204,7 @@ class SampledLoop:
         and the phase margin (deg) there."""
         grid = np.geomspace(1e3, self.f_ref / 2, CROSSOVER_GRID)
         gain = np.log(np.abs(self.open_loop(grid)))
-        if gain[0] < 0 or np.all(gain > 0):
+        if gain[0] <= 0 or np.all(gain > 0):
             raise ValueError("no unity-gain crossing of the sampled loop between 1 kHz and "
                              "half the reference")
         k = int(np.argmax(gain <= 0))
