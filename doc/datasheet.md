@@ -244,12 +244,11 @@ frequency against the bench's printed figures.
 The closed loop at N = 31 after the reference is placed 20 ps late, at tt. The
 transistors' phase error is read at each sampling edge and VCTRL is the whole waveform.
 The model answers the same step from the block runs of the same bench run, as the bench's
-step_error_pct compares it, and its VCTRL settles about 2 mV lower, where its fitted
-oscillator curve reaches 7.75 GHz. Schematic and model, from `signoff sim
-signoff/autssp.toml loop --corner tt --out build/ds-loop-tt` on commit 1aa5ea0 (35.8
-CPU-minutes), drawn by `python3 -m autssp.plots lock build/ds-loop-tt/spec/loop/tt --run
-"..." --out doc/plots/lock_tt.png`, which checks both phase-error series against the
-bench's log.
+step_error_pct compares it, and its VCTRL settles about 1 mV lower, where its fitted
+oscillator curve reaches 7.75 GHz. Schematic and model, from the loop bench at tt in CI
+(`bash .ci/run` on a clean clone of commit ade1ad9, 29.9 CPU-minutes), drawn by `python3
+-m autssp.plots lock RUN/spec/loop/tt --run "..." --out doc/plots/lock_tt.png`, which
+checks both phase-error series against the bench's log.
 
 ### Phase noise by source
 

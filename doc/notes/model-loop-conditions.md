@@ -51,7 +51,8 @@ cold start at N = 29 leaves CHECK still 9 MHz off and falling). Twice that is 9.
 sampler's kick on the ring comes on top. The sampler loop in the model still pulls in
 (every ratio locks at every corner), because the integral path keeps adding the saturated
 charge each cycle while the phase error stays within half a period (37 ps of the 64 ps
-at slow, N = 29, in a rerun of that cold start that printed its records), but the large-signal condition of the plan does not hold.
+at slow, N = 29, in a rerun of that cold start that printed its records), but the
+large-signal condition of the plan does not hold.
 
 ## Fix
 
