@@ -350,9 +350,8 @@ The fourth review read CI's run of the landed design on a clean clone of commit 
 (SIGNOFF OPEN, 28 of 37 items, four faults caught), the closed loop's transients at every
 corner, the netlists of vco, bias, vmidbuf, lpf, dcc and outbuf, the watchdog and the reset
 synchroniser, and a second set of logic cases. Its faults shape the loop's redesign, which
-follows once every part of the specification is built, so every one of them but R24 and
-R25, which concern the start-up bench alone, is open here and stands in signoff/pending
-under its own key.
+follows once every part of the specification is built. R24 to R26 are built, and each of
+the others that is open stands in signoff/pending under its own key.
 
 .. list-table::
    :header-rows: 1
