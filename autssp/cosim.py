@@ -96,7 +96,7 @@ def read_results(path):
 def run_module(folder, build_dir, module, env, only=None):
     """Run one cocotb module of benches/logic on a build (only the named cases, if given);
     returns its cases."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()   # cocotb runs in its own working folder
     _search_path()
     results = folder / f"{module}.xml"
     results.unlink(missing_ok=True)
