@@ -453,7 +453,8 @@ Review of the changes for R24-R28
      - the cut sized from the block gains (6-15x at tt, 5-12x at fast, 3-7x at slow), a
        window of 8-20 MHz, a gain code from the band unless the spread fits without it
      - model bench bw_mhz and pm_deg on the chosen route's block runs
-     - open (pending review_R29)
+     - sized on paper (doc/notes/loop-redesign.md): k 4.04-7.71 from BAND[5:3], 8.6-19.2
+       MHz and 59-64 deg in the model, spread 2.49:1; blocks not built (pending review_R29)
    * - R30
      - the two-run form read from ten transistor cycles at the open-loop preset leaves
        1.7-2.9 ps of drift in spe_ps, and its behavioural run has no sampler kick
@@ -469,14 +470,17 @@ Review of the changes for R24-R28
      - high
      - a signed budget per corner at the route's Q', the sampler's part cut first
      - the spe split deck at slow and fast; static_phase_error
-     - open (pending review_R31)
+     - budget derived on paper (doc/notes/loop-redesign.md): the pump's pulsed offset within
+       +-0.2 fC and the sampler's part at 1.55 ps or less at slow; not built (pending
+       review_R31)
    * - R32
      - a lower K_vco or R1 divides the hold range but not the disturbances it must take up
        (about 6 MHz at slow against a hold range of about 7 MHz)
      - high
      - at slow the cut comes from the pump's linear range; the model carries the kick
      - model bench df_hold_mhz; loop bench at slow preset off lock by twice the disturbances
-     - open (pending review_R32)
+     - df_hold_mhz and handover_mhz printed by the model bench; the kick not in the model
+       (pending review_R32)
    * - R33
      - a lower R1 weakens the FLL, which shares it, and a larger C1 precharges 4-8 times
        slower, taking the cold lock at slow to 2.9-3.3 us
@@ -484,4 +488,5 @@ Review of the changes for R24-R28
      - the R1 route costed with a stronger FLL pump or a resistor switched by DZW and a
        stronger precharge, against cold lock
      - model bench cold_lock and lock_every_n; startup bench precharge_ns
-     - open (pending review_R33)
+     - not taken: the route keeps R1 and C1 and cuts the pump's slope near lock
+       (doc/notes/loop-redesign.md)
