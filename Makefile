@@ -14,18 +14,20 @@
 #   make wireload   every bench at tt, slow and fast with the wire loads doubled, then doc/wireload.md
 #   make wireload-1x COMMIT=C   the 1x figures of doc/wireload.md from CI's report (build/signoff/autssp) on commit C
 #   make duty-plot   the dcc bench at slow and fast, then doc/plots/duty.png from those runs
+#   make kick C=tt   the sampler's kick on the ring against the phase error at N = 31 (about 40 CPU-minutes)
+#   make kick-control C=tt   the same deck with the reference held low, at three time-step settings
 #   make datasheet WHAT="..."   doc/datasheet.md's row and area tables from a whole signoff run
 SHELL := /bin/bash
 PYTHON ?= python3
-# signoff/crossings.toml and signoff/wireload.toml are run one bench and corner at a time by
-# `make crossings` and `make wireload` alone
-CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/wireload.toml,$(wildcard signoff/*.toml))
+# signoff/crossings.toml, signoff/wireload.toml and signoff/kick.toml are run one bench and
+# corner at a time by `make crossings`, `make wireload` and `make kick` alone
+CONFIGS := $(filter-out %.limits.toml signoff/crossings.toml signoff/wireload.toml signoff/kick.toml,$(wildcard signoff/*.toml))
 B ?= osc
 C ?= tt
 BENCHES ?=
 JOBS ?= 3
 
-.PHONY: duty-plot run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x datasheet
+.PHONY: kick kick-control duty-plot run check test signoff pending bench model logic false-lol loop-steps loop-logic behav crossings crossings-doc wireload wireload-1x datasheet
 
 run:
 	signoff sim signoff/autssp.toml loop --corner tt
@@ -96,3 +98,9 @@ duty-plot:
 	signoff sim signoff/autssp.toml dcc --corner slow --out build/dcc-slow
 	signoff sim signoff/autssp.toml dcc --corner fast --out build/dcc-fast
 	$(PYTHON) doc/plots/duty.py doc/plots/duty.png build/dcc-slow build/dcc-fast
+
+kick:
+	signoff sim signoff/kick.toml kick --corner $(C) --out build/kick-$(C)
+
+kick-control:
+	AUTSSP_KICK_STUDY=control signoff sim signoff/kick.toml kick --corner $(C) --out build/kick-control-$(C)
