@@ -34,7 +34,9 @@ It is a pre-layout design on the ASAP7 predictive kit (LVT FinFETs), 0.7 V +-5%,
 Figures printed by the benches in `signoff run signoff/autssp.toml` in CI (`bash .ci/run`
 with an empty HOME on a clean clone of commit ade1ad9: 48 min 23 s on 8 cores and 221.8
 CPU-minutes, over the 150 that CI may take; SIGNOFF OPEN, every unmet row in
-signoff/pending; five faults caught). Transistor figures are from the **schematic**
+signoff/pending; five faults caught). CI on commit ee5a8a3 gave the same loop figures and
+took 35 min 55 s and 193.5 CPU-minutes; its model bench reads bandwidth and margin from
+the sampled loop (signoff/pending). Transistor figures are from the **schematic**
 (pre-layout, ideal R and C at the corner's spread, estimated wire loads), model figures
 from the **model** fitted to that run's block runs. No figure comes from an extracted
 layout. doc/datasheet.md gives every row with its limit, margin, source and run, the power
