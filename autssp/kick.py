@@ -50,6 +50,9 @@ EDGE_WINDOW = (-10 * PS, 40 * PS)
 # comes 8 cycles before the sample and the hold lasts 7.5 cycles.
 BEFORE = 5
 AFTER = (2, 6)
+# A crossing of n1 this close ahead of the sampling instant already feels the sampler's
+# clocks (CKSB moves a few ps before CKS), so it counts as after the edge.
+GUARD = 15 * PS
 PAIRED = 0.25                       # share of a period within which twin crossings pair up
 POOL = 2
 
@@ -159,30 +162,34 @@ def paired_differences(main, twin_crossings, period):
     return a, d
 
 
-def phase_shift(times, differences, instant, before=BEFORE, after=AFTER):
-    """The ring's phase shift at `instant`: the mean difference from its twin over the
-    crossings after[0]..after[1] after it (1 is the first), less the mean over the `before`
-    crossings before it. Positive: the ring crosses later than it did."""
+def line(times, differences, instant, first, last):
+    """The straight line through the differences at crossings `first`..`last` counted from
+    `instant` (1 is the first crossing after it, -1 the last one before): (slope, a function
+    giving the line's value at a time, largest residual)."""
     x = np.asarray(times, float)
     d = np.asarray(differences, float)
     if x.shape != d.shape or x.ndim != 1:
         raise ValueError("crossings and differences do not pair up")
     j = int(np.searchsorted(x, instant))
-    if j < before or j + after[1] > x.size or not 1 <= after[0] <= after[1]:
-        raise ValueError(f"too few crossings around {instant:.4g} s")
-    return float(d[j + after[0] - 1:j + after[1]].mean() - d[j - before:j].mean())
+    lo = j + first - (1 if first > 0 else 0)
+    hi = j + last - (1 if last > 0 else 0)
+    if not (first < last and 0 <= lo and hi < x.size) or first * last < 0:
+        raise ValueError(f"crossings {first}..{last} around {instant:.4g} s are not there")
+    xs, ds = x[lo:hi + 1], d[lo:hi + 1]
+    slope, offset = np.polyfit(xs - instant, ds, 1)
+    residual = float(np.abs(ds - (offset + slope * (xs - instant))).max())
+    return float(slope), (lambda at: float(offset + slope * (at - instant))), residual
 
 
-def settled_spread(times, differences, instant, after=AFTER):
-    """Largest distance of the differences read after `instant` from their mean: a hold
-    that still moves the ring's phase shows here."""
-    x = np.asarray(times, float)
-    d = np.asarray(differences, float)
-    j = int(np.searchsorted(x, instant))
-    part = d[j + after[0] - 1:j + after[1]]
-    if part.size != after[1] - after[0] + 1:
-        raise ValueError(f"too few crossings after {instant:.4g} s")
-    return float(np.abs(part - part.mean()).max())
+def edge_step(times, differences, instant, before=BEFORE, after=AFTER, guard=GUARD):
+    """The ring's phase step at `instant`: the line through the differences from its twin at
+    the crossings after[0]..after[1] after it less the line through the `before` crossings
+    before it, both taken at the instant (crossings within `guard` ahead of it count as
+    after it). Returns (step, slope before, slope after, largest residual after).
+    Positive: the ring crosses later than it did."""
+    slope_b, at_b, _ = line(times, differences, instant - guard, -before, -1)
+    slope_a, at_a, residual = line(times, differences, instant - guard, *after)
+    return at_a(instant) - at_b(instant), slope_b, slope_a, residual
 
 
 def frequency_offset(shift, f_out, f_ref=F_REF):
@@ -191,13 +198,14 @@ def frequency_offset(shift, f_out, f_ref=F_REF):
     return -np.asarray(shift, float) * f_ref * f_out
 
 
-def extrapolated_shift(times, instant, before=BEFORE, after=AFTER):
+def extrapolated_shift(times, instant, before=BEFORE, after=AFTER, guard=GUARD):
     """The lone ring's reading: its crossings after[0]..after[1] after `instant` less the
-    straight line through the `before` crossings before it, on average."""
+    straight line through the `before` crossings before it, on average (crossings within
+    `guard` ahead of it count as after it)."""
     x = np.asarray(times, float)
     if x.ndim != 1 or np.any(np.diff(x) <= 0):
         raise ValueError("crossings must be increasing")
-    j = int(np.searchsorted(x, instant))
+    j = int(np.searchsorted(x, instant - guard))
     if j < max(before, 2) or j + after[1] > x.size or not 1 <= after[0] <= after[1]:
         raise ValueError(f"too few crossings around {instant:.4g} s")
     slope, offset = np.polyfit(np.arange(-before, 0), x[j - before:j], 1)
@@ -205,40 +213,60 @@ def extrapolated_shift(times, instant, before=BEFORE, after=AFTER):
     return float(np.mean(x[j + k] - (offset + slope * k)))
 
 
-def readings(t, w, vdd, edges, period, instants=None):
-    """For each reference edge, a row (seconds): the sampling instant (CKS falling, or
-    `instants` where no edge samples), its
-    offset from the undisturbed falling crossing of SMP, n1's and OBI's shifts against the
-    twin, n1's spread after the edge, n1's shift from this sample to the next (NaN at the
-    last), and the lone ring's readings of the same two shifts."""
+def readings(t, w, vdd, edges, period, instants=None, track_delay=None):
+    """For each reference edge, a dict (seconds, slopes in s/s): the sampling instant (CKS
+    falling, or `instants` where no edge samples) and the track start (CKS rising, or
+    `track_delay` after the instant); dt, the instant's offset from the undisturbed falling
+    crossing of SMP; n1's step against its twin at the sampling edge (kick) and at the
+    track start (track_kick, NaN at the last edge); the slope of that difference in the hold
+    and in the track before the edge; the hold line's largest residual; OBI's kick; and the
+    lone ring's reading at the edge (lone_kick) and from this edge to the next
+    (lone_period, NaN at the last)."""
     half = vdd / 2
     smp = readers.crossings(t, w["v(smp)"], half, "fall")
     ring = readers.crossings(t, w["v(xvco.n1)"], half, "fall")
-    pairs = {
-        "n1": paired_differences(ring, readers.crossings(t, w["v(xvcou.n1)"], half, "fall"),
-                                 period),
-        "obi": paired_differences(readers.crossings(t, w["v(obi)"], half, "fall"),
-                                  readers.crossings(t, w["v(obiu)"], half, "fall"), period)}
+    x, d = paired_differences(ring, readers.crossings(t, w["v(xvcou.n1)"], half, "fall"),
+                              period)
+    obi = paired_differences(readers.crossings(t, w["v(obi)"], half, "fall"),
+                             readers.crossings(t, w["v(obiu)"], half, "fall"), period)
     if instants is None:
-        samp = readers.crossings(t, w["v(cks)"], half, "fall")
-        instants = []
+        fall = readers.crossings(t, w["v(cks)"], half, "fall")
+        rise = readers.crossings(t, w["v(cks)"], half, "rise")
+        instants, starts = [], []
         for e in edges:
-            s = samp[(samp > e) & (samp < e + 0.2e-9)]
+            s = fall[(fall > e) & (fall < e + 0.2e-9)]
             if s.size != 1:
                 raise ValueError(f"edge at {e:.4g} s: {s.size} sampling edges")
+            r = rise[rise > s[0]][:1]
+            if r.size == 0:
+                raise ValueError(f"edge at {e:.4g} s: CKS does not rise again")
             instants.append(float(s[0]))
-    x, d = pairs["n1"]
+            starts.append(float(r[0]))
+    else:
+        if track_delay is None:
+            raise ValueError("instants given without the track start's delay")
+        starts = [s + track_delay for s in instants]
     rows = []
-    for k, s in enumerate(instants):
-        dt = s - blocks.undisturbed_crossing(smp, s)
-        total = lone_total = float("nan")
+    for k, (s, r) in enumerate(zip(instants, starts)):
+        kick, slope_track, slope_hold, residual = edge_step(x, d, s)
+        if x[int(np.searchsorted(x, s - GUARD)) + AFTER[1] - 1] >= r:
+            raise ValueError(f"the hold after {s:.4g} s ends before crossing {AFTER[1]}")
+        track_kick = lone_period = float("nan")
         if k + 1 < len(instants):
-            # the phase before the next sample against the phase before this one
-            j, n = int(np.searchsorted(x, s)), int(np.searchsorted(x, instants[k + 1]))
-            total = float(d[n - BEFORE:n].mean() - d[j - BEFORE:j].mean())
-            lone_total = extrapolated_shift(ring, s, after=(n - j - BEFORE + 1, n - j))
-        rows.append((s, float(dt), phase_shift(x, d, s), phase_shift(*pairs["obi"], s),
-                     settled_spread(x, d, s), total, extrapolated_shift(ring, s), lone_total))
+            if not s < r < instants[k + 1]:
+                raise ValueError(f"the track start at {r:.4g} s is not between its edges")
+            _, hold_at, _ = line(x, d, s - GUARD, *AFTER)
+            _, track_at, _ = line(x, d, instants[k + 1] - GUARD, -BEFORE, -1)
+            track_kick = track_at(r) - hold_at(r)
+            j = int(np.searchsorted(ring, s - GUARD))
+            n = int(np.searchsorted(ring, instants[k + 1] - GUARD))
+            lone_period = extrapolated_shift(ring, s, after=(n - j - BEFORE + 1, n - j))
+        rows.append({"instant": s, "track_start": r,
+                     "dt": float(s - blocks.undisturbed_crossing(smp, s)),
+                     "kick": kick, "track_kick": track_kick, "hold_slope": slope_hold,
+                     "track_slope": slope_track, "residual": residual,
+                     "obi_kick": edge_step(*obi, s)[0],
+                     "lone_kick": extrapolated_shift(ring, s), "lone_period": lone_period})
     return rows
 
 
@@ -261,25 +289,45 @@ def curve_at(dt, values, at):
 
 # ---- the curve file -----------------------------------------------------------------------
 
-ROW_KEYS = ("dt_ps", "shift_ps", "offset_mhz", "obi_shift_ps", "spread_ps",
-            "period_shift_ps", "period_offset_mhz", "lone_shift_ps", "lone_period_shift_ps")
+# Each row: the phase error; the step at the sampling edge and its in-loop offset; OBI's
+# step; the step at the track start; the ring's offset against its twin while it holds and
+# while it tracks (MHz, positive fast); the whole reference period in the loop (2 ns of hold
+# and 2 ns of track at 250 MHz, from the pass's median slopes) and its offset; the hold
+# line's residual; the lone ring's readings.
+ROW_KEYS = ("dt_ps", "kick_ps", "kick_mhz", "obi_kick_ps", "track_kick_ps", "hold_mhz",
+            "track_mhz", "loop_shift_ps", "loop_mhz", "residual_ps", "lone_kick_ps",
+            "lone_period_ps")
 
 
 def _ps(x):
     return None if np.isnan(x) else float(x) / PS
 
 
+def loop_shift(row, hold_slope, track_slope, f_ref=F_REF):
+    """The ring's shift over one of the loop's reference periods (s): both steps, LOOP_HIGH
+    at `hold_slope` and the rest of the period at `track_slope`; NaN without a track step."""
+    return (row["kick"] + row["track_kick"] + hold_slope * LOOP_HIGH
+            + track_slope * (1 / f_ref - LOOP_HIGH))
+
+
 def curve_rows(rows, f_out):
-    """Rows of readings() as the curve file's dicts, in ps and MHz, in order of offset."""
+    """Rows of readings() as the curve file's dicts, in ps and MHz, in order of offset. The
+    loop's period takes the median slopes of all the rows."""
+    hold = float(np.median([r["hold_slope"] for r in rows]))
+    track = float(np.median([r["track_slope"] for r in rows]))
     out = []
-    for _, dt, shift, obi, spread, total, lone, lone_total in sorted(rows, key=lambda r: r[1]):
-        out.append({"dt_ps": dt / PS, "shift_ps": shift / PS,
-                    "offset_mhz": float(frequency_offset(shift, f_out)) / 1e6,
-                    "obi_shift_ps": obi / PS, "spread_ps": spread / PS,
-                    "period_shift_ps": _ps(total),
-                    "period_offset_mhz": None if np.isnan(total)
+    for r in sorted(rows, key=lambda r: r["dt"]):
+        total = loop_shift(r, hold, track)
+        out.append({"dt_ps": r["dt"] / PS, "kick_ps": r["kick"] / PS,
+                    "kick_mhz": float(frequency_offset(r["kick"], f_out)) / 1e6,
+                    "obi_kick_ps": r["obi_kick"] / PS, "track_kick_ps": _ps(r["track_kick"]),
+                    "hold_mhz": -r["hold_slope"] * f_out / 1e6,
+                    "track_mhz": -r["track_slope"] * f_out / 1e6,
+                    "loop_shift_ps": _ps(total),
+                    "loop_mhz": None if np.isnan(total)
                     else float(frequency_offset(total, f_out)) / 1e6,
-                    "lone_shift_ps": lone / PS, "lone_period_shift_ps": _ps(lone_total)})
+                    "residual_ps": r["residual"] / PS, "lone_kick_ps": r["lone_kick"] / PS,
+                    "lone_period_ps": _ps(r["lone_period"])})
     return out
 
 
@@ -303,7 +351,7 @@ def read_curve(path):
     for r in rows:
         if not isinstance(r, dict) or set(ROW_KEYS) - set(r):
             raise ValueError(f"{path}: a row lacks {sorted(set(ROW_KEYS) - set(r or {}))}")
-        for key in ("dt_ps", "shift_ps", "offset_mhz"):
+        for key in ("dt_ps", "kick_ps", "kick_mhz"):
             if not isinstance(r[key], (int, float)) or not np.isfinite(r[key]):
                 raise ValueError(f"{path}: {key} is not a number")
     dt = [r["dt_ps"] for r in rows]
@@ -314,11 +362,11 @@ def read_curve(path):
     return data
 
 
-def offset_mhz_at(data, dt):
-    """In-loop frequency offset (MHz, positive fast) at phase error `dt` (s) from a curve
-    file's rows."""
-    rows = data["rows"]
-    return curve_at([r["dt_ps"] * PS for r in rows], [r["offset_mhz"] for r in rows], dt)
+def offset_mhz_at(data, dt, key="loop_mhz"):
+    """An in-loop frequency offset (MHz, positive fast) at phase error `dt` (s) from a curve
+    file's rows: the whole loop period's (loop_mhz) or the sampling edge's (kick_mhz)."""
+    pairs = [(r["dt_ps"] * PS, r[key]) for r in data["rows"] if r[key] is not None]
+    return curve_at([p[0] for p in pairs], [p[1] for p in pairs], dt)
 
 
 # ---- runs ---------------------------------------------------------------------------------
@@ -404,7 +452,8 @@ def kick_curve(c, folder, band, vctrl, targets=OFFSETS, control=False):
         # with the reference held low, the instants where the edges would have sampled
         instants = [e + d_sample for e in edges] if control else None
         try:
-            return readings(t, w, c.vdd, edges, period, instants)
+            return readings(t, w, c.vdd, edges, period, instants,
+                            high + d_track - d_sample)
         except ValueError as e:
             raise SimError(f"{folder}/{name}: {e}") from e
 
@@ -417,7 +466,7 @@ def kick_curve(c, folder, band, vctrl, targets=OFFSETS, control=False):
             out["runs"] = {name: r.result() for name, r in runs.items()}
         return out
     out["runs"]["p0"] = one("kick_p0", edges, CAP, STEP, t_osc)
-    shifts = np.array(targets) - np.array([r[1] for r in out["runs"]["p0"]])
+    shifts = np.array(targets) - np.array([r["dt"] for r in out["runs"]["p0"]])
     edges = planned_edges(targets, shifts, d_sample, t_osc, origin)
     d_half, _, t_half, origin_half = timing[0.5]
     edges_half = planned_edges(targets, shifts, d_half, t_half, origin_half)
@@ -466,82 +515,81 @@ def main(argv=()):
 
 
 def report(c, band, vctrl, result, study, wall):
-    """Print the table and the figures, and write kick_curve.json."""
+    """Print the table and the figures, and write kick_curve.json (kick_control.json)."""
     f_out = result["f_out"]
     runs = {name: curve_rows(rows, f_out) for name, rows in result["runs"].items()}
     print(f"band {band}, VCTRL {vctrl:.4f} V: ring at {f_out / 1e9:.4f} GHz, "
           f"d_sample {result['d_sample'] / PS:.2f} ps, hold {result['high'] * 1e9:.4f} ns")
-    columns = ROW_KEYS
     for name, rows in runs.items():
-        print(f"run {name}: " + " ".join(columns))
+        print(f"run {name}: " + " ".join(ROW_KEYS))
         for r in rows:
-            print("  " + " ".join(_fmt(r[k]) for k in columns))
+            print("  " + " ".join(_fmt(r[k]) for k in ROW_KEYS))
     source = (f"autssp.kick ({study}) at corner {c.name}, commit {blocks._commit()}, trap, "
               f"{CAP / PS:g} ps largest step, breakpoints {STEP / PS:g} ps apart over every "
               f"CKS edge; half: both halved")
+    plan = {name: [r["instant"] for r in rows] for name, rows in result["runs"].items()}
+    common = {"corner": c.name, "band": band, "vctrl": vctrl, "f_out": f_out, "f_ref": F_REF,
+              "study": study, "d_sample": result["d_sample"], "d_track": result["d_track"],
+              "high": result["high"], "source": source, "instants": plan}
+    emit("f_out_ghz", f_out / 1e9)
     if study == "control":
-        data = {"corner": c.name, "band": band, "vctrl": vctrl, "f_out": f_out,
-                "f_ref": F_REF, "study": study, "source": source, "rows": runs["normal"],
-                "runs": runs}
-        write_curve(c.dir / "kick_control.json", data)
+        write_curve(c.dir / "kick_control.json", {**common, "rows": runs["normal"],
+                                                  "runs": runs})
         read_curve(c.dir / "kick_control.json")
-        emit("f_out_ghz", f_out / 1e9)
         for name, rows in runs.items():
-            emit(f"{name}_shift_peak_ps", max(abs(r["shift_ps"]) for r in rows))
-            emit(f"{name}_lone_shift_peak_ps", max(abs(r["lone_shift_ps"]) for r in rows))
-            totals = [r["lone_period_shift_ps"] for r in rows
-                      if r["lone_period_shift_ps"] is not None]
-            emit(f"{name}_lone_period_shift_mean_ps", float(np.mean(totals)))
-            emit(f"{name}_lone_period_offset_mean_mhz",
-                 float(frequency_offset(np.mean(totals) * PS, f_out)) / 1e6)
+            for key in ("kick_ps", "track_kick_ps", "lone_kick_ps", "lone_period_ps"):
+                values = [r[key] for r in rows if r[key] is not None]
+                emit(f"{name}_{key[:-3]}_peak_ps", max(values, key=abs))
+            lone = float(np.mean([r["lone_period_ps"] for r in rows
+                                  if r["lone_period_ps"] is not None]))
+            emit(f"{name}_lone_period_mean_ps", lone)
+            emit(f"{name}_lone_period_mean_mhz",
+                 float(frequency_offset(lone * PS, f_out)) / 1e6)
         emit("kick_wall_s", wall)
         return
 
     # the curve: every point at the normal step, in order of offset
     curve = sorted(runs["p0"] + runs["p1"], key=lambda r: r["dt_ps"])
     keep = [r for k, r in enumerate(curve) if k == 0 or r["dt_ps"] > curve[k - 1]["dt_ps"]]
-    half = runs["p1_half"]
-    data = {"corner": c.name, "band": band, "vctrl": vctrl, "f_out": f_out, "f_ref": F_REF,
-            "study": study, "d_sample": result["d_sample"], "high": result["high"],
-            "source": source, "rows": keep, "half_step_rows": half}
-    write_curve(c.dir / "kick_curve.json", data)
+    write_curve(c.dir / "kick_curve.json", {**common, "rows": keep,
+                                            "half_step_rows": runs["p1_half"]})
     read_curve(c.dir / "kick_curve.json")
-
-    emit("f_out_ghz", f_out / 1e9)
     lock = [("lock", LOCK_ERROR[c.name])] if c.name in LOCK_ERROR else []
-    for name, value in curve_figures(keep, half, f_out, READ_NAMES + lock):
+    for name, value in curve_figures(keep, runs["p1_half"], READ_NAMES + lock):
         emit(name, value)
     emit("kick_wall_s", wall)
 
 
 READ_NAMES = [("m27", -27 * PS), ("zero", 0.0), ("p27", 27 * PS)]
+CURVES = (("kick", "kick_ps", "kick_mhz"), ("loop", "loop_shift_ps", "loop_mhz"))
 
 
-def curve_figures(rows, half, f_out, points=READ_NAMES):
+def curve_figures(rows, half, points=READ_NAMES):
     """The figures of a curve (rows of curve_rows at the normal step, in order of offset)
     and of its half-step pass `half`: [(name, value)]. The peaks keep their sign; the
     halving figures are the largest distance of a half-step point from the normal curve at
-    its own offset; the shifts and in-loop offsets are read at each of `points`
-    ((name, offset in s))."""
+    its own offset; the shifts and offsets are read at each of `points` ((name, offset in
+    s)), and the hold and track offsets are medians."""
     out = [("points", len(rows)), ("span_low_ps", rows[0]["dt_ps"]),
            ("span_high_ps", rows[-1]["dt_ps"])]
-    for key in ("shift_ps", "period_shift_ps"):
-        pairs = [(r["dt_ps"] * PS, r[key]) for r in rows if r[key] is not None]
+    for label, key, mhz in CURVES:
+        pairs = [(r["dt_ps"] * PS, r[key], r[mhz]) for r in rows if r[key] is not None]
         if len(pairs) < 2:
             raise ValueError(f"fewer than two points of {key}")
-        x, y = [p[0] for p in pairs], [p[1] for p in pairs]
-        label = key[:-3]
-        out.append((f"{label}_peak_ps", max(y, key=abs)))
-        moved = [abs(h[key] - curve_at(x, y, h["dt_ps"] * PS)) for h in half
-                 if h[key] is not None and x[0] <= h["dt_ps"] * PS <= x[-1]]
+        x = [p[0] for p in pairs]
+        out.append((f"{label}_peak_ps", max((p[1] for p in pairs), key=abs)))
+        out.append((f"{label}_spread_mhz", max(p[2] for p in pairs) - min(p[2] for p in pairs)))
+        moved = [abs(h[key] - curve_at(x, [p[1] for p in pairs], h["dt_ps"] * PS))
+                 for h in half if h[key] is not None and x[0] <= h["dt_ps"] * PS <= x[-1]]
         if not moved:
             raise ValueError(f"no half-step point of {key} inside the curve")
         out.append((f"halving_{label}_ps", max(moved)))
         for name, at in points:
-            value = curve_at(x, y, at)
-            out.append((f"{label}_{name}_ps", value))
-            out.append((f"{label}_{name}_mhz",
-                        float(frequency_offset(value * PS, f_out)) / 1e6))
+            out.append((f"{label}_{name}_ps", curve_at(x, [p[1] for p in pairs], at)))
+            out.append((f"{label}_{name}_mhz", curve_at(x, [p[2] for p in pairs], at)))
+    for name, key in (("hold_median_mhz", "hold_mhz"), ("track_median_mhz", "track_mhz"),
+                      ("residual_median_ps", "residual_ps")):
+        out.append((name, float(np.median([r[key] for r in rows]))))
     return out
 
 

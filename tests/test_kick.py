@@ -44,46 +44,66 @@ def test_paired_differences_garbled_raises(main, twin):
         kick.paired_differences(main, twin, T)
 
 
-def _steps(n, instant_index, step, spike=0.0):
-    """Crossings T apart and their differences from a twin: 0 up to crossing
-    `instant_index`, `spike` on the first crossing after the instant, `step` from the
-    second on. The instant lies half a period before crossing `instant_index`."""
+def _series(n, instant_index, step, before_slope=0.0, after_slope=0.0, spike=0.0):
+    """Crossings T apart and their differences from a twin: a line of `before_slope` up to
+    the instant, half a period before crossing `instant_index`, and from there a line of
+    `after_slope` that starts `step` away from it; `spike` on the first crossing after."""
     times = T * np.arange(n)
-    d = np.zeros(n)
-    d[instant_index] = spike
-    d[instant_index + 1:] = step
-    return times, d, times[instant_index] - T / 2
+    instant = times[instant_index] - T / 2
+    d = np.where(times < instant, before_slope * (times - instant),
+                 step + after_slope * (times - instant))
+    d[instant_index] += spike
+    return times, d, instant
 
 
-def test_phase_shift_known_and_sign():
-    times, d, instant = _steps(30, 12, -0.3 * PS, spike=2 * PS)
-    assert kick.phase_shift(times, d, instant) == pytest.approx(-0.3 * PS, abs=1e-18)
-    times, d, instant = _steps(30, 12, 0.7 * PS)
-    assert kick.phase_shift(times, d, instant) == pytest.approx(0.7 * PS, abs=1e-18)
+def test_edge_step_known_and_sign():
+    times, d, instant = _series(30, 12, -0.3 * PS, spike=2 * PS)
+    step, before, after, residual = kick.edge_step(times, d, instant)
+    assert step == pytest.approx(-0.3 * PS, abs=1e-18)
+    assert before == pytest.approx(0.0, abs=1e-12) and residual < 1e-18
+    times, d, instant = _series(30, 12, 0.7 * PS)
+    assert kick.edge_step(times, d, instant)[0] == pytest.approx(0.7 * PS, abs=1e-18)
 
 
-def test_phase_shift_reads_the_stated_crossings():
-    times, d, instant = _steps(30, 12, 1 * PS)
+def test_edge_step_with_slopes_takes_both_lines_at_the_instant():
+    times, d, instant = _series(30, 12, 0.2 * PS, before_slope=1e-4, after_slope=-3e-4)
+    step, before, after, _ = kick.edge_step(times, d, instant)
+    assert step == pytest.approx(0.2 * PS, abs=1e-18)
+    assert before == pytest.approx(1e-4) and after == pytest.approx(-3e-4)
+
+
+def test_edge_step_reads_the_stated_crossings():
+    times, d, instant = _series(30, 12, 1 * PS)
     d[12 + kick.AFTER[1]:] = 5 * PS          # beyond the last crossing read
     d[:12 - kick.BEFORE] = -5 * PS           # before the first one read
-    assert kick.phase_shift(times, d, instant) == pytest.approx(1 * PS, abs=1e-18)
+    assert kick.edge_step(times, d, instant)[0] == pytest.approx(1 * PS, abs=1e-18)
 
 
-def test_phase_shift_too_few_crossings_raises():
-    times, d, _ = _steps(30, 12, 1 * PS)
+def test_edge_step_guard_moves_a_crossing_just_ahead_of_the_edge():
+    times, d, instant = _series(30, 12, 1 * PS)
+    d[11] = 3 * PS                            # 1 ps ahead of the edge: disturbed
+    assert kick.edge_step(times, d, times[11] + 1 * PS)[0] == pytest.approx(1 * PS,
+                                                                            abs=1e-18)
+
+
+def test_edge_step_too_few_crossings_raises():
+    times, d, _ = _series(30, 12, 1 * PS)
     with pytest.raises(ValueError):
-        kick.phase_shift(times, d, times[2] + 1 * PS)
+        kick.edge_step(times, d, times[2] + 50 * PS)
     with pytest.raises(ValueError):
-        kick.phase_shift(times, d, times[-3] + 1 * PS)
+        kick.edge_step(times, d, times[-3] + 50 * PS)
     with pytest.raises(ValueError):
-        kick.phase_shift(times, d[:-1], times[12])
+        kick.edge_step(times, d[:-1], times[12])
 
 
-def test_settled_spread_known():
-    times, d, instant = _steps(30, 12, 1 * PS)
-    d[14] += 0.2 * PS
-    spread = kick.settled_spread(times, d, instant)
-    assert spread == pytest.approx(0.16 * PS, abs=1e-18)
+def test_line_residual_and_window():
+    times, d, instant = _series(30, 12, 1 * PS)
+    d[14] += 0.2 * PS                         # the second of the five crossings 2..6
+    slope, at, residual = kick.line(times, d, instant, 2, 6)
+    # a free line takes 1/5 of it in its mean and 1/10 in its slope
+    assert residual == pytest.approx(0.14 * PS, abs=1e-17)
+    with pytest.raises(ValueError):
+        kick.line(times, d, instant, -2, 3)
 
 
 def test_extrapolated_shift_keeps_the_ring_period():
@@ -118,25 +138,32 @@ def _wave(t, falls):
     return VDD / 2 * (1 + np.cos(phase))
 
 
-def _ring_run(offsets, kicks, track_kicks):
+HOLD = 7.3 * T
+
+
+def _ring_run(offsets, kicks, track_kicks, hold_slope=0.0, track_slope=0.0):
     """A ring of period T seen at n1 and at OBI (30 ps later), with a twin that no sample
     touches; SMP 20 ps after n1, its sampled crossing pulled 1.5 ps towards the edge. The
-    sampling edges fall `offsets` after SMP's crossings, 14 cycles apart; every crossing of
-    the ring more than a period after an edge moves by its `kicks`, and more than 7 periods
-    after it by its `track_kicks` too."""
+    sampling edges fall `offsets` after SMP's crossings, 14 cycles apart, and the track
+    starts HOLD after each. Against the twin the ring steps by `kicks` at each edge and by
+    `track_kicks` at each track start, and drifts at `hold_slope` while it holds and at
+    `track_slope` while it tracks."""
     base = 35 * PS + T * np.arange(60)
     instants = []
 
-    def moved(x):
-        x = x.copy()
+    def shift(x):
+        o = track_slope * x
         for s, step, back in zip(instants, kicks, track_kicks):
-            x[x > s + T] += step
-            x[x > s + 7 * T] += back
-        return x
+            r = s + HOLD
+            o = o + np.where(x > s, step + (hold_slope - track_slope) * (np.minimum(x, r) - s),
+                             0.0)
+            o = o + np.where(x > r, back, 0.0)
+        return o
 
     for k, dt in enumerate(offsets):
-        instants.append(moved(base)[10 + 14 * k] + 20 * PS + dt)
-    ring, obi = moved(base), moved(base + 30 * PS)
+        n1 = base + shift(base)
+        instants.append(n1[10 + 14 * k] + 20 * PS + dt)
+    ring, obi = base + shift(base), base + 30 * PS + shift(base + 30 * PS)
     smp = ring + 20 * PS
     for s in instants:
         j = int(np.argmin(np.abs(smp - s)))
@@ -144,8 +171,7 @@ def _ring_run(offsets, kicks, track_kicks):
     t = np.arange(0, 6 * NS, 0.1 * PS)
     cks = np.full_like(t, VDD)
     for s in instants:
-        cks = np.minimum(cks, VDD * np.clip(np.maximum(s - t, t - s - 100 * PS) / PS + 0.5,
-                                            0, 1))
+        cks = np.minimum(cks, VDD * np.clip(np.maximum(s - t, t - s - HOLD) / PS + 0.5, 0, 1))
     w = {"v(smp)": _wave(t, smp), "v(cks)": cks,
          "v(xvco.n1)": _wave(t, ring), "v(xvcou.n1)": _wave(t, base),
          "v(obi)": _wave(t, obi), "v(obiu)": _wave(t, base + 30 * PS)}
@@ -157,31 +183,44 @@ def test_readings_known():
     offsets = [-19 * PS, 0.5 * PS, 25 * PS]
     kicks = [-0.4 * PS, 0.2 * PS, 0.0]
     track = [0.1 * PS, -0.3 * PS, 0.0]
-    t, w, edges = _ring_run(offsets, kicks, track)
+    t, w, edges = _ring_run(offsets, kicks, track, hold_slope=-2e-4, track_slope=5e-5)
     rows = kick.readings(t, w, VDD, edges, T)
-    assert [r[1] for r in rows] == pytest.approx(offsets, abs=0.02 * PS)
-    assert [r[2] for r in rows] == pytest.approx(kicks, abs=0.01 * PS)
-    assert [r[3] for r in rows] == pytest.approx(kicks, abs=0.01 * PS)
-    totals = [r[5] for r in rows]
-    assert totals[:2] == pytest.approx([-0.3 * PS, -0.1 * PS], abs=0.01 * PS)
-    assert np.isnan(totals[2])
-    assert [r[6] for r in rows] == pytest.approx(kicks, abs=0.01 * PS)
-    assert [r[7] for r in rows[:2]] == pytest.approx([-0.3 * PS, -0.1 * PS], abs=0.01 * PS)
+    tol = 0.01 * PS
+    assert [r["dt"] for r in rows] == pytest.approx(offsets, abs=0.02 * PS)
+    assert [r["kick"] for r in rows] == pytest.approx(kicks, abs=tol)
+    assert [r["obi_kick"] for r in rows] == pytest.approx(kicks, abs=tol)
+    assert [r["track_kick"] for r in rows[:2]] == pytest.approx(track[:2], abs=tol)
+    assert np.isnan(rows[2]["track_kick"])
+    assert [r["hold_slope"] for r in rows] == pytest.approx([-2e-4] * 3, abs=2e-6)
+    assert [r["track_slope"] for r in rows] == pytest.approx([5e-5] * 3, abs=2e-6)
+    assert [r["track_start"] - r["instant"] for r in rows] == pytest.approx([HOLD] * 3,
+                                                                           abs=0.05 * PS)
+
+
+def test_readings_lone_ring_without_drift():
+    t, w, edges = _ring_run([-10 * PS, 5 * PS], [-0.4 * PS, 0.2 * PS], [0.1 * PS, 0.0])
+    rows = kick.readings(t, w, VDD, edges, T)
+    assert [r["lone_kick"] for r in rows] == pytest.approx([-0.4 * PS, 0.2 * PS],
+                                                           abs=0.01 * PS)
+    assert rows[0]["lone_period"] == pytest.approx(-0.3 * PS, abs=0.01 * PS)
 
 
 def test_readings_twin_swapped_turns_the_sign():
     t, w, edges = _ring_run([0.0, 5 * PS], [0.3 * PS, 0.3 * PS], [0.0, 0.0])
     w["v(xvco.n1)"], w["v(xvcou.n1)"] = w["v(xvcou.n1)"], w["v(xvco.n1)"]
     rows = kick.readings(t, w, VDD, edges, T)
-    assert [r[2] for r in rows] == pytest.approx([-0.3 * PS, -0.3 * PS], abs=0.01 * PS)
+    assert [r["kick"] for r in rows] == pytest.approx([-0.3 * PS, -0.3 * PS], abs=0.01 * PS)
 
 
 def test_readings_at_given_instants():
-    t, w, edges = _ring_run([-19 * PS, 0.5 * PS], [-0.4 * PS, 0.2 * PS], [0.0, 0.0])
-    instants = [kick.readers.crossings(t, w["v(cks)"], VDD / 2, "fall")[k] for k in (0, 1)]
+    t, w, edges = _ring_run([-19 * PS, 0.5 * PS], [-0.4 * PS, 0.2 * PS], [0.1 * PS, 0.0])
+    instants = list(kick.readers.crossings(t, w["v(cks)"], VDD / 2, "fall")[:2])
     del w["v(cks)"]
-    rows = kick.readings(t, w, VDD, edges, T, instants)
-    assert [r[2] for r in rows] == pytest.approx([-0.4 * PS, 0.2 * PS], abs=0.01 * PS)
+    rows = kick.readings(t, w, VDD, edges, T, instants, HOLD)
+    assert [r["kick"] for r in rows] == pytest.approx([-0.4 * PS, 0.2 * PS], abs=0.01 * PS)
+    assert rows[0]["track_kick"] == pytest.approx(0.1 * PS, abs=0.01 * PS)
+    with pytest.raises(ValueError):
+        kick.readings(t, w, VDD, edges, T, instants)
 
 
 def test_readings_edge_without_sample_raises():
@@ -190,11 +229,35 @@ def test_readings_edge_without_sample_raises():
         kick.readings(t, w, VDD, edges + [edges[-1] + 0.5 * NS], T)
 
 
+def test_readings_short_hold_raises():
+    t, w, edges = _ring_run([0.0, 5 * PS], [0.3 * PS, 0.3 * PS], [0.0, 0.0])
+    instants = list(kick.readers.crossings(t, w["v(cks)"], VDD / 2, "fall")[:2])
+    with pytest.raises(ValueError):
+        kick.readings(t, w, VDD, edges, T, instants, 4 * T)
+
+
 def test_readings_lost_twin_raises():
     t, w, edges = _ring_run([0.0, 5 * PS], [0.3 * PS, 0.3 * PS], [0.0, 0.0])
     w["v(xvcou.n1)"] = np.full_like(t, VDD)
     with pytest.raises(ValueError):
         kick.readings(t, w, VDD, edges, T)
+
+
+def test_curve_rows_loop_period():
+    row = {"instant": 0.0, "track_start": 1 * NS, "dt": 2 * PS, "kick": -0.01 * PS,
+           "track_kick": 0.004 * PS, "hold_slope": -1e-4, "track_slope": 2e-5,
+           "residual": 0.0, "obi_kick": -0.01 * PS, "lone_kick": 0.0,
+           "lone_period": float("nan")}
+    other = dict(row, dt=-2 * PS, hold_slope=-3e-4, track_slope=4e-5, track_kick=float("nan"))
+    rows = kick.curve_rows([row, other, dict(row, dt=5 * PS)], 7.75e9)
+    assert [r["dt_ps"] for r in rows] == pytest.approx([-2, 2, 5])
+    # 2 ns at the median -1e-4 and 2 ns at the median 2e-5, with both steps
+    shift = -0.01 + 0.004 + (-1e-4 * 2e-9 + 2e-5 * 2e-9) / PS
+    assert rows[1]["loop_shift_ps"] == pytest.approx(shift)
+    assert rows[1]["loop_mhz"] == pytest.approx(-shift * PS * 250e6 * 7.75e9 / 1e6)
+    assert rows[1]["hold_mhz"] == pytest.approx(1e-4 * 7.75e9 / 1e6)
+    assert rows[0]["loop_shift_ps"] is None and rows[0]["track_kick_ps"] is None
+    assert rows[1]["kick_mhz"] == pytest.approx(0.01 * PS * 250e6 * 7.75e9 / 1e6)
 
 
 # ---- curve --------------------------------------------------------------------------------
@@ -217,39 +280,43 @@ def test_curve_at_garbled_raises(x, y, at):
         kick.curve_at(x, y, at)
 
 
-def _row(dt_ps, shift_ps, total_ps):
-    return {"dt_ps": dt_ps, "shift_ps": shift_ps, "offset_mhz": -shift_ps * 1.9375,
-            "obi_shift_ps": shift_ps, "spread_ps": 0.001, "period_shift_ps": total_ps,
-            "period_offset_mhz": None, "lone_shift_ps": 0.0, "lone_period_shift_ps": None}
+def _row(dt_ps, kick_ps, loop_ps):
+    return {"dt_ps": dt_ps, "kick_ps": kick_ps, "kick_mhz": -kick_ps * 1.9375,
+            "obi_kick_ps": kick_ps, "track_kick_ps": 0.0, "hold_mhz": 0.5, "track_mhz": -0.1,
+            "loop_shift_ps": loop_ps,
+            "loop_mhz": None if loop_ps is None else -loop_ps * 1.9375,
+            "residual_ps": 0.001, "lone_kick_ps": 0.0, "lone_period_ps": None}
 
 
 def test_curve_figures_known():
     rows = [_row(-30, 0.02, 0.01), _row(0, -0.05, -0.04), _row(30, 0.01, 0.0),
             _row(40, 0.0, None)]
     half = [_row(-10, 0.0, 0.0)]
-    got = dict(kick.curve_figures(rows, half, 7.75e9))
+    got = dict(kick.curve_figures(rows, half))
     assert got["points"] == 4
-    assert got["shift_peak_ps"] == pytest.approx(-0.05)
-    assert got["period_shift_peak_ps"] == pytest.approx(-0.04)
+    assert got["kick_peak_ps"] == pytest.approx(-0.05)
+    assert got["loop_peak_ps"] == pytest.approx(-0.04)
     # the normal curve at -10 ps: 0.02 - 0.07 * 2 / 3
-    assert got["halving_shift_ps"] == pytest.approx(abs(0.02 - 0.07 * 2 / 3))
-    assert got["shift_zero_ps"] == pytest.approx(-0.05)
-    assert got["shift_zero_mhz"] == pytest.approx(0.096875)
-    assert got["shift_m27_ps"] == pytest.approx(0.02 - 0.07 * 3 / 30)
-    assert got["period_shift_m27_ps"] == pytest.approx(0.01 - 0.05 * 3 / 30)
+    assert got["halving_kick_ps"] == pytest.approx(abs(0.02 - 0.07 * 2 / 3))
+    assert got["kick_zero_ps"] == pytest.approx(-0.05)
+    assert got["kick_zero_mhz"] == pytest.approx(0.096875)
+    assert got["kick_m27_ps"] == pytest.approx(0.02 - 0.07 * 3 / 30)
+    assert got["loop_m27_ps"] == pytest.approx(0.01 - 0.05 * 3 / 30)
+    assert got["kick_spread_mhz"] == pytest.approx(0.07 * 1.9375)
+    assert got["hold_median_mhz"] == pytest.approx(0.5)
 
 
 def test_curve_figures_peak_in_both_orders():
     a = [_row(-30, 0.08, 0.0), _row(0, -0.05, 0.0), _row(30, 0.01, 0.0)]
     b = [_row(-30, -0.05, 0.0), _row(0, 0.08, 0.0), _row(30, 0.01, 0.0)]
     for rows in (a, b):
-        assert dict(kick.curve_figures(rows, rows, 7.75e9))["shift_peak_ps"] == 0.08
+        assert dict(kick.curve_figures(rows, rows))["kick_peak_ps"] == 0.08
 
 
 def test_curve_figures_half_outside_raises():
     rows = [_row(-30, 0.0, 0.0), _row(30, 0.0, 0.0)]
     with pytest.raises(ValueError):
-        kick.curve_figures(rows, [_row(40, 0.0, 0.0)], 7.75e9)
+        kick.curve_figures(rows, [_row(40, 0.0, 0.0)])
 
 
 def _curve_file(tmp_path, **change):
@@ -264,7 +331,9 @@ def _curve_file(tmp_path, **change):
 def test_read_curve_round_trip_and_offset(tmp_path):
     data = kick.read_curve(_curve_file(tmp_path))
     assert data["band"] == 15
-    assert kick.offset_mhz_at(data, 0.0) == pytest.approx(-(0.01 - 0.03) / 2 * 1.9375)
+    assert kick.offset_mhz_at(data, 0.0, "kick_mhz") == pytest.approx(-(0.01 - 0.03) / 2
+                                                                     * 1.9375)
+    assert kick.offset_mhz_at(data, 0.0) == pytest.approx(0.0)
 
 
 @pytest.mark.parametrize("change", [
