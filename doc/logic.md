@@ -155,11 +155,14 @@ search took about 1 us in the model (see Results), within the 1.2 us budget.
 
 The FLL runs alone (DZW and SSEN low) until the last 32 REFD cycles each held exactly one
 DIV edge and the last 16 had no valid FLLACT read of 1. With a narrow dead zone near
-80 ps, 16 quiet cycles bound the frequency error near 0.25%, which the sampler loop
-captures. The window
-check then reads VLO and VHI. VLO means the band is too fast for mid-range control, so the
-band steps one code slower (+1) and the FLL acquires again. VHI steps one code faster. After
-two steps, or at either end of the codes, a third hit sets CAL_FAIL.
+80 ps, 16 quiet cycles bound the frequency error near 0.25%. That bound is wider than the
+sampler loop's hold range (signoff/pending, hold_range_handover), and a hand-over 0.25%
+off is not captured on transistors: a loop run at tt, N = 31, handed over 0.25% fast,
+slipped phase. Lock from cold relies on the FLL's residual being smaller, as the model's
+cold starts show (model bench, handover_mhz). The window check then reads VLO and VHI. VLO
+means the band is too fast for mid-range control, so the band steps one code slower (+1)
+and the FLL acquires again. VHI steps one code faster. After two steps, or at either end
+of the codes, a third hit sets CAL_FAIL.
 
 vwin runs only during the window check, so that its comparators draw no current and put
 no kick on VCTRL while the sampler loop runs. CHECK lasts CHECK_CYCLES REFD cycles and
